@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan in Orcap architecture was reviewed before any design work by reviewers who had only the Orcap specification and the plan. Each hunted one kind of failure across the whole design (ordinary operation, limits and errors, budgets), worked concrete failing cases through it step by step, and recomputed its figures. Every finding was checked against the kit files or a probe before the plan was changed. Later work that changes the architecture gets the same review, and its findings are added below.
+
+Severity is high where a wrong number would be shipped or a gate could never fail, medium where a check or budget would break, and low otherwise. A test marked as a later stage is not built yet and stands in ``signoff/pending`` until it is.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - O1
+     - The example session trains on rising edges at two slews, while the Liberty values were to come from the training runs. There is no falling edge for fall_capacitance and no middle slew of two to use as the reference.
+     - high
+     - ``orcap::liberty`` runs its own grid in the same session, whatever the training set was. It covers both edges, three slews of the kit index with 0.76 ns as the reference, and three swings.
+     - ``tests/capgrid.test`` (a session with rise-only training still writes both edges, and the grid is printed in the datasheet). Stage 1.
+   * - O2
+     - The kit's Verilog three-states the driver whenever DM is 000 or 001. With DM = 001 in the default state, OE_N changed nothing and the output-enable fault could not fail.
+     - high
+     - The ``oe off`` state is DM = 110 (strong drive), OE_N = 1 and INP_DIS = 0. On a clean copy, OE_N = 0 in that mode moves the PAD charge by more than the factor 1.35.
+     - Fault ``oe_left_on`` in ``signoff/orcap.toml`` and ``tests/cap_unseen.tcl``. Stage 1.
+   * - O3
+     - Both edges run between the same two settled states, so the full-swing charge is equal on rise and fall, Miller part included. A swap of the two could not be caught and the sign check would skip every point.
+     - high
+     - rise_capacitance and fall_capacitance are the charge from the edge start to the 50% input threshold of the kit header, over the voltage moved by then. ``capacitance`` stays the full-swing value. The sign check fails when no point of a pin shows an asymmetry above 2%.
+     - ``tests/capgrid.test`` (1 pF capacitor within 0.5% on both edges, diode with known C(V) gives the expected sign) and the sign check in ``tests/cap_unseen.tcl``. Stage 1.
+   * - O4
+     - OpenSTA's ``write_path_spice`` leaves the load pin of the path's last stage out of the deck. A pad with no arcs can only end the path, so ngspice would time the hd buffer with no pad on its output.
+     - medium
+     - The path ends at a second hd cell on the same net, with the pad as a side load. The pad controls get ``set_case_analysis`` values for the characterised state, the prepared netlist is passed as ``-lib_subckt_file``, and every pg_pin has a voltage.
+     - ``tests/dcalc.tcl``. Later stage (Verilog, SDF and report_dcalc), not built yet, listed in ``signoff/pending``.
+   * - O5
+     - Doubling the length of one receiver input device adds at most about 71 fF on IN_H, below the 87 fF PAD bound (5% of 1.75 pF). signoff simulates the same patched netlist, so the fault could not fail.
+     - high
+     - A new check compares the Miller part and the C(V) curve near the trip point with direct runs, with the bound set at 5% of the Miller charge or 10 fF.
+     - ``tests/miller.tcl`` and fault ``receiver_length_doubled``. Later stage (Miller and C(V)), not built yet, listed in ``signoff/pending``.
+   * - L1
+     - The reference runs of cap_unseen took their state from ``tcl/kit.tcl`` and their netlist from ``tcl/netlist.tcl``, the files that the faults patch. Both sides of every comparison moved together.
+     - high
+     - The direct reference decks are built from the raw Magic netlist with their own ESD mapping and their own state table, taken from the Liberty ``three_state`` attribute and the kit's Verilog.
+     - ``tests/reference/`` decks, which share no code with ``tcl/netlist.tcl`` or ``tcl/kit.tcl``. Each netlist or state fault fails against the unchanged reference. Stage 1.
+   * - L2
+     - With beta = 25 and distances (1, 2, 4) the correct weights are (1, 1e-11, 0) and those normalised by the largest distance are (0.998, 0.002, 0). Playback between neighbouring tuples can stay inside its bound with the fault in place.
+     - high
+     - A unit test of the weight function at hand-calculated near-ties, with the tuples in both orders. A pin check that the load model's small-signal capacitance at each tuple state equals that tuple's local capacitance within 1%, which correct weights give exactly.
+     - ``tests/weights.tcl`` and the tuple-state check in ``tests/playback.tcl``. Later stage (TPWL), not built yet, listed.
+   * - L3
+     - When y equals a tuple state the smallest distance m is zero and the weight formula divides by zero.
+     - medium
+     - No change, because the plan already shares the weight equally among the nearest tuples when m is below 1e-12. The test places y on a tuple, midway between two tuples, and in a model with a single tuple.
+     - ``tests/weights.tcl``. Later stage, not built yet, listed.
+   * - L4
+     - Dropping a pin whose model missed makes ``pad_ring.v`` fail to link in the SDF, Yosys and dcalc gates. signoff's leave-out rows name a cell or a corner, not a pin.
+     - medium
+     - A miss leaves the whole cell out at that corner, listed by name with its measured error. The pad-ring gates run on the cells present and report what was left out.
+     - Pad-ring gates on the cells present. Later stage (SDF, Yosys). The rule that a missed model leaves the whole cell out at that corner is in place from stage 1 (``signoff/pending`` rows name cells).
+   * - B1
+     - At 40 s for a 12 ns transient of the plain netlist, gpiov2 at one corner needs about two hours on one core. The extracted netlist takes 6 min 49 s for the same transient, far past the 60 minutes of CI.
+     - medium
+     - One session for each pin and corner, run side by side with KLU, windows and step limits sized to each slew, and a 9-point C(V) in CI. The CI sample is cut to the step times measured on 2 cores, and the full set is built by ``make release``.
+     - ``.ci/run`` prints its own wall time and each step's. Budget table in the README. Stage 1.
+   * - B2
+     - One stop of the extracted gpiov2 with every capacitor is 6.4 MB, so 400 stops give 2.5 GB for each trajectory and hundreds of GB in all. ngspice's ``show`` also cuts instance names to 21 characters.
+     - medium
+     - Linear R and C are not dumped. Device quantities are fetched by full name with ``print @m.NAME[param]`` from a flat netlist with short unique names, node voltages are binary, and dumps are deleted once the tuples are placed. A disk row of 2 GB for each pin and corner joins the budget.
+     - ``tests/netlist.test`` (short unique device names with a map file, no R or C dumps) and the disk row in the README budget table. Stage 1 for the netlist part, later stage for the dumps.
+   * - B3
+     - A 60-state load subcircuit with 20 tuples took 39 ms for each Newton iteration, against about 2.6 ms for the 1,756 devices of the transistor netlist.
+     - medium
+     - Each tuple's products G_ri z and C_ri z are helper nodes, so each state source depends only on the weights and those products. ``playback.rpt`` gives the CPU time of both runs.
+     - Later stage (TPWL), not built yet, listed in ``signoff/pending``.
+   * - B4
+     - Nine tuples at order 6 already give 63 columns. Truncating the SVD to the 60-column cap drops tuple states from span(V), which the distance weights rely on.
+     - medium
+     - The tuple states are orthonormalised first and all kept, and the local bases fill the rest with the states projected out. The command stops with an error that names the tuple count when the states alone exceed the cap.
+     - Later stage (TPWL), not built yet, listed in ``signoff/pending``.
+   * - B5
+     - At the smallest kit slew the whole ramp lasts 17 ps, shorter than the 30 ps between 400 evenly spaced candidates, so no tuple can be placed on the edge.
+     - medium
+     - A candidate is placed at every 1% of the swing during the ramp and log-spaced through settling. When one interval jumps past delta the tuple goes on its far candidate, so the controller always advances.
+     - Later stage (TPWL), not built yet, listed in ``signoff/pending``.
+   * - B6
+     - ngspice gives each sky130 MOSFET internal nodes for its body resistor network, and gbd, gbs, capbd and capbs refer to those nodes, which the planned state did not contain.
+     - medium
+     - The assembly adds the internal body nodes to the state and the body resistors to G.
+     - ``tests/linearise.tcl``. Later stage (local linear models), not built yet, listed.
+
+Second review of the plan
+-------------------------
+
+The revised plan was reviewed again in the same way. The three failing cases below were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The ESD mapping to W = 17.5 um scales m by W/17.5, and ngspice applies m to the junction areas and perimeters as well. At the extracted W = 5.57 um (m = 0.318) about two thirds of the junction capacitance of the ESD NFET was lost.
+     - high
+     - ad, as, pd and ps are multiplied by 17.5/W as well, so m times each keeps its extracted value.
+     - ``tests/netlist.test`` (zero-bias drain junction capacitance of a mapped device from ngspice against a hand calculation from the model card) and the independent mapping in ``tests/reference/``.
+   * - R2
+     - On a rising PAD edge the 50% window closes at 1.65 V, before the receiver trips at about 1.95 V. The Miller charge would then be near zero in both the product and the reference, and the check could not fail.
+     - high
+     - The Miller runs integrate from the edge start until the pin current and the receiver have settled, in the product and in the reference. The 50% window is kept for rise_capacitance and fall_capacitance only.
+     - ``tests/miller.tcl``. Not built yet, rule and case listed in ``signoff/pending``.
+   * - R3
+     - While the receiver snaps through its hysteresis, the true linearised circuit has a right-half-plane pole. A stability test that requires every reduced model to lie in the closed left half-plane rejects correct tuples there.
+     - medium
+     - The right-half-plane poles of each reduced model are compared with those of its full local model, and only poles added by the reduction are rejected. Stability is required at settled tuples.
+     - The stability check in ``orcap::tpwl`` and ``tests/playback.tcl``. Not built yet, rule and case listed in ``signoff/pending``.

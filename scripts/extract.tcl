@@ -1,0 +1,32 @@
+# C-only extraction of one kit pad layout into build/
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/extract.tcl
+# with ORCAP_CELL and ORCAP_EXTRACT_DIR set.
+
+set cell $::env(ORCAP_CELL)
+set outdir [file normalize $::env(ORCAP_EXTRACT_DIR)]
+file mkdir $outdir
+
+# the kit is read-only to us, so every .ext file goes under build/
+extract path $outdir
+
+load $cell -dereference
+select top cell
+expand
+
+extract style ngspice
+extract do capacitance
+extract do coupling
+extract no resistance
+extract no length
+extract do local
+extract all
+
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice hierarchy on
+ext2spice subcircuit top on
+ext2spice format ngspice
+ext2spice -p $outdir -o [file join $outdir $cell.spice] $cell
+
+quit -noprompt

@@ -1,0 +1,319 @@
+# Capacitance grid: edge schedule, charge measurement, Liberty values
+#
+# Every pin is driven by an ideal ramp through each swing of the grid, once
+# rising and once falling, at each slew. A current-controlled source copies
+# the pin current into a 1 pF integrator, so that the charge is integrated by
+# ngspice's own method on its own time points. The pin's charge is read from
+# the edge start, less the DC current just before the edge.
+
+namespace eval orcap::capgrid {
+    # settling after every edge and before every measured edge (s)
+    variable hold 4e-9
+    variable approach 2e-9
+    variable move 0.2e-9
+    # charge drift allowed over the last quarter of a hold
+    variable settle_fraction 0.005
+    variable settle_floor 0.05e-15
+    # window of the DC current before an edge
+    variable dc_window 0.2e-9
+}
+
+# Full 0-100% ramp time of a slew measured between the slew thresholds
+proc orcap::capgrid::ramp_time {slew lower upper} {
+    if {!($upper > $lower)} {
+        error "orcap: slew thresholds $lower and $upper are not ordered"
+    }
+    if {!($slew > 0)} {
+        error "orcap: slew must be positive, got $slew"
+    }
+    return [expr {$slew / (($upper - $lower) / 100.0)}]
+}
+
+# Edge schedule of one transient. pins is a dict pin -> dict rest swings,
+# where rest is the level the pin holds outside its slots and swings a list
+# of {low high}. Returns a dict with the PWL points of each pin, the stop
+# time and the list of measured edges.
+# Append a PWL point; a point at the time of the last one must repeat its value
+proc orcap::capgrid::add_point {traceVar time value} {
+    upvar 1 $traceVar trace
+    if {[llength $trace] > 0} {
+        set last_time [lindex $trace end-1]
+        if {$time < $last_time} {
+            error "orcap: PWL point at $time s comes before $last_time s"
+        }
+        if {$time == $last_time} {
+            if {$value != [lindex $trace end]} {
+                error "orcap: PWL steps from [lindex $trace end] to $value at $time s"
+            }
+            return
+        }
+    }
+    lappend trace $time $value
+}
+
+proc orcap::capgrid::schedule {pins slew ramp} {
+    variable hold
+    variable approach
+    variable move
+
+    set time 0.0
+    set points [dict create]
+    set edges {}
+    dict for {pin spec} $pins {
+        set rest [dict get $spec rest]
+        set trace {}
+        add_point trace 0.0 $rest
+        set swing_index 0
+        foreach swing [dict get $spec swings] {
+            lassign $swing low high
+
+            # approach the low level from the rest level
+            if {$low != $rest} {
+                add_point trace $time $rest
+                add_point trace [expr {$time + $move}] $low
+                set time [expr {$time + $move}]
+            }
+            set time [expr {$time + $approach}]
+
+            foreach {edge from to} [list rise $low $high fall $high $low] {
+                set start $time
+                set middle [expr {$start + $ramp / 2.0}]
+                set finish [expr {$start + $ramp}]
+                set stop [expr {$finish + $hold}]
+                add_point trace $start $from
+                add_point trace $middle [expr {($from + $to) / 2.0}]
+                add_point trace $finish $to
+                lappend edges [dict create pin $pin edge $edge slew $slew swing $swing_index \
+                    from $from to $to start $start middle $middle finish $finish stop $stop]
+                set time $stop
+            }
+
+            # back to rest
+            if {$low != $rest} {
+                add_point trace $time $low
+                add_point trace [expr {$time + $move}] $rest
+                set time [expr {$time + $move}]
+            }
+            incr swing_index
+        }
+        dict set points $pin $trace
+    }
+
+    # every pin holds its last level to the end
+    set time [expr {$time + $approach}]
+    dict for {pin trace} $points {
+        add_point trace $time [lindex $trace end]
+        dict set points $pin $trace
+    }
+    return [dict create points $points stop $time edges $edges]
+}
+
+# Linear interpolation of column values at time t; times must be ascending
+proc orcap::capgrid::interpolate {times values t} {
+    set count [llength $times]
+    if {$count == 0} {
+        error "orcap: interpolation on an empty vector"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "orcap: time $t outside the simulated range [lindex $times 0] to [lindex $times end]"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set mid [expr {($low + $high) / 2}]
+        if {[lindex $times $mid] <= $t} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Measure one edge. times, charge (C, into the pin) and voltage are the simulated vectors. Returns a dict with the
+# threshold value (charge to the middle of the edge over the voltage moved
+# by then), the full-swing value and the charges.
+proc orcap::capgrid::measure_edge {times charge voltage edge} {
+    variable settle_fraction
+    variable settle_floor
+    variable dc_window
+
+    set start [dict get $edge start]
+    set middle [dict get $edge middle]
+    set stop [dict get $edge stop]
+    set finish [dict get $edge finish]
+
+    # DC current from the charge slope just before the edge, which ignores
+    # any ringing of the instantaneous current
+    set q0 [interpolate $times $charge $start]
+    set dc [expr {($q0 - [interpolate $times $charge [expr {$start - $dc_window}]]) / $dc_window}]
+    set v0 [interpolate $times $voltage $start]
+
+    set q_middle [expr {[interpolate $times $charge $middle] - $q0 - $dc * ($middle - $start)}]
+    set v_middle [interpolate $times $voltage $middle]
+    set q_stop [expr {[interpolate $times $charge $stop] - $q0 - $dc * ($stop - $start)}]
+    set v_stop [interpolate $times $voltage $stop]
+
+    set check [expr {$stop - ($stop - $finish) / 4.0}]
+    set q_check [expr {[interpolate $times $charge $check] - $q0 - $dc * ($check - $start)}]
+    set drift [expr {abs($q_stop - $q_check)}]
+    set allowed [expr {max($settle_fraction * abs($q_stop), $settle_floor)}]
+
+    set moved_middle [expr {$v_middle - $v0}]
+    set moved_stop [expr {$v_stop - $v0}]
+    if {abs($moved_middle) < 1e-6 || abs($moved_stop) < 1e-6} {
+        error "orcap: [dict get $edge pin] [dict get $edge edge] edge at [format %.4g $start] s did not move the pin"
+    }
+    return [dict create \
+        threshold [expr {$q_middle / $moved_middle}] \
+        full [expr {$q_stop / $moved_stop}] \
+        charge_threshold $q_middle charge_full $q_stop \
+        moved_threshold $moved_middle moved_full $moved_stop \
+        dc $dc drift $drift settled [expr {$drift <= $allowed}]]
+}
+
+# Least and greatest of a list; fails on an empty list or a non-number
+proc orcap::capgrid::range {values} {
+    if {[llength $values] == 0} {
+        error "orcap: range of an empty list"
+    }
+    set least ""
+    set greatest ""
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "orcap: range: '$value' is not a number"
+        }
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+        if {$greatest eq "" || $value > $greatest} {
+            set greatest $value
+        }
+    }
+    return [list $least $greatest]
+}
+
+# Liberty values of one pin from its measured edges. reference is the index
+# of the reference slew, full the index of the full swing.
+proc orcap::capgrid::pin_values {measured reference_slew full_swing} {
+    set rise {}
+    set fall {}
+    set values [dict create]
+    foreach entry $measured {
+        lassign $entry edge result
+        if {![dict get $result settled]} {
+            error "orcap: [dict get $edge pin] [dict get $edge edge] edge (slew [dict get $edge slew], swing [dict get $edge swing]) did not settle: drift [format %.3g [dict get $result drift]] C"
+        }
+        set value [dict get $result threshold]
+        if {[dict get $edge edge] eq "rise"} {
+            lappend rise $value
+        } else {
+            lappend fall $value
+        }
+        if {[dict get $edge slew] == $reference_slew && [dict get $edge swing] == $full_swing} {
+            dict set values [dict get $edge edge]_threshold $value
+            dict set values [dict get $edge edge]_full [dict get $result full]
+        }
+    }
+    foreach key {rise_threshold fall_threshold rise_full fall_full} {
+        if {![dict exists $values $key]} {
+            error "orcap: no $key edge at the reference slew and full swing"
+        }
+    }
+    return [dict create \
+        rise_capacitance [dict get $values rise_threshold] \
+        fall_capacitance [dict get $values fall_threshold] \
+        capacitance [expr {([dict get $values rise_full] + [dict get $values fall_full]) / 2.0}] \
+        capacitance_rise_full [dict get $values rise_full] \
+        capacitance_fall_full [dict get $values fall_full] \
+        rise_capacitance_range [range $rise] \
+        fall_capacitance_range [range $fall]]
+}
+
+proc orcap::capgrid::safe_name {pin} {
+    return [string tolower [string map {[ _ ] _} $pin]]
+}
+
+# Drive sources, integrators and the control block of one session: one
+# transient for each slew, the sources altered between them. specs is a dict
+# pin -> dict rest swings; slews are in ns.
+proc orcap::capgrid::session_parts {specs slews lower upper} {
+    set schedules {}
+    foreach slew $slews {
+        set ramp [ramp_time [expr {$slew * 1e-9}] $lower $upper]
+        lappend schedules [list $slew $ramp [schedule $specs $slew $ramp]]
+    }
+
+    set drives {}
+    set first [lindex $schedules 0 2]
+    foreach pin [dict keys $specs] {
+        set safe [safe_name $pin]
+        lappend drives [orcap::deck::pwl v$safe $safe [dict get $first points $pin]]
+        lappend drives "f$safe q$safe 0 v$safe 1"
+        lappend drives "c$safe q$safe 0 1p"
+        lappend drives "r$safe q$safe 0 1e12"
+    }
+
+    # breakpoints at every ramp corner resolve the edges, so the step limit
+    # only has to follow the slew through the holds
+    set analyses {}
+    set outputs {}
+    set number 0
+    foreach item $schedules {
+        lassign $item slew ramp schedule
+        if {$number > 0} {
+            foreach pin [dict keys $specs] {
+                set values [join [lmap value [dict get $schedule points $pin] {format %.15g $value}] " "]
+                lappend analyses "alter @v[safe_name $pin]\[pwl\] = \[ $values \]"
+            }
+        }
+        set step [expr {$ramp / 10.0}]
+        set limit [expr {max($ramp, 1e-9)}]
+        lappend analyses [format "tran %.4g %.6g 0 %.4g" $step [dict get $schedule stop] $limit]
+        set vectors {}
+        foreach pin [dict keys $specs] {
+            lappend vectors "v([safe_name $pin])" "v(q[safe_name $pin])"
+        }
+        set output slew$number.txt
+        lappend analyses "wrdata $output [join $vectors { }]"
+        lappend analyses "destroy all"
+        lappend outputs $output
+        incr number
+    }
+    return [dict create drives [join $drives "\n"] analyses [join $analyses "\n"] \
+        outputs $outputs schedules $schedules]
+}
+
+# A vector of a wrdata file, by name; ngspice may write names in lower case
+proc orcap::capgrid::column {data name output} {
+    foreach key [list $name [string tolower $name]] {
+        if {[dict exists $data $key]} {
+            return [dict get $data $key]
+        }
+    }
+    error "orcap: $output has no vector $name"
+}
+
+# Measure every edge of a finished session; returns pin -> {{edge result} ...}
+proc orcap::capgrid::measure_session {folder parts} {
+    set results [dict create]
+    foreach item [dict get $parts schedules] output [dict get $parts outputs] {
+        lassign $item slew ramp schedule
+        set data [orcap::deck::read_wrdata [file join $folder $output]]
+        set times [lindex [dict values $data] 0]
+        foreach edge [dict get $schedule edges] {
+            set pin [dict get $edge pin]
+            set voltage [column $data "v([safe_name $pin])" $output]
+            set charge [lmap value [column $data "v(q[safe_name $pin])" $output] {expr {$value * 1e-12}}]
+            dict lappend results $pin [list $edge [measure_edge $times $charge $voltage $edge]]
+        }
+    }
+    return $results
+}

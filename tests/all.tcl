@@ -1,0 +1,111 @@
+# Every test and gate of the project, in order, with its wall time
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set passed 0
+set failed 0
+set steps {}
+
+proc tally {name good bad seconds} {
+    global passed failed steps
+    incr passed $good
+    incr failed $bad
+    lappend steps [list $name $good $bad $seconds]
+    puts [format "== %-28s %3d passed %3d failed %6d s" $name $good $bad $seconds]
+}
+
+# Run a command, echo its output, return {status output seconds}
+proc run {args} {
+    set started [clock seconds]
+    set status [catch {exec {*}$args 2>@1} output]
+    puts $output
+    return [list $status $output [expr {[clock seconds] - $started}]]
+}
+
+# A tcltest file counts its own tests; no summary line is a failure
+proc unit {file} {
+    lassign [run sta -no_init -no_splash -exit $file] status output seconds
+    if {[regexp {Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> good skipped bad]} {
+        if {$status != 0 && $bad == 0} {
+            incr bad
+        }
+        tally [file tail $file] $good [expr {$bad + $skipped}] $seconds
+    } else {
+        tally [file tail $file] 0 1 $seconds
+    }
+}
+
+# A gate prints "NAME: N passed, M failed" as its last summary
+proc gate {name args} {
+    lassign [run {*}$args] status output seconds
+    if {[regexp {:\s+(\d+) passed, (\d+) failed} $output -> good bad]} {
+        if {$status != 0 && $bad == 0} {
+            incr bad
+        }
+        tally $name $good $bad $seconds
+    } else {
+        tally $name 0 1 $seconds
+    }
+}
+
+# A build step passes or fails as one
+proc step {name args} {
+    lassign [run {*}$args] status output seconds
+    tally $name [expr {$status == 0}] [expr {$status != 0}] $seconds
+    return $status
+}
+
+# unit tests
+foreach file [lsort [glob -nocomplain tests/*.test]] {
+    unit $file
+}
+
+# CI sample, written afresh
+set lib build/lib/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib
+set grid build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/grid.csv
+file delete -force $lib $grid
+step extract make extract
+step ci-lib make ci-lib
+
+# accuracy gates
+gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
+gate kit_compare tclsh tests/kit_compare.tcl $lib
+
+# signoff, whole; OPEN is accepted only because every open item is listed
+lassign [run signoff run signoff/orcap.toml] status output seconds
+set last [lindex [split [string trim $output] "\n"] end]
+set signed [expr {$status == 0 && ([string match "SIGNOFF PASS*" $last] || [string match "SIGNOFF OPEN*" $last])}]
+tally signoff $signed [expr {!$signed}] $seconds
+
+# pending list: printed whole, and no accuracy gate may stand on it
+set channel [open signoff/pending r]
+set rows [read $channel]
+close $channel
+puts "== signoff/pending"
+puts [string trim $rows]
+set gates {cap_unseen kit_compare playback dcalc miller_check}
+set named {}
+foreach line [split $rows "\n"] {
+    set key [lindex [regexp -inline {^\S+} $line] 0]
+    if {$key eq "" || [string index $key 0] eq "#"} {
+        continue
+    }
+    foreach gate_name $gates {
+        if {[string first $gate_name $key] >= 0} {
+            lappend named $key
+        }
+    }
+}
+if {[llength $named] > 0} {
+    puts "pending names an accuracy gate: [join $named {, }]"
+}
+tally pending_gates [expr {[llength $named] == 0}] [expr {[llength $named] > 0}] 0
+
+puts ""
+foreach item $steps {
+    lassign $item name good bad seconds
+    puts [format "%-28s %6d s" $name $seconds]
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

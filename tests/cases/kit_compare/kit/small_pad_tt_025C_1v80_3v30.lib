@@ -1,0 +1,40 @@
+/* Written for the kit_compare tests: a kit-like small pad in ff, made-up values */
+library (small_pad_tt_025C_1v80_3v30) {
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  capacitive_load_unit (1, ff) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  slew_derate_from_library : 1 ;
+  nom_process : 1 ;
+  nom_temperature : 25 ;
+  nom_voltage : 1.8 ;
+  voltage_map (VCCD, 1.8) ;
+  voltage_map (VDDIO, 3.3) ;
+  voltage_map (VSSIO, 0) ;
+  operating_conditions (tt_tt_1p80v_x_3p30v_025C) {
+    process : 1 ;
+    temperature : 25 ;
+    voltage : 1.8 ;
+  }
+  default_operating_conditions : tt_tt_1p80v_x_3p30v_025C ;
+  cell (small_pad) {
+    area : 100 ;
+    pin (OUT) {
+      direction : input ;
+      capacitance : 5.0 ;
+    }
+    pin (PAD) {
+      direction : inout ;
+      is_pad : true ;
+      capacitance : 24.0 ;
+      rise_capacitance : 32.0 ;
+    }
+  }
+}

@@ -1,0 +1,75 @@
+# Orcap
+
+Orcap characterises the signal pins of sky130_fd_io pads from our own ngspice runs on the kit's extracted layout. For each pad, pin, state and corner it writes a pin-capacitance datasheet and a Liberty file with `capacitance`, `rise_capacitance`, `fall_capacitance` and their ranges. It is a Tcl package that is sourced in OpenSTA's `sta`, so the library it writes is read and timed where it is used.
+
+```
+sta> source orcap.tcl
+sta> orcap::pad sky130_fd_io__top_gpiov2 -pin PAD -state {oe off} -temp 25
+sta> orcap::liberty -out build/gpiov2_pin_cap.lib
+```
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine with the tools listed below:
+
+```
+make          # every pin of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30 into build/lib/
+make test     # unit tests, the CI sample written afresh, the accuracy gates and signoff
+```
+
+`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist and runs the capacitance grid. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
+
+The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `md5sum` and `signoff`, and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+## Commands
+
+| Command | What it does | What it writes |
+|---|---|---|
+| `orcap::pad CELL -pin P [-state S] [-temp T] [-corner C] [-netlist extracted\|plain] [-kit K]` | Selects pad, pin, state and corner, finds the kit Liberty whose process and voltages match and reads its header, and prepares the netlist. | `build/<corner>/<cell>/netlist.spice` and its `.map` |
+| `orcap::liberty -out F [-pins L] [-jobs N]` | Runs the capacitance grid of every pin (or of `L`) and writes Liberty. | `F`, `build/<corner>/<cell>/grid.csv`, `datasheet.md` |
+
+Both are declared with OpenSTA's `define_cmd_args`, so `help orcap::pad` works in `sta`. An unknown pad, pin, state key or kit, or a corner for which the kit has no Liberty, stops the command before anything is written.
+
+## Method
+
+The netlist is the kit layout extracted by Magic with coupling capacitance and no resistance, flattened by `tcl/netlist.tcl`. ESD NFETs narrower than the model's single bin (W = 5.57 um against 17.5 um) are mapped to W = 17.5 um with the multiplier scaled by W/17.5 and the junction areas and perimeters scaled back by 17.5/W, so that the junctions keep their extracted size. Capacitors in parallel and capacitors to supply nets are merged (exact with ideal supplies), and every device gets a short name with a map file. Substrate nodes that hierarchical extraction leaves floating under the pad-frame overlay are tied to VSSD, which is the substrate net of every other subcell. Every deck sets `rshunt=1e12` because the extraction has floating metal nodes.
+
+Each pin is driven by an ideal ramp at three slews of the kit's input transition index (0.01 ns, 0.76 ns as the reference and 1.5 ns, 20% to 80%) through three swings, once rising and once falling, while the other pins hold the state. A current-controlled source copies the pin current into a 1 pF integrator, so that the charge is integrated by ngspice's own method on its own time points, and the DC current just before the edge is subtracted. The PAD pin swings 0 V to VDDIO, 0 V to VCCD and VDDIO/2 to VDDIO. Other pins swing over their related power rail, its lower half and its upper half. The default state `oe off` is DM = 110, OE_N = 1, INP_DIS = 0 and VTRIP_SEL = 0, because the drive modes 000 and 001 turn the driver off by themselves and would hide OE_N.
+
+| Liberty attribute | Value |
+|---|---|
+| `rise_capacitance` | charge from the start of a rising edge to its 50% point over the voltage moved by then, at 0.76 ns and full swing |
+| `fall_capacitance` | the same on the falling edge |
+| `capacitance` | charge after settling over the swing at 0.76 ns and full swing, mean of both edges |
+| `rise_capacitance_range`, `fall_capacitance_range` | least and greatest 50% value over the nine grid points of that edge |
+
+One ngspice process loads the models and the netlist once per session (about 85 s for the extracted gpiov2) and runs one transient per slew, with the sources altered between them. The PAD pin has a session of its own and the core-side pins share the others, each pin switching in its own time slot. A session whose deck is unchanged (the deck carries the netlist's checksum) is reused, like make. Any ngspice error, failed measurement, aborted analysis or missing output fails the command, and no value is ever defaulted.
+
+The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom_voltage`) are the kit's, and only the temperature in `operating_conditions` and `nom_temperature` is ours. Pin directions, functions, `three_state`, related power pins, `pg_pin` groups and bus types are read from the kit Liberty. No table and no number is copied from it, and the cell area comes from the kit LEF.
+
+## Tests and gates
+
+`make test` prints every step with its wall time and ends with `N passed, N failed`, followed by the pending list.
+
+| Check | Limit | Where |
+|---|---|---|
+| Charge measurement on a linear 1 pF capacitor and a junction diode of known C(V), ranges, interpolation, schedule | 0.5% (capacitor), 1% (diode), exact sign | `tests/capgrid.test` |
+| Netlist preparation, ESD mapping, junction capacitance of one mapped device by hand | 5% | `tests/netlist.test` |
+| Kit Liberty reader | fails on a missing file, a garbled header and a missing attribute | `tests/libread.test` |
+| `orcap::pad` argument and kit errors | writes nothing | `tests/pad.test` |
+| Liberty values at their grid points against independent direct runs, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl` |
+| Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
+| signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
+
+The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping and state table and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries in `signoff/orcap.toml`.
+
+## Budget
+
+Figures on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone).
+
+| Step | Wall time | Run |
+|---|---|---|
+
+## Open items
+
+`signoff/pending` lists every figure not yet met and every pad, pin, corner, format, check and fault of the specification not built yet, each with its reason.
