@@ -96,7 +96,7 @@ First review of the plan
 Second review of the plan
 -------------------------
 
-The revised plan was reviewed again in the same way. The three failing cases below were found.
+The cases below came from a second reading of the plan and the specification. Each was tried with the shortest simulation that shows it where the part exists, and otherwise its rule was written into the pending row of the part that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -110,15 +110,46 @@ The revised plan was reviewed again in the same way. The three failing cases bel
    * - R1
      - The ESD mapping to W = 17.5 um scales m by W/17.5, and ngspice applies m to the junction areas and perimeters as well. At the extracted W = 5.57 um (m = 0.318) about two thirds of the junction capacitance of the ESD NFET was lost.
      - high
-     - ad, as, pd and ps are multiplied by 17.5/W as well, so m times each keeps its extracted value.
-     - ``tests/netlist.test`` (zero-bias drain junction capacitance of a mapped device from ngspice against a hand calculation from the model card) and the independent mapping in ``tests/reference/``.
+     - Fixed. ad, as, pd and ps are multiplied by 17.5/W as well, so m times each keeps its extracted value. The case held: ngspice gave the mapped device 1.32 fF of zero-bias drain junction without the scaling and 4.05 fF with it, against 4.05 fF by hand from the model card.
+     - ``tests/netlist.test`` (the same hand calculation) and the independent mapping in ``tests/reference/``.
    * - R2
      - On a rising PAD edge the 50% window closes at 1.65 V, before the receiver trips at about 1.95 V. The Miller charge would then be near zero in both the product and the reference, and the check could not fail.
      - high
      - The Miller runs integrate from the edge start until the pin current and the receiver have settled, in the product and in the reference. The 50% window is kept for rise_capacitance and fall_capacitance only.
-     - ``tests/miller.tcl``. Not built yet, rule and case listed in ``signoff/pending``.
+     - ``tests/miller.tcl``. Not built yet, rule and case in the ``stage:miller_part`` row of ``signoff/pending``.
    * - R3
      - While the receiver snaps through its hysteresis, the true linearised circuit has a right-half-plane pole. A stability test that requires every reduced model to lie in the closed left half-plane rejects correct tuples there.
      - medium
      - The right-half-plane poles of each reduced model are compared with those of its full local model, and only poles added by the reduction are rejected. Stability is required at settled tuples.
-     - The stability check in ``orcap::tpwl`` and ``tests/playback.tcl``. Not built yet, rule and case listed in ``signoff/pending``.
+     - The stability check in ``orcap::tpwl`` and ``tests/playback.tcl``. Not built yet, rule and case in the ``stage:trajectory_tpwl`` row of ``signoff/pending``.
+
+Changes found while building the first stage
+---------------------------------------------
+
+These came up in the first runs on the extracted gpiov2 and changed the netlist or the measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - Magic's hierarchical extraction leaves the substrate under the pad-frame overlay as a node of its own with only capacitors on it (66 fF from PAD, 11 fF from ANALOG_EN), so those capacitors were in series with a floating node.
+     - medium
+     - Nodes named VSUBS that no port reaches are tied to VSSD, the net that every other subcell's VSUBS port is connected to. The reference decks do the same with their own code.
+     - ``tests/netlist.test`` (VSUBS tie) and ``tests/cap_unseen.tcl``.
+   * - C2
+     - With the trapezoidal method the pin current rang at about 2 mA between the ideal source and the pad capacitance, and a DC current read from one sample before the edge put up to 8 pC of error into a 4 ns hold.
+     - high
+     - The decks use Gear integration, and the DC current is taken from the charge slope over 0.2 ns.
+     - ``tests/capgrid.test`` (1 pF within 0.5% at every grid point).
+   * - C3
+     - A CMOS input left at mid-rail by a half-swing grid point draws crowbar current, so its charge less the DC current before the edge never settles.
+     - high
+     - The DC current before the edge is taken out up to the middle of the ramp and the DC current at the new level after it. Any drift left over the last quarter of the hold still fails the run.
+     - ``tests/capgrid.test`` (DC current that starts with the edge, and the settle limit on both sides).
+

@@ -1,5 +1,5 @@
 # C-only extraction of one kit pad layout into build/
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/extract.tcl
+# Run by orcap::extract as magic -dnull -noconsole -rcfile <kit magicrc> scripts/extract.tcl
 # with ORCAP_CELL and ORCAP_EXTRACT_DIR set.
 
 set cell $::env(ORCAP_CELL)
@@ -27,6 +27,7 @@ ext2spice rthresh 0
 ext2spice hierarchy on
 ext2spice subcircuit top on
 ext2spice format ngspice
-ext2spice -p $outdir -o [file join $outdir $cell.spice] $cell
+ext2spice -p $outdir -o [file join $outdir $cell.spice.tmp] $cell
+file rename -force [file join $outdir $cell.spice.tmp] [file join $outdir $cell.spice]
 
 quit -noprompt

@@ -4,12 +4,13 @@
 # rising and once falling, at each slew. A current-controlled source copies
 # the pin current into a 1 pF integrator, so that the charge is integrated by
 # ngspice's own method on its own time points. The pin's charge is read from
-# the edge start, less the DC current just before the edge.
+# the edge start, less the DC current just before the edge and, past the
+# middle of the ramp, the DC current at the new level.
 
 namespace eval orcap::capgrid {
     # settling after every edge and before every measured edge (s)
-    variable hold 4e-9
-    variable approach 2e-9
+    variable hold 10e-9
+    variable approach 4e-9
     variable move 0.2e-9
     # charge drift allowed over the last quarter of a hold
     variable settle_fraction 0.005
@@ -63,13 +64,14 @@ proc orcap::capgrid::schedule {pins slew ramp} {
         set rest [dict get $spec rest]
         set trace {}
         add_point trace 0.0 $rest
+        set level $rest
         set swing_index 0
         foreach swing [dict get $spec swings] {
             lassign $swing low high
 
-            # approach the low level from the rest level
-            if {$low != $rest} {
-                add_point trace $time $rest
+            # approach the low level of this swing from where the pin is
+            if {$low != $level} {
+                add_point trace $time $level
                 add_point trace [expr {$time + $move}] $low
                 set time [expr {$time + $move}]
             }
@@ -87,14 +89,15 @@ proc orcap::capgrid::schedule {pins slew ramp} {
                     from $from to $to start $start middle $middle finish $finish stop $stop]
                 set time $stop
             }
-
-            # back to rest
-            if {$low != $rest} {
-                add_point trace $time $low
-                add_point trace [expr {$time + $move}] $rest
-                set time [expr {$time + $move}]
-            }
+            set level $low
             incr swing_index
+        }
+
+        # back to rest, and settled before the next pin moves
+        if {$level != $rest} {
+            add_point trace $time $level
+            add_point trace [expr {$time + $move}] $rest
+            set time [expr {$time + $move + $approach}]
         }
         dict set points $pin $trace
     }
@@ -150,19 +153,26 @@ proc orcap::capgrid::measure_edge {times charge voltage edge} {
     set stop [dict get $edge stop]
     set finish [dict get $edge finish]
 
-    # DC current from the charge slope just before the edge, which ignores
-    # any ringing of the instantaneous current
+    # DC currents from the charge slope over a short window, which ignores
+    # any ringing of the instantaneous current. The current just before the
+    # edge is taken out up to the middle of the ramp and the current at the
+    # new level after it, because an input left near mid-rail draws
+    # crowbar current that is conduction, not charge.
     set q0 [interpolate $times $charge $start]
     set dc [expr {($q0 - [interpolate $times $charge [expr {$start - $dc_window}]]) / $dc_window}]
+    set q_end [interpolate $times $charge $stop]
+    set dc_after [expr {($q_end - [interpolate $times $charge [expr {$stop - $dc_window}]]) / $dc_window}]
     set v0 [interpolate $times $voltage $start]
 
     set q_middle [expr {[interpolate $times $charge $middle] - $q0 - $dc * ($middle - $start)}]
     set v_middle [interpolate $times $voltage $middle]
-    set q_stop [expr {[interpolate $times $charge $stop] - $q0 - $dc * ($stop - $start)}]
+    set q_stop [expr {$q_end - $q0 - $dc * ($middle - $start) - $dc_after * ($stop - $middle)}]
     set v_stop [interpolate $times $voltage $stop]
 
+    # settled when the corrected charge no longer moves over the last
+    # quarter of the hold
     set check [expr {$stop - ($stop - $finish) / 4.0}]
-    set q_check [expr {[interpolate $times $charge $check] - $q0 - $dc * ($check - $start)}]
+    set q_check [expr {[interpolate $times $charge $check] - $q0 - $dc * ($middle - $start) - $dc_after * ($check - $middle)}]
     set drift [expr {abs($q_stop - $q_check)}]
     set allowed [expr {max($settle_fraction * abs($q_stop), $settle_floor)}]
 
@@ -176,7 +186,7 @@ proc orcap::capgrid::measure_edge {times charge voltage edge} {
         full [expr {$q_stop / $moved_stop}] \
         charge_threshold $q_middle charge_full $q_stop \
         moved_threshold $moved_middle moved_full $moved_stop \
-        dc $dc drift $drift settled [expr {$drift <= $allowed}]]
+        dc $dc dc_after $dc_after drift $drift settled [expr {$drift <= $allowed}]]
 }
 
 # Least and greatest of a list; fails on an empty list or a non-number

@@ -415,21 +415,40 @@ test measure-leak {DC leak is subtracted from the step charge} -body {
 
 # Drift over the last quarter of the hold that is the given fraction of
 # the allowed one: drift = k * settle_fraction * (C V + drift)
-proc drift_rate {fraction} {
-    set allowed [expr {$fraction * $::orcap::capgrid::settle_fraction}]
-    set drift [expr {$allowed * 1.8e-12 / (1.0 - $allowed)}]
-    return [expr {$drift / 1e-9}]
+# A tail that is still moving over the last quarter of the hold (9 to
+# 9.8 ns) and flat over the DC window at its end, worth fraction times the
+# allowed drift of a 1.8 pC step
+proc tail {fraction} {
+    set allowed [expr {$fraction * $::orcap::capgrid::settle_fraction * 1.8e-12}]
+    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 9e-9 9.8e-9 10e-9}
+    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
+    set charge {}
+    foreach t $times v $voltage {
+        lappend charge [expr {1e-12 * $v + $allowed * min(1.0, max(0.0, ($t - 9e-9) / 0.8e-9))}]
+    }
+    return [list $times $charge $voltage]
 }
 
-test measure-settle-inside {drift just inside settle_fraction settles} -body {
-    lassign [synthetic 1e-12 0.0 [drift_rate 0.98]] times charge voltage
+test measure-settle-inside {tail just inside settle_fraction settles} -body {
+    lassign [tail 0.98] times charge voltage
     dict get [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge] settled
 } -result 1
 
-test measure-settle-outside {drift just outside settle_fraction does not settle} -body {
-    lassign [synthetic 1e-12 0.0 [drift_rate 1.02]] times charge voltage
+test measure-settle-outside {tail just outside settle_fraction does not settle} -body {
+    lassign [tail 1.02] times charge voltage
     dict get [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge] settled
 } -result 0
+
+test measure-dc-after {a DC current that starts with the edge is conduction, not charge} -body {
+    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 9e-9 10e-9 12e-9}
+    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
+    set charge {}
+    foreach t $times v $voltage {
+        lappend charge [expr {1e-12 * $v + 3e-6 * max(0.0, $t - 5.5e-9)}]
+    }
+    set result [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge]
+    list [format %.6e [dict get $result full]] [dict get $result settled] [format %.3e [dict get $result dc_after]]
+} -result {1.000000e-12 1 3.000e-06}
 
 test measure-still-pin {edge that does not move the pin fails} -body {
     lassign [synthetic 1e-12 0.0 0.0] times charge voltage

@@ -287,12 +287,12 @@ proc reference::prepare_netlist {raw target} {
 
 # Deck
 
-proc reference::node {pin} {
+proc reference::node_name {pin} {
     string map {[ _ ] ""} $pin
 }
 
-proc reference::source {pin} {
-    return "V[node $pin]"
+proc reference::source_name {pin} {
+    return "V[node_name $pin]"
 }
 
 proc reference::state_voltage {pin} {
@@ -352,7 +352,7 @@ proc reference::run_block {index point driven} {
     set ramp [expr {$slew * 1e-9 / 0.6}]
     set middle [expr {$settle + $ramp / 2.0}]
     set stop [expr {$settle + $ramp + $hold}]
-    set probe [string tolower [source $pin]]
+    set probe [string tolower [source_name $pin]]
 
     set lines {}
     foreach other $driven {
@@ -361,7 +361,7 @@ proc reference::run_block {index point driven} {
         } else {
             set wave [constant_wave [state_voltage $other]]
         }
-        lappend lines "alter @[string tolower [source $other]]\[pwl\] = \[ [join $wave] \]"
+        lappend lines "alter @[string tolower [source_name $other]]\[pwl\] = \[ [join $wave] \]"
     }
     lappend lines "tran 1p [seconds $stop] 0 [seconds $max_step]"
     lappend lines "meas tran idc find i($probe) at=[seconds $settle]"
@@ -369,7 +369,7 @@ proc reference::run_block {index point driven} {
     lappend lines "meas tran qend integ i($probe) from=[seconds $settle] to=[seconds $stop]"
     lappend lines "let tend = time\[length(time)-1\]"
     lappend lines "echo \"$marker $index \$&idc \$&qmid \$&qend \$&tend\""
-    lappend lines "shell date +%s.%N >> clock.txt"
+    lappend lines "shell date +%s.%N | tee -a clock.txt"
     lappend lines "destroy all"
     return [join $lines \n]
 }
@@ -395,19 +395,19 @@ proc reference::deck {title ports points netlist} {
     set nodes {}
     foreach port $ports {
         if {$port in $open_pins} {
-            lappend nodes "open_[node $port]"
+            lappend nodes "open_[node_name $port]"
             continue
         }
-        lappend nodes [node $port]
+        lappend nodes [node_name $port]
         if {[dict exists $supplies $port]} {
-            lappend supply_lines "[source $port] [node $port] 0 [dict get $supplies $port]"
+            lappend supply_lines "[source_name $port] [node_name $port] 0 [dict get $supplies $port]"
             continue
         }
         set level [state_voltage $port]
         if {$port in $driven} {
-            set line "[source $port] [node $port] 0 pwl([join [constant_wave $level]])"
+            set line "[source_name $port] [node_name $port] 0 pwl([join [constant_wave $level]])"
         } else {
-            set line "[source $port] [node $port] 0 [volts $level]"
+            set line "[source_name $port] [node_name $port] 0 [volts $level]"
         }
         switch -glob -- $port {
             PAD {lappend pad_lines $line}
@@ -424,7 +424,7 @@ proc reference::deck {title ports points netlist} {
     lappend text "* supplies" {*}$supply_lines "" "* control pins" {*}$control_lines ""
     lappend text "* analog buses" {*}$bus_lines "" "* pad drive" {*}$pad_lines ""
     lappend text "Xpad [join $nodes] $cell" ""
-    lappend text ".control" "set num_threads=1" "shell date +%s.%N >> clock.txt"
+    lappend text ".control" "set num_threads=1" "shell date +%s.%N | tee -a clock.txt"
     set index 0
     foreach point $points {
         lappend text [run_block $index $point $driven]
@@ -458,17 +458,9 @@ proc reference::check_point {point} {
 proc reference::parse_log {log count} {
     variable marker
     set results [dict create]
-    set elapsed {}
     set done 0
     set problems {}
     foreach line [split $log \n] {
-        if {[regexp {^Total elapsed time \(seconds\) = +(\S+)} $line -> seconds]} {
-            if {![string is double -strict $seconds]} {
-                lappend problems "unparsed elapsed time: $line"
-            }
-            lappend elapsed $seconds
-            continue
-        }
         if {[regexp -nocase {error|fail|timestep too small|abort|interrupted|singular|no convergence|not found|can't find} $line]} {
             lappend problems $line
             continue
@@ -510,10 +502,34 @@ proc reference::parse_log {log count} {
             error "reference: ngspice log has no result for point $index"
         }
     }
-    if {[dict size $results] != $count || [llength $elapsed] != $count + 1} {
-        error "reference: ngspice log has [dict size $results] results and [llength $elapsed] elapsed times for $count points"
+    if {[dict size $results] != $count} {
+        error "reference: ngspice log has [dict size $results] results for $count points"
     }
-    return [list $results $elapsed]
+    return $results
+}
+
+# Wall time of the session's load and of each edge, from the stamps that the
+# deck writes after the load and after every edge.
+proc reference::read_clock {path start count} {
+    if {![file isfile $path]} {
+        error "reference: $path is missing"
+    }
+    set channel [open $path r]
+    set stamps [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $stamps] != $count + 1} {
+        error "reference: $path has [llength $stamps] time stamps for $count points"
+    }
+    set previous [expr {$start / 1000.0}]
+    set spans {}
+    foreach stamp $stamps {
+        if {![string is double -strict $stamp]} {
+            error "reference: $path has an unparsed time stamp \"$stamp\""
+        }
+        lappend spans [expr {$stamp - $previous}]
+        set previous $stamp
+    }
+    return $spans
 }
 
 proc reference::evaluate {point numbers} {
@@ -568,23 +584,26 @@ proc reference::start_session {name points ports netlist} {
     set env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set pipe [open |[list ngspice -n -b $name.sp 2>@1] r]
+    set pipe [open |[list ngspice -n -b $name.sp < /dev/null 2>@1] r]
     cd $here
     fconfigure $pipe -blocking 0 -buffering line
     set log [open [file join $folder $name.log] w]
-    dict set sessions $name [dict create points $points pipe $pipe log $log text "" \
+    variable logs
+    set logs($name) ""
+    dict set sessions $name [dict create points $points pipe $pipe log $log \
         start [clock milliseconds] folder $folder]
     fileevent $pipe readable [list reference::collect $name]
 }
 
 proc reference::collect {name} {
     variable sessions
+    variable logs
     variable finished
     set pipe [dict get $sessions $name pipe]
     set chunk [read $pipe]
     if {$chunk ne ""} {
         puts -nonewline [dict get $sessions $name log] $chunk
-        dict append sessions $name text $chunk
+        append logs($name) $chunk
     }
     if {![eof $pipe]} {
         return
@@ -681,18 +700,16 @@ proc reference::measure {points args} {
             if {[dict get $session status] ne "ok"} {
                 error [dict get $session status]
             }
-            lassign [parse_log [dict get $session text] [llength $group]] numbers elapsed
+            set numbers [parse_log $reference::logs($finished) [llength $group]]
             set index 0
             foreach point $group {
                 dict set results $point [evaluate $point [dict get $numbers $index]]
                 incr index
             }
-            set edges {}
-            foreach earlier [lrange $elapsed 0 end-1] later [lrange $elapsed 1 end] {
-                lappend edges [expr {$later - $earlier}]
-            }
-            lappend timing [dict create session $finished points [llength $group] \
-                wall [dict get $session wall] load [lindex $elapsed 0] edges $edges]
+            set spans [read_clock [file join [dict get $session folder] clock.txt] \
+                [dict get $session start] [llength $group]]
+            lappend timing [dict create session $finished points $group \
+                wall [dict get $session wall] load [lindex $spans 0] edges [lrange $spans 1 end]]
         } message]} {
             lappend failures "$finished ([dict get $session folder]): $message"
         }
