@@ -10,7 +10,7 @@
 namespace eval orcap::capgrid {
     # settling after every edge and before every measured edge (s)
     variable hold 10e-9
-    variable approach 4e-9
+    variable approach 10e-9
     variable move 0.2e-9
     # charge drift allowed over the last quarter of a hold
     variable settle_fraction 0.005
@@ -69,13 +69,16 @@ proc orcap::capgrid::schedule {pins slew ramp} {
         foreach swing [dict get $spec swings] {
             lassign $swing low high
 
-            # approach the low level of this swing from where the pin is
-            if {$low != $level} {
-                add_point trace $time $level
-                add_point trace [expr {$time + $move}] $low
-                set time [expr {$time + $move}]
-            }
-            set time [expr {$time + $approach}]
+            # One unmeasured cycle through the swing first, so that a pin with
+            # hysteresis (the PAD receiver trips near 1.95 V rising and lower
+            # falling) starts the measured edges in the state that a steady
+            # toggle between these two levels keeps it in.
+            add_point trace $time $level
+            add_point trace [expr {$time + $move}] $high
+            set time [expr {$time + $move + $approach}]
+            add_point trace $time $high
+            add_point trace [expr {$time + $move}] $low
+            set time [expr {$time + $move + $approach}]
 
             foreach {edge from to} [list rise $low $high fall $high $low] {
                 set start $time

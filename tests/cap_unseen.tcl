@@ -48,7 +48,7 @@ proc cap_unseen::point_name {point} {
     return "$slew ns swing $swing"
 }
 
-# Slews are keys in their shortest form, so that 0.760 and 0.76 meet.
+# Slews are keyed in their shortest form, so that 0.760 and 0.76 meet.
 proc cap_unseen::slew_key {slew} {
     if {![string is double -strict $slew] || $slew <= 0} {
         error "cap_unseen: slew \"$slew\" must be a positive number of ns"
@@ -119,8 +119,7 @@ proc cap_unseen::read_grid {path} {
     return $grid
 }
 
-# Pins with a capacitance, each with capacitance, rise, fall, rise_range and
-# fall_range in pF where the Liberty gives them.
+# Pins with a capacitance, in pF
 proc cap_unseen::read_liberty {path} {
     variable cell
     if {![file isfile $path] || ![file readable $path]} {
@@ -191,7 +190,7 @@ proc cap_unseen::range_attributes {path} {
     return $result
 }
 
-# Grid points of one pin and edge, all nine of them.
+# Full grid of one edge
 proc cap_unseen::edge_grid {grid pin edge} {
     variable grid_slews
     variable grid_swings
@@ -220,7 +219,7 @@ proc cap_unseen::edge_grid {grid pin edge} {
     return $points
 }
 
-# The least and the greatest threshold value, first found on a tie.
+# Range ends, first on a tie
 proc cap_unseen::extremes {points} {
     set least ""
     set greatest ""
@@ -239,7 +238,7 @@ proc cap_unseen::extremes {points} {
     return [list $least $greatest]
 }
 
-# Grid points to run directly for one pin, each with both edges.
+# Points of one pin, both edges each
 proc cap_unseen::pin_plan {grid pin} {
     variable reference_point
     set plan [dict create reference $reference_point]
@@ -274,7 +273,7 @@ proc cap_unseen::compare {liberty direct} {
         pass [expr {abs($error) <= $limit}]
 }
 
-# The comparison nearest its limit, the first on a tie.
+# Nearest its limit, first on a tie
 proc cap_unseen::worst {comparisons} {
     if {[llength $comparisons] == 0} {
         error "cap_unseen: worst needs at least one comparison"
@@ -296,8 +295,7 @@ proc cap_unseen::sign {value} {
     expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}
 }
 
-# Each point is a dict of label, rise and fall (direct) and project_rise and
-# project_fall. A point counts where the direct asymmetry passes the limit.
+# Sign of rise against fall
 proc cap_unseen::sign_check {points} {
     variable asymmetry_limit
     set counted 0

@@ -317,14 +317,21 @@ proc rest_high {} {
     orcap::capgrid::schedule {PIN {rest 1 swings {{0 1.8}}}} 0.76 [expr {0.76e-9 / 0.6}]
 }
 
-test schedule-approach {a pin resting at 1 is brought to 0 before its first edge} -body {
+test schedule-approach {a pin resting at 1 goes once through its swing, then waits at 0 before its first edge} -body {
     set schedule [rest_high]
     set trace [dict get $schedule points PIN]
     set first [lindex [dict get $schedule edges] 0]
-    list [lrange $trace 0 1] \
-        [format %.3f [trace_value $trace [expr {[dict get $first start] / 2.0}]]] \
-        [format %.3f [trace_value $trace [dict get $first start]]]
-} -result {{0.0 1} 0.000 0.000}
+    set start [dict get $first start]
+    set before {}
+    foreach {time value} $trace {
+        if {$time < $start} {
+            lappend before $value
+        }
+    }
+    list [lrange $trace 0 1] [tcl::mathfunc::max {*}$before] \
+        [format %.3f [trace_value $trace [expr {$start - $::orcap::capgrid::approach / 2.0}]]] \
+        [format %.3f [trace_value $trace $start]]
+} -result {{0.0 1} 1.8 0.000 0.000}
 
 test schedule-increasing {PWL times of a pin resting high strictly increase} -body {
     set specs [dict create PIN [dict create rest 1.8 swings [dict get $grid_specs PIN swings]]]

@@ -6,9 +6,10 @@ namespace eval reference {
     variable cell sky130_fd_io__top_gpiov2
 
     # timing of the edges, in seconds
-    variable settle 2e-9
-    variable hold 4e-9
-    variable max_step 10e-12
+    variable move 0.2e-9
+    variable settle 10e-9
+    variable hold 10e-9
+    variable max_step 50e-12
     variable ramp_segments 20
 
     variable workers 2
@@ -22,7 +23,9 @@ namespace eval reference {
     # Pad state: driver off, input path on. The kit Liberty gives PAD
     # three_state "OE_N", so OE_N high turns the driver off. The kit Verilog
     # model makes the pad tristate for DM 000 and 001 whatever OE_N is, so DM
-    # is set to 110 (strong) to leave OE_N in charge.
+    # is set to 110 (strong) to leave OE_N in charge. The enables and HLD_H_N
+    # are high so that the model's power-good and enable terms hold, and the
+    # analog mux is off. A 1 is the voltage of the pin's related_power_pin.
     variable state {
         ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0
         ENABLE_VDDA_H 1 ENABLE_VSWITCH_H 1 ENABLE_VDDIO 1
@@ -88,7 +91,7 @@ proc reference::model_library {} {
     return $path
 }
 
-# Rail voltage of every signal pin, from its related_power_pin in the kit Liberty.
+# Rails from the kit Liberty
 proc reference::rail_voltages {} {
     variable rails
     variable supplies
@@ -226,7 +229,7 @@ proc reference::widen_esd {words} {
     return $result
 }
 
-# Writes the repaired netlist and returns the pad's ports in extraction order.
+# Repaired netlist, ports in extraction order
 proc reference::prepare_netlist {raw target} {
     variable cell
     variable esd_model
@@ -239,6 +242,10 @@ proc reference::prepare_netlist {raw target} {
     set tied 0
     set output {}
     foreach line $lines {
+        if {[string index $line 0] eq "*"} {
+            lappend output $line
+            continue
+        }
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
@@ -280,7 +287,6 @@ proc reference::prepare_netlist {raw target} {
     }
     set channel [open $target w]
     puts $channel [join $output \n]
-    puts $channel ".end"
     close $channel
     return $ports
 }
@@ -311,30 +317,42 @@ proc reference::seconds {value} {
     format %.9e $value
 }
 
-# Edge waveform: start level through the settle time, then the 0-100% ramp
-# in equal segments, then the end level through the hold.
-proc reference::edge_times {slew} {
+# Pair waveform: from the DC operating point at the swing's low level the pin
+# goes once through the swing and settles, then the measured rising edge, a
+# hold, the measured falling edge and a hold. The unmeasured cycle leaves a
+# pin with hysteresis (the PAD receiver) in the state that a steady toggle
+# between the two levels keeps it in.
+proc reference::pair_times {slew} {
+    variable move
     variable settle
     variable hold
-    variable ramp_segments
     set ramp [expr {$slew * 1e-9 / 0.6}]
-    set times [list 0.0 $settle]
-    for {set k 1} {$k <= $ramp_segments} {incr k} {
-        lappend times [expr {$settle + $ramp * $k / $ramp_segments}]
-    }
-    lappend times [expr {$settle + $ramp + $hold}]
-    return $times
+    set rise [expr {2.0 * ($move + $settle)}]
+    set fall [expr {$rise + $ramp + $hold}]
+    set stop [expr {$fall + $ramp + $hold}]
+    return [list $ramp $rise $fall $stop]
 }
 
-proc reference::edge_wave {slew from to} {
+proc reference::ramp_points {start ramp from to} {
     variable ramp_segments
     set pairs {}
-    set index 0
-    foreach time [edge_times $slew] {
-        set fraction [expr {min(1.0, max(0.0, ($index - 1.0) / $ramp_segments))}]
-        lappend pairs [seconds $time] [volts [expr {$from + ($to - $from) * $fraction}]]
-        incr index
+    for {set k 0} {$k <= $ramp_segments} {incr k} {
+        lappend pairs [seconds [expr {$start + $ramp * $k / $ramp_segments}]] \
+            [volts [expr {$from + ($to - $from) * double($k) / $ramp_segments}]]
     }
+    return $pairs
+}
+
+proc reference::pair_wave {slew low high} {
+    variable move
+    variable settle
+    lassign [pair_times $slew] ramp rise fall stop
+    set pairs [list 0 [volts $low] [seconds $move] [volts $high] \
+        [seconds [expr {$move + $settle}]] [volts $high] \
+        [seconds [expr {2.0 * $move + $settle}]] [volts $low]]
+    lappend pairs {*}[ramp_points $rise $ramp $low $high]
+    lappend pairs {*}[ramp_points $fall $ramp $high $low]
+    lappend pairs [seconds $stop] [volts $low]
     return $pairs
 }
 
@@ -342,39 +360,40 @@ proc reference::constant_wave {level} {
     list 0 [volts $level] 1 [volts $level]
 }
 
-proc reference::run_block {index point driven} {
-    variable settle
-    variable hold
+proc reference::run_block {index pair driven} {
     variable max_step
     variable marker
-    lassign $point pin edge slew swing
-    lassign [levels $pin $edge $swing] from to
-    set ramp [expr {$slew * 1e-9 / 0.6}]
-    set middle [expr {$settle + $ramp / 2.0}]
-    set stop [expr {$settle + $ramp + $hold}]
+    lassign $pair pin slew swing
+    lassign [swing $pin $swing] low high
+    lassign [pair_times $slew] ramp rise fall stop
     set probe [string tolower [source_name $pin]]
 
     set lines {}
     foreach other $driven {
         if {$other eq $pin} {
-            set wave [edge_wave $slew $from $to]
+            set wave [pair_wave $slew $low $high]
         } else {
             set wave [constant_wave [state_voltage $other]]
         }
         lappend lines "alter @[string tolower [source_name $other]]\[pwl\] = \[ [join $wave] \]"
     }
     lappend lines "tran 1p [seconds $stop] 0 [seconds $max_step]"
-    lappend lines "meas tran idc find i($probe) at=[seconds $settle]"
-    lappend lines "meas tran qmid integ i($probe) from=[seconds $settle] to=[seconds $middle]"
-    lappend lines "meas tran qend integ i($probe) from=[seconds $settle] to=[seconds $stop]"
+    set names {}
+    foreach {edge start end} [list r $rise $fall f $fall $stop] {
+        set middle [expr {$start + $ramp / 2.0}]
+        lappend lines "meas tran idc$edge find i($probe) at=[seconds $start]"
+        lappend lines "meas tran qmid$edge integ i($probe) from=[seconds $start] to=[seconds $middle]"
+        lappend lines "meas tran qend$edge integ i($probe) from=[seconds $start] to=[seconds $end]"
+        lappend names "\$&idc$edge" "\$&qmid$edge" "\$&qend$edge"
+    }
     lappend lines "let tend = time\[length(time)-1\]"
-    lappend lines "echo \"$marker $index \$&idc \$&qmid \$&qend \$&tend\""
+    lappend lines "echo \"$marker $index [join $names { }] \$&tend\""
     lappend lines "shell date +%s.%N | tee -a clock.txt"
     lappend lines "destroy all"
     return [join $lines \n]
 }
 
-proc reference::deck {title ports points netlist} {
+proc reference::deck {title ports points netlist checksum} {
     variable supplies
     variable open_pins
     variable cell
@@ -417,7 +436,7 @@ proc reference::deck {title ports points netlist} {
     }
 
     set text [list "* $title"]
-    lappend text ".lib \"[model_library]\" tt" ".include \"$netlist\"" ""
+    lappend text ".lib \"[model_library]\" tt" ".include \"$netlist\"" "* netlist md5 $checksum" ""
     lappend text ".option scale=1e-6 rshunt=1e12 klu" \
         "* Gear integration: trapezoidal rings between the ideal source and the pad capacitance." \
         ".option method=gear" ".temp 25" ""
@@ -460,20 +479,24 @@ proc reference::parse_log {log count} {
     set results [dict create]
     set done 0
     set problems {}
-    foreach line [split $log \n] {
+    # Progress lines end in a carriage return, so a result can follow one on
+    # the same line; it is read from its marker on.
+    foreach line [split $log "\r\n"] {
         if {[regexp -nocase {error|fail|timestep too small|abort|interrupted|singular|no convergence|not found|can't find} $line]} {
             lappend problems $line
             continue
         }
-        if {[string first $marker $line] < 0} {
+        set start [string first $marker $line]
+        if {$start < 0} {
             continue
         }
+        set line [string trim [string range $line $start end]]
         if {$line eq "$marker done"} {
             set done 1
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 6 || [lindex $fields 0] ne $marker
+        if {[llength $fields] != 9 || [lindex $fields 0] ne $marker
                 || ![string is integer -strict [lindex $fields 1]]} {
             lappend problems "unparsed result line: $line"
             continue
@@ -508,8 +531,7 @@ proc reference::parse_log {log count} {
     return $results
 }
 
-# Wall time of the session's load and of each edge, from the stamps that the
-# deck writes after the load and after every edge.
+# Load and edge wall times
 proc reference::read_clock {path start count} {
     if {![file isfile $path]} {
         error "reference: $path is missing"
@@ -532,30 +554,41 @@ proc reference::read_clock {path start count} {
     return $spans
 }
 
-proc reference::evaluate {point numbers} {
-    variable settle
-    variable hold
-    lassign $point pin edge slew swing
-    lassign [levels $pin $edge $swing] from to
-    lassign $numbers dc charge_middle charge_end last
-    set ramp [expr {$slew * 1e-9 / 0.6}]
-    set stop [expr {$settle + $ramp + $hold}]
+proc reference::evaluate {pair numbers} {
+    lassign $pair pin slew swing
+    lassign [swing $pin $swing] low high
+    lassign [pair_times $slew] ramp rise fall stop
+    set last [lindex $numbers end]
     if {abs($last - $stop) > 1e-4 * $stop} {
-        error "reference: point \"$point\" stopped at $last s instead of $stop s"
+        error "reference: pair \"$pair\" stopped at $last s instead of $stop s"
     }
 
     # The source current is positive into its + terminal, so the pin takes
-    # the negative of its integral.
-    set middle [expr {-($charge_middle - $dc * $ramp / 2.0)}]
-    set full [expr {-($charge_end - $dc * ($ramp + $hold))}]
-    set step [expr {$to - $from}]
-    set threshold [expr {$middle / ($step / 2.0)}]
-    set total [expr {$full / $step}]
-    if {$threshold <= 0 || $total <= 0} {
-        error "reference: point \"$point\" gives a capacitance that is not positive (threshold $threshold F, full $total F)"
+    # the negative of its integral. Full values are only compared at full
+    # swing, where the DC current is the same at the start and the end.
+    set result [dict create]
+    foreach edge {rise fall} offset {0 3} start [list $rise $fall] end [list $fall $stop] {
+        lassign [lrange $numbers $offset [expr {$offset + 2}]] dc charge_middle charge_end
+        if {$edge eq "rise"} {
+            set step [expr {$high - $low}]
+            set from $low
+            set to $high
+        } else {
+            set step [expr {$low - $high}]
+            set from $high
+            set to $low
+        }
+        set middle [expr {-($charge_middle - $dc * $ramp / 2.0)}]
+        set full [expr {-($charge_end - $dc * ($end - $start))}]
+        set threshold [expr {$middle / ($step / 2.0)}]
+        set total [expr {$full / $step}]
+        if {$threshold <= 0 || $total <= 0} {
+            error "reference: $edge edge of \"$pair\" gives a capacitance that is not positive (threshold $threshold F, full $total F)"
+        }
+        dict set result $edge [dict create threshold $threshold full $total from $from to $to dc $dc \
+            charge_middle $middle charge_full $full]
     }
-    dict create threshold $threshold full $total from $from to $to dc $dc \
-        charge_middle $middle charge_full $full
+    return $result
 }
 
 proc reference::groups {points count} {
@@ -570,15 +603,31 @@ proc reference::groups {points count} {
 proc reference::start_session {name points ports netlist} {
     variable root
     variable sessions
+    variable logs
     global env
 
     set folder [file join $root build reference $name]
+    set checksum [lindex [exec md5sum $netlist] 0]
+    set text [deck "$name: direct pin capacitance of the gpiov2 pad" $ports $points gpiov2.spice $checksum]
+    set deck [file join $folder $name.sp]
+
+    # a finished session with the same deck is reused, like make
+    if {[reusable $folder $name $text]} {
+        set channel [open [file join $folder $name.log] r]
+        set logs($name) [read $channel]
+        close $channel
+        set start [clock milliseconds]
+        dict set sessions $name [dict create points $points start $start folder $folder \
+            status ok wall 0.0 reused 1]
+        after 0 [list set reference::finished $name]
+        return
+    }
+
     file delete -force $folder
     file mkdir $folder
     file copy $netlist [file join $folder gpiov2.spice]
-    set deck [file join $folder $name.sp]
     set channel [open $deck w]
-    puts -nonewline $channel [deck "$name: direct pin capacitance of the gpiov2 pad" $ports $points gpiov2.spice]
+    puts -nonewline $channel $text
     close $channel
 
     set env(OMP_NUM_THREADS) 1
@@ -586,13 +635,31 @@ proc reference::start_session {name points ports netlist} {
     cd $folder
     set pipe [open |[list ngspice -n -b $name.sp < /dev/null 2>@1] r]
     cd $here
-    fconfigure $pipe -blocking 0 -buffering line
+    fconfigure $pipe -blocking 0
     set log [open [file join $folder $name.log] w]
-    variable logs
     set logs($name) ""
     dict set sessions $name [dict create points $points pipe $pipe log $log \
-        start [clock milliseconds] folder $folder]
+        start [clock milliseconds] folder $folder reused 0]
     fileevent $pipe readable [list reference::collect $name]
+}
+
+proc reference::reusable {folder name text} {
+    variable marker
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    if {![file exists $deck] || ![file exists $log] || ![file exists [file join $folder clock.txt]]} {
+        return 0
+    }
+    set channel [open $deck r]
+    set old [read $channel]
+    close $channel
+    if {$old ne $text} {
+        return 0
+    }
+    set channel [open $log r]
+    set logged [read $channel]
+    close $channel
+    return [expr {[string first "$marker done" $logged] >= 0}]
 }
 
 proc reference::collect {name} {
@@ -619,11 +686,15 @@ proc reference::collect {name} {
     set finished $name
 }
 
-# Runs the points and returns a dict from each point to its direct figures:
-# threshold and full in F, from and to in V, dc in A, charges in C.
+# Direct figures of each point, in F, V, A and C
 proc reference::measure {points args} {
+    variable root
     variable workers
+    variable supplies
+    variable open_pins
+    variable state
     variable sessions
+    variable logs
     variable finished
     variable timing
 
@@ -655,27 +726,28 @@ proc reference::measure {points args} {
     set unique {}
     foreach point $points {
         check_point $point
-        if {$point ni $unique} {
-            lappend unique $point
+        lassign $point pin edge slew swing
+        set pair [list $pin $slew $swing]
+        if {$pair ni $unique} {
+            lappend unique $pair
         }
     }
     if {[auto_execok ngspice] eq ""} {
         error "reference: ngspice is not on PATH"
     }
 
-    set netlist [file join $reference::root build reference netlist gpiov2.spice]
+    set netlist [file join $root build reference netlist gpiov2.spice]
     file mkdir [file dirname $netlist]
     set ports [prepare_netlist [raw_netlist] $netlist]
     foreach port $ports {
-        set known [expr {[dict exists $reference::supplies $port] || $port in $reference::open_pins
-            || [dict exists $reference::state $port]}]
-        if {!$known} {
+        if {![dict exists $supplies $port] && $port ni $open_pins && ![dict exists $state $port]} {
             error "reference: port $port of the extraction is neither a supply, an open output nor in the state table"
         }
     }
 
     # sessions, two at a time
     set sessions [dict create]
+    set timing {}
     set queue {}
     set number 0
     foreach group [groups $unique $count] {
@@ -683,7 +755,7 @@ proc reference::measure {points args} {
         incr number
     }
     set running 0
-    set results [dict create]
+    set measured [dict create]
     set failures {}
     while {[llength $queue] > 0 || $running > 0} {
         while {$running < $count && [llength $queue] > 0} {
@@ -700,22 +772,32 @@ proc reference::measure {points args} {
             if {[dict get $session status] ne "ok"} {
                 error [dict get $session status]
             }
-            set numbers [parse_log $reference::logs($finished) [llength $group]]
+            set numbers [parse_log $logs($finished) [llength $group]]
             set index 0
-            foreach point $group {
-                dict set results $point [evaluate $point [dict get $numbers $index]]
+            foreach pair $group {
+                dict set measured $pair [evaluate $pair [dict get $numbers $index]]
                 incr index
             }
-            set spans [read_clock [file join [dict get $session folder] clock.txt] \
-                [dict get $session start] [llength $group]]
-            lappend timing [dict create session $finished points $group \
-                wall [dict get $session wall] load [lindex $spans 0] edges [lrange $spans 1 end]]
+            if {[dict get $session reused]} {
+                lappend timing [dict create session $finished points $group \
+                    wall 0.0 load 0.0 edges [lrepeat [llength $group] 0.0] reused 1]
+            } else {
+                set spans [read_clock [file join [dict get $session folder] clock.txt] \
+                    [dict get $session start] [llength $group]]
+                lappend timing [dict create session $finished points $group reused 0 \
+                    wall [dict get $session wall] load [lindex $spans 0] edges [lrange $spans 1 end]]
+            }
         } message]} {
             lappend failures "$finished ([dict get $session folder]): $message"
         }
     }
     if {[llength $failures] > 0} {
         error "reference: [join $failures "\n"]"
+    }
+    set results [dict create]
+    foreach point $points {
+        lassign $point pin edge slew swing
+        dict set results $point [dict get $measured [list $pin $slew $swing] $edge]
     }
     return $results
 }

@@ -1,0 +1,362 @@
+/* Pin capacitance of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30, written by orcap::liberty
+ * from ngspice runs on the extracted netlist, state oe off.
+ */
+library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  voltage_map (VSS, 0);
+  voltage_map (VCCD, 1.8);
+  voltage_map (VCCHIB, 1.8);
+  voltage_map (VDDA, 3.3);
+  voltage_map (VDDIO, 3.3);
+  voltage_map (VDDIO_Q, 3.3);
+  voltage_map (VSSA, 0);
+  voltage_map (VSSD, 0);
+  voltage_map (VSSIO, 0);
+  voltage_map (VSSIO_Q, 0);
+  voltage_map (VSWITCH, 3.3);
+  operating_conditions (tt_025C_1v80_3v30) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+    tree_type : balanced_tree;
+  }
+  default_operating_conditions : tt_025C_1v80_3v30;
+  type (sky130_fd_io__top_gpiov2_dm_bus) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 3;
+    bit_from : 2;
+    bit_to : 0;
+    downto : true;
+  }
+  cell (sky130_fd_io__top_gpiov2) {
+    area : 16000.000;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDDA) {
+      voltage_name : VDDA;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDIO_Q) {
+      voltage_name : VDDIO_Q;
+      pg_type : primary_power;
+    }
+    pg_pin (VSWITCH) {
+      voltage_name : VSWITCH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDIO) {
+      voltage_name : VDDIO;
+      pg_type : primary_power;
+    }
+    pg_pin (VCCD) {
+      voltage_name : VCCD;
+      pg_type : primary_power;
+    }
+    pg_pin (VCCHIB) {
+      voltage_name : VCCHIB;
+      pg_type : primary_power;
+    }
+    pg_pin (VSSD) {
+      voltage_name : VSSD;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSIO_Q) {
+      voltage_name : VSSIO_Q;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSA) {
+      voltage_name : VSSA;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSIO) {
+      voltage_name : VSSIO;
+      pg_type : primary_ground;
+    }
+    bus (DM) {
+      bus_type : sky130_fd_io__top_gpiov2_dm_bus;
+      pin ("DM[2]") {
+        direction : input;
+        related_power_pin : VCCD;
+        related_ground_pin : VSSD;
+        capacitance : 0.007800;
+        rise_capacitance : 0.006966;
+        fall_capacitance : 0.006530;
+        rise_capacitance_range (0.006379, 0.007140);
+        fall_capacitance_range (0.006326, 0.007846);
+      }
+      pin ("DM[1]") {
+        direction : input;
+        related_power_pin : VCCD;
+        related_ground_pin : VSSD;
+        capacitance : 0.007011;
+        rise_capacitance : 0.006151;
+        fall_capacitance : 0.005682;
+        rise_capacitance_range (0.005487, 0.006393);
+        fall_capacitance_range (0.005435, 0.007452);
+      }
+      pin ("DM[0]") {
+        direction : input;
+        related_power_pin : VCCD;
+        related_ground_pin : VSSD;
+        capacitance : 0.010396;
+        rise_capacitance : 0.009550;
+        fall_capacitance : 0.009115;
+        rise_capacitance_range (0.008958, 0.009724);
+        fall_capacitance_range (0.008904, 0.010406);
+      }
+    }
+    pin ("PAD_A_NOESD_H") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("PAD_A_ESD_1_H") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("PAD_A_ESD_0_H") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("ENABLE_VSWITCH_H") {
+      direction : input;
+      related_power_pin : VSWITCH;
+      related_ground_pin : VSSA;
+      capacitance : 0.036033;
+      rise_capacitance : 0.033984;
+      fall_capacitance : 0.033320;
+      rise_capacitance_range (0.030749, 0.036645);
+      fall_capacitance_range (0.031131, 0.041897);
+    }
+    pin ("ANALOG_EN") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.043329;
+      rise_capacitance : 0.043171;
+      fall_capacitance : 0.041661;
+      rise_capacitance_range (0.041407, 0.043418);
+      fall_capacitance_range (0.041152, 0.045023);
+    }
+    pin ("ENABLE_VDDIO") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.063623;
+      rise_capacitance : 0.063667;
+      fall_capacitance : 0.061683;
+      rise_capacitance_range (0.056707, 0.064069);
+      fall_capacitance_range (0.056373, 0.063797);
+    }
+    pin ("ANALOG_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.027802;
+      rise_capacitance : 0.027829;
+      fall_capacitance : 0.027231;
+      rise_capacitance_range (0.027194, 0.027936);
+      fall_capacitance_range (0.027023, 0.029132);
+    }
+    pin ("OUT") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.043007;
+      rise_capacitance : 0.042762;
+      fall_capacitance : 0.040331;
+      rise_capacitance_range (0.039845, 0.043454);
+      fall_capacitance_range (0.039600, 0.046549);
+    }
+    pin ("ENABLE_INP_H") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.011997;
+      rise_capacitance : 0.013011;
+      fall_capacitance : 0.010783;
+      rise_capacitance_range (0.011015, 0.013054);
+      fall_capacitance_range (0.009560, 0.013137);
+    }
+    pin ("VTRIP_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.008109;
+      rise_capacitance : 0.007272;
+      fall_capacitance : 0.006835;
+      rise_capacitance_range (0.006684, 0.007448);
+      fall_capacitance_range (0.006631, 0.008155);
+    }
+    pin ("ANALOG_POL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.024049;
+      rise_capacitance : 0.024209;
+      fall_capacitance : 0.023580;
+      rise_capacitance_range (0.023461, 0.024419);
+      fall_capacitance_range (0.023295, 0.025031);
+    }
+    pin ("IB_MODE_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.005655;
+      rise_capacitance : 0.005593;
+      fall_capacitance : 0.005218;
+      rise_capacitance_range (0.005133, 0.005731);
+      fall_capacitance_range (0.005072, 0.006074);
+    }
+    pin ("HLD_H_N") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.007552;
+      rise_capacitance : 0.006820;
+      fall_capacitance : 0.005815;
+      rise_capacitance_range (0.005375, 0.009478);
+      fall_capacitance_range (0.004748, 0.007982);
+    }
+    pin ("OE_N") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.028347;
+      rise_capacitance : 0.028235;
+      fall_capacitance : 0.026321;
+      rise_capacitance_range (0.025767, 0.028670);
+      fall_capacitance_range (0.025690, 0.029518);
+    }
+    pin ("INP_DIS") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.007835;
+      rise_capacitance : 0.006917;
+      fall_capacitance : 0.006478;
+      rise_capacitance_range (0.006323, 0.007095);
+      fall_capacitance_range (0.006270, 0.007810);
+    }
+    pin ("ENABLE_H") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.022153;
+      rise_capacitance : 0.020713;
+      fall_capacitance : 0.016919;
+      rise_capacitance_range (0.016917, 0.021253);
+      fall_capacitance_range (0.014951, 0.025958);
+    }
+    pin ("ENABLE_VDDA_H") {
+      direction : input;
+      related_power_pin : VDDA;
+      related_ground_pin : VSSA;
+      capacitance : 0.043636;
+      rise_capacitance : 0.040868;
+      fall_capacitance : 0.040016;
+      rise_capacitance_range (0.038551, 0.045241);
+      fall_capacitance_range (0.038243, 0.049331);
+    }
+    pin ("HLD_OVR") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.008336;
+      rise_capacitance : 0.007559;
+      fall_capacitance : 0.007103;
+      rise_capacitance_range (0.006947, 0.007701);
+      fall_capacitance_range (0.006892, 0.008293);
+    }
+    pin ("SLOW") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.018383;
+      rise_capacitance : 0.017557;
+      fall_capacitance : 0.017133;
+      rise_capacitance_range (0.016880, 0.017812);
+      fall_capacitance_range (0.016825, 0.018355);
+    }
+    pin ("IN") {
+      direction : output;
+      function : "(PAD&!INP_DIS)";
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+    }
+    pin ("IN_H") {
+      direction : output;
+      function : "(PAD&!INP_DIS)";
+      related_power_pin : VDDIO_Q;
+      related_ground_pin : VSSD;
+    }
+    pin ("PAD") {
+      direction : inout;
+      function : "(OUT)";
+      three_state : "OE_N";
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      is_pad : true;
+      capacitance : 1.849797;
+      rise_capacitance : 1.667979;
+      fall_capacitance : 1.721182;
+      rise_capacitance_range (1.066095, 1.760227);
+      fall_capacitance_range (1.063640, 1.789333);
+    }
+    pin ("TIE_LO_ESD") {
+      direction : output;
+      function : "0";
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("AMUXBUS_A") {
+      direction : inout;
+      related_power_pin : VDDA;
+      related_ground_pin : VSSA;
+      capacitance : 0.155515;
+      rise_capacitance : 0.152495;
+      fall_capacitance : 0.149911;
+      rise_capacitance_range (0.131242, 0.156559);
+      fall_capacitance_range (0.131120, 0.152647);
+    }
+    pin ("TIE_HI_ESD") {
+      direction : output;
+      function : "1";
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("AMUXBUS_B") {
+      direction : inout;
+      related_power_pin : VDDA;
+      related_ground_pin : VSSA;
+      capacitance : 0.148764;
+      rise_capacitance : 0.145689;
+      fall_capacitance : 0.143096;
+      rise_capacitance_range (0.123366, 0.149772);
+      fall_capacitance_range (0.123143, 0.145882);
+    }
+  }
+}
