@@ -26,7 +26,7 @@ First review of the plan
      - The kit's Verilog three-states the driver whenever DM is 000 or 001. With DM = 001 in the default state, OE_N changed nothing and the output-enable fault could not fail.
      - high
      - The ``oe off`` state is DM = 110 (strong drive), OE_N = 1 and INP_DIS = 0. On a clean copy, OE_N = 0 in that mode moves the PAD charge by more than the factor 1.35.
-     - Fault ``oe_left_on`` in ``signoff/orcap.toml`` and ``tests/cap_unseen.tcl``. Stage 1.
+     - Fault ``oe_left_on`` in ``signoff/orcap.toml``. Stage 1. With the driver on, the PAD source fights it, the charge never settles and the grid refuses to write the pin, so the fault fails before ``tests/cap_unseen.tcl`` is reached.
    * - O3
      - Both edges run between the same two settled states, so the full-swing charge is equal on rise and fall, Miller part included. A swap of the two could not be caught and the sign check would skip every point.
      - high

@@ -206,15 +206,15 @@ test liberty-one-ended-range {a range with one value fails} -body {
 
 # Direct run logs
 
-set clean_log "Circuit: * session0\nNo. of Data Rows : 612\nREFERENCE 0 1e-10 -9e-13 -1.8e-12 0 9e-13 1.8e-12 4.29333E-08\n1797716519.146402673\nREFERENCE 1 -1e-12 9e-13 1.8e-12 0 -9e-13 -1.8e-12 4.29333E-08\nREFERENCE done\n"
+set clean_log "Circuit: * session0\nNo. of Data Rows : 612\nREFERENCE 0 1e-10 -9e-13 -1.8e-12 0 9e-13 1.8e-12 0 4.29333E-08\n1797716519.146402673\nREFERENCE 1 -1e-12 9e-13 1.8e-12 0 -9e-13 -1.8e-12 0 4.29333E-08\nREFERENCE done\n"
 
 test log-good {two results and the end marker} -body {
     reference::parse_log $clean_log 2
-} -result {0 {1e-10 -9e-13 -1.8e-12 0 9e-13 1.8e-12 4.29333E-08} 1 {-1e-12 9e-13 1.8e-12 0 -9e-13 -1.8e-12 4.29333E-08}}
+} -result {0 {1e-10 -9e-13 -1.8e-12 0 9e-13 1.8e-12 0 4.29333E-08} 1 {-1e-12 9e-13 1.8e-12 0 -9e-13 -1.8e-12 0 4.29333E-08}}
 
 test log-after-progress {a result glued to a progress line is read from its marker} -body {
-    reference::parse_log " Reference value :  7.25167e-09REFERENCE 0 1 2 3 4 5 6 7\nREFERENCE done\n" 1
-} -result {0 {1 2 3 4 5 6 7}}
+    reference::parse_log " Reference value :  7.25167e-09REFERENCE 0 1 2 3 4 5 6 7 8\nREFERENCE done\n" 1
+} -result {0 {1 2 3 4 5 6 7 8}}
 
 test log-failed-meas {a failed measurement fails the session} -body {
     reference::parse_log "$clean_log meas tran qmid integ i(vpad) from=2e-09 to=2.6e-09 failed!\n" 2
@@ -229,8 +229,8 @@ test log-missing-result {a point without its result fails the session} -body {
 } -returnCodes error -result {reference: ngspice log has no result for point 2}
 
 test log-garbled {a result that is not a number fails the session} -body {
-    reference::parse_log "REFERENCE 0 1e-10 -9e-13 nan? 0 1 2 7e-09\nREFERENCE done\n" 1
-} -returnCodes error -result {reference: ngspice reported: unparsed result line: REFERENCE 0 1e-10 -9e-13 nan? 0 1 2 7e-09}
+    reference::parse_log "REFERENCE 0 1e-10 -9e-13 nan? 0 1 2 0 7e-09\nREFERENCE done\n" 1
+} -returnCodes error -result {reference: ngspice reported: unparsed result line: REFERENCE 0 1e-10 -9e-13 nan? 0 1 2 0 7e-09}
 
 test log-empty {an empty log fails the session} -body {
     reference::parse_log "" 1
@@ -242,7 +242,7 @@ proc pair_stop {slew} {
 }
 
 test evaluate-capacitor {1 pF on both edges of a 1.8 V swing} -body {
-    set pair [reference::evaluate {OE_N 0.76 {0.0 1.8}} [list 0 -0.9e-12 -1.8e-12 0 0.9e-12 1.8e-12 [pair_stop 0.76]]]
+    set pair [reference::evaluate {OE_N 0.76 {0.0 1.8}} [list 0 -0.9e-12 -1.8e-12 0 0.9e-12 1.8e-12 0 [pair_stop 0.76]]]
     lmap value [list [dict get $pair rise threshold] [dict get $pair rise full] \
         [dict get $pair fall threshold] [dict get $pair fall full]] {
         format %.4g $value
@@ -252,12 +252,12 @@ test evaluate-capacitor {1 pF on both edges of a 1.8 V swing} -body {
 test evaluate-dc {the DC current is taken out over the elapsed time} -body {
     # 1 mA into the pin before the rising edge, over half of a 1 ns ramp and
     # over the ramp and the 10 ns hold
-    set pair [reference::evaluate {OE_N 0.6 {0.0 1.0}} [list -1e-3 -1.5e-12 -12e-12 0 0.5e-12 1e-12 [pair_stop 0.6]]]
+    set pair [reference::evaluate {OE_N 0.6 {0.0 1.0}} [list -1e-3 -1.5e-12 -12e-12 -1e-3 0.5e-12 1e-12 0 [pair_stop 0.6]]]
     lmap key {threshold full} {format %.4g [dict get $pair rise $key]}
 } -result {2e-12 1e-12}
 
 test evaluate-short-run {a run that stopped early fails} -body {
-    reference::evaluate {OE_N 0.76 {0.0 1.8}} {0 -0.9e-12 -1.8e-12 0 0.9e-12 1.8e-12 5e-9}
+    reference::evaluate {OE_N 0.76 {0.0 1.8}} {0 -0.9e-12 -1.8e-12 0 0.9e-12 1.8e-12 0 5e-9}
 } -returnCodes error -match glob -result {reference: pair * stopped at 5e-9 s instead of 4.29333*e-8 s}
 
 # Whole run without ngspice

@@ -386,8 +386,10 @@ proc reference::run_block {index pair driven} {
         lappend lines "meas tran qend$edge integ i($probe) from=[seconds $start] to=[seconds $end]"
         lappend names "\$&idc$edge" "\$&qmid$edge" "\$&qend$edge"
     }
+    set last [expr {$stop - 1e-12}]
+    lappend lines "meas tran idce find i($probe) at=[seconds $last]"
     lappend lines "let tend = time\[length(time)-1\]"
-    lappend lines "echo \"$marker $index [join $names { }] \$&tend\""
+    lappend lines "echo \"$marker $index [join $names { }] \$&idce \$&tend\""
     lappend lines "shell date +%s.%N | tee -a clock.txt"
     lappend lines "destroy all"
     return [join $lines \n]
@@ -496,7 +498,7 @@ proc reference::parse_log {log count} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 9 || [lindex $fields 0] ne $marker
+        if {[llength $fields] != 10 || [lindex $fields 0] ne $marker
                 || ![string is integer -strict [lindex $fields 1]]} {
             lappend problems "unparsed result line: $line"
             continue
@@ -564,10 +566,12 @@ proc reference::evaluate {pair numbers} {
     }
 
     # The source current is positive into its + terminal, so the pin takes
-    # the negative of its integral. Full values are only compared at full
-    # swing, where the DC current is the same at the start and the end.
+    # the negative of its integral. The DC current at the edge start is
+    # taken out up to the middle of the ramp and the current at the end of
+    # the hold after it, because a CMOS input left at mid-rail conducts.
     set result [dict create]
-    foreach edge {rise fall} offset {0 3} start [list $rise $fall] end [list $fall $stop] {
+    set after_currents [list [lindex $numbers 3] [lindex $numbers 6]]
+    foreach edge {rise fall} offset {0 3} start [list $rise $fall] end [list $fall $stop] after $after_currents {
         lassign [lrange $numbers $offset [expr {$offset + 2}]] dc charge_middle charge_end
         if {$edge eq "rise"} {
             set step [expr {$high - $low}]
@@ -579,7 +583,7 @@ proc reference::evaluate {pair numbers} {
             set to $low
         }
         set middle [expr {-($charge_middle - $dc * $ramp / 2.0)}]
-        set full [expr {-($charge_end - $dc * ($end - $start))}]
+        set full [expr {-($charge_end - $dc * $ramp / 2.0 - $after * ($end - $start - $ramp / 2.0))}]
         set threshold [expr {$middle / ($step / 2.0)}]
         set total [expr {$full / $step}]
         if {$threshold <= 0 || $total <= 0} {
