@@ -531,7 +531,7 @@ test wrdata-missing {a missing file fails} -body {
 } -returnCodes error -match glob -result "orcap: simulation output */nofile.txt is missing"
 
 test log-clean {a clean ngspice log passes} -body {
-    set channel [open [file join $cases clean.log] r]
+    set channel [open [file join $cases clean_log.txt] r]
     set text [read $channel]
     close $channel
     list [string length $text] [orcap::deck::check_log $text]

@@ -620,11 +620,9 @@ proc reference::start_session {name points ports netlist} {
         set channel [open [file join $folder $name.log] r]
         set logs($name) [read $channel]
         close $channel
-        set start [clock milliseconds]
-        dict set sessions $name [dict create points $points start $start folder $folder \
-            status ok wall 0.0 reused 1]
-        after 0 [list set reference::finished $name]
-        return
+        dict set sessions $name [dict create points $points start [clock milliseconds] \
+            folder $folder status ok wall 0.0 reused 1]
+        return reused
     }
 
     file delete -force $folder
@@ -645,6 +643,7 @@ proc reference::start_session {name points ports netlist} {
     dict set sessions $name [dict create points $points pipe $pipe log $log \
         start [clock milliseconds] folder $folder reused 0]
     fileevent $pipe readable [list reference::collect $name]
+    return started
 }
 
 proc reference::reusable {folder name text} {
@@ -762,37 +761,47 @@ proc reference::measure {points args} {
     set measured [dict create]
     set failures {}
     while {[llength $queue] > 0 || $running > 0} {
+        # a reused session is ready at once; only started ones are waited for
+        set ready {}
         while {$running < $count && [llength $queue] > 0} {
             set queue [lassign $queue next]
-            start_session {*}$next $ports $netlist
-            incr running
-        }
-        set finished ""
-        vwait reference::finished
-        incr running -1
-        set session [dict get $sessions $finished]
-        set group [dict get $session points]
-        if {[catch {
-            if {[dict get $session status] ne "ok"} {
-                error [dict get $session status]
-            }
-            set numbers [parse_log $logs($finished) [llength $group]]
-            set index 0
-            foreach pair $group {
-                dict set measured $pair [evaluate $pair [dict get $numbers $index]]
-                incr index
-            }
-            if {[dict get $session reused]} {
-                lappend timing [dict create session $finished points $group \
-                    wall 0.0 load 0.0 edges [lrepeat [llength $group] 0.0] reused 1]
+            if {[start_session {*}$next $ports $netlist] eq "reused"} {
+                lappend ready [lindex $next 0]
             } else {
-                set spans [read_clock [file join [dict get $session folder] clock.txt] \
-                    [dict get $session start] [llength $group]]
-                lappend timing [dict create session $finished points $group reused 0 \
-                    wall [dict get $session wall] load [lindex $spans 0] edges [lrange $spans 1 end]]
+                incr running
             }
-        } message]} {
-            lappend failures "$finished ([dict get $session folder]): $message"
+        }
+        if {[llength $ready] == 0} {
+            set finished ""
+            vwait reference::finished
+            incr running -1
+            set ready [list $finished]
+        }
+        foreach finished $ready {
+            set session [dict get $sessions $finished]
+            set group [dict get $session points]
+            if {[catch {
+                if {[dict get $session status] ne "ok"} {
+                    error [dict get $session status]
+                }
+                set numbers [parse_log $logs($finished) [llength $group]]
+                set index 0
+                foreach pair $group {
+                    dict set measured $pair [evaluate $pair [dict get $numbers $index]]
+                    incr index
+                }
+                if {[dict get $session reused]} {
+                    lappend timing [dict create session $finished points $group \
+                        wall 0.0 load 0.0 edges [lrepeat [llength $group] 0.0] reused 1]
+                } else {
+                    set spans [read_clock [file join [dict get $session folder] clock.txt] \
+                        [dict get $session start] [llength $group]]
+                    lappend timing [dict create session $finished points $group reused 0 \
+                        wall [dict get $session wall] load [lindex $spans 0] edges [lrange $spans 1 end]]
+                }
+            } message]} {
+                lappend failures "$finished ([dict get $session folder]): $message"
+            }
         }
     }
     if {[llength $failures] > 0} {
