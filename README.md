@@ -73,12 +73,23 @@ The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entr
 
 CI characterises a sample of pins, PAD, OE_N and OUT of gpiov2 at tt_025C_1v80_3v30, and writes them afresh on every run. The other 19 signal pins are characterised by `make` and `make release`, because the full grid with its reference runs and the fault rebuilds does not fit CI's 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
 
+signoff re-measures the capacitance of the input pins in the sample (OE_N and OUT) as charge over swing within a factor of 1.35, which it calls a rough comparison. It does not simulate the inout PAD pin, so the 5% bound on every pin, PAD included, is held by `tests/cap_unseen.tcl`. Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` state, then through the driver and the receiver) and leaves three items open with a `tool:` reason in `signoff/pending`.
+
 ## Budget
 
-Figures on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone).
+Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit cbfbc11 with an empty `HOME`, on 2 cores (2026-12-19).
 
-| Step | Wall time | Run |
-|---|---|---|
+| Step | Wall time (s) |
+|---|---|
+| unit tests (six tcltest files) | 5 |
+| Magic extraction of gpiov2 | 90 |
+| CI sample grid (PAD, OE_N and OUT in two sessions, about 85 s of model and netlist load each) | 150 |
+| `tests/cap_unseen.tcl` reference runs (two sessions, 6 point pairs each) | 255 |
+| `tests/kit_compare.tcl` | 0 |
+| `signoff run` (logic 154, arcs 562, faults 234) | 797 |
+| whole CI | 1297 |
+
+The full grid of all 22 signal pins (`make`, `ORCAP_JOBS=4` on 8 cores) took 486 s. The whole `build/` folder of a CI run holds 33 MB.
 
 ## Open items
 
