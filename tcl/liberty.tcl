@@ -1,7 +1,7 @@
 # orcap::liberty: capacitance grid of every pin and the Liberty writer
 
 namespace eval orcap::liberty {
-    # index of the reference slew in the kit's input transition index (0.76 ns)
+    # reference slew (ns), which must be a point of the kit's input transition index
     variable reference_slew 0.76
 }
 
@@ -45,7 +45,6 @@ proc orcap::liberty {args} {
     set results [orcap::liberty::run_grid $context $grid $jobs]
     set out $keys(-out)
     orcap::liberty::write $context $results $out
-    set folder [file dirname $out]
     orcap::liberty::write_grid_csv $context $results [file join [dict get $context build] grid.csv]
     orcap::liberty::write_datasheet $context $results [file join [dict get $context build] datasheet.md]
     puts "orcap: wrote $out"
