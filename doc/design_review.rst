@@ -148,8 +148,53 @@ These came up in the first runs on the extracted gpiov2 and changed the netlist 
      - The decks use Gear integration, and the DC current is taken from the charge slope over 0.2 ns.
      - ``tests/capgrid.test`` (1 pF within 0.5% at every grid point).
    * - C3
-     - A CMOS input left at mid-rail by a half-swing grid point draws crowbar current, so its charge less the DC current before the edge never settles.
-     - high
-     - The DC current before the edge is taken out up to the middle of the ramp and the DC current at the new level after it. Any drift left over the last quarter of the hold still fails the run.
+     - A pin held at mid-rail by a half-swing grid point can draw a DC current of its own (ENABLE_H draws 60 to 80 nA at 1.65 V), so its charge less the DC current before the edge drifts through the hold (93% of the settle limit for ENABLE_H at 25 C).
+     - medium
+     - The DC current before the edge is taken out up to the middle of the ramp and the DC current at the new level after it. Any drift left over the last quarter of the hold still fails the run (see D2).
      - ``tests/capgrid.test`` (DC current that starts with the edge, and the settle limit on both sides).
+
+Review of the first-stage changes
+---------------------------------
+
+The changes C1 to C3, the preconditioning cycle before each swing, the reference's way of measuring and the CI sample were reviewed as the plan was, by a reviewer who had only the specification and the changed plan. No simulation was run for the review; the figures below are its hand calculations and readings of the first runs' output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - With the two-level DC subtraction, a PAD driven against an enabled driver draws a constant current at the new level, which is taken out as DC, so the ``oe_left_on`` fault could pass the settle check and write a Liberty.
+     - high
+     - An edge whose DC current moves more charge over the edge and hold than the edge stores is refused as conduction, with a message that names the pin and edge. The fault entry expects that message.
+     - ``tests/capgrid.test`` (an edge that conducts fails) and fault ``oe_left_on``.
+   * - D2
+     - A slow tail (0.3 pF behind 16.7 kOhm, 5 ns) passes for DC current at the end of the hold and is taken out: the full value reads 1.186 pF against 1.300 pF while the charge drift stays at 0.84 of its limit. The reference subtracts the same end-of-hold current and would agree.
+     - medium
+     - The settle check also compares the current at the start of the last quarter of the hold with the current at its end, over the hold. The reference still subtracts its end-of-hold current; the product now refuses such a tail before the comparison.
+     - ``tests/capgrid.test`` (the RC tail case does not settle).
+   * - D3
+     - With a 2.5 ns step limit at the slowest slew the 0.2 ns DC windows and the quarter-hold check point fell between time points (the "0.2 ns" slope was taken over 0.48 ns), so the settle check depended on where ngspice put its steps.
+     - medium
+     - The schedule puts a PWL corner at both ends of every measurement window, and an edge without a time point at a window end fails.
+     - ``tests/capgrid.test`` (missing time point fails; 1 pF and diode runs on real ngspice output).
+   * - D4
+     - The reference ran only where the product's ranges found their ends, so an error in a whole row of the grid that moved no range end, or moved it to a wrong point, could not fail (the rise range least 55% high in the reviewer's case).
+     - high
+     - The reference also runs a fixed diagonal, one point of every slew and swing (0.01 ns full, 0.76 ns lower half, 1.5 ns upper half), and compares grid.csv there within the same bound.
+     - ``tests/cap_unseen.test`` (a row error at a diagonal point fails).
+   * - D5
+     - The check of the ranges at slews and swings between grid points is in the plan but was not run.
+     - low
+     - It comes with the C(V) and Miller stage and stands in ``signoff/pending`` until then.
+     - ``stage:between_grid_points`` row of ``signoff/pending``.
+   * - D6
+     - The reason given for C3 (crowbar current through a gate pin) did not match the measured DC currents.
+     - low
+     - C3 names the pins that need it.
+     - This table.
 

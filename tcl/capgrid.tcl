@@ -56,6 +56,7 @@ proc orcap::capgrid::schedule {pins slew ramp} {
     variable hold
     variable approach
     variable move
+    variable dc_window
 
     set time 0.0
     set points [dict create]
@@ -85,9 +86,20 @@ proc orcap::capgrid::schedule {pins slew ramp} {
                 set middle [expr {$start + $ramp / 2.0}]
                 set finish [expr {$start + $ramp}]
                 set stop [expr {$finish + $hold}]
+                set check [expr {$stop - $hold / 4.0}]
+
+                # corners at the ends of every measurement window, so that
+                # ngspice puts a time point on each
+                if {$start - $dc_window > [lindex $trace end-1]} {
+                    add_point trace [expr {$start - $dc_window}] $from
+                }
                 add_point trace $start $from
                 add_point trace $middle [expr {($from + $to) / 2.0}]
                 add_point trace $finish $to
+                add_point trace [expr {$check - $dc_window}] $to
+                add_point trace $check $to
+                add_point trace [expr {$stop - $dc_window}] $to
+                add_point trace $stop $to
                 lappend edges [dict create pin $pin edge $edge slew $slew swing $swing_index \
                     from $from to $to start $start middle $middle finish $finish stop $stop]
                 set time $stop
@@ -155,16 +167,28 @@ proc orcap::capgrid::measure_edge {times charge voltage edge} {
     set middle [dict get $edge middle]
     set stop [dict get $edge stop]
     set finish [dict get $edge finish]
+    set check [expr {$stop - ($stop - $finish) / 4.0}]
+
+    # every window end must be a simulated point; the schedule puts a PWL
+    # corner on each, so a missing one means a schedule and deck mismatch
+    foreach time [list [expr {$start - $dc_window}] $start $middle \
+            [expr {$check - $dc_window}] $check [expr {$stop - $dc_window}] $stop] {
+        if {abs([nearest $times $time] - $time) > 1e-12} {
+            error "orcap: [dict get $edge pin] [dict get $edge edge] edge has no time point at [format %.6g $time] s"
+        }
+    }
 
     # DC currents from the charge slope over a short window, which ignores
     # any ringing of the instantaneous current. The current just before the
     # edge is taken out up to the middle of the ramp and the current at the
-    # new level after it, because an input left near mid-rail draws
-    # crowbar current that is conduction, not charge.
+    # new level after it, because a pin held at mid-rail can draw a DC
+    # current of its own (ENABLE_H draws 60 to 80 nA at 1.65 V).
     set q0 [interpolate $times $charge $start]
     set dc [expr {($q0 - [interpolate $times $charge [expr {$start - $dc_window}]]) / $dc_window}]
     set q_end [interpolate $times $charge $stop]
     set dc_after [expr {($q_end - [interpolate $times $charge [expr {$stop - $dc_window}]]) / $dc_window}]
+    set q_check_raw [interpolate $times $charge $check]
+    set dc_check [expr {($q_check_raw - [interpolate $times $charge [expr {$check - $dc_window}]]) / $dc_window}]
     set v0 [interpolate $times $voltage $start]
 
     set q_middle [expr {[interpolate $times $charge $middle] - $q0 - $dc * ($middle - $start)}]
@@ -172,12 +196,16 @@ proc orcap::capgrid::measure_edge {times charge voltage edge} {
     set q_stop [expr {$q_end - $q0 - $dc * ($middle - $start) - $dc_after * ($stop - $middle)}]
     set v_stop [interpolate $times $voltage $stop]
 
-    # settled when the corrected charge no longer moves over the last
-    # quarter of the hold
-    set check [expr {$stop - ($stop - $finish) / 4.0}]
-    set q_check [expr {[interpolate $times $charge $check] - $q0 - $dc * ($middle - $start) - $dc_after * ($check - $middle)}]
-    set drift [expr {abs($q_stop - $q_check)}]
+    # Settled when the corrected charge no longer moves over the last
+    # quarter of the hold and the current there is already the final one:
+    # a slow tail would otherwise pass as DC current and be taken out.
+    set q_check [expr {$q_check_raw - $q0 - $dc * ($middle - $start) - $dc_after * ($check - $middle)}]
+    set drift [expr {max(abs($q_stop - $q_check), abs($dc_check - $dc_after) * ($stop - $finish))}]
     set allowed [expr {max($settle_fraction * abs($q_stop), $settle_floor)}]
+
+    # A pin that conducts more charge over its hold than it stores is not
+    # a capacitance (a driver left on against the source, for example).
+    set conducted [expr {max(abs($dc), abs($dc_after)) * ($stop - $start)}]
 
     set moved_middle [expr {$v_middle - $v0}]
     set moved_stop [expr {$v_stop - $v0}]
@@ -189,7 +217,28 @@ proc orcap::capgrid::measure_edge {times charge voltage edge} {
         full [expr {$q_stop / $moved_stop}] \
         charge_threshold $q_middle charge_full $q_stop \
         moved_threshold $moved_middle moved_full $moved_stop \
-        dc $dc dc_after $dc_after drift $drift settled [expr {$drift <= $allowed}]]
+        dc $dc dc_after $dc_after drift $drift settled [expr {$drift <= $allowed}] \
+        conducted $conducted conducts [expr {$conducted > abs($q_stop)}]]
+}
+
+# Sample time nearest to t; times must be ascending
+proc orcap::capgrid::nearest {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$high < 0} {
+        error "orcap: nearest time in an empty vector"
+    }
+    while {$high - $low > 1} {
+        set mid [expr {($low + $high) / 2}]
+        if {[lindex $times $mid] <= $t} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    set before [lindex $times $low]
+    set after [lindex $times $high]
+    return [expr {abs($t - $before) <= abs($after - $t) ? $before : $after}]
 }
 
 # Least and greatest of a list; fails on an empty list or a non-number
@@ -221,6 +270,9 @@ proc orcap::capgrid::pin_values {measured reference_slew full_swing} {
     set values [dict create]
     foreach entry $measured {
         lassign $entry edge result
+        if {[dict get $result conducts]} {
+            error "orcap: [dict get $edge pin] [dict get $edge edge] edge (slew [dict get $edge slew], swing [dict get $edge swing]) conducts: its DC current moves [format %.3g [dict get $result conducted]] C over the edge and hold, more than the [format %.3g [expr {abs([dict get $result charge_full])}]] C it stores"
+        }
         if {![dict get $result settled]} {
             error "orcap: [dict get $edge pin] [dict get $edge edge] edge (slew [dict get $edge slew], swing [dict get $edge swing]) did not settle: drift [format %.3g [dict get $result drift]] C"
         }

@@ -5,6 +5,8 @@ source [file join [file dirname [file normalize [info script]]] reference direct
 namespace eval cap_unseen {
     variable cell sky130_fd_io__top_gpiov2
     variable reference_point {0.76 0}
+    # one point of every slew and every swing, whatever the ranges chose
+    variable diagonal {{0.01 0} {0.76 1} {1.5 2}}
     variable grid_slews {0.01 0.76 1.5}
     variable grid_swings {0 1 2}
     variable grid_columns {pin edge slew_ns swing from_v to_v threshold_f full_f}
@@ -241,6 +243,7 @@ proc cap_unseen::extremes {points} {
 # Points of one pin, both edges each
 proc cap_unseen::pin_plan {grid pin} {
     variable reference_point
+    variable diagonal
     set plan [dict create reference $reference_point]
     foreach edge {rise fall} {
         lassign [extremes [edge_grid $grid $pin $edge]] least greatest
@@ -248,12 +251,13 @@ proc cap_unseen::pin_plan {grid pin} {
         dict set plan ${edge}_greatest $greatest
     }
     set keys {}
-    foreach key [dict values $plan] {
+    foreach key [concat [dict values $plan] $diagonal] {
         if {$key ni $keys} {
             lappend keys $key
         }
     }
     dict set plan keys $keys
+    dict set plan diagonal $diagonal
     return $plan
 }
 
@@ -382,21 +386,36 @@ proc cap_unseen::check_pin {pin entry grid plan direct} {
         }
     }
 
+    # grid.csv at one point of every slew and swing, so that an error in a
+    # whole row of the grid shows even where it moved no range end
+    foreach key [dict get $plan diagonal] {
+        foreach edge {rise fall} {
+            set grid_value [dict get $grid $pin $edge $key threshold]
+            lappend checks "grid $edge [point_name $key]" grid/$grid_value \
+                [direct_value $direct $pin $edge $key threshold] "$edge threshold value"
+        }
+    }
+
     foreach {name field value where} $checks {
         lassign [split $field /] key index
-        if {![dict exists $entry $key]} {
+        set source Liberty
+        if {$key eq "grid"} {
+            set source grid.csv
+            set liberty $index
+        } elseif {![dict exists $entry $key]} {
             report 0 "$pin $name" "the Liberty gives no $key for this pin"
             continue
-        }
-        set liberty [dict get $entry $key]
-        if {$index ne ""} {
-            set liberty [lindex $liberty $index]
+        } else {
+            set liberty [dict get $entry $key]
+            if {$index ne ""} {
+                set liberty [lindex $liberty $index]
+            }
         }
         set comparison [compare $liberty $value]
         dict set comparison name $name
         lappend comparisons $comparison
-        report [dict get $comparison pass] "$pin $name" [format "Liberty %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
-            [femto $liberty] [femto $value] $where [signed_femto [dict get $comparison error]] \
+        report [dict get $comparison pass] "$pin $name" [format "%s %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
+            $source [femto $liberty] [femto $value] $where [signed_femto [dict get $comparison error]] \
             [femto [dict get $comparison limit]]]
     }
     if {[llength $comparisons] > 0} {

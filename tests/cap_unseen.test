@@ -112,11 +112,37 @@ test extremes-orders {least and greatest found whatever the order of the points}
     list [cap_unseen::extremes $up] [cap_unseen::extremes $down]
 } -result {{{0.01 0} {1.5 0}} {{0.01 0} {1.5 0}}}
 
-test plan-points {reference point and the four range ends, each once} -body {
+test plan-points {reference point, the four range ends and the diagonal, each once} -body {
     set plan [cap_unseen::pin_plan [cap_unseen::read_grid $good_grid] OE_N]
     list [dict get $plan rise_least] [dict get $plan rise_greatest] \
         [dict get $plan fall_least] [dict get $plan fall_greatest] [dict get $plan keys]
-} -result {{0.01 0} {1.5 2} {1.5 2} {0.01 0} {{0.76 0} {0.01 0} {1.5 2}}}
+} -result {{0.01 0} {1.5 2} {1.5 2} {0.01 0} {{0.76 0} {0.01 0} {1.5 2} {0.76 1}}}
+
+# Direct runs that equal grid.csv everywhere, in F, with one point moved
+proc direct_from_grid {grid pin {moved {}} {factor 1.0}} {
+    set direct [dict create]
+    foreach edge {rise fall} {
+        dict for {key entry} [dict get $grid $pin $edge] {
+            lassign $key slew swing
+            set scale [expr {[list $edge $key] eq $moved ? $factor : 1.0}]
+            dict set direct [list $pin $edge $slew $swing] [dict create \
+                threshold [expr {[dict get $entry threshold] * 1e-12 * $scale}] \
+                full [expr {[dict get $entry full] * 1e-12}]]
+        }
+    }
+    return $direct
+}
+
+test check-diagonal-row {a grid row that moved no range end still fails at its diagonal point} -body {
+    set grid [cap_unseen::read_grid $good_grid]
+    set plan [cap_unseen::pin_plan $grid OE_N]
+    set entry [dict get [cap_unseen::read_liberty $good_liberty] OE_N]
+    # the direct value at 0.76 ns swing 1 lies 40% above grid.csv there
+    set direct [direct_from_grid $grid OE_N {rise {0.76 1}} 1.4]
+    set cap_unseen::passed 0
+    set cap_unseen::failed 0
+    cap_unseen::check_pin OE_N $entry $grid $plan $direct
+} -output "*PASS OE_N grid rise 0.01 ns swing 0: grid.csv *FAIL OE_N grid rise 0.76 ns swing 1: grid.csv *PASS OE_N grid fall 0.76 ns swing 1: grid.csv *" -match glob
 
 # Sign check
 

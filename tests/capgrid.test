@@ -403,8 +403,8 @@ set synthetic_edge {pin PIN edge rise slew 0.76 swing 0 from 0 to 1.8
 # capacitance, a DC leak over the whole run and a drift from 9 ns, the
 # start of the last quarter of the hold
 proc synthetic {capacitance leak drift} {
-    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 9e-9 10e-9 12e-9}
-    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
+    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 8.8e-9 9e-9 9.8e-9 10e-9 12e-9}
+    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8 1.8}
     set charge {}
     foreach t $times v $voltage {
         lappend charge [expr {$capacitance * $v + $leak * $t + $drift * max(0.0, $t - 9e-9)}]
@@ -427,8 +427,8 @@ test measure-leak {DC leak is subtracted from the step charge} -body {
 # allowed drift of a 1.8 pC step
 proc tail {fraction} {
     set allowed [expr {$fraction * $::orcap::capgrid::settle_fraction * 1.8e-12}]
-    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 9e-9 9.8e-9 10e-9}
-    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
+    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 8.8e-9 9e-9 9.8e-9 10e-9}
+    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8}
     set charge {}
     foreach t $times v $voltage {
         lappend charge [expr {1e-12 * $v + $allowed * min(1.0, max(0.0, ($t - 9e-9) / 0.8e-9))}]
@@ -447,8 +447,8 @@ test measure-settle-outside {tail just outside settle_fraction does not settle} 
 } -result 0
 
 test measure-dc-after {a DC current that starts with the edge is conduction, not charge} -body {
-    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 9e-9 10e-9 12e-9}
-    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
+    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 8.8e-9 9e-9 9.8e-9 10e-9 12e-9}
+    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8 1.8}
     set charge {}
     foreach t $times v $voltage {
         lappend charge [expr {1e-12 * $v + 3e-6 * max(0.0, $t - 5.5e-9)}]
@@ -456,6 +456,28 @@ test measure-dc-after {a DC current that starts with the edge is conduction, not
     set result [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge]
     list [format %.6e [dict get $result full]] [dict get $result settled] [format %.3e [dict get $result dc_after]]
 } -result {1.000000e-12 1 3.000e-06}
+
+test measure-rc-tail {a slow tail that would pass for DC current does not settle} -body {
+    # 1 pF plus 0.3 pF behind 16.7 kOhm (5 ns), as an RC tail after the ramp
+    set times {}
+    set voltage {}
+    set charge {}
+    foreach t {0.0 4.8e-9 5e-9 5.5e-9 6e-9 7e-9 8e-9 8.8e-9 9e-9 9.8e-9 10e-9} {
+        set v [expr {$t <= 5e-9 ? 0.0 : ($t >= 6e-9 ? 1.8 : 1.8 * ($t - 5e-9) / 1e-9)}]
+        set tail [expr {$t <= 6e-9 ? 0.0 : 0.3e-12 * 1.8 * (1.0 - exp(-($t - 6e-9) / 5e-9))}]
+        lappend times $t
+        lappend voltage $v
+        lappend charge [expr {1e-12 * $v + $tail}]
+    }
+    dict get [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge] settled
+} -result 0
+
+test measure-missing-point {an edge without a time point at a window end fails} -body {
+    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 9e-9 10e-9 12e-9}
+    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
+    set charge [lmap v $voltage {expr {1e-12 * $v}}]
+    orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge
+} -returnCodes error -match glob -result {orcap: PIN rise edge has no time point at 8.8e-09 s}
 
 test measure-still-pin {edge that does not move the pin fails} -body {
     lassign [synthetic 1e-12 0.0 0.0] times charge voltage
@@ -476,7 +498,8 @@ proc grid_entries {} {
                 set threshold [expr {(1.0 + $index / 100.0) * 1e-12}]
                 set full [expr {(2.0 + $index / 100.0) * 1e-12}]
                 lappend entries [list [dict create pin PIN edge $edge slew $slew swing $swing] \
-                    [dict create threshold $threshold full $full settled 1 drift 0.0]]
+                    [dict create threshold $threshold full $full settled 1 drift 0.0 \
+                        conducts 0 conducted 0.0 charge_full [expr {$full * 1.8}]]]
             }
         }
     }
@@ -489,6 +512,15 @@ test pin-values-grid {reference edges, mean of the full values and ranges} -body
         lmap value [dict get $values $key] {format %.4f [expr {$value * 1e12}]}
     }
 } -result {1.0700 1.0800 2.0750 {1.0100 1.1700} {1.0200 1.1800}}
+
+test pin-values-conducts {an edge that conducts more than it stores fails} -body {
+    set entries [grid_entries]
+    lassign [lindex $entries 6] edge result
+    dict set result conducts 1
+    dict set result conducted 2e-11
+    lset entries 6 [list $edge $result]
+    orcap::capgrid::pin_values $entries 0.76 0
+} -returnCodes error -match glob -result {orcap: PIN rise edge (slew 0.76, swing 0) conducts: *}
 
 test pin-values-unsettled {an unsettled edge fails} -body {
     set entries [grid_entries]

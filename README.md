@@ -34,7 +34,7 @@ Both are declared with OpenSTA's `define_cmd_args`, so `help orcap::pad` works i
 
 The netlist is the kit layout extracted by Magic with coupling capacitance and no resistance, flattened by `tcl/netlist.tcl`. ESD NFETs narrower than the model's single bin (W = 5.57 um against 17.5 um) are mapped to W = 17.5 um with the multiplier scaled by W/17.5 and the junction areas and perimeters scaled back by 17.5/W, so that the junctions keep their extracted size. Capacitors in parallel and capacitors to supply nets are merged (exact with ideal supplies), and every device gets a short name with a map file. Substrate nodes that hierarchical extraction leaves floating under the pad-frame overlay are tied to VSSD, which is the substrate net of every other subcell. Every deck sets `rshunt=1e12` because the extraction has floating metal nodes.
 
-Each pin is driven by an ideal ramp at three slews of the kit's input transition index (0.01 ns, 0.76 ns as the reference and 1.5 ns, 20% to 80%) through three swings, once rising and once falling, while the other pins hold the state. Before the measured edges of a swing the pin goes once through that swing and settles for 10 ns, so that a pin with hysteresis starts in the state that a steady toggle keeps it in (the PAD receiver trips near 1.95 V rising and holds its level at 1.65 V). A current-controlled source copies the pin current into a 1 pF integrator, so that the charge is integrated by ngspice's own method (Gear, because the trapezoidal method rings between the ideal source and the pad) on its own time points. The DC current just before the edge is subtracted up to the middle of the ramp and the DC current at the new level after it, because an input held at mid-rail draws crowbar current. Every edge is followed by a 10 ns hold, and a charge that still moves over the last quarter of the hold by more than 0.5% fails the run. The PAD pin swings 0 V to VDDIO, 0 V to VCCD and VDDIO/2 to VDDIO. Other pins swing over their related power rail, its lower half and its upper half. The default state `oe off` is DM = 110, OE_N = 1, INP_DIS = 0 and VTRIP_SEL = 0, because the drive modes 000 and 001 turn the driver off by themselves and would hide OE_N.
+Each pin is driven by an ideal ramp at three slews of the kit's input transition index (0.01 ns, 0.76 ns as the reference and 1.5 ns, 20% to 80%) through three swings, once rising and once falling, while the other pins hold the state. Before the measured edges of a swing the pin goes once through that swing and settles for 10 ns, so that a pin with hysteresis starts in the state that a steady toggle keeps it in (the PAD receiver trips near 1.95 V rising and holds its level at 1.65 V). A current-controlled source copies the pin current into a 1 pF integrator, so that the charge is integrated by ngspice's own method (Gear, because the trapezoidal method rings between the ideal source and the pad) on its own time points. The DC current just before the edge is subtracted up to the middle of the ramp and the DC current at the new level after it, because an input held at mid-rail draws crowbar current. Every edge is followed by a 10 ns hold. The run fails when the charge still moves over the last quarter of the hold by more than 0.5%, when the current there is not yet the final one, or when the DC current moves more charge over the edge and hold than the edge stores (a driver left on). The PAD pin swings 0 V to VDDIO, 0 V to VCCD and VDDIO/2 to VDDIO. Other pins swing over their related power rail, its lower half and its upper half. The default state `oe off` is DM = 110, OE_N = 1, INP_DIS = 0 and VTRIP_SEL = 0, because the drive modes 000 and 001 turn the driver off by themselves and would hide OE_N.
 
 | Liberty attribute | Value |
 |---|---|
@@ -61,13 +61,13 @@ The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
-The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. They run at the reference point and at the grid points where the ranges found their least and greatest values, both edges each.
+The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. They run at the reference point, at the grid points where the ranges found their least and greatest values, and at one point of every slew and swing (0.01 ns full swing, 0.76 ns lower half, 1.5 ns upper half), both edges each.
 
 The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries in `signoff/orcap.toml`.
 
 | Fault | Patched part | Fails |
 |---|---|---|
-| `oe_left_on` | `oe off` state in `tcl/kit.tcl` | the PAD grid, whose charge never settles against the enabled driver |
+| `oe_left_on` | `oe off` state in `tcl/kit.tcl` | the PAD grid, which refuses an edge that conducts more charge than it stores |
 | `ff_as_pf` | unit conversion of the Liberty writer | `tests/cap_unseen.tcl`, capacitance of every pin |
 | `rise_fall_swapped` | Liberty writer | `tests/cap_unseen.tcl`, sign of rise minus fall on PAD |
 
