@@ -145,7 +145,7 @@ These came up in the first runs on the extracted gpiov2 and changed the netlist 
    * - C2
      - With the trapezoidal method the pin current rang at about 2 mA between the ideal source and the pad capacitance, and a DC current read from one sample before the edge put up to 8 pC of error into a 4 ns hold.
      - high
-     - The decks use Gear integration, and the DC current is taken from the charge slope over 0.2 ns.
+     - The decks use Gear integration, and DC currents are charge slopes over a quarter of the hold (7.5 ns).
      - ``tests/capgrid.test`` (1 pF within 0.5% at every grid point).
    * - C3
      - A pin held at mid-rail by a half-swing grid point can draw a DC current of its own (ENABLE_H draws 60 to 80 nA at 1.65 V), so its charge less the DC current before the edge drifts through the hold (93% of the settle limit for ENABLE_H at 25 C).
@@ -175,12 +175,12 @@ The changes C1 to C3, the preconditioning cycle before each swing, the reference
    * - D2
      - A slow tail (0.3 pF behind 16.7 kOhm, 5 ns) passes for DC current at the end of the hold and is taken out: the full value reads 1.186 pF against 1.300 pF while the charge drift stays at 0.84 of its limit. The reference subtracts the same end-of-hold current and would agree.
      - medium
-     - The settle check also compares the current at the start of the last quarter of the hold with the current at its end, over the hold. The reference still subtracts its end-of-hold current; the product now refuses such a tail before the comparison.
+     - The settle check compares the current of the last quarter of the hold with that of the quarter before, weighed over the time for which it is taken out. A first version compared 0.2 ns slopes and refused ANALOG_EN at 0.9 V, whose charge wanders by about 0.04 fC at mid-rail, so the slopes are taken over a quarter of the hold. ENABLE_H at 1.65 V then failed because it still switches inside about 9 ns after its edge, so the hold was raised from 10 ns to 30 ns. The allowed error is a tenth of the specification's bound (0.5%, or 1 fF for each volt moved) and applies to the values that are written: every 50% value (by the change of the current before the edge) and the full value at the reference point. ENABLE_VDDIO at 0.9 V keeps drifting by about 1.7 fC over the hold, which grid.csv marks on its half-swing full values. The reference still subtracts its end-of-hold current; the product now refuses such a tail before the comparison.
      - ``tests/capgrid.test`` (the RC tail case does not settle).
    * - D3
-     - With a 2.5 ns step limit at the slowest slew the 0.2 ns DC windows and the quarter-hold check point fell between time points (the "0.2 ns" slope was taken over 0.48 ns), so the settle check depended on where ngspice put its steps.
+     - With a 2.5 ns step limit at the slowest slew the 0.2 ns DC windows and the quarter-hold check point fell between time points (the 0.2 ns slope was taken over 0.48 ns), so the settle check depended on where ngspice put its steps.
      - medium
-     - The schedule puts a PWL corner at both ends of every measurement window, and an edge without a time point at a window end fails.
+     - The schedule puts a PWL corner at both ends of every measurement window (the quarters of the hold and the quarter-hold before the edge), and an edge without a time point at a window end fails.
      - ``tests/capgrid.test`` (missing time point fails; 1 pF and diode runs on real ngspice output).
    * - D4
      - The reference ran only where the product's ranges found their ends, so an error in a whole row of the grid that moved no range end, or moved it to a wrong point, could not fail (the rise range least 55% high in the reviewer's case).

@@ -100,9 +100,9 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
         capacitance : 0.007800;
-        rise_capacitance : 0.006966;
+        rise_capacitance : 0.006967;
         fall_capacitance : 0.006530;
-        rise_capacitance_range (0.006379, 0.007140);
+        rise_capacitance_range (0.006379, 0.007157);
         fall_capacitance_range (0.006326, 0.007846);
       }
       pin ("DM[1]") {
@@ -113,17 +113,17 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
         rise_capacitance : 0.006151;
         fall_capacitance : 0.005682;
         rise_capacitance_range (0.005487, 0.006393);
-        fall_capacitance_range (0.005435, 0.007452);
+        fall_capacitance_range (0.005435, 0.007449);
       }
       pin ("DM[0]") {
         direction : input;
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
         capacitance : 0.010396;
-        rise_capacitance : 0.009550;
+        rise_capacitance : 0.009552;
         fall_capacitance : 0.009115;
-        rise_capacitance_range (0.008958, 0.009724);
-        fall_capacitance_range (0.008904, 0.010406);
+        rise_capacitance_range (0.008958, 0.009727);
+        fall_capacitance_range (0.008904, 0.010413);
       }
     }
     pin ("PAD_A_NOESD_H") {
@@ -146,60 +146,60 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       related_power_pin : VSWITCH;
       related_ground_pin : VSSA;
       capacitance : 0.036033;
-      rise_capacitance : 0.033984;
+      rise_capacitance : 0.033952;
       fall_capacitance : 0.033320;
-      rise_capacitance_range (0.030749, 0.036645);
-      fall_capacitance_range (0.031131, 0.041897);
+      rise_capacitance_range (0.030752, 0.036638);
+      fall_capacitance_range (0.031131, 0.041912);
     }
     pin ("ANALOG_EN") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.043329;
+      capacitance : 0.043315;
       rise_capacitance : 0.043171;
-      fall_capacitance : 0.041661;
-      rise_capacitance_range (0.041407, 0.043418);
-      fall_capacitance_range (0.041152, 0.045023);
+      fall_capacitance : 0.041665;
+      rise_capacitance_range (0.041407, 0.043401);
+      fall_capacitance_range (0.041152, 0.045088);
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.063623;
-      rise_capacitance : 0.063667;
+      capacitance : 0.063624;
+      rise_capacitance : 0.063668;
       fall_capacitance : 0.061683;
-      rise_capacitance_range (0.056707, 0.064069);
-      fall_capacitance_range (0.056373, 0.063797);
+      rise_capacitance_range (0.056707, 0.064067);
+      fall_capacitance_range (0.056373, 0.063481);
     }
     pin ("ANALOG_SEL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
       capacitance : 0.027802;
-      rise_capacitance : 0.027829;
+      rise_capacitance : 0.027749;
       fall_capacitance : 0.027231;
-      rise_capacitance_range (0.027194, 0.027936);
+      rise_capacitance_range (0.027194, 0.027882);
       fall_capacitance_range (0.027023, 0.029132);
     }
     pin ("OUT") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.043007;
-      rise_capacitance : 0.042762;
+      capacitance : 0.043006;
+      rise_capacitance : 0.043043;
       fall_capacitance : 0.040331;
-      rise_capacitance_range (0.039845, 0.043454);
-      fall_capacitance_range (0.039600, 0.046549);
+      rise_capacitance_range (0.039845, 0.043279);
+      fall_capacitance_range (0.039600, 0.046547);
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.011997;
-      rise_capacitance : 0.013011;
-      fall_capacitance : 0.010783;
+      capacitance : 0.011992;
+      rise_capacitance : 0.013010;
+      fall_capacitance : 0.010777;
       rise_capacitance_range (0.011015, 0.013054);
-      fall_capacitance_range (0.009560, 0.013137);
+      fall_capacitance_range (0.009505, 0.013136);
     }
     pin ("VTRIP_SEL") {
       direction : input;
@@ -209,27 +209,27 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       rise_capacitance : 0.007272;
       fall_capacitance : 0.006835;
       rise_capacitance_range (0.006684, 0.007448);
-      fall_capacitance_range (0.006631, 0.008155);
+      fall_capacitance_range (0.006631, 0.008154);
     }
     pin ("ANALOG_POL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
       capacitance : 0.024049;
-      rise_capacitance : 0.024209;
+      rise_capacitance : 0.024317;
       fall_capacitance : 0.023580;
-      rise_capacitance_range (0.023461, 0.024419);
+      rise_capacitance_range (0.023461, 0.024481);
       fall_capacitance_range (0.023295, 0.025031);
     }
     pin ("IB_MODE_SEL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.005655;
+      capacitance : 0.005656;
       rise_capacitance : 0.005593;
       fall_capacitance : 0.005218;
-      rise_capacitance_range (0.005133, 0.005731);
-      fall_capacitance_range (0.005072, 0.006074);
+      rise_capacitance_range (0.005133, 0.005681);
+      fall_capacitance_range (0.005072, 0.006078);
     }
     pin ("HLD_H_N") {
       direction : input;
@@ -238,24 +238,24 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       capacitance : 0.007552;
       rise_capacitance : 0.006820;
       fall_capacitance : 0.005815;
-      rise_capacitance_range (0.005375, 0.009478);
-      fall_capacitance_range (0.004748, 0.007982);
+      rise_capacitance_range (0.005376, 0.009711);
+      fall_capacitance_range (0.004748, 0.007983);
     }
     pin ("OE_N") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.028347;
+      capacitance : 0.028333;
       rise_capacitance : 0.028235;
-      fall_capacitance : 0.026321;
-      rise_capacitance_range (0.025767, 0.028670);
-      fall_capacitance_range (0.025690, 0.029518);
+      fall_capacitance : 0.026320;
+      rise_capacitance_range (0.025767, 0.028487);
+      fall_capacitance_range (0.025690, 0.029522);
     }
     pin ("INP_DIS") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.007835;
+      capacitance : 0.007836;
       rise_capacitance : 0.006917;
       fall_capacitance : 0.006478;
       rise_capacitance_range (0.006323, 0.007095);
@@ -265,30 +265,30 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.022153;
+      capacitance : 0.022146;
       rise_capacitance : 0.020713;
-      fall_capacitance : 0.016919;
-      rise_capacitance_range (0.016917, 0.021253);
-      fall_capacitance_range (0.014951, 0.025958);
+      fall_capacitance : 0.016931;
+      rise_capacitance_range (0.016918, 0.021222);
+      fall_capacitance_range (0.014951, 0.025977);
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
       capacitance : 0.043636;
-      rise_capacitance : 0.040868;
+      rise_capacitance : 0.040848;
       fall_capacitance : 0.040016;
-      rise_capacitance_range (0.038551, 0.045241);
-      fall_capacitance_range (0.038243, 0.049331);
+      rise_capacitance_range (0.038551, 0.045319);
+      fall_capacitance_range (0.038243, 0.049389);
     }
     pin ("HLD_OVR") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
       capacitance : 0.008336;
-      rise_capacitance : 0.007559;
+      rise_capacitance : 0.007526;
       fall_capacitance : 0.007103;
-      rise_capacitance_range (0.006947, 0.007701);
+      rise_capacitance_range (0.006947, 0.007682);
       fall_capacitance_range (0.006892, 0.008293);
     }
     pin ("SLOW") {
@@ -296,9 +296,9 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
       capacitance : 0.018383;
-      rise_capacitance : 0.017557;
+      rise_capacitance : 0.017570;
       fall_capacitance : 0.017133;
-      rise_capacitance_range (0.016880, 0.017812);
+      rise_capacitance_range (0.016880, 0.017729);
       fall_capacitance_range (0.016825, 0.018355);
     }
     pin ("IN") {
@@ -320,11 +320,11 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
       is_pad : true;
-      capacitance : 1.849797;
-      rise_capacitance : 1.667979;
-      fall_capacitance : 1.721182;
-      rise_capacitance_range (1.066095, 1.760227);
-      fall_capacitance_range (1.063640, 1.789333);
+      capacitance : 1.850129;
+      rise_capacitance : 1.667258;
+      fall_capacitance : 1.721070;
+      rise_capacitance_range (1.066094, 1.761030);
+      fall_capacitance_range (1.063640, 1.788712);
     }
     pin ("TIE_LO_ESD") {
       direction : output;
@@ -336,11 +336,11 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.155515;
+      capacitance : 0.155514;
       rise_capacitance : 0.152495;
-      fall_capacitance : 0.149911;
-      rise_capacitance_range (0.131242, 0.156559);
-      fall_capacitance_range (0.131120, 0.152647);
+      fall_capacitance : 0.149910;
+      rise_capacitance_range (0.131242, 0.156554);
+      fall_capacitance_range (0.131120, 0.152649);
     }
     pin ("TIE_HI_ESD") {
       direction : output;
@@ -353,10 +353,10 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
       capacitance : 0.148764;
-      rise_capacitance : 0.145689;
-      fall_capacitance : 0.143096;
-      rise_capacitance_range (0.123366, 0.149772);
-      fall_capacitance_range (0.123143, 0.145882);
+      rise_capacitance : 0.145688;
+      fall_capacitance : 0.143091;
+      rise_capacitance_range (0.123366, 0.149783);
+      fall_capacitance_range (0.123143, 0.145877);
     }
   }
 }

@@ -9,14 +9,13 @@
 
 namespace eval orcap::capgrid {
     # settling after every edge and before every measured edge (s)
-    variable hold 10e-9
+    variable hold 30e-9
     variable approach 10e-9
     variable move 0.2e-9
-    # charge drift allowed over the last quarter of a hold
+    # A value is settled when its error from DC currents still changing is
+    # below a tenth of the specification's bound (5% or 10 fF).
     variable settle_fraction 0.005
-    variable settle_floor 0.05e-15
-    # window of the DC current before an edge
-    variable dc_window 0.2e-9
+    variable settle_capacitance 1e-15
 }
 
 # Full 0-100% ramp time of a slew measured between the slew thresholds
@@ -56,7 +55,6 @@ proc orcap::capgrid::schedule {pins slew ramp} {
     variable hold
     variable approach
     variable move
-    variable dc_window
 
     set time 0.0
     set points [dict create]
@@ -86,19 +84,21 @@ proc orcap::capgrid::schedule {pins slew ramp} {
                 set middle [expr {$start + $ramp / 2.0}]
                 set finish [expr {$start + $ramp}]
                 set stop [expr {$finish + $hold}]
-                set check [expr {$stop - $hold / 4.0}]
+                set window [expr {$hold / 4.0}]
 
                 # corners at the ends of every measurement window, so that
                 # ngspice puts a time point on each
-                if {$start - $dc_window > [lindex $trace end-1]} {
-                    add_point trace [expr {$start - $dc_window}] $from
+                foreach corner [list [expr {$start - $window}] [expr {$start - $window / 2.0}]] {
+                    if {$corner > [lindex $trace end-1]} {
+                        add_point trace $corner $from
+                    }
                 }
                 add_point trace $start $from
                 add_point trace $middle [expr {($from + $to) / 2.0}]
                 add_point trace $finish $to
-                add_point trace [expr {$check - $dc_window}] $to
-                add_point trace $check $to
-                add_point trace [expr {$stop - $dc_window}] $to
+                add_point trace [expr {$stop - 2.0 * $window}] $to
+                add_point trace [expr {$stop - $window}] $to
+                add_point trace [expr {$stop - $window / 2.0}] $to
                 add_point trace $stop $to
                 lappend edges [dict create pin $pin edge $edge slew $slew swing $swing_index \
                     from $from to $to start $start middle $middle finish $finish stop $stop]
@@ -160,35 +160,42 @@ proc orcap::capgrid::interpolate {times values t} {
 # by then), the full-swing value and the charges.
 proc orcap::capgrid::measure_edge {times charge voltage edge} {
     variable settle_fraction
-    variable settle_floor
-    variable dc_window
+    variable settle_capacitance
 
     set start [dict get $edge start]
     set middle [dict get $edge middle]
     set stop [dict get $edge stop]
     set finish [dict get $edge finish]
-    set check [expr {$stop - ($stop - $finish) / 4.0}]
+    set window [expr {($stop - $finish) / 4.0}]
+    set check [expr {$stop - $window}]
+    set third [expr {$stop - 2.0 * $window}]
+    set before [expr {$start - $window}]
+    set half [expr {$start - $window / 2.0}]
 
     # every window end must be a simulated point; the schedule puts a PWL
     # corner on each, so a missing one means a schedule and deck mismatch
-    foreach time [list [expr {$start - $dc_window}] $start $middle \
-            [expr {$check - $dc_window}] $check [expr {$stop - $dc_window}] $stop] {
+    foreach time [list $before $half $start $middle $third $check $stop] {
         if {abs([nearest $times $time] - $time) > 1e-12} {
             error "orcap: [dict get $edge pin] [dict get $edge edge] edge has no time point at [format %.6g $time] s"
         }
     }
 
-    # DC currents from the charge slope over a short window, which ignores
-    # any ringing of the instantaneous current. The current just before the
-    # edge is taken out up to the middle of the ramp and the current at the
-    # new level after it, because a pin held at mid-rail can draw a DC
-    # current of its own (ENABLE_H draws 60 to 80 nA at 1.65 V).
+    # DC currents are charge slopes over a quarter of the hold, which
+    # averages out ringing and the small wander of a pin held at mid-rail.
+    # The current before the edge is taken out up to the middle of the ramp
+    # and the current at the new level after it, because a pin held at
+    # mid-rail can draw a DC current of its own (ENABLE_H draws 60 to 80 nA
+    # at 1.65 V).
+    set q_before [interpolate $times $charge $before]
+    set q_half [interpolate $times $charge $half]
     set q0 [interpolate $times $charge $start]
-    set dc [expr {($q0 - [interpolate $times $charge [expr {$start - $dc_window}]]) / $dc_window}]
+    set dc [expr {($q0 - $q_before) / $window}]
+    set dc_early [expr {($q_half - $q_before) / ($window / 2.0)}]
+    set dc_late [expr {($q0 - $q_half) / ($window / 2.0)}]
     set q_end [interpolate $times $charge $stop]
-    set dc_after [expr {($q_end - [interpolate $times $charge [expr {$stop - $dc_window}]]) / $dc_window}]
-    set q_check_raw [interpolate $times $charge $check]
-    set dc_check [expr {($q_check_raw - [interpolate $times $charge [expr {$check - $dc_window}]]) / $dc_window}]
+    set q_check [interpolate $times $charge $check]
+    set dc_after [expr {($q_end - $q_check) / $window}]
+    set dc_third [expr {($q_check - [interpolate $times $charge $third]) / $window}]
     set v0 [interpolate $times $voltage $start]
 
     set q_middle [expr {[interpolate $times $charge $middle] - $q0 - $dc * ($middle - $start)}]
@@ -196,28 +203,33 @@ proc orcap::capgrid::measure_edge {times charge voltage edge} {
     set q_stop [expr {$q_end - $q0 - $dc * ($middle - $start) - $dc_after * ($stop - $middle)}]
     set v_stop [interpolate $times $voltage $stop]
 
-    # Settled when the corrected charge no longer moves over the last
-    # quarter of the hold and the current there is already the final one:
-    # a slow tail would otherwise pass as DC current and be taken out.
-    set q_check [expr {$q_check_raw - $q0 - $dc * ($middle - $start) - $dc_after * ($check - $middle)}]
-    set drift [expr {max(abs($q_stop - $q_check), abs($dc_check - $dc_after) * ($stop - $finish))}]
-    set allowed [expr {max($settle_fraction * abs($q_stop), $settle_floor)}]
-
-    # A pin that conducts more charge over its hold than it stores is not
-    # a capacitance (a driver left on against the source, for example).
-    set conducted [expr {max(abs($dc), abs($dc_after)) * ($stop - $start)}]
-
     set moved_middle [expr {$v_middle - $v0}]
     set moved_stop [expr {$v_stop - $v0}]
     if {abs($moved_middle) < 1e-6 || abs($moved_stop) < 1e-6} {
         error "orcap: [dict get $edge pin] [dict get $edge edge] edge at [format %.4g $start] s did not move the pin"
     }
+
+    # A DC current that still changes is weighed over the time it is taken
+    # out for: the threshold value by the current before the edge, the full
+    # value also by the current at the new level, so that a slow tail does
+    # not pass as DC current.
+    set drift_threshold [expr {abs($dc_early - $dc_late) * ($middle - $start)}]
+    set drift [expr {max($drift_threshold, abs($dc_third - $dc_after) * ($stop - $middle))}]
+    set allowed_threshold [expr {max($settle_fraction * abs($q_middle), $settle_capacitance * abs($moved_middle))}]
+    set allowed [expr {max($settle_fraction * abs($q_stop), $settle_capacitance * abs($moved_stop))}]
+
+    # A pin that conducts more charge over its hold than it stores is not
+    # a capacitance (a driver left on against the source, for example).
+    set conducted [expr {max(abs($dc), abs($dc_after)) * ($stop - $start)}]
+
     return [dict create \
         threshold [expr {$q_middle / $moved_middle}] \
         full [expr {$q_stop / $moved_stop}] \
         charge_threshold $q_middle charge_full $q_stop \
         moved_threshold $moved_middle moved_full $moved_stop \
-        dc $dc dc_after $dc_after drift $drift settled [expr {$drift <= $allowed}] \
+        dc $dc dc_after $dc_after \
+        drift_threshold $drift_threshold settled_threshold [expr {$drift_threshold <= $allowed_threshold}] \
+        drift $drift settled [expr {$drift <= $allowed}] \
         conducted $conducted conducts [expr {$conducted > abs($q_stop)}]]
 }
 
@@ -273,7 +285,8 @@ proc orcap::capgrid::pin_values {measured reference_slew full_swing} {
         if {[dict get $result conducts]} {
             error "orcap: [dict get $edge pin] [dict get $edge edge] edge (slew [dict get $edge slew], swing [dict get $edge swing]) conducts: its DC current moves [format %.3g [dict get $result conducted]] C over the edge and hold, more than the [format %.3g [expr {abs([dict get $result charge_full])}]] C it stores"
         }
-        if {![dict get $result settled]} {
+        set reference [expr {[dict get $edge slew] == $reference_slew && [dict get $edge swing] == $full_swing}]
+        if {![dict get $result settled_threshold] || ($reference && ![dict get $result settled])} {
             error "orcap: [dict get $edge pin] [dict get $edge edge] edge (slew [dict get $edge slew], swing [dict get $edge swing]) did not settle: drift [format %.3g [dict get $result drift]] C"
         }
         set value [dict get $result threshold]

@@ -379,7 +379,9 @@ proc orcap::liberty::area {context} {
 }
 
 proc orcap::liberty::write_grid_csv {context results out} {
-    set lines [list "pin,edge,slew_ns,swing,from_v,to_v,threshold_f,full_f,charge_threshold_c,charge_full_c,dc_a"]
+    # full_settled is 0 where the DC current at the new level still changed
+    # over the hold; only the reference point's full value is used
+    set lines [list "pin,edge,slew_ns,swing,from_v,to_v,threshold_f,full_f,charge_threshold_c,charge_full_c,dc_a,full_settled"]
     set slews [dict get $results grid slews]
     dict for {pin measured} [dict get $results edges] {
         foreach entry $measured {
@@ -388,7 +390,7 @@ proc orcap::liberty::write_grid_csv {context results out} {
                 [dict get $edge swing] [dict get $edge from] [dict get $edge to] \
                 [format %.6e [dict get $result threshold]] [format %.6e [dict get $result full]] \
                 [format %.6e [dict get $result charge_threshold]] [format %.6e [dict get $result charge_full]] \
-                [format %.4e [dict get $result dc]]] ,]
+                [format %.4e [dict get $result dc]] [dict get $result settled]] ,]
         }
     }
     set channel [open $out.tmp w]

@@ -403,8 +403,8 @@ set synthetic_edge {pin PIN edge rise slew 0.76 swing 0 from 0 to 1.8
 # capacitance, a DC leak over the whole run and a drift from 9 ns, the
 # start of the last quarter of the hold
 proc synthetic {capacitance leak drift} {
-    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 8.8e-9 9e-9 9.8e-9 10e-9 12e-9}
-    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8 1.8}
+    set times {0.0 4e-9 4.5e-9 5e-9 5.5e-9 6e-9 8e-9 9e-9 10e-9 12e-9}
+    set voltage {0.0 0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8}
     set charge {}
     foreach t $times v $voltage {
         lappend charge [expr {$capacitance * $v + $leak * $t + $drift * max(0.0, $t - 9e-9)}]
@@ -422,16 +422,18 @@ test measure-leak {DC leak is subtracted from the step charge} -body {
 
 # Drift over the last quarter of the hold that is the given fraction of
 # the allowed one: drift = k * settle_fraction * (C V + drift)
-# A tail that is still moving over the last quarter of the hold (9 to
-# 9.8 ns) and flat over the DC window at its end, worth fraction times the
-# allowed drift of a 1.8 pC step
+# A current that still changes at the end of the hold: the charge climbs
+# with slope s over the third quarter (8 to 9 ns) and stays flat over the
+# last (9 to 10 ns). s is set so that s times the 4.5 ns from the middle of
+# the ramp to the stop is fraction times the allowed drift of the edge.
 proc tail {fraction} {
-    set allowed [expr {$fraction * $::orcap::capgrid::settle_fraction * 1.8e-12}]
-    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 8.8e-9 9e-9 9.8e-9 10e-9}
-    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8}
+    set allowed_fraction $::orcap::capgrid::settle_fraction
+    set slope [expr {$fraction * $allowed_fraction * 1.8e-12 / (4.5e-9 - $fraction * $allowed_fraction * 1e-9)}]
+    set times {0.0 4e-9 4.5e-9 5e-9 5.5e-9 6e-9 8e-9 9e-9 10e-9}
+    set voltage {0.0 0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
     set charge {}
     foreach t $times v $voltage {
-        lappend charge [expr {1e-12 * $v + $allowed * min(1.0, max(0.0, ($t - 9e-9) / 0.8e-9))}]
+        lappend charge [expr {1e-12 * $v + $slope * min(1e-9, max(0.0, $t - 8e-9))}]
     }
     return [list $times $charge $voltage]
 }
@@ -446,9 +448,34 @@ test measure-settle-outside {tail just outside settle_fraction does not settle} 
     dict get [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge] settled
 } -result 0
 
+# A current before the edge that still changes: the charge climbs with
+# slope a over the first half of the window before the edge (4 to 4.5 ns)
+# and stays flat over the second, worth fraction times the allowed drift of
+# the 50% value (0.5% of its 0.9 pC) over the half ramp
+proc early {fraction} {
+    set slope [expr {$fraction * 0.005 * 0.9e-12 / 0.5e-9}]
+    set times {0.0 4e-9 4.5e-9 5e-9 5.5e-9 6e-9 8e-9 9e-9 10e-9}
+    set voltage {0.0 0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
+    set charge {}
+    foreach t $times v $voltage {
+        lappend charge [expr {1e-12 * $v + $slope * min(0.5e-9, max(0.0, $t - 4e-9))}]
+    }
+    return [list $times $charge $voltage]
+}
+
+test measure-early-inside {a pre-edge current change just inside the limit settles} -body {
+    lassign [early 0.98] times charge voltage
+    dict get [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge] settled_threshold
+} -result 1
+
+test measure-early-outside {a pre-edge current change just outside the limit does not settle} -body {
+    lassign [early 1.02] times charge voltage
+    dict get [orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge] settled_threshold
+} -result 0
+
 test measure-dc-after {a DC current that starts with the edge is conduction, not charge} -body {
-    set times {0.0 4.8e-9 5e-9 5.5e-9 6e-9 8.8e-9 9e-9 9.8e-9 10e-9 12e-9}
-    set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8 1.8}
+    set times {0.0 4e-9 4.5e-9 5e-9 5.5e-9 6e-9 8e-9 9e-9 10e-9 12e-9}
+    set voltage {0.0 0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8 1.8}
     set charge {}
     foreach t $times v $voltage {
         lappend charge [expr {1e-12 * $v + 3e-6 * max(0.0, $t - 5.5e-9)}]
@@ -462,7 +489,7 @@ test measure-rc-tail {a slow tail that would pass for DC current does not settle
     set times {}
     set voltage {}
     set charge {}
-    foreach t {0.0 4.8e-9 5e-9 5.5e-9 6e-9 7e-9 8e-9 8.8e-9 9e-9 9.8e-9 10e-9} {
+    foreach t {0.0 4e-9 4.5e-9 5e-9 5.5e-9 6e-9 7e-9 8e-9 9e-9 10e-9} {
         set v [expr {$t <= 5e-9 ? 0.0 : ($t >= 6e-9 ? 1.8 : 1.8 * ($t - 5e-9) / 1e-9)}]
         set tail [expr {$t <= 6e-9 ? 0.0 : 0.3e-12 * 1.8 * (1.0 - exp(-($t - 6e-9) / 5e-9))}]
         lappend times $t
@@ -477,7 +504,7 @@ test measure-missing-point {an edge without a time point at a window end fails} 
     set voltage {0.0 0.0 0.0 0.9 1.8 1.8 1.8 1.8}
     set charge [lmap v $voltage {expr {1e-12 * $v}}]
     orcap::capgrid::measure_edge $times $charge $voltage $synthetic_edge
-} -returnCodes error -match glob -result {orcap: PIN rise edge has no time point at 8.8e-09 s}
+} -returnCodes error -match glob -result {orcap: PIN rise edge has no time point at 4e-09 s}
 
 test measure-still-pin {edge that does not move the pin fails} -body {
     lassign [synthetic 1e-12 0.0 0.0] times charge voltage
@@ -499,7 +526,8 @@ proc grid_entries {} {
                 set full [expr {(2.0 + $index / 100.0) * 1e-12}]
                 lappend entries [list [dict create pin PIN edge $edge slew $slew swing $swing] \
                     [dict create threshold $threshold full $full settled 1 drift 0.0 \
-                        conducts 0 conducted 0.0 charge_full [expr {$full * 1.8}]]]
+                        conducts 0 conducted 0.0 charge_full [expr {$full * 1.8}] \
+                        settled_threshold 1 drift_threshold 0.0]]
             }
         }
     }
@@ -522,14 +550,27 @@ test pin-values-conducts {an edge that conducts more than it stores fails} -body
     orcap::capgrid::pin_values $entries 0.76 0
 } -returnCodes error -match glob -result {orcap: PIN rise edge (slew 0.76, swing 0) conducts: *}
 
-test pin-values-unsettled {an unsettled edge fails} -body {
+test pin-values-unsettled {an edge whose threshold value did not settle fails} -body {
     set entries [grid_entries]
     lassign [lindex $entries 13] edge result
-    dict set result settled 0
+    dict set result settled_threshold 0
     dict set result drift 2e-14
     lset entries 13 [list $edge $result]
     orcap::capgrid::pin_values $entries 0.76 0
 } -returnCodes error -result "orcap: PIN fall edge (slew 1.5, swing 0) did not settle: drift 2e-14 C"
+
+test pin-values-unsettled-full {an unsettled full value fails at the reference point only} -body {
+    set entries [grid_entries]
+    lassign [lindex $entries 13] edge result
+    dict set result settled 0
+    lset entries 13 [list $edge $result]
+    orcap::capgrid::pin_values $entries 0.76 0
+    lassign [lindex $entries 7] edge result
+    dict set result settled 0
+    dict set result drift 3e-14
+    lset entries 7 [list $edge $result]
+    orcap::capgrid::pin_values $entries 0.76 0
+} -returnCodes error -result "orcap: PIN fall edge (slew 0.76, swing 0) did not settle: drift 3e-14 C"
 
 test pin-values-no-reference {a missing reference edge fails} -body {
     set entries [grid_entries]

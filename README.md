@@ -34,7 +34,7 @@ Both are declared with OpenSTA's `define_cmd_args`, so `help orcap::pad` works i
 
 The netlist is the kit layout extracted by Magic with coupling capacitance and no resistance, flattened by `tcl/netlist.tcl`. ESD NFETs narrower than the model's single bin (W = 5.57 um against 17.5 um) are mapped to W = 17.5 um with the multiplier scaled by W/17.5 and the junction areas and perimeters scaled back by 17.5/W, so that the junctions keep their extracted size. Capacitors in parallel and capacitors to supply nets are merged (exact with ideal supplies), and every device gets a short name with a map file. Substrate nodes that hierarchical extraction leaves floating under the pad-frame overlay are tied to VSSD, which is the substrate net of every other subcell. Every deck sets `rshunt=1e12` because the extraction has floating metal nodes.
 
-Each pin is driven by an ideal ramp at three slews of the kit's input transition index (0.01 ns, 0.76 ns as the reference and 1.5 ns, 20% to 80%) through three swings, once rising and once falling, while the other pins hold the state. Before the measured edges of a swing the pin goes once through that swing and settles for 10 ns, so that a pin with hysteresis starts in the state that a steady toggle keeps it in (the PAD receiver trips near 1.95 V rising and holds its level at 1.65 V). A current-controlled source copies the pin current into a 1 pF integrator, so that the charge is integrated by ngspice's own method (Gear, because the trapezoidal method rings between the ideal source and the pad) on its own time points. The DC current just before the edge is subtracted up to the middle of the ramp and the DC current at the new level after it, because an input held at mid-rail draws crowbar current. Every edge is followed by a 10 ns hold. The run fails when the charge still moves over the last quarter of the hold by more than 0.5%, when the current there is not yet the final one, or when the DC current moves more charge over the edge and hold than the edge stores (a driver left on). The PAD pin swings 0 V to VDDIO, 0 V to VCCD and VDDIO/2 to VDDIO. Other pins swing over their related power rail, its lower half and its upper half. The default state `oe off` is DM = 110, OE_N = 1, INP_DIS = 0 and VTRIP_SEL = 0, because the drive modes 000 and 001 turn the driver off by themselves and would hide OE_N.
+Each pin is driven by an ideal ramp at three slews of the kit's input transition index (0.01 ns, 0.76 ns as the reference and 1.5 ns, 20% to 80%) through three swings, once rising and once falling, while the other pins hold the state. Before the measured edges of a swing the pin goes once through that swing and settles for 10 ns, so that a pin with hysteresis starts in the state that a steady toggle keeps it in (the PAD receiver trips near 1.95 V rising and holds its level at 1.65 V). A current-controlled source copies the pin current into a 1 pF integrator, so that the charge is integrated by ngspice's own method (Gear, because the trapezoidal method rings between the ideal source and the pad) on its own time points. The DC current just before the edge is subtracted up to the middle of the ramp and the DC current at the new level after it, because a pin held at mid-rail can draw a DC current of its own (ENABLE_H draws 60 to 80 nA at 1.65 V). Both are charge slopes over a quarter of the hold, and the schedule puts a PWL corner at the end of every such window so that ngspice has a time point there. Every edge is followed by a 30 ns hold, because some pins held at mid-rail keep switching inside for several nanoseconds (ENABLE_H at 1.65 V moves charge up to about 9 ns after its edge). A DC current that still changes is weighed over the time it is subtracted for, and the run fails where that error exceeds a tenth of the specification's bound (0.5%, or 1 fF for each volt moved) in a value that is written: every 50% value, and the full-swing value at the reference point. grid.csv marks the other full values that did not settle (`full_settled`), which happens at mid-rail levels where some inputs keep drifting. The run also fails when the DC current moves more charge over the edge and hold than the edge stores (a driver left on). The PAD pin swings 0 V to VDDIO, 0 V to VCCD and VDDIO/2 to VDDIO. Other pins swing over their related power rail, its lower half and its upper half. The default state `oe off` is DM = 110, OE_N = 1, INP_DIS = 0 and VTRIP_SEL = 0, because the drive modes 000 and 001 turn the driver off by themselves and would hide OE_N.
 
 | Liberty attribute | Value |
 |---|---|
@@ -89,7 +89,7 @@ Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit cbfbc11 w
 | `signoff run` (logic 154, arcs 562, faults 234) | 797 |
 | whole CI | 1297 |
 
-The full grid of all 22 signal pins (`make`, `ORCAP_JOBS=4` on 8 cores) took 486 s. The whole `build/` folder of a CI run holds 33 MB.
+The full grid of all 22 signal pins (`make`, `ORCAP_JOBS=4` on 8 cores) took 761 s. The whole `build/` folder of a CI run holds 33 MB.
 
 ## Open items
 
