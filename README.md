@@ -77,19 +77,19 @@ signoff re-measures the capacitance of the input pins in the sample (OE_N and OU
 
 ## Budget
 
-Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit cbfbc11 with an empty `HOME`, on 2 cores (2026-12-19).
+Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 867279e with an empty `HOME`, on 2 cores (2026-12-20).
 
 | Step | Wall time (s) |
 |---|---|
-| unit tests (six tcltest files) | 5 |
-| Magic extraction of gpiov2 | 90 |
-| CI sample grid (PAD, OE_N and OUT in two sessions, about 85 s of model and netlist load each) | 150 |
-| `tests/cap_unseen.tcl` reference runs (two sessions, 6 point pairs each) | 255 |
+| unit tests (six tcltest files) | 8 |
+| Magic extraction of gpiov2 | 128 |
+| CI sample grid (PAD, OE_N and OUT in two sessions, about 90 s of model and netlist load each) | 269 |
+| `tests/cap_unseen.tcl` reference runs (two sessions, 10 point pairs each, about 45 s a pair) | 586 |
 | `tests/kit_compare.tcl` | 0 |
-| `signoff run` (logic 154, arcs 562, faults 234) | 797 |
-| whole CI | 1297 |
+| `signoff run` (logic 213, arcs 833, faults 326) | 1160 |
+| whole CI | 2151 |
 
-The full grid of all 22 signal pins (`make`, `ORCAP_JOBS=4` on 8 cores) took 761 s. The whole `build/` folder of a CI run holds 33 MB.
+The full grid of all 22 signal pins (`make`, `ORCAP_JOBS=4` on 8 cores) took 761 s. The whole `build/` folder of a CI run holds 34 MB, well under the 2 GB allowed for one pin and corner.
 
 ## Open items
 
