@@ -128,23 +128,13 @@ proc orcap::capgrid::schedule {pins slew ramp} {
 
 # Linear interpolation of column values at time t; times must be ascending
 proc orcap::capgrid::interpolate {times values t} {
-    set count [llength $times]
-    if {$count == 0} {
+    if {[llength $times] == 0} {
         error "orcap: interpolation on an empty vector"
     }
     if {$t < [lindex $times 0] || $t > [lindex $times end]} {
         error "orcap: time $t outside the simulated range [lindex $times 0] to [lindex $times end]"
     }
-    set low 0
-    set high [expr {$count - 1}]
-    while {$high - $low > 1} {
-        set mid [expr {($low + $high) / 2}]
-        if {[lindex $times $mid] <= $t} {
-            set low $mid
-        } else {
-            set high $mid
-        }
-    }
+    lassign [bracket $times $t] low high
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set v0 [lindex $values $low]
@@ -153,6 +143,21 @@ proc orcap::capgrid::interpolate {times values t} {
         return $v1
     }
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Indices of the samples around time t, by bisection; times must be ascending
+proc orcap::capgrid::bracket {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set mid [expr {($low + $high) / 2}]
+        if {[lindex $times $mid] <= $t} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return [list $low $high]
 }
 
 # Measure one edge. times, charge (C, into the pin) and voltage are the simulated vectors. Returns a dict with the
@@ -235,19 +240,10 @@ proc orcap::capgrid::measure_edge {times charge voltage edge} {
 
 # Sample time nearest to t; times must be ascending
 proc orcap::capgrid::nearest {times t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$high < 0} {
+    if {[llength $times] == 0} {
         error "orcap: nearest time in an empty vector"
     }
-    while {$high - $low > 1} {
-        set mid [expr {($low + $high) / 2}]
-        if {[lindex $times $mid] <= $t} {
-            set low $mid
-        } else {
-            set high $mid
-        }
-    }
+    lassign [bracket $times $t] low high
     set before [lindex $times $low]
     set after [lindex $times $high]
     return [expr {abs($t - $before) <= abs($after - $t) ? $before : $after}]
