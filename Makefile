@@ -2,10 +2,16 @@
 
 STA ?= sta
 TCLSH ?= tclsh
-CELL ?= sky130_fd_io__top_gpiov2
+
+# the embedded default; the environment can name another pad or corner
+ORCAP_CELL ?= sky130_fd_io__top_gpiov2
+ORCAP_CORNER ?= tt_025C_1v80_3v30
+export ORCAP_CELL ORCAP_CORNER
+LIB = build/lib/$(ORCAP_CORNER)/$(ORCAP_CELL).lib
+GRID = build/$(ORCAP_CORNER)/$(ORCAP_CELL)/grid.csv
 
 # CI characterises this sample of pins; make and make release do every pin
-CI_PINS ?= PAD OE_N OUT
+CI_PINS ?= PAD OE_N
 
 .PHONY: all lib ci-lib extract test release clean
 
@@ -18,13 +24,15 @@ ci-lib:
 	ORCAP_PINS="$(CI_PINS)" $(STA) -no_init -no_splash -exit scripts/liberty.tcl
 
 extract:
-	echo 'source orcap.tcl; orcap::extract $(CELL) sky130A' | $(TCLSH)
+	echo 'source orcap.tcl; orcap::extract $(ORCAP_CELL) sky130A' | $(TCLSH)
 
 test:
 	$(TCLSH) tests/all.tcl
 
-release:
-	$(STA) -no_init -no_splash -exit scripts/liberty.tcl
+# every pin, its accuracy gates, then the release bars of signoff
+release: lib
+	$(TCLSH) tests/cap_unseen.tcl $(LIB) $(GRID)
+	$(TCLSH) tests/kit_compare.tcl $(LIB) -grid $(GRID)
 	signoff run signoff/orcap.toml --release
 
 clean:

@@ -434,6 +434,17 @@ proc orcap::liberty::write_datasheet {context results out} {
             [expr {$fall_low * 1e15}] [expr {$fall_high * 1e15}] $kit $difference]
     }
     lappend lines ""
+    set pad [dict get [orcap::kit::pad $cell] pad]
+    if {[dict exists $results values $pad]} {
+        set values [dict get $results values $pad]
+        lassign [dict get $values rise_capacitance_range] rise_low rise_high
+        lassign [dict get $values fall_capacitance_range] fall_low fall_high
+        lappend lines [format "OpenSTA loads a pin with the ends of its ranges, the least in min and the greatest in max analysis, and not with rise_capacitance and fall_capacitance, because a range given after those values replaces both. Timing through %s therefore sees %.2f to %.2f fF on a rising and %.2f to %.2f fF on a falling edge, against the %.2f and %.2f fF of rise_capacitance and fall_capacitance." \
+            $pad [expr {$rise_low * 1e15}] [expr {$rise_high * 1e15}] \
+            [expr {$fall_low * 1e15}] [expr {$fall_high * 1e15}] \
+            [expr {[dict get $values rise_capacitance] * 1e15}] [expr {[dict get $values fall_capacitance] * 1e15}]]
+        lappend lines ""
+    }
     lappend lines "## Grid"
     lappend lines ""
     set grid [dict get $results grid]

@@ -665,5 +665,19 @@ proc orcap::libread::pin_attributes {file name body inherited} {
             dict set result $key [dict get $inherited $key]
         }
     }
+    foreach key {rise_capacitance_range fall_capacitance_range} {
+        set found [complexes $body $key]
+        if {[llength $found] == 0} {
+            if {[dict exists $inherited $key]} {
+                dict set result $key [dict get $inherited $key]
+            }
+            continue
+        }
+        set values [lindex $found end]
+        if {[llength $values] != 2} {
+            error "orcap: $file: pin $name $key needs two values, got ([join $values ,])"
+        }
+        dict set result $key [lmap value $values {number $file "pin $name $key" $value}]
+    }
     return $result
 }

@@ -213,8 +213,9 @@ proc orcap::netlist::map_esd {params width_min} {
 #   reference supply port that collects every capacitor to a supply
 #   substrate nodes named VSUBS that no port reaches are tied to this port
 #   esd       dict model -> smallest width of its bin
+#   preparation_key  written into the header, see key below
 # Writes out and a map file beside it, returns a dict of counts.
-proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd out} {
+proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd out {preparation_key ""}} {
     set subckts [read_spice $raw]
     set elements [flatten $subckts $cell]
 
@@ -318,6 +319,9 @@ proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd ou
     set channel [open $temporary w]
     puts $channel "* $cell prepared for characterisation by orcap::netlist::prepare"
     puts $channel "* from $raw"
+    if {$preparation_key ne ""} {
+        puts $channel "* preparation key $preparation_key"
+    }
     puts $channel "* floating metal nodes need a path to ground"
     puts $channel ".option rshunt=1e12"
     puts $channel ".subckt $cell [join $ports { }]"
@@ -346,4 +350,55 @@ proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd ou
     close $channel
     file rename -force $out.map.tmp [file rootname $out].map
     return $counts
+}
+
+# A prepared netlist is reused only when it was made from the same raw
+# netlist, by the same preparation code and with the same pad settings. File
+# times are not enough, because an edit of this file or of the pad table
+# leaves the old netlist newer than the Magic output.
+proc orcap::netlist::key {raw settings} {
+    set code {}
+    foreach command [lsort [concat [info commands ::orcap::netlist::*] ::orcap::prepare_netlist]] {
+        if {[info procs $command] eq ""} {
+            continue
+        }
+        set arguments {}
+        foreach argument [info args $command] {
+            if {[info default $command $argument default]} {
+                lappend arguments [list $argument $default]
+            } else {
+                lappend arguments $argument
+            }
+        }
+        lappend code $command $arguments [info body $command]
+    }
+    set text [list [orcap::deck::checksum $raw] $settings $code]
+    return [lindex [exec md5sum << $text] 0]
+}
+
+# Key in the header of a prepared netlist, or "" when it has none
+proc orcap::netlist::prepared_key {path} {
+    if {![file readable $path]} {
+        return ""
+    }
+    set channel [open $path r]
+    set key ""
+    for {set count 0} {$count < 10 && [gets $channel line] >= 0} {incr count} {
+        if {[regexp {^\* preparation key ([0-9a-f]+)$} $line -> key]} {
+            break
+        }
+    }
+    close $channel
+    return $key
+}
+
+# Prepare unless the netlist at out carries the same key. Returns 1 when it
+# was written, 0 when the one in place was kept.
+proc orcap::netlist::prepare_once {raw cell ports supplies reference substrate esd out settings} {
+    set key [key $raw [list $cell $ports $supplies $reference $substrate $esd $settings]]
+    if {[file exists $out] && [prepared_key $out] eq $key} {
+        return [list 0 {}]
+    }
+    set counts [prepare $raw $cell $ports $supplies $reference $substrate $esd $out $key]
+    return [list 1 $counts]
 }

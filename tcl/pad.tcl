@@ -165,15 +165,15 @@ proc orcap::prepare_netlist {context} {
     } else {
         set raw [orcap::kit::path $kit spice]
     }
-    if {[file exists $out] && [file mtime $out] >= [file mtime $raw]} {
-        return $out
-    }
 
     set supplies [dict keys [dict get $entry supplies]]
     set ports [kit_ports $kit $cell]
-    set counts [orcap::netlist::prepare $raw $cell $ports $supplies \
+    lassign [orcap::netlist::prepare_once $raw $cell $ports $supplies \
         [dict get $entry reference] [dict get $entry substrate] \
-        [orcap::kit::esd_bins $kit] $out]
+        [orcap::kit::esd_bins $kit] $out $entry] written counts
+    if {!$written} {
+        return $out
+    }
     set channel [open [file rootname $out].counts w]
     puts $channel $counts
     close $channel

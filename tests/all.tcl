@@ -70,7 +70,7 @@ step ci-lib make ci-lib
 
 # accuracy gates
 gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
-gate kit_compare tclsh tests/kit_compare.tcl $lib
+gate kit_compare tclsh tests/kit_compare.tcl $lib -grid $grid
 
 # signoff, whole; OPEN is accepted only because every open item is listed
 lassign [run signoff run signoff/orcap.toml] status output seconds
@@ -79,28 +79,19 @@ set signed [expr {$status == 0 && ([string match "SIGNOFF PASS*" $last] || [stri
 tally signoff $signed [expr {!$signed}] $seconds
 
 # pending list: printed whole, and no accuracy gate may stand on it
+source [file join $root tests pending.tcl]
 set channel [open signoff/pending r]
 set rows [read $channel]
 close $channel
 puts "== signoff/pending"
 puts [string trim $rows]
-set gates {cap_unseen kit_compare playback dcalc miller_check}
-set named {}
-foreach line [split $rows "\n"] {
-    set key [lindex [regexp -inline {^\S+} $line] 0]
-    if {$key eq "" || [string index $key 0] eq "#"} {
-        continue
-    }
-    foreach gate_name $gates {
-        if {[string first $gate_name $key] >= 0} {
-            lappend named $key
-        }
-    }
+if {[catch {pending::problems $rows} problems]} {
+    set problems [list $problems]
 }
-if {[llength $named] > 0} {
-    puts "pending names an accuracy gate: [join $named {, }]"
+foreach problem $problems {
+    puts "pending: $problem"
 }
-tally pending_gates [expr {[llength $named] == 0}] [expr {[llength $named] > 0}] 0
+tally pending_gates [expr {[llength $problems] == 0}] [expr {[llength $problems] > 0}] 0
 
 puts ""
 foreach item $steps {

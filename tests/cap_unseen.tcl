@@ -5,11 +5,18 @@ source [file join [file dirname [file normalize [info script]]] reference direct
 namespace eval cap_unseen {
     variable cell sky130_fd_io__top_gpiov2
     variable reference_point {0.76 0}
-    # one point of every slew and every swing, whatever the ranges chose
-    variable diagonal {{0.01 0} {0.76 1} {1.5 2}}
     variable grid_slews {0.01 0.76 1.5}
     variable grid_swings {0 1 2}
     variable grid_columns {pin edge slew_ns swing from_v to_v threshold_f full_f}
+    variable attributes {capacitance rise_capacitance fall_capacitance
+        rise_capacitance_range fall_capacitance_range}
+
+    # points between the grid's
+    variable unseen_slews {0.38 1.13}
+    # Swing ends in volts of the 3.3 V PAD rail. Other pins take the same
+    # shares of their own rail.
+    variable unseen_levels {{0.0 2.5} {0.8 3.3}}
+    variable unseen_rail 3.3
 
     # limits, capacitance in pF
     variable relative_limit 0.05
@@ -47,6 +54,9 @@ proc cap_unseen::signed_femto {picofarads} {
 
 proc cap_unseen::point_name {point} {
     lassign $point slew swing
+    if {[llength $swing] == 2} {
+        return "$slew ns [lindex $swing 0] to [lindex $swing 1] V"
+    }
     return "$slew ns swing $swing"
 }
 
@@ -121,7 +131,7 @@ proc cap_unseen::read_grid {path} {
     return $grid
 }
 
-# Pins with a capacitance, in pF
+# Every pin of the cell with the capacitance attributes it carries, in pF
 proc cap_unseen::read_liberty {path} {
     variable cell
     if {![file isfile $path] || ![file readable $path]} {
@@ -139,18 +149,15 @@ proc cap_unseen::read_liberty {path} {
     set ranges [range_attributes $path]
     set result [dict create]
     dict for {pin attributes} $pins {
-        if {![dict exists $attributes capacitance]} {
-            continue
-        }
-        set entry [dict create capacitance [expr {[dict get $attributes capacitance] * $scale}]]
-        foreach {key name} {rise_capacitance rise fall_capacitance fall} {
+        set entry [dict create]
+        foreach key {capacitance rise_capacitance fall_capacitance} {
             if {[dict exists $attributes $key]} {
-                dict set entry $name [expr {[dict get $attributes $key] * $scale}]
+                dict set entry $key [expr {[dict get $attributes $key] * $scale}]
             }
         }
-        foreach {key name} {rise_capacitance_range rise_range fall_capacitance_range fall_range} {
+        foreach key {rise_capacitance_range fall_capacitance_range} {
             if {[dict exists $ranges $pin $key]} {
-                dict set entry $name [lmap value [dict get $ranges $pin $key] {expr {$value * $scale}}]
+                dict set entry $key [lmap value [dict get $ranges $pin $key] {expr {$value * $scale}}]
             }
         }
         dict set result $pin $entry
@@ -221,7 +228,7 @@ proc cap_unseen::edge_grid {grid pin edge} {
     return $points
 }
 
-# Range ends, first on a tie
+# Least and greatest threshold value, first on a tie
 proc cap_unseen::extremes {points} {
     set least ""
     set greatest ""
@@ -240,25 +247,39 @@ proc cap_unseen::extremes {points} {
     return [list $least $greatest]
 }
 
+# Unseen swings of a pin, a pair of volts each
+proc cap_unseen::unseen_swings {pin} {
+    variable unseen_levels
+    variable unseen_rail
+    lassign [reference::swing $pin 0] low high
+    lmap levels $unseen_levels {
+        lmap level $levels {format %.6g [expr {$low + ($high - $low) * $level / $unseen_rail}]}
+    }
+}
+
 # Points of one pin, both edges each
 proc cap_unseen::pin_plan {grid pin} {
     variable reference_point
-    variable diagonal
-    set plan [dict create reference $reference_point]
+    variable grid_slews
+    variable grid_swings
+    variable unseen_slews
     foreach edge {rise fall} {
-        lassign [extremes [edge_grid $grid $pin $edge]] least greatest
-        dict set plan ${edge}_least $least
-        dict set plan ${edge}_greatest $greatest
+        edge_grid $grid $pin $edge
     }
-    set keys {}
-    foreach key [concat [dict values $plan] $diagonal] {
-        if {$key ni $keys} {
-            lappend keys $key
+
+    set grid_keys {}
+    foreach slew $grid_slews {
+        foreach swing $grid_swings {
+            lappend grid_keys [list [slew_key $slew] $swing]
         }
     }
-    dict set plan keys $keys
-    dict set plan diagonal $diagonal
-    return $plan
+    set slew_keys [lmap slew $unseen_slews {list [slew_key $slew] 0}]
+    lassign $reference_point reference_slew reference_swing
+    set reference_slew [slew_key $reference_slew]
+    set swing_keys [lmap swing [unseen_swings $pin] {list $reference_slew $swing}]
+
+    dict create reference [list $reference_slew $reference_swing] grid $grid_keys \
+        slews $slew_keys swings $swing_keys keys [concat $grid_keys $slew_keys $swing_keys]
 }
 
 # Comparisons
@@ -275,6 +296,26 @@ proc cap_unseen::compare {liberty direct} {
     set error [expr {$liberty - $direct}]
     dict create liberty $liberty direct $direct error $error limit $limit \
         pass [expr {abs($error) <= $limit}]
+}
+
+# The range is widened by the bound on each side. Its nearest point stands as
+# the Liberty figure, so a direct value inside the range has no error.
+proc cap_unseen::range_compare {range direct} {
+    if {[llength $range] != 2} {
+        error "cap_unseen: range \"$range\" must have two values"
+    }
+    foreach value [concat $range [list $direct]] {
+        if {![string is double -strict $value]} {
+            error "cap_unseen: value \"$value\" of range ([join $range {, }]) and direct $direct must be a number of pF"
+        }
+    }
+    lassign $range least greatest
+    if {$least > $greatest} {
+        error "cap_unseen: range ([join $range {, }]) must give its least value first"
+    }
+    set comparison [compare [expr {min(max($direct, $least), $greatest)}] $direct]
+    dict set comparison range $range
+    return $comparison
 }
 
 # Nearest its limit, first on a tie
@@ -302,6 +343,7 @@ proc cap_unseen::sign {value} {
 # Sign of rise against fall
 proc cap_unseen::sign_check {points} {
     variable asymmetry_limit
+    set limit [format %g [expr {100 * $asymmetry_limit}]]
     set counted 0
     set wrong {}
     set notes {}
@@ -320,7 +362,7 @@ proc cap_unseen::sign_check {points} {
         set asymmetry [expr {($rise - $fall) / $mean}]
         set project [expr {[dict get $point project_rise] - [dict get $point project_fall]}]
         set project_asymmetry [expr {$project / $mean}]
-        set note [format "%s direct %+.1f%% project %+.1f%%" [dict get $point label] \
+        set note [format "%s direct %+.2f%% project %+.2f%%" [dict get $point label] \
             [expr {100 * $asymmetry}] [expr {100 * $project_asymmetry}]]
         if {abs($asymmetry) > $asymmetry_limit} {
             incr counted
@@ -329,12 +371,20 @@ proc cap_unseen::sign_check {points} {
                 append note " (opposite)"
             }
         } else {
-            append note " (below [format %g [expr {100 * $asymmetry_limit}]]%)"
+            append note " (below $limit%)"
         }
         lappend notes $note
     }
+    if {$counted == 0} {
+        set summary "no asymmetric point, the direct rise and fall values differ by $limit% or less at all [llength $points] points"
+    } else {
+        set summary "$counted of [llength $points] points asymmetric beyond $limit%"
+    }
+    if {[llength $wrong] > 0} {
+        append summary ", opposite sign at [join $wrong {, }]"
+    }
     dict create pass [expr {$counted > 0 && [llength $wrong] == 0}] \
-        counted $counted wrong $wrong notes $notes
+        counted $counted wrong $wrong notes $notes summary $summary
 }
 
 proc cap_unseen::check_swings {grid pin} {
@@ -361,6 +411,40 @@ proc cap_unseen::direct_value {direct pin edge key quantity} {
     expr {[dict get $direct $point $quantity] * 1e12}
 }
 
+proc cap_unseen::check_value {pin name source liberty direct where} {
+    set comparison [compare $liberty $direct]
+    dict set comparison name $name
+    report [dict get $comparison pass] "$pin $name" [format "%s %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
+        $source [femto $liberty] [femto $direct] $where [signed_femto [dict get $comparison error]] \
+        [femto [dict get $comparison limit]]]
+    return $comparison
+}
+
+# A Liberty figure against its direct value, or a failure where the Liberty
+# lacks it; a list of zero or one comparison
+proc cap_unseen::check_attribute {pin name entry attribute index direct where} {
+    if {![dict exists $entry $attribute]} {
+        report 0 "$pin $name" "not compared, the Liberty gives no $attribute for this pin"
+        return {}
+    }
+    set liberty [dict get $entry $attribute]
+    if {$index ne ""} {
+        set liberty [lindex $liberty $index]
+    }
+    list [check_value $pin $name Liberty $liberty $direct $where]
+}
+
+proc cap_unseen::print_worst {label comparisons} {
+    if {[llength $comparisons] == 0} {
+        return
+    }
+    set chosen [worst $comparisons]
+    puts [format "  %s worst: %s, error %s fF against a limit of %s fF (%.0f%% of the limit)" \
+        $label [dict get $chosen name] [signed_femto [dict get $chosen error]] \
+        [femto [dict get $chosen limit]] [expr {100 * [dict get $chosen share]}]]
+}
+
+# First part: the reference point and the nine grid points
 proc cap_unseen::check_pin {pin entry grid plan direct} {
     set reference [dict get $plan reference]
     set comparisons {}
@@ -368,72 +452,49 @@ proc cap_unseen::check_pin {pin entry grid plan direct} {
     # values at the reference point
     set full [expr {([direct_value $direct $pin rise $reference full]
         + [direct_value $direct $pin fall $reference full]) / 2.0}]
-    set checks [list \
-        capacitance capacitance $full "mean of the full values at [point_name $reference]" \
-        rise_capacitance rise [direct_value $direct $pin rise $reference threshold] \
-            "rise threshold value at [point_name $reference]" \
-        fall_capacitance fall [direct_value $direct $pin fall $reference threshold] \
-            "fall threshold value at [point_name $reference]"]
-
-    # range ends, where grid.csv found them
+    lappend comparisons {*}[check_attribute $pin capacitance $entry capacitance "" $full \
+        "mean of the full values at [point_name $reference]"]
     foreach edge {rise fall} {
-        foreach end {least greatest} index {0 1} {
-            set key [dict get $plan ${edge}_$end]
-            set grid_value [dict get $grid $pin $edge $key threshold]
-            lappend checks "${edge}_capacitance_range $end" ${edge}_range/$index \
-                [direct_value $direct $pin $edge $key threshold] \
-                "$edge threshold value at [point_name $key], grid.csv [femto $grid_value] fF"
+        lappend comparisons {*}[check_attribute $pin ${edge}_capacitance $entry ${edge}_capacitance "" \
+            [direct_value $direct $pin $edge $reference threshold] "$edge 50% value at [point_name $reference]"]
+    }
+
+    # range ends against the direct extremes
+    foreach edge {rise fall} {
+        set measured [dict create]
+        set listed [dict create]
+        foreach key [dict get $plan grid] {
+            dict set measured $key threshold [direct_value $direct $pin $edge $key threshold]
+            dict set listed $key threshold [dict get $grid $pin $edge $key threshold]
+        }
+        set direct_ends [extremes $measured]
+        set grid_ends [extremes $listed]
+        foreach end {least greatest} index {0 1} key $direct_ends grid_key $grid_ends {
+            lappend comparisons {*}[check_attribute $pin "${edge}_capacitance_range $end" $entry \
+                ${edge}_capacitance_range $index [dict get $measured $key threshold] \
+                "direct $end $edge 50% value, at [point_name $key]; grid.csv $end at [point_name $grid_key]"]
         }
     }
 
-    # grid.csv at one point of every slew and swing, so that an error in a
-    # whole row of the grid shows even where it moved no range end
-    foreach key [dict get $plan diagonal] {
+    # every grid.csv 50% value
+    foreach key [dict get $plan grid] {
         foreach edge {rise fall} {
-            set grid_value [dict get $grid $pin $edge $key threshold]
-            lappend checks "grid $edge [point_name $key]" grid/$grid_value \
-                [direct_value $direct $pin $edge $key threshold] "$edge threshold value"
+            lappend comparisons [check_value $pin "grid $edge [point_name $key]" grid.csv \
+                [dict get $grid $pin $edge $key threshold] [direct_value $direct $pin $edge $key threshold] \
+                "$edge 50% value"]
         }
     }
-
-    foreach {name field value where} $checks {
-        lassign [split $field /] key index
-        set source Liberty
-        if {$key eq "grid"} {
-            set source grid.csv
-            set liberty $index
-        } elseif {![dict exists $entry $key]} {
-            report 0 "$pin $name" "the Liberty gives no $key for this pin"
-            continue
-        } else {
-            set liberty [dict get $entry $key]
-            if {$index ne ""} {
-                set liberty [lindex $liberty $index]
-            }
-        }
-        set comparison [compare $liberty $value]
-        dict set comparison name $name
-        lappend comparisons $comparison
-        report [dict get $comparison pass] "$pin $name" [format "%s %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
-            $source [femto $liberty] [femto $value] $where [signed_femto [dict get $comparison error]] \
-            [femto [dict get $comparison limit]]]
-    }
-    if {[llength $comparisons] > 0} {
-        set chosen [worst $comparisons]
-        puts [format "  %s worst: %s, error %s fF against a limit of %s fF (%.0f%% of the limit)" \
-            $pin [dict get $chosen name] [signed_femto [dict get $chosen error]] \
-            [femto [dict get $chosen limit]] [expr {100 * [dict get $chosen share]}]]
-    }
+    print_worst $pin $comparisons
 
     # sign of rise against fall
     set points {}
-    foreach key [dict get $plan keys] {
+    foreach key [dict get $plan grid] {
         if {$key eq $reference} {
-            if {![dict exists $entry rise] || ![dict exists $entry fall]} {
+            if {![dict exists $entry rise_capacitance] || ![dict exists $entry fall_capacitance]} {
                 continue
             }
-            set project_rise [dict get $entry rise]
-            set project_fall [dict get $entry fall]
+            set project_rise [dict get $entry rise_capacitance]
+            set project_fall [dict get $entry fall_capacitance]
         } else {
             set project_rise [dict get $grid $pin rise $key threshold]
             set project_fall [dict get $grid $pin fall $key threshold]
@@ -444,11 +505,68 @@ proc cap_unseen::check_pin {pin entry grid plan direct} {
             project_rise $project_rise project_fall $project_fall]
     }
     set outcome [sign_check $points]
-    set summary "[dict get $outcome counted] of [llength $points] points asymmetric beyond the limit"
-    if {[llength [dict get $outcome wrong]] > 0} {
-        append summary ", opposite sign at [join [dict get $outcome wrong] {, }]"
+    report [dict get $outcome pass] "$pin sign" "[dict get $outcome summary]; [join [dict get $outcome notes] {; }]"
+}
+
+# Second part: slews and swings between the grid's
+proc cap_unseen::check_unseen {pin entry plan direct} {
+    set comparisons {}
+
+    # 50% values inside the ranges widened by the bound
+    foreach key [concat [dict get $plan slews] [dict get $plan swings]] {
+        foreach edge {rise fall} {
+            set attribute ${edge}_capacitance_range
+            set name "unseen $edge [point_name $key]"
+            set value [direct_value $direct $pin $edge $key threshold]
+            if {![dict exists $entry $attribute]} {
+                report 0 "$pin $name" "not compared, the Liberty gives no $attribute for this pin"
+                continue
+            }
+            set range [dict get $entry $attribute]
+            if {[catch {range_compare $range $value} comparison]} {
+                report 0 "$pin $name" $comparison
+                continue
+            }
+            dict set comparison name $name
+            lappend comparisons $comparison
+            report [dict get $comparison pass] "$pin $name" [format \
+                "Liberty %s %s to %s fF, direct %s fF (%s 50%% value), error %s fF, limit %s fF" \
+                $attribute [femto [lindex $range 0]] [femto [lindex $range 1]] [femto $value] $edge \
+                [signed_femto [dict get $comparison error]] [femto [dict get $comparison limit]]]
+        }
     }
-    report [dict get $outcome pass] "$pin sign" "$summary; [join [dict get $outcome notes] {; }]"
+
+    # full values at full swing against capacitance
+    foreach key [dict get $plan slews] {
+        foreach edge {rise fall} {
+            lappend comparisons {*}[check_attribute $pin "unseen $edge full [point_name $key]" $entry \
+                capacitance "" [direct_value $direct $pin $edge $key full] "$edge full value"]
+        }
+    }
+    print_worst "$pin unseen" $comparisons
+}
+
+# Every pin of grid.csv and of -pins carries all five attributes
+proc cap_unseen::check_attributes {liberty pins} {
+    variable attributes
+    foreach pin $pins {
+        if {![dict exists $liberty $pin]} {
+            foreach attribute $attributes {
+                report 0 "$pin $attribute" "the Liberty has no pin $pin"
+            }
+            continue
+        }
+        set missing 0
+        foreach attribute $attributes {
+            if {![dict exists $liberty $pin $attribute]} {
+                report 0 "$pin $attribute" "missing from the Liberty"
+                incr missing
+            }
+        }
+        if {$missing == 0} {
+            report 1 "$pin attributes" "the Liberty gives [join $attributes {, }]"
+        }
+    }
 }
 
 # Command line
@@ -499,6 +617,16 @@ proc cap_unseen::summary {} {
     expr {$failed == 0 && $passed > 0 ? 0 : 1}
 }
 
+proc cap_unseen::union {args} {
+    set result {}
+    foreach item [concat {*}$args] {
+        if {$item ni $result} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
 proc cap_unseen::main {arguments} {
     variable passed 0
     variable failed 0
@@ -508,13 +636,23 @@ proc cap_unseen::main {arguments} {
         return [summary]
     }
     lassign $parsed liberty_path grid_path wanted
+    if {[catch {reference::jobs} jobs]} {
+        report 0 ORCAP_JOBS $jobs
+        return [summary]
+    }
 
     # inputs
     if {[catch {read_liberty $liberty_path} liberty]} {
         report 0 Liberty $liberty
         return [summary]
     }
-    if {[dict size $liberty] == 0} {
+    set valued {}
+    dict for {pin entry} $liberty {
+        if {[dict size $entry] > 0} {
+            lappend valued $pin
+        }
+    }
+    if {[llength $valued] == 0} {
         report 0 Liberty "$liberty_path gives no pin a capacitance"
         return [summary]
     }
@@ -522,8 +660,9 @@ proc cap_unseen::main {arguments} {
         report 0 grid.csv $grid
         return [summary]
     }
+    check_attributes $liberty [union [dict keys $grid] $wanted]
     set absent {}
-    foreach pin [dict keys $liberty] {
+    foreach pin $valued {
         if {![dict exists $grid $pin]} {
             lappend absent $pin
         }
@@ -531,20 +670,16 @@ proc cap_unseen::main {arguments} {
     if {[llength $absent] > 0} {
         report 0 "grid.csv pins" "no grid points for Liberty pins [join $absent {, }]"
     } else {
-        report 1 "grid.csv pins" "every Liberty pin with a capacitance has grid points ([join [dict keys $liberty] {, }])"
+        report 1 "grid.csv pins" "every Liberty pin with a capacitance has grid points ([join $valued {, }])"
     }
 
     # pins and their points
     if {$wanted eq ""} {
-        set wanted [dict keys $liberty]
+        set wanted [union [dict keys $grid] $valued]
     }
     set plans [dict create]
     set points {}
     foreach pin $wanted {
-        if {![dict exists $liberty $pin]} {
-            report 0 "$pin plan" "the Liberty gives this pin no capacitance"
-            continue
-        }
         if {[catch {pin_plan $grid $pin} plan]} {
             report 0 "$pin plan" $plan
             continue
@@ -570,26 +705,37 @@ proc cap_unseen::main {arguments} {
         return [summary]
     }
 
-    # direct runs
-    if {[catch {reference::measure $points} direct]} {
+    # Both parts go into one call, so that each session loads the models once.
+    if {[catch {reference::measure $points -workers $jobs} direct]} {
         report 0 "direct runs" $direct
         return [summary]
     }
     foreach session $reference::timing {
-        set edges [dict get $session edges]
-        puts [format "  %s: %d edges, wall %.0f s, load %.0f s, edges %s s" [dict get $session session] \
-            [llength $edges] [dict get $session wall] [dict get $session load] \
-            [join [lmap span $edges {format %.0f $span}] {, }]]
+        set spans [dict get $session spans]
+        if {[dict get $session reused]} {
+            puts [format "  %s: %d pairs, reused from an earlier run" [dict get $session session] [llength $spans]]
+            continue
+        }
+        puts [format "  %s: %d pairs, wall %.0f s, load %.0f s, pairs %s s" [dict get $session session] \
+            [llength $spans] [dict get $session wall] [dict get $session load] \
+            [join [lmap span $spans {format %.0f $span}] {, }]]
     }
 
     # First part
     dict for {pin plan} $plans {
-        if {[catch {check_pin $pin [dict get $liberty $pin] $grid $plan $direct} message]} {
+        set entry [expr {[dict exists $liberty $pin] ? [dict get $liberty $pin] : {}}]
+        if {[catch {check_pin $pin $entry $grid $plan $direct} message]} {
             report 0 "$pin checks" $message
         }
     }
 
     # Second part
+    dict for {pin plan} $plans {
+        set entry [expr {[dict exists $liberty $pin] ? [dict get $liberty $pin] : {}}]
+        if {[catch {check_unseen $pin $entry $plan $direct} message]} {
+            report 0 "$pin unseen checks" $message
+        }
+    }
 
     return [summary]
 }

@@ -1,7 +1,33 @@
 package require tcltest; namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] cap_unseen.tcl]
 
-# Case files
+set cases [file join [file dirname [file normalize [info script]]] cases cap_unseen]
+
+# Variants made at test time go to a folder of their own, not the working one.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cap_unseen_test_[pid]]
+configure -tmpdir $scratch
+
+# Rails of the case pins, so that the kit Liberty is not read
+set reference::rails [dict create OE_N 1.8 OUT 1.8 PAD 3.3]
+
+# Direct runs from a table, in F. ngspice never runs in these tests, and the
+# stub counts its calls and the points asked for.
+rename reference::measure reference::ngspice_measure
+set direct_table [dict create]
+set measure_calls {}
+proc reference::measure {points args} {
+    variable timing
+    lappend ::measure_calls [llength $points]
+    set timing [list [dict create session table0 points {} reused 0 wall 0.0 load 0.0 spans {}]]
+    set result [dict create]
+    foreach point $points {
+        if {![dict exists $::direct_table $point]} {
+            error "reference: the table has no direct value for $point"
+        }
+        dict set result $point [dict get $::direct_table $point]
+    }
+    return $result
+}
 
 set grid_header pin,edge,slew_ns,swing,from_v,to_v,threshold_f,full_f,charge_threshold_c,charge_full_c,dc_a
 
@@ -25,48 +51,86 @@ proc grid_lines {pin rise fall} {
 set rise_values {30 31 32 33 34 35 36 37 38}
 set fall_values {40 39 38 37 36 35 34 33 32}
 set good_grid [makeFile [join [concat [list $grid_header] [grid_lines OE_N $rise_values $fall_values]] \n] good_grid.csv]
+set two_pin_grid [makeFile [join [concat [list $grid_header] [grid_lines OE_N $rise_values $fall_values] \
+    [grid_lines OUT $rise_values $fall_values]] \n] two_pin_grid.csv]
 
-set liberty_text {library (cap_unseen_case) {
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  capacitive_load_unit (1, pf);
-  input_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1;
-  nom_process : 1;
-  nom_temperature : 25;
-  nom_voltage : 1.8;
-  voltage_map (VCCHIB, 1.8);
-  operating_conditions (typical) {
-    process : 1;
-    temperature : 25;
-    voltage : 1.8;
-  }
-  cell (sky130_fd_io__top_gpiov2) {
-    area : 1;
-    pin ("OE_N") {
-      direction : input;
-      related_power_pin : VCCHIB;
-      capacitance : 0.028;
-      rise_capacitance : 0.029;
-      fall_capacitance : 0.026;
-      rise_capacitance_range (0.030, 0.038);
-      fall_capacitance_range (0.032, 0.040);
+# OE_N and OUT agree with the grid above (rise 33 fF, fall 37 fF and
+# capacitance 35 fF at 0.76 ns full swing, ranges 30 to 38 fF and 32 to 40 fF),
+# and IN carries no capacitance.
+set good_liberty [file join $cases good.lib]
+set channel [open $good_liberty r]
+set liberty_text [read $channel]
+close $channel
+
+# Direct values equal to grid.csv at its points and inside the ranges elsewhere,
+# in F; changes is a list of {pin edge slew swing} {quantity fF}
+proc table_from_grid {grid pins {changes {}}} {
+    set table [dict create]
+    foreach pin $pins {
+        set plan [cap_unseen::pin_plan $grid $pin]
+        foreach key [dict get $plan keys] {
+            foreach edge {rise fall} {
+                set point [list $pin $edge {*}$key]
+                if {[dict exists $grid $pin $edge $key]} {
+                    set threshold [dict get $grid $pin $edge $key threshold]
+                    set full [dict get $grid $pin $edge $key full]
+                } else {
+                    set threshold [expr {$edge eq "rise" ? 0.034 : 0.036}]
+                    set full 0.035
+                }
+                dict set table $point [dict create threshold [expr {$threshold * 1e-12}] full [expr {$full * 1e-12}]]
+            }
+        }
     }
-    pin ("OUT") {
-      direction : input;
-      related_power_pin : VCCHIB;
+    foreach {point change} $changes {
+        lassign $change quantity femtofarads
+        if {![dict exists $table $point]} {
+            error "table_from_grid: $point is not a planned point"
+        }
+        dict set table $point $quantity [expr {$femtofarads * 1e-15}]
     }
-  }
+    return $table
 }
+
+proc run_main {arguments table} {
+    set ::direct_table $table
+    set ::measure_calls {}
+    set status [cap_unseen::main $arguments]
+    list $status $cap_unseen::failed
 }
-set good_liberty [makeFile $liberty_text good.lib]
+
+# Result of a script and what it printed, through a transform on stdout
+namespace eval capture {
+    variable text ""
+    proc initialize {handle mode} {
+        return {initialize finalize write}
+    }
+    proc finalize {handle} {}
+    proc write {handle data} {
+        variable text
+        append text $data
+        return ""
+    }
+    namespace export initialize finalize write
+    namespace ensemble create
+}
+
+proc with_output {script} {
+    set capture::text ""
+    flush stdout
+    chan push stdout capture
+    set code [catch {uplevel 1 $script} result]
+    flush stdout
+    chan pop stdout
+    if {$code} {
+        return -code $code $result
+    }
+    list $result $capture::text
+}
+
+proc count_lines {pattern text} {
+    llength [lsearch -all -glob [split $text \n] $pattern]
+}
 
 # Limits
 
@@ -85,6 +149,39 @@ test limit-switch {the floor gives way to 5% above 200 fF} -body {
 test limit-bad-value {a value that is not a number is refused} -body {
     cap_unseen::compare 0.1 nan-ish
 } -returnCodes error -result {cap_unseen: direct value "nan-ish" must be a number of pF}
+
+# Ranges widened by the bound
+
+test range-relative-least {1 to 2 pF, below the least end: the bound is 5% of the direct value} -body {
+    # passes from 1/1.05 = 0.952381 pF up
+    lmap direct {0.9525 0.9523} {dict get [cap_unseen::range_compare {1.0 2.0} $direct] pass}
+} -result {1 0}
+
+test range-relative-greatest {1 to 2 pF, above the greatest end} -body {
+    # passes up to 2/0.95 = 2.105263 pF
+    lmap direct {2.1052 2.1053} {dict get [cap_unseen::range_compare {1.0 2.0} $direct] pass}
+} -result {1 0}
+
+test range-floor {30 to 50 fF, 10 fF past each end} -body {
+    lmap direct {0.0201 0.0199 0.0599 0.0601} {dict get [cap_unseen::range_compare {0.030 0.050} $direct] pass}
+} -result {1 0 1 0}
+
+test range-inside {a value inside the range has no error} -body {
+    set comparison [cap_unseen::range_compare {0.030 0.050} 0.041]
+    list [dict get $comparison pass] [dict get $comparison error]
+} -result {1 0.0}
+
+test range-nearest-end {the error is taken from the nearer end, below and above} -body {
+    lmap direct {0.012 0.066} {format %.3f [dict get [cap_unseen::range_compare {0.030 0.050} $direct] error]}
+} -result {0.018 -0.016}
+
+test range-reversed {a range with its greatest value first fails} -body {
+    cap_unseen::range_compare {0.050 0.030} 0.041
+} -returnCodes error -result {cap_unseen: range (0.050, 0.030) must give its least value first}
+
+test range-garbled {a range value that is not a number fails} -body {
+    cap_unseen::range_compare {0.030 0.0x5} 0.041
+} -returnCodes error -match glob -result {cap_unseen: value "0.0x5" of range *}
 
 # Worst comparison
 
@@ -112,19 +209,31 @@ test extremes-orders {least and greatest found whatever the order of the points}
     list [cap_unseen::extremes $up] [cap_unseen::extremes $down]
 } -result {{{0.01 0} {1.5 0}} {{0.01 0} {1.5 0}}}
 
-test plan-points {reference point, the four range ends and the diagonal, each once} -body {
+test plan-points {the nine grid points, two unseen slews and two unseen swings, each once} -body {
     set plan [cap_unseen::pin_plan [cap_unseen::read_grid $good_grid] OE_N]
-    list [dict get $plan rise_least] [dict get $plan rise_greatest] \
-        [dict get $plan fall_least] [dict get $plan fall_greatest] [dict get $plan keys]
-} -result {{0.01 0} {1.5 2} {1.5 2} {0.01 0} {{0.76 0} {0.01 0} {1.5 2} {0.76 1}}}
+    list [dict get $plan reference] [dict get $plan slews] [dict get $plan swings] [dict get $plan keys]
+} -result {{0.76 0} {{0.38 0} {1.13 0}} {{0.76 {0 1.36364}} {0.76 {0.436364 1.8}}} {{0.01 0} {0.01 1} {0.01 2} {0.76 0} {0.76 1} {0.76 2} {1.5 0} {1.5 1} {1.5 2} {0.38 0} {1.13 0} {0.76 {0 1.36364}} {0.76 {0.436364 1.8}}}}
 
-# Direct runs that equal grid.csv everywhere, in F, with one point moved
-proc direct_from_grid {grid pin {moved {}} {factor 1.0}} {
+test plan-pad-swings {PAD takes 0 V to 2.5 V and 0.8 V to 3.3 V} -body {
+    cap_unseen::unseen_swings PAD
+} -result {{0 2.5} {0.8 3.3}}
+
+test plan-point-name {a swing given in volts is named by its levels} -body {
+    list [cap_unseen::point_name {0.76 {0.8 3.3}}] [cap_unseen::point_name {0.38 0}]
+} -result {{0.76 ns 0.8 to 3.3 V} {0.38 ns swing 0}}
+
+# Direct runs that equal grid.csv everywhere, in F, with points moved
+proc direct_from_grid {grid pin {moves {}}} {
     set direct [dict create]
     foreach edge {rise fall} {
         dict for {key entry} [dict get $grid $pin $edge] {
             lassign $key slew swing
-            set scale [expr {[list $edge $key] eq $moved ? $factor : 1.0}]
+            set scale 1.0
+            foreach {moved factor} $moves {
+                if {[list $edge $key] eq $moved} {
+                    set scale $factor
+                }
+            }
             dict set direct [list $pin $edge $slew $swing] [dict create \
                 threshold [expr {[dict get $entry threshold] * 1e-12 * $scale}] \
                 full [expr {[dict get $entry full] * 1e-12}]]
@@ -133,16 +242,41 @@ proc direct_from_grid {grid pin {moved {}} {factor 1.0}} {
     return $direct
 }
 
-test check-diagonal-row {a grid row that moved no range end still fails at its diagonal point} -body {
-    set grid [cap_unseen::read_grid $good_grid]
+proc check_oe_n {moves} {
+    set grid [cap_unseen::read_grid $::good_grid]
     set plan [cap_unseen::pin_plan $grid OE_N]
-    set entry [dict get [cap_unseen::read_liberty $good_liberty] OE_N]
-    # the direct value at 0.76 ns swing 1 lies 40% above grid.csv there
-    set direct [direct_from_grid $grid OE_N {rise {0.76 1}} 1.4]
+    set entry [dict get [cap_unseen::read_liberty $::good_liberty] OE_N]
     set cap_unseen::passed 0
     set cap_unseen::failed 0
-    cap_unseen::check_pin OE_N $entry $grid $plan $direct
+    cap_unseen::check_pin OE_N $entry $grid $plan [direct_from_grid $grid OE_N $moves]
+}
+
+test check-grid-point {a grid point that moved no range end still fails at its own comparison} -body {
+    # the direct value at 0.76 ns swing 1 lies 40% above grid.csv there
+    check_oe_n {{rise {0.76 1}} 1.4}
 } -output "*PASS OE_N grid rise 0.01 ns swing 0: grid.csv *FAIL OE_N grid rise 0.76 ns swing 1: grid.csv *PASS OE_N grid fall 0.76 ns swing 1: grid.csv *" -match glob
+
+test check-clean-pin {direct runs equal to grid.csv pass every check} -body {
+    check_oe_n {}
+    list $cap_unseen::passed $cap_unseen::failed
+} -output "*PASS OE_N rise_capacitance_range least: Liberty 30.00 fF, direct 30.00 fF (direct least rise 50% value, at 0.01 ns swing 0; grid.csv least at 0.01 ns swing 0)*PASS OE_N sign: 8 of 9 points asymmetric*" -match glob -result {26 0}
+
+test check-least-elsewhere {the direct least at another point than the grid's least fails the range} -body {
+    # grid.csv has its rise least (30 fF) at 0.01 ns swing 0; the direct run
+    # puts 19 fF at 1.5 ns swing 2, where grid.csv has 38 fF
+    check_oe_n {{rise {1.5 2}} 0.5}
+} -output "*FAIL OE_N rise_capacitance_range least: Liberty 30.00 fF, direct 19.00 fF (direct least rise 50% value, at 1.5 ns swing 2; grid.csv least at 0.01 ns swing 0), error +11.00 fF, limit 10.00 fF*FAIL OE_N grid rise 1.5 ns swing 2: *" -match glob
+
+test check-greatest-elsewhere {the direct greatest at another point than the grid's greatest fails the range} -body {
+    # grid.csv has its fall greatest (40 fF) at 0.01 ns swing 0; the direct
+    # run puts 51 fF at 1.5 ns swing 2, where grid.csv has 32 fF
+    check_oe_n [list {fall {1.5 2}} [expr {51.0 / 32.0}]]
+} -output "*FAIL OE_N fall_capacitance_range greatest: Liberty 40.00 fF, direct 51.00 fF (direct greatest fall 50% value, at 1.5 ns swing 2; grid.csv greatest at 0.01 ns swing 0), error -11.00 fF, limit 10.00 fF*" -match glob
+
+test check-least-within-bound {a direct least elsewhere but within the bound passes the range} -body {
+    # 21 fF at 1.5 ns swing 2 is 9 fF below the written least of 30 fF
+    check_oe_n [list {rise {1.5 2}} [expr {21.0 / 38.0}]]
+} -output "*PASS OE_N rise_capacitance_range least: Liberty 30.00 fF, direct 21.00 fF (direct least rise 50% value, at 1.5 ns swing 2;*" -match glob
 
 # Sign check
 
@@ -174,6 +308,13 @@ test sign-below-limit-ignored {an opposite sign below 2% does not fail} -body {
     dict get [cap_unseen::sign_check [list [sign_point a 0.105 0.095 0.104 0.096] \
         [sign_point b 0.1009 0.0991 0.0991 0.1009]]] pass
 } -result 1
+
+test sign-limit {one point at 1.98% fails as no asymmetric point, at 2.02% it passes} -body {
+    set below [cap_unseen::sign_check [list [sign_point a 0.10099 0.09901 0.10099 0.09901]]]
+    set above [cap_unseen::sign_check [list [sign_point a 0.10101 0.09899 0.10101 0.09899]]]
+    list [dict get $below pass] [string match "no asymmetric point*" [dict get $below summary]] \
+        [dict get $above pass] [dict get $above counted]
+} -result {0 1 1 1}
 
 # Input files
 
@@ -213,10 +354,11 @@ test grid-absent-pin {a pin absent from grid.csv fails} -body {
     cap_unseen::pin_plan [cap_unseen::read_grid $good_grid] OUT
 } -returnCodes error -result {cap_unseen: pin OUT is not in grid.csv}
 
-test liberty-good {capacitances and ranges read in pF} -body {
+test liberty-good {capacitances and ranges read in pF, every pin listed} -body {
     set pins [cap_unseen::read_liberty $good_liberty]
-    list [dict keys $pins] [dict get $pins OE_N rise] [dict get $pins OE_N fall_range]
-} -result {OE_N 0.029 {0.032 0.04}}
+    list [dict keys $pins] [dict get $pins OE_N rise_capacitance] [dict get $pins OE_N fall_capacitance_range] \
+        [dict get $pins IN]
+} -result {{OE_N OUT IN} 0.033 {0.032 0.04} {}}
 
 test liberty-missing {a missing Liberty fails} -body {
     cap_unseen::read_liberty [file join [temporaryDirectory] no_such.lib]
@@ -228,7 +370,16 @@ test liberty-garbled {a garbled range fails} -body {
 
 test liberty-one-ended-range {a range with one value fails} -body {
     cap_unseen::read_liberty [makeFile [string map {"(0.032, 0.040)" "(0.032)"} $liberty_text] one_ended.lib]
-} -returnCodes error -match glob -result {cap_unseen: */one_ended.lib: fall_capacitance_range of pin OE_N needs two values, got (0.032)}
+} -returnCodes error -match glob -result {*fall_capacitance_range*needs two values, got (0.032)}
+
+test liberty-no-pin-values {a pin without values is listed with none} -body {
+    set pins [cap_unseen::read_liberty [file join $cases no_out_values.lib]]
+    list [dict size [dict get $pins OE_N]] [dict get $pins OUT]
+} -result {5 {}}
+
+test liberty-no-range {a pin without one range lacks just that attribute} -body {
+    dict keys [dict get [cap_unseen::read_liberty [file join $cases no_fall_range.lib]] OE_N]
+} -result {capacitance rise_capacitance fall_capacitance rise_capacitance_range}
 
 # Direct run logs
 
@@ -286,23 +437,135 @@ test evaluate-short-run {a run that stopped early fails} -body {
     reference::evaluate {OE_N 0.76 {0.0 1.8}} {0 -0.9e-12 -1.8e-12 0 0.9e-12 1.8e-12 0 5e-9}
 } -returnCodes error -match glob -result {reference: pair * stopped at 5e-9 s instead of 4.29333*e-8 s}
 
-# Whole run without ngspice
+# Sessions side by side
+
+proc with_jobs {value script} {
+    global env
+    set saved [expr {[info exists env(ORCAP_JOBS)] ? [list $env(ORCAP_JOBS)] : {}}]
+    if {$value eq "unset"} {
+        unset -nocomplain env(ORCAP_JOBS)
+    } else {
+        set env(ORCAP_JOBS) $value
+    }
+    set code [catch {uplevel 1 $script} result]
+    if {[llength $saved] > 0} {
+        set env(ORCAP_JOBS) [lindex $saved 0]
+    } else {
+        unset -nocomplain env(ORCAP_JOBS)
+    }
+    return -code $code $result
+}
+
+test jobs-default {two sessions without ORCAP_JOBS} -body {
+    with_jobs unset {reference::jobs}
+} -result 2
+
+test jobs-set {ORCAP_JOBS sets the count, past two} -body {
+    list [with_jobs 1 {reference::jobs}] [with_jobs 8 {reference::jobs}]
+} -result {1 8}
+
+test jobs-garbled {a count that is not a positive integer fails} -body {
+    lmap value {0 -1 two 2.5 " 2" "" 0x4} {
+        with_jobs $value {catch {reference::jobs}}
+    }
+} -result {1 1 1 1 1 1 1}
+
+test jobs-message {a garbled count names the variable} -body {
+    with_jobs two {reference::jobs}
+} -returnCodes error -result {reference: ORCAP_JOBS "two" must be a positive integer, the number of ngspice sessions run side by side}
+
+test jobs-measure {the direct runs refuse a garbled count before any session starts} -body {
+    with_jobs x {reference::ngspice_measure {{OE_N rise 0.76 0}}}
+} -returnCodes error -match glob -result {reference: ORCAP_JOBS "x" *}
+
+test jobs-workers {-workers past two is taken, and a garbled one refused} -body {
+    reference::ngspice_measure {{OE_N rise 0.76 0}} -workers 0
+} -returnCodes error -result {reference: -workers "0" must be a positive integer}
+
+test jobs-main {a garbled ORCAP_JOBS fails the run} -body {
+    with_jobs 2x {cap_unseen::main [list $good_liberty $good_grid]}
+} -output "FAIL ORCAP_JOBS: reference: ORCAP_JOBS \"2x\" *cap_unseen: 0 passed, 1 failed*" -match glob -result 1
+
+# Whole run on direct values from the table
+
+test main-clean {direct values that agree pass both parts of both pins, from one call of the direct runs} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    list [run_main [list $good_liberty $two_pin_grid] [table_from_grid $grid {OE_N OUT}]] $measure_calls
+} -output "*PASS OE_N unseen rise 0.38 ns swing 0: Liberty rise_capacitance_range 30.00 to 38.00 fF, direct 34.00 fF (rise 50% value), error +0.00 fF, limit 10.00 fF*PASS OE_N unseen fall 0.76 ns 0.436364 to 1.8 V: *PASS OE_N unseen fall full 1.13 ns swing 0: Liberty 35.00 fF, direct 35.00 fF (fall full value), error +0.00 fF, limit 10.00 fF*  OE_N unseen worst: *  OUT unseen worst: *cap_unseen: 81 passed, 0 failed*" -match glob -result {{0 0} 52}
+
+test main-unseen-range {an unseen 50% value past the widened range fails} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    # 49 fF is 11 fF above the rise range, and 47.9 fF 9.9 fF above it
+    set table [table_from_grid $grid OE_N {{OE_N rise 0.76 {0.436364 1.8}} {threshold 49}
+        {OE_N rise 0.76 {0 1.36364}} {threshold 47.9}}]
+    run_main [list $good_liberty $two_pin_grid -pins OE_N] $table
+} -output "*PASS OE_N unseen rise 0.76 ns 0 to 1.36364 V: Liberty rise_capacitance_range 30.00 to 38.00 fF, direct 47.90 fF (rise 50% value), error -9.90 fF*FAIL OE_N unseen rise 0.76 ns 0.436364 to 1.8 V: Liberty rise_capacitance_range 30.00 to 38.00 fF, direct 49.00 fF (rise 50% value), error -11.00 fF, limit 10.00 fF*  OE_N unseen worst: unseen rise 0.76 ns 0.436364 to 1.8 V, error -11.00 fF*" -match glob -result {1 1}
+
+test main-unseen-below {an unseen 50% value below the widened range fails} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    set table [table_from_grid $grid OE_N {{OE_N fall 0.38 0} {threshold 21.9}}]
+    run_main [list $good_liberty $two_pin_grid -pins OE_N] $table
+} -output "*FAIL OE_N unseen fall 0.38 ns swing 0: Liberty fall_capacitance_range 32.00 to 40.00 fF, direct 21.90 fF (fall 50% value), error +10.10 fF, limit 10.00 fF*" -match glob -result {1 1}
+
+test main-unseen-full {an unseen full value away from capacitance fails} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    set table [table_from_grid $grid OE_N {{OE_N fall 1.13 0} {full 45.1} {OE_N rise 1.13 0} {full 44.9}}]
+    run_main [list $good_liberty $two_pin_grid -pins OE_N] $table
+} -output "*PASS OE_N unseen rise full 1.13 ns swing 0: Liberty 35.00 fF, direct 44.90 fF*FAIL OE_N unseen fall full 1.13 ns swing 0: Liberty 35.00 fF, direct 45.10 fF (fall full value), error -10.10 fF, limit 10.00 fF*" -match glob -result {1 1}
+
+test main-pin-without-values {a grid pin that the Liberty gives no values fails on every attribute} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    set output [with_output {run_main [list [file join $cases no_out_values.lib] $two_pin_grid] \
+        [table_from_grid $grid {OE_N OUT}]}]
+    list [lindex $output 0] [count_lines "FAIL OUT *" [lindex $output 1]] \
+        [count_lines "FAIL OE_N *" [lindex $output 1]] \
+        [lmap attribute {capacitance rise_capacitance fall_capacitance rise_capacitance_range fall_capacitance_range} {
+            count_lines "FAIL OUT $attribute: missing from the Liberty" [lindex $output 1]
+        }]
+} -result {{1 24} 24 0 {1 1 1 1 1}}
+
+test main-pin-without-values-pins {a -pins name without values fails though the run leaves it out} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    set output [with_output {run_main [list [file join $cases no_out_values.lib] $two_pin_grid -pins OE_N] \
+        [table_from_grid $grid OE_N]}]
+    list [lindex $output 0] [count_lines "FAIL OUT *_range: *" [lindex $output 1]]
+} -result {{1 5} 2}
+
+test main-missing-range {a Liberty that lacks one range fails on that attribute and its checks} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    set output [with_output {run_main [list [file join $cases no_fall_range.lib] $two_pin_grid] \
+        [table_from_grid $grid {OE_N OUT}]}]
+    list [lindex $output 0] [lsearch -all -inline -glob [split [lindex $output 1] \n] FAIL*]
+} -result {{1 7} {{FAIL OE_N fall_capacitance_range: missing from the Liberty} {FAIL OE_N fall_capacitance_range least: not compared, the Liberty gives no fall_capacitance_range for this pin} {FAIL OE_N fall_capacitance_range greatest: not compared, the Liberty gives no fall_capacitance_range for this pin} {FAIL OE_N unseen fall 0.38 ns swing 0: not compared, the Liberty gives no fall_capacitance_range for this pin} {FAIL OE_N unseen fall 1.13 ns swing 0: not compared, the Liberty gives no fall_capacitance_range for this pin} {FAIL OE_N unseen fall 0.76 ns 0 to 1.36364 V: not compared, the Liberty gives no fall_capacitance_range for this pin} {FAIL OE_N unseen fall 0.76 ns 0.436364 to 1.8 V: not compared, the Liberty gives no fall_capacitance_range for this pin}}}
+
+test main-missing-direct {a direct value missing from the runs fails the pin} -body {
+    set grid [cap_unseen::read_grid $good_grid]
+    set direct [table_from_grid $grid OE_N]
+    dict unset direct {OE_N fall 1.13 0}
+    set cap_unseen::failed 0
+    set plan [cap_unseen::pin_plan $grid OE_N]
+    cap_unseen::check_unseen OE_N [dict get [cap_unseen::read_liberty $good_liberty] OE_N] $plan $direct
+} -returnCodes error -output "*PASS OE_N unseen rise 1.13 ns swing 0: *" -match glob \
+    -result {cap_unseen: no direct run of OE_N fall at 1.13 ns swing 0}
 
 test main-absent-pin {a Liberty pin absent from grid.csv fails the run} -body {
     set lines [concat [list $grid_header] [grid_lines OUT $rise_values $fall_values]]
     set other [makeFile [join $lines \n] other.csv]
-    set status [cap_unseen::main [list $good_liberty $other]]
-    list $status $cap_unseen::failed
-} -output "*FAIL grid.csv pins: no grid points for Liberty pins OE_N*FAIL OE_N plan: *" -match glob -result {1 3}
+    run_main [list [file join $cases no_out_values.lib] $other] {}
+} -output "*FAIL OUT capacitance: missing from the Liberty*FAIL grid.csv pins: no grid points for Liberty pins OE_N*FAIL OE_N plan: *FAIL direct runs: reference: the table has no direct value for *" -match glob -result {1 8}
 
 test main-missing-liberty {a missing Liberty fails the run} -body {
     cap_unseen::main [list [file join [temporaryDirectory] no_such.lib] $good_grid]
 } -output "*FAIL Liberty: *cap_unseen: 0 passed, 1 failed*" -match glob -result 1
 
-test main-unknown-pin {a -pins name with no capacitance fails} -body {
-    set status [cap_unseen::main [list $good_liberty $good_grid -pins OUT]]
-    list $status $cap_unseen::failed
-} -output "*FAIL OUT plan: the Liberty gives this pin no capacitance*" -match glob -result {1 2}
+test main-missing-grid {a missing grid.csv fails the run} -body {
+    cap_unseen::main [list $good_liberty [file join [temporaryDirectory] no_such_grid.csv]]
+} -output "*FAIL grid.csv: *cap_unseen: 0 passed, 1 failed*" -match glob -result 1
+
+test main-unknown-pin {-pins names without values fail on every attribute} -body {
+    # IN is in the case Liberty without values, SLOW is not in it at all
+    run_main [list $good_liberty $two_pin_grid -pins {IN SLOW}] {}
+} -output "*FAIL IN capacitance: missing from the Liberty*FAIL IN fall_capacitance_range: missing from the Liberty*FAIL SLOW capacitance: the Liberty has no pin SLOW*FAIL IN plan: cap_unseen: pin IN is not in grid.csv*FAIL SLOW plan: *FAIL direct runs: no pin left to run*" -match glob -result {1 13}
 
 test main-no-files {a run without files fails} -body {
     cap_unseen::main {}
@@ -310,4 +573,5 @@ test main-no-files {a run without files fails} -body {
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
+file delete -force $scratch
 exit [expr {$failed > 0}]

@@ -484,6 +484,23 @@ test measure-dc-after {a DC current that starts with the edge is conduction, not
     list [format %.6e [dict get $result full]] [dict get $result settled] [format %.3e [dict get $result dc_after]]
 } -result {1.000000e-12 1 3.000e-06}
 
+# A steady leak whose charge over the 5 ns from edge start to stop is the
+# given fraction of the 1.8 pC that the edge stores
+proc leak_case {fraction} {
+    lassign [synthetic 1e-12 [expr {$fraction * 1.8e-12 / 5e-9}] 0.0] times charge voltage
+    orcap::capgrid::measure_edge $times $charge $voltage $::synthetic_edge
+}
+
+test measure-conducts-inside {a leak just inside the conduction limit is charge} -body {
+    set result [leak_case 0.98]
+    list [dict get $result conducts] [format %.4f [expr {[dict get $result conducted] / abs([dict get $result charge_full])}]]
+} -result {0 0.9800}
+
+test measure-conducts-outside {a leak just past the conduction limit conducts} -body {
+    set result [leak_case 1.02]
+    list [dict get $result conducts] [format %.4f [expr {[dict get $result conducted] / abs([dict get $result charge_full])}]]
+} -result {1 1.0200}
+
 test measure-rc-tail {a slow tail that would pass for DC current does not settle} -body {
     # 1 pF plus 0.3 pF behind 16.7 kOhm (5 ns), as an RC tail after the ramp
     set times {}
@@ -624,4 +641,7 @@ test log-aborted {aborted simulation is flagged} -body {
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
+file delete -force $run_root
+# the shared folder of test runs goes too once it is empty
+catch {file delete [file dirname $run_root]}
 exit [expr {$failed > 0}]

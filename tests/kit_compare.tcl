@@ -6,6 +6,8 @@ namespace eval orcap::kit_compare {
     variable limit 0.25
     variable bin_percent 10
     variable compared_keys {capacitance rise_capacitance fall_capacitance}
+    variable written_keys {capacitance rise_capacitance fall_capacitance
+        rise_capacitance_range fall_capacitance_range}
     variable number_pattern {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$}
 }
 
@@ -405,13 +407,82 @@ proc orcap::kit_compare::write_report {file text} {
     }
 }
 
+# Written values
+
+# Pins of a grid.csv, in their first order
+proc orcap::kit_compare::grid_pins {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "orcap: grid.csv $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set header [split [string trim [lindex $lines 0]] ,]
+    set column [lsearch -exact $header pin]
+    if {$column < 0} {
+        error "orcap: $path has no pin column"
+    }
+    set pins {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != [llength $header]} {
+            error "orcap: $path line $number has [llength $fields] fields, expected [llength $header]"
+        }
+        set pin [lindex $fields $column]
+        if {$pin eq ""} {
+            error "orcap: $path line $number has no pin"
+        }
+        if {$pin ni $pins} {
+            lappend pins $pin
+        }
+    }
+    if {[llength $pins] == 0} {
+        error "orcap: $path has no data lines"
+    }
+    return $pins
+}
+
+# Values that our Liberty leaves out for pins that were measured, as
+# {pin key} pairs
+proc orcap::kit_compare::missing_values {liberty pins} {
+    variable written_keys
+    set given [dict get [orcap::libread::cell $liberty [cell_name $liberty]] pins]
+    set missing {}
+    foreach pin $pins {
+        foreach key $written_keys {
+            if {![dict exists $given $pin $key]} {
+                lappend missing [list $pin $key]
+            }
+        }
+    }
+    return $missing
+}
+
 # Gate
 
-proc orcap::kit_compare::gate {liberty report libdir} {
+proc orcap::kit_compare::gate {liberty report libdir {measured {}}} {
     set passed 0
     set failed 0
     set result [dict create]
     set failure ""
+
+    # every measured pin carries its five values
+    if {[llength $measured] > 0} {
+        if {[catch {missing_values $liberty $measured} missing]} {
+            puts "kit_compare: error: $missing"
+            incr failed
+        } elseif {[llength $missing] > 0} {
+            foreach item $missing {
+                puts "kit_compare: FAIL pin [lindex $item 0] has no [lindex $item 1]"
+            }
+            incr failed [llength $missing]
+        } else {
+            puts "kit_compare: PASS every measured pin carries its values ([join $measured {, }])"
+            incr passed
+        }
+    }
 
     if {[catch {evaluate $liberty $libdir} value]} {
         set failure $value
@@ -440,21 +511,34 @@ proc orcap::kit_compare::gate {liberty report libdir} {
 
 proc orcap::kit_compare::main {arguments} {
     global env
-    set usage "usage: tclsh tests/kit_compare.tcl OUR_LIBERTY \[-report FILE\]"
+    set usage "usage: tclsh tests/kit_compare.tcl OUR_LIBERTY \[-report FILE\] \[-grid GRIDCSV\] \[-pins {PIN ...}\]"
     set liberty ""
     set report ""
+    set grid ""
+    set pins {}
     set problem ""
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set word [lindex $arguments $i]
-        if {$word eq "-report"} {
+        if {$word in {-report -grid -pins}} {
             incr i
             if {$i >= [llength $arguments]} {
-                set problem "-report needs a file name"
+                set problem "$word needs a value"
                 break
             }
-            set report [lindex $arguments $i]
+            set value [lindex $arguments $i]
+            switch -- $word {
+                -report {set report $value}
+                -grid {set grid $value}
+                -pins {
+                    if {[catch {llength $value} count] || $count == 0} {
+                        set problem "-pins needs a list of pin names"
+                        break
+                    }
+                    lappend pins {*}$value
+                }
+            }
         } elseif {[string match -* $word]} {
-            set problem "unknown option $word, the only option is -report FILE"
+            set problem "unknown option $word, the options are -report FILE, -grid GRIDCSV and -pins {PIN ...}"
             break
         } elseif {$liberty eq ""} {
             set liberty $word
@@ -476,7 +560,19 @@ proc orcap::kit_compare::main {arguments} {
     if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
         set libdir [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_io lib]
     }
-    lassign [gate $liberty $report $libdir] passed failed
+    if {$grid ne ""} {
+        if {[catch {grid_pins $grid} grid_pins]} {
+            puts "kit_compare: error: $grid_pins"
+            puts "kit_compare: 0 passed, 1 failed"
+            return 1
+        }
+        foreach pin $grid_pins {
+            if {$pin ni $pins} {
+                lappend pins $pin
+            }
+        }
+    }
+    lassign [gate $liberty $report $libdir $pins] passed failed
     puts "kit_compare: $passed passed, $failed failed"
     expr {$failed > 0 || $passed == 0}
 }

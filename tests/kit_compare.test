@@ -195,6 +195,63 @@ test gate-no-kit-folder {no PDK_ROOT fails the gate} -body {
     gate $ours "" ""
 } -match glob -output "*PDK_ROOT is not set*" -result {0 2}
 
+# Written values of every measured pin
+
+set grid_text "pin,edge,slew_ns,swing\nPAD,rise,0.76,0\nPAD,fall,0.76,0\nOUT,rise,0.76,0"
+
+test written-complete {a pin with all five values passes} -body {
+    gate $ours "" $kit_dir PAD
+} -match glob -output "kit_compare: PASS every measured pin carries its values (PAD)*" -result {2 0}
+
+test written-pin-dropped {a measured pin without values fails once for each value} -body {
+    gate $ours "" $kit_dir {PAD OUT}
+} -match glob -output "*FAIL pin OUT has no capacitance*FAIL pin OUT has no fall_capacitance_range*" -result {1 5}
+
+test written-range-dropped {a pin that lost one range fails} -setup {
+    set file [variant no_range.lib {"rise_capacitance_range (0.0270, 0.0310) ;" ""}]
+} -body {
+    gate $file "" $kit_dir PAD
+} -cleanup {
+    removeFile no_range.lib
+} -match glob -output "kit_compare: FAIL pin PAD has no rise_capacitance_range*" -result {1 1}
+
+test written-one-ended-range {a range with one value fails} -setup {
+    set file [variant one_ended.lib {"(0.0300, 0.0340)" "(0.0300)"}]
+} -body {
+    gate $file "" $kit_dir PAD
+} -cleanup {
+    removeFile one_ended.lib
+} -match glob -output "kit_compare: error: orcap: *one_ended.lib: pin PAD fall_capacitance_range needs two values, got (0.0300)*" -result {0 3}
+
+test grid-pins {pins of grid.csv in their first order} -setup {
+    set file [makeFile $grid_text grid.csv]
+} -body {
+    grid_pins $file
+} -cleanup {
+    removeFile grid.csv
+} -result {PAD OUT}
+
+test grid-pins-missing {a missing grid.csv fails} -body {
+    grid_pins [file join $cases absent.csv]
+} -returnCodes error -match glob -result "orcap: grid.csv */absent.csv is missing or unreadable"
+
+test grid-pins-short {a grid line with a field missing fails} -setup {
+    set file [makeFile "$grid_text\nOUT,fall,0.76" short.csv]
+} -body {
+    grid_pins $file
+} -cleanup {
+    removeFile short.csv
+} -returnCodes error -match glob -result "orcap: */short.csv line 5 has 3 fields, expected 4"
+
+test script-grid-pin-dropped {the program fails when a grid.csv pin of the gpiov2 sample has no values} -setup {
+    set file [makeFile "pin,edge\nPAD,rise\nPAD_A_NOESD_H,rise" grid.csv]
+    set sample [file join [file dirname $here] samples sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib]
+} -body {
+    run_script $sample -grid $file
+} -cleanup {
+    removeFile grid.csv
+} -result {1 {kit_compare: 1 passed, 5 failed}}
+
 test script-missing {the program fails on a missing Liberty} -body {
     run_script [file join $cases absent.lib]
 } -result {1 {kit_compare: 0 passed, 2 failed}}

@@ -149,6 +149,35 @@ test cell-good {bus members inherit from the bus group} -body {
     types [list sel_bus [list base_type array bit_width 2 bit_from 1 bit_to 0 downto true]] \
     pg_pins [list VDDIO [list voltage_name VDDIO pg_type primary_power]]]
 
+# Variant of the small library with PAD ranges
+proc range_case {name ranges} {
+    global cases
+    set channel [open [file join $cases good_header.lib] r]
+    set text [read $channel]
+    close $channel
+    makeFile [string map [list "capacitance : 1.25 ;" "capacitance : 1.25 ; $ranges"] $text] $name
+}
+
+test cell-ranges {capacitance ranges are read as number pairs} -body {
+    set file [range_case ranges.lib "rise_capacitance_range (1.2, 1.3) ; fall_capacitance_range (1.1, 1.25) ;"]
+    set pad [dict get [orcap::libread::cell $file small_pad] pins PAD]
+    list [dict get $pad rise_capacitance_range] [dict get $pad fall_capacitance_range]
+} -cleanup {
+    removeFile ranges.lib
+} -result {{1.2 1.3} {1.1 1.25}}
+
+test cell-range-one-value {a range with one value fails} -body {
+    orcap::libread::cell [range_case one.lib "rise_capacitance_range (1.2) ;"] small_pad
+} -cleanup {
+    removeFile one.lib
+} -returnCodes error -match glob -result "orcap: */one.lib: pin PAD rise_capacitance_range needs two values, got (1.2)"
+
+test cell-range-word {a range with a word fails} -body {
+    orcap::libread::cell [range_case word.lib "fall_capacitance_range (1.2, wide) ;"] small_pad
+} -cleanup {
+    removeFile word.lib
+} -returnCodes error -match glob -result "orcap: */word.lib: pin PAD fall_capacitance_range \"wide\" is not a number"
+
 test cell-missing {cell not in the file} -body {
     orcap::libread::cell [file join $cases good_header.lib] nokit_pad
 } -returnCodes error -match glob -result "orcap: */good_header.lib: cell nokit_pad is not in the file"

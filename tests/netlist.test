@@ -131,6 +131,63 @@ test prepare-missing-port {port missing from the netlist fails} -body {
         {sky130_fd_pr__esd_nfet_g5v0d10v5 17.5} [file join $run_root missing netlist.spice]
 } -returnCodes error -match glob -result "orcap: */prepare.sp: pad has no port NOPE"
 
+# reuse by preparation key
+
+set once [file join $run_root once netlist.spice]
+proc prepare_once_case {{settings {pad entry}}} {
+    global once prepare_ports
+    lindex [orcap::netlist::prepare_once [case prepare.sp] pad $prepare_ports {VDD VSS} VSS VSS \
+        {sky130_fd_pr__esd_nfet_g5v0d10v5 17.5} $once $settings] 0
+}
+
+test once-key-header {the preparation key is in the header} -body {
+    file delete -force [file dirname $once]
+    prepare_once_case
+    regexp {^[0-9a-f]{32}$} [orcap::netlist::prepared_key $once]
+} -result 1
+
+test once-reused {an unchanged preparation keeps the netlist} -body {
+    file delete -force [file dirname $once]
+    list [prepare_once_case] [prepare_once_case]
+} -result {1 0}
+
+test once-code-edit {an edit of the preparation code rebuilds the netlist} -body {
+    file delete -force [file dirname $once]
+    prepare_once_case
+    set original [info body orcap::netlist::map_esd]
+    proc orcap::netlist::map_esd {params width_min} "set width_min \[expr {2.0 * \$width_min}\]\n$original"
+    set rebuilt [prepare_once_case]
+    proc orcap::netlist::map_esd {params width_min} $original
+    list $rebuilt [prepare_once_case]
+} -result {1 1}
+
+test once-settings {a changed pad-table entry rebuilds the netlist} -body {
+    file delete -force [file dirname $once]
+    list [prepare_once_case {pad entry}] [prepare_once_case {pad entry changed}]
+} -result {1 1}
+
+test once-raw-edit {a changed raw netlist rebuilds, even when it is older} -body {
+    file delete -force [file dirname $once]
+    set raw [file join $run_root once_raw.sp]
+    file copy -force [case prepare.sp] $raw
+    set first [lindex [orcap::netlist::prepare_once $raw pad $prepare_ports {VDD VSS} VSS VSS {} $once {}] 0]
+    set channel [open $raw a]
+    puts $channel "* edited"
+    close $channel
+    file mtime $raw [expr {[file mtime $once] - 100}]
+    set second [lindex [orcap::netlist::prepare_once $raw pad $prepare_ports {VDD VSS} VSS VSS {} $once {}] 0]
+    list $first $second
+} -result {1 1}
+
+test once-no-key {a netlist without a key is rebuilt} -body {
+    file delete -force [file dirname $once]
+    file mkdir [file dirname $once]
+    set channel [open $once w]
+    puts $channel "* old netlist\n.subckt pad PAD IN VDD VSS\n.ends pad"
+    close $channel
+    list [orcap::netlist::prepared_key $once] [prepare_once_case]
+} -result {{} 1}
+
 test prepare-mosfet {MOSFET elements keep a name that ngspice reads as a MOSFET} -body {
     set out [file join $run_root mosfet netlist.spice]
     orcap::netlist::prepare [case mosfet.sp] inv {A Y VDD VSS} {VDD VSS} VSS VSS {} $out
@@ -327,4 +384,7 @@ test number-garbage {a word fails} -body {
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
+file delete -force $run_root
+# the shared folder of test runs goes too once it is empty
+catch {file delete [file dirname $run_root]}
 exit [expr {$failed > 0}]

@@ -12,6 +12,7 @@ namespace eval reference {
     variable max_step 50e-12
     variable ramp_segments 20
 
+    # sessions side by side where ORCAP_JOBS is not set
     variable workers 2
 
     # rails
@@ -689,10 +690,22 @@ proc reference::collect {name} {
     set finished $name
 }
 
+proc reference::jobs {} {
+    global env
+    variable workers
+    if {![info exists env(ORCAP_JOBS)]} {
+        return $workers
+    }
+    set value $env(ORCAP_JOBS)
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "reference: ORCAP_JOBS \"$value\" must be a positive integer, the number of ngspice sessions run side by side"
+    }
+    return $value
+}
+
 # Direct figures of each point, in F, V, A and C
 proc reference::measure {points args} {
     variable root
-    variable workers
     variable supplies
     variable open_pins
     variable state
@@ -701,13 +714,13 @@ proc reference::measure {points args} {
     variable finished
     variable timing
 
-    set count $workers
+    set count ""
     set prefix session
     foreach {option value} $args {
         switch -- $option {
             -workers {
-                if {![string is integer -strict $value] || $value < 1 || $value > $workers} {
-                    error "reference: -workers \"$value\" must be an integer from 1 to $workers"
+                if {![regexp {^[1-9][0-9]*$} $value]} {
+                    error "reference: -workers \"$value\" must be a positive integer"
                 }
                 set count $value
             }
@@ -722,6 +735,9 @@ proc reference::measure {points args} {
     }
     if {[llength $args] % 2 != 0} {
         error "reference: options must come in pairs, -workers N or -name WORD"
+    }
+    if {$count eq ""} {
+        set count [jobs]
     }
     if {[llength $points] == 0} {
         error "reference: points must be a non-empty list of {pin edge slew_ns swing}"
@@ -748,7 +764,7 @@ proc reference::measure {points args} {
         }
     }
 
-    # sessions, two at a time
+    # sessions, count at a time
     set sessions [dict create]
     set timing {}
     set queue {}
@@ -792,12 +808,12 @@ proc reference::measure {points args} {
                 }
                 if {[dict get $session reused]} {
                     lappend timing [dict create session $finished points $group \
-                        wall 0.0 load 0.0 edges [lrepeat [llength $group] 0.0] reused 1]
+                        wall 0.0 load 0.0 spans [lrepeat [llength $group] 0.0] reused 1]
                 } else {
                     set spans [read_clock [file join [dict get $session folder] clock.txt] \
                         [dict get $session start] [llength $group]]
                     lappend timing [dict create session $finished points $group reused 0 \
-                        wall [dict get $session wall] load [lindex $spans 0] edges [lrange $spans 1 end]]
+                        wall [dict get $session wall] load [lindex $spans 0] spans [lrange $spans 1 end]]
                 }
             } message]} {
                 lappend failures "$finished ([dict get $session folder]): $message"

@@ -35,6 +35,8 @@ library (orcap_small_pad_tt_025C_1v80_3v30) {
       capacitance : 0.0300 ;
       rise_capacitance : 0.0280 ;
       fall_capacitance : 0.0320 ;
+      rise_capacitance_range (0.0270, 0.0310) ;
+      fall_capacitance_range (0.0300, 0.0340) ;
     }
   }
 }

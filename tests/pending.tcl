@@ -1,0 +1,63 @@
+# Rows of signoff/pending that no accuracy gate may stand behind
+
+namespace eval pending {
+    # The accuracy gates in CI, and those still to come with their parts.
+    # A row whose key names one of them, as a whole part of the key, would
+    # let a missed accuracy figure through, so it fails.
+    variable gates {cap_unseen kit_compare playback miller dcalc}
+
+    # Kinds of the project's own rows; signoff's own rows start with orcap:
+    variable kinds {pad pin corner stage format fault release sample spec}
+}
+
+# Rows as {key reason line}; comment and blank lines are left out, a row
+# without a reason fails
+proc pending::rows {text} {
+    set rows {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $trimmed -> key reason]} {
+            error "pending: line $number has a key and no reason: $trimmed"
+        }
+        lappend rows [list $key [string trim $reason] $number]
+    }
+    return $rows
+}
+
+# Problems of the list, one text each; an empty list passes
+proc pending::problems {text} {
+    variable gates
+    variable kinds
+    set problems {}
+    set seen {}
+    foreach row [rows $text] {
+        lassign $row key reason number
+        if {$key in $seen} {
+            lappend problems "line $number repeats the key $key"
+        }
+        lappend seen $key
+        set parts [split $key :]
+        if {[llength $parts] < 2 || "" in $parts} {
+            lappend problems "line $number: key $key is not of the form KIND:NAME"
+            continue
+        }
+        foreach part $parts {
+            if {$part in $gates} {
+                lappend problems "line $number: key $key names the accuracy gate $part"
+            }
+        }
+        set kind [lindex $parts 0]
+        if {$kind ne "orcap" && $kind ni $kinds} {
+            lappend problems "line $number: key $key is of no known kind ([join $kinds {, }] or orcap)"
+        }
+        if {$kind in {pad pin corner stage format fault} && ![string match "not built yet: *" $reason]} {
+            lappend problems "line $number: $key must say \"not built yet:\" and what is missing"
+        }
+    }
+    return $problems
+}

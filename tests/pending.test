@@ -1,0 +1,51 @@
+package require tcltest; namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] pending.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+test gate-key {a row keyed by an accuracy gate fails} -body {
+    pending::problems "stage:cap_unseen  not built yet: the unseen points"
+} -result {{line 1: key stage:cap_unseen names the accuracy gate cap_unseen}}
+
+test gate-key-later {a gate that comes later is refused too} -body {
+    pending::problems "orcap:x\tnothing\nstage:playback  not built yet: the playback misses by 7%"
+} -result {{line 2: key stage:playback names the accuracy gate playback}}
+
+test gate-whole-part {a key that only contains a gate's name is a part, not a gate} -body {
+    pending::problems "stage:miller_part  not built yet: Miller part and its check\nstage:path_delay_check  not built yet: orcap::check"
+} -result {}
+
+test not-built {a row for a part that is not built passes when it says so} -body {
+    pending::problems "# comment\n\npad:sky130_fd_io__top_xres4v2  not built yet: second pad"
+} -result {}
+
+test not-built-unsaid {a part row that does not say what is missing fails} -body {
+    pending::problems "stage:between_grid_points  comes with the C(V) stage"
+} -result {{line 1: stage:between_grid_points must say "not built yet:" and what is missing}}
+
+test no-reason {a key without a reason fails} -body {
+    pending::problems "sample:pins\n"
+} -returnCodes error -result {pending: line 1 has a key and no reason: sample:pins}
+
+test unknown-kind {a key of no known kind fails} -body {
+    pending::problems "stuff:thing  reason"
+} -result {{line 1: key stuff:thing is of no known kind (pad, pin, corner, stage, format, fault, release, sample, spec or orcap)}}
+
+test bare-key {a key without a kind fails} -body {
+    pending::problems "cap_unseen  reason"
+} -result {{line 1: key cap_unseen is not of the form KIND:NAME}}
+
+test repeated {a key given twice fails} -body {
+    pending::problems "sample:a  one\nsample:a  two"
+} -result {{line 2 repeats the key sample:a}}
+
+test project-list {the project's own list passes} -body {
+    set channel [open [file join $root signoff pending] r]
+    set text [read $channel]
+    close $channel
+    pending::problems $text
+} -result {}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
