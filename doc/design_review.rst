@@ -198,3 +198,78 @@ The changes C1 to C3, the preconditioning cycle before each swing, the reference
      - C3 names the pins that need it.
      - This table.
 
+
+Review of the first landing
+---------------------------
+
+What landed in the first stage was read again (a clean clone run on 2 cores, the committed samples, and the code in ``tcl/``, ``tests/`` and ``signoff/``). Each hole below has its fix and a test that fails on the hole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - The written ranges were never compared with a direct run at a slew or swing between grid points, because ``stage:between_grid_points`` deferred that check. The pending guard matched rows by substrings of a few names, so it let that row through although the values it judges were already written.
+     - high
+     - The second part of ``tests/cap_unseen.tcl`` runs in CI. At 0.38 ns and 1.13 ns (full swing) and at the swings 0 V to 2.5 V and 0.8 V to 3.3 V (0.76 ns, other pins the same shares of their rail) each direct 50% value must lie inside the written range widened by the bound, and each full value at an unseen slew must match ``capacitance``. The row is gone. The guard in ``tests/pending.tcl`` compares every part of a key with an explicit list of gate keys (``cap_unseen``, ``kit_compare``, ``playback``, ``miller``, ``dcalc``), and a part row must say what is not built yet.
+     - ``tests/cap_unseen.test`` (range just inside and just past both ends, at 5% and at the 10 fF floor) and ``tests/pending.test`` (a row keyed by a gate fails, ``stage:miller_part`` passes). CI run of ``tests/cap_unseen.tcl`` on PAD and OE_N.
+   * - F2
+     - The direct runs were placed where grid.csv said the range ends were. A grid point wrong by 30% could move a written range end while the direct run was made elsewhere and only the sign was compared there.
+     - high
+     - The direct reference runs at all nine grid points of both edges of every checked pin. The range ends are compared with the least and greatest direct values, and every grid.csv 50% value is compared with its direct value.
+     - ``tests/cap_unseen.test`` (a direct least or greatest at another point than the grid's fails).
+   * - F3
+     - ``orcap::prepare_netlist`` kept ``netlist.spice`` whenever it was newer than the Magic output. An edit of ``tcl/netlist.tcl`` or of the pad table left the old netlist in place, the deck checksum then reused the ngspice sessions, and a fault patched into netlist preparation never reached a simulation.
+     - high
+     - The netlist header carries a preparation key, the checksum of the raw netlist, the preparation procedures as loaded and the pad-table entry. A netlist without the same key is prepared again.
+     - ``tests/netlist.test`` (an edited preparation procedure, a changed pad entry and a changed raw netlist each rebuild; an unchanged one is kept).
+   * - F4
+     - Both gates took their pins from the Liberty, so a writer that dropped a pin's capacitance left them green.
+     - high
+     - Every pin of grid.csv and of ``-pins`` must carry ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and both ranges in ``tests/cap_unseen.tcl`` and ``tests/kit_compare.tcl`` (``-grid``). Each missing value is a failure of its own.
+     - ``tests/cap_unseen.test`` and ``tests/kit_compare.test`` (a pin without values, a pin without one range).
+   * - F5
+     - ``make release`` wrote all 22 pins and ran neither accuracy gate on them.
+     - high
+     - ``make release`` runs both gates on every pin and stops when one fails, before signoff.
+     - ``make release`` (wall time in the README budget).
+   * - F6
+     - The ``oe_left_on`` fault expected "PAD rise edge", which four different failures print, one of them crash-like.
+     - medium
+     - The entry expects the conduction message itself, and its command rebuilds the PAD session only.
+     - Fault ``oe_left_on`` in ``signoff/orcap.toml``.
+   * - F7
+     - The conduction limit and the 2% asymmetry limit of the sign check had no case just past them.
+     - low
+     - Cases at 0.98 and 1.02 of the conduction limit and at 1.98% and 2.02% asymmetry.
+     - ``tests/capgrid.test`` and ``tests/cap_unseen.test``.
+   * - F8
+     - OpenSTA sets both its min and its max pin capacitance from ``rise_capacitance_range`` and ``fall_capacitance_range`` when they follow ``rise_capacitance`` and ``fall_capacitance``, so timing sees the range ends and not the values at the reference point. Nothing said so.
+     - medium
+     - The README and every datasheet say so, with the PAD figures. ``report_net`` on the committed sample gives PAD as 1.0636 to 1.7887 pF.
+     - ``report_net`` in ``sta`` on the sample Liberty (README, Method).
+   * - F9
+     - The specification asks for one model load per pad and corner, and the grid loads the models once in each of its sessions.
+     - low
+     - The trade is stated in the README with the measured load time and stands in ``signoff/pending`` as ``spec:one_model_load``.
+     - ``signoff/pending``.
+   * - F10
+     - ``tests/capgrid.test`` and ``tests/netlist.test`` left their run folders under ``build/tests/``.
+     - low
+     - Both delete their folders when they end.
+     - Unit test runs.
+   * - F11
+     - signoff's rough re-measure gave OUT 45.09 to 45.33 fF against our 43.01 fF and our direct 42.96 fF, while OE_N agreed to 0.01 fF, and no cause was known.
+     - low
+     - A run found it. signoff measures OUT on edges after OE_N = 0, with the driver enabled, and the driver's gate nets couple 1.65 fF to OUT. Its deck with OE_N held at 1 gives 42.95 and 42.98 fF. Moving OUT before OE_N = 0 in the vectors did not change the edges that signoff measures. The README states the cause with the runs. OUT is no longer in the CI sample, so signoff re-measures it only in ``make release``.
+     - ``signoff run --only arcs`` on commit 026de0e and its deck rerun in ngspice (README).
+   * - F12
+     - The ``tool:`` row for PAD quoted a pull of 1.17 uS, which is signoff's figure at ``step_ns = 300``, not at the configured 20.
+     - low
+     - The row gives the figures of the configuration that CI runs (17.6 uS for 14.1 ns, a time constant of about 101 ns, PAD at 0.293 V) and the reason no step passes, because signoff scales the pull with 1/step_ns.
+     - ``signoff run --only logic`` at ``step_ns`` 20 and 100 on commit 026de0e.

@@ -17,7 +17,7 @@ make          # every pin of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30 into 
 make test     # unit tests, the CI sample written afresh, the accuracy gates and signoff
 ```
 
-`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist and runs the capacitance grid. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
+`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist and runs the capacitance grid. `make release` does the same and then runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
 
 The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `md5sum` and `signoff`, and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -43,7 +43,9 @@ Each pin is driven by an ideal ramp at three slews of the kit's input transition
 | `capacitance` | charge after settling over the swing at 0.76 ns and full swing, mean of both edges |
 | `rise_capacitance_range`, `fall_capacitance_range` | least and greatest 50% value over the nine grid points of that edge |
 
-One ngspice process loads the models and the netlist once per session (about 85 s for the extracted gpiov2) and runs one transient per slew, with the sources altered between them. The PAD pin has a session of its own and the core-side pins share the others, each pin switching in its own time slot. A session whose deck is unchanged (the deck carries the netlist's checksum) is reused, like make. Any ngspice error, failed measurement, aborted analysis or missing output fails the command, and no value is ever defaulted.
+Note that OpenSTA loads a pin with the ends of these ranges, the least in min and the greatest in max analysis, and not with `rise_capacitance` and `fall_capacitance`, because its Liberty reader sets both min and max from a range given after them. The timing that users see therefore comes from the range ends. On the committed sample, `report_net` in `sta` gives a net with the PAD pin as its only load 1.0636 to 1.7887 pF, against `rise_capacitance` 1.667 pF and `fall_capacitance` 1.721 pF. The datasheet states the same for its pad pin.
+
+One ngspice process loads the models and the netlist once per session (103 to 111 s for the extracted gpiov2 in the runs of 2026-12-20) and runs one transient per slew, with the sources altered between them. The PAD pin has a session of its own and the core-side pins share the others, each pin switching in its own time slot. The specification asks for one model load per pad and corner, and with two sessions side by side a pad and corner costs two loads. One session would run the PAD and core-side transients one after the other, which CI on 2 cores cannot afford, so the trade stands in `signoff/pending`. A session whose deck is unchanged (the deck carries the netlist's checksum) is reused, like make. The prepared netlist in turn is reused only when its header carries the same preparation key, a checksum of the raw netlist, the preparation procedures as loaded and the pad's table entry, so an edit of `tcl/netlist.tcl` or of the pad table prepares it again. Any ngspice error, failed measurement, aborted analysis or missing output fails the command, and no value is ever defaulted.
 
 The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom_voltage`) are the kit's, and only the temperature in `operating_conditions` and `nom_temperature` is ours. Pin directions, functions, `three_state`, related power pins, `pg_pin` groups and bus types are read from the kit Liberty. No table and no number is copied from it, and the cell area comes from the kit LEF.
 
@@ -57,23 +59,28 @@ The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom
 | Netlist preparation, ESD mapping, junction capacitance of one mapped device by hand | 5% | `tests/netlist.test` |
 | Kit Liberty reader | fails on a missing file, a garbled header and a missing attribute | `tests/libread.test` |
 | `orcap::pad` argument and kit errors | writes nothing | `tests/pad.test` |
-| Liberty values at their grid points against independent direct runs, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl` |
+| Liberty values and every grid.csv value at the nine grid points against independent direct runs, range ends against the direct extremes, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl`, first part |
+| Direct 50% values at unseen slews (0.38 ns, 1.13 ns) and swings (0 V to 2.5 V, 0.8 V to 3.3 V and the same shares of other rails) inside the written range, and direct full values at the unseen slews against `capacitance` | range widened by 5% or 10 fF, and 5% or 10 fF | `tests/cap_unseen.tcl`, second part |
+| Every measured pin carries `capacitance`, `rise_capacitance`, `fall_capacitance` and both ranges | none missing | `tests/cap_unseen.tcl`, `tests/kit_compare.tcl` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
+| Pending list | no key names an accuracy gate, and a part row says what is not built yet | `tests/pending.tcl` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
-The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. They run at the reference point, at the grid points where the ranges found their least and greatest values, and at one point of every slew and swing (0.01 ns full swing, 0.76 ns lower half, 1.5 ns upper half), both edges each.
+The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side.
 
 The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries in `signoff/orcap.toml`.
 
 | Fault | Patched part | Fails |
 |---|---|---|
-| `oe_left_on` | `oe off` state in `tcl/kit.tcl` | the PAD grid, which refuses an edge that conducts more charge than it stores |
+| `oe_left_on` | `oe off` state in `tcl/kit.tcl` | the PAD grid, which refuses an edge that conducts more charge than it stores (signoff expects that message) |
 | `ff_as_pf` | unit conversion of the Liberty writer | `tests/cap_unseen.tcl`, capacitance of every pin |
 | `rise_fall_swapped` | Liberty writer | `tests/cap_unseen.tcl`, sign of rise minus fall on PAD |
 
-CI characterises a sample of pins, PAD, OE_N and OUT of gpiov2 at tt_025C_1v80_3v30, and writes them afresh on every run. The other 19 signal pins are characterised by `make` and `make release`, because the full grid with its reference runs and the fault rebuilds does not fit CI's 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
+CI characterises a sample of pins, PAD and OE_N of gpiov2 at tt_025C_1v80_3v30, writes them afresh on every run and holds them to both accuracy gates. PAD stays because it has the widest range and the largest values, and OE_N because it is the three-state control that the faults name and the input pin that signoff re-measures. The other 20 signal pins, OUT among them, are characterised by `make` and gated by `make release`, because 13 reference pairs for each pin with the fault runs do not fit a CI that must stay well within 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
 
-signoff re-measures the capacitance of the input pins in the sample (OE_N and OUT) as charge over swing within a factor of 1.35, which it calls a rough comparison. It does not simulate the inout PAD pin, so the 5% bound on every pin, PAD included, is held by `tests/cap_unseen.tcl`. Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` state, then through the driver and the receiver) and leaves three items open with a `tool:` reason in `signoff/pending`.
+signoff re-measures the capacitance of the input pins in the sample (OE_N) as charge over swing within a factor of 1.35, which it calls a rough comparison. It does not simulate the inout PAD pin, so the 5% bound on every pin, PAD included, is held by `tests/cap_unseen.tcl`. When OUT was in the CI sample, signoff gave it 45.09 to 45.33 fF against our 43.01 fF and our direct 42.96 fF, while OE_N agreed to 0.01 fF. The difference comes from the state and not from the measurement. signoff measures OUT on edges after the vector OE_N = 0, so the driver is enabled and PAD follows OUT, while our grid holds OE_N = 1. The output-driver gate nets PU_H_N[3], PU_H_N[2] and PD_H[4] then fall by 2.2 V to 3.3 V while OUT rises, and their 1.65 fF of extracted coupling to OUT draws about 4.3 fC more from the OUT source. signoff's own deck rerun in ngspice with OE_N held at 1 gives 42.95 fF rising and 42.98 fF falling, and a 50 ns longer window, our DC subtraction or our 0.76 ns slew move its figure by less than 0.35 fF. Moving OUT once before OE_N = 0 in the vectors did not change the edges that signoff measures (45.09 to 45.33 fF again). These figures come from `signoff run --only arcs` on commit 026de0e (deck arcs1-0.sp), its reruns in ngspice, and a second arcs run with the reordered vectors, all on 2026-12-20.
+
+Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` state, then through the driver and the receiver) and leaves three items open with a `tool:` reason in `signoff/pending`. Two of them are the constant outputs TIE_HI_ESD and TIE_LO_ESD. The third is PAD after OE_N = 1, which signoff expects to float. It pulls PAD to each rail in turn and asks for at least 2.97 V after one pull and at most 0.33 V after the other. At the configured `step_ns = 20` the pull is 17.6 uS (56.8 kOhm) at full strength for 14.1 ns, and with the pad's 1.78 pF near 0 V that is a time constant of about 101 ns, so PAD moves from -0.14 V to 0.29 V and back to 0.28 V. signoff scales the pull with 1/step_ns, so a longer step does not help. At `step_ns = 100` the pull is 3.52 uS for 70.5 ns and PAD again reads 0.29 V and 0.28 V, while the logic run takes 335 s instead of 298 s. PAD would need about 17 times more pull, so the item stays open with the PAD grid as its stand-in. These figures come from `signoff run --only logic` on commit 026de0e (its deck at `step_ns` 20 and 100, 2026-12-20).
 
 ## Budget
 
