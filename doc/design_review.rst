@@ -273,3 +273,8 @@ What landed in the first stage was read again (a clean clone run on 2 cores, the
      - low
      - The row gives the figures of the configuration that CI runs (17.6 uS for 14.1 ns, a time constant of about 101 ns, PAD at 0.293 V) and the reason no step passes, because signoff scales the pull with 1/step_ns.
      - ``signoff run --only logic`` at ``step_ns`` 20 and 100 on commit 026de0e.
+   * - F13
+     - Found while building this review's fixes. The reference read the DC current before each edge at the edge start itself, and ngspice's interpolation there picked up the ramp: 5.1 mA on PAD before a 0.01 ns falling edge. That took about 26 fF off the direct falling 50% values at 0.01 ns, and grid.csv stood 31 fF above them at all three swings (61% of the limit), which the diagonal points of the first landing had not shown.
+     - medium
+     - The reference averages each DC current over the 2 ns that end 0.5 ns before the edge (and before the end of the run).
+     - ``tests/cap_unseen.test`` (the deck's averaging windows) and the CI run of ``tests/cap_unseen.tcl``.

@@ -414,6 +414,19 @@ test log-empty {an empty log fails the session} -body {
 } -returnCodes error -result {reference: ngspice log has no end marker}
 
 # Pair stop time of a slew: two moves and settles, then two ramps and holds
+test deck-dc-windows {DC currents are averaged over 2 ns that end 0.5 ns before each edge and the stop} -body {
+    lassign [reference::pair_times 0.01] ramp rise fall stop
+    set block [reference::run_block 0 {OE_N 0.01 0} {OE_N}]
+    set windows {}
+    foreach name {idcr idcf idce} {
+        if {![regexp "meas tran $name avg i\\(voe_n\\) from=(\\S+) to=(\\S+)" $block -> from to]} {
+            error "no averaged $name in the block"
+        }
+        lappend windows [format "%.3f %.3f" [expr {($from - $to) * 1e9}] [expr {($to) * 1e9}]]
+    }
+    list $windows [lmap edge [list $rise $fall $stop] {format "%.3f" [expr {$edge * 1e9 - 0.5}]}]
+} -result {{{-2.000 19.900} {-2.000 29.917} {-2.000 39.933}} {19.900 29.917 39.933}}
+
 proc pair_stop {slew} {
     lindex [reference::pair_times $slew] 3
 }

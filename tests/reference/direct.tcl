@@ -12,6 +12,13 @@ namespace eval reference {
     variable max_step 50e-12
     variable ramp_segments 20
 
+    # DC currents are averaged over a window that ends this far before the
+    # next edge. A current read at the edge start itself picks up the ramp
+    # through ngspice's interpolation: at 0.01 ns that read 5.1 mA on PAD and
+    # took 26 fF off its falling 50% value.
+    variable dc_span 2e-9
+    variable dc_gap 0.5e-9
+
     # sessions side by side where ORCAP_JOBS is not set
     variable workers 2
 
@@ -361,6 +368,12 @@ proc reference::constant_wave {level} {
     list 0 [volts $level] 1 [volts $level]
 }
 
+proc reference::dc_window {time} {
+    variable dc_span
+    variable dc_gap
+    return "from=[seconds [expr {$time - $dc_gap - $dc_span}]] to=[seconds [expr {$time - $dc_gap}]]"
+}
+
 proc reference::run_block {index pair driven} {
     variable max_step
     variable marker
@@ -382,13 +395,12 @@ proc reference::run_block {index pair driven} {
     set names {}
     foreach {edge start end} [list r $rise $fall f $fall $stop] {
         set middle [expr {$start + $ramp / 2.0}]
-        lappend lines "meas tran idc$edge find i($probe) at=[seconds $start]"
+        lappend lines "meas tran idc$edge avg i($probe) [dc_window $start]"
         lappend lines "meas tran qmid$edge integ i($probe) from=[seconds $start] to=[seconds $middle]"
         lappend lines "meas tran qend$edge integ i($probe) from=[seconds $start] to=[seconds $end]"
         lappend names "\$&idc$edge" "\$&qmid$edge" "\$&qend$edge"
     }
-    set last [expr {$stop - 1e-12}]
-    lappend lines "meas tran idce find i($probe) at=[seconds $last]"
+    lappend lines "meas tran idce avg i($probe) [dc_window $stop]"
     lappend lines "let tend = time\[length(time)-1\]"
     lappend lines "echo \"$marker $index [join $names { }] \$&idce \$&tend\""
     lappend lines "shell date +%s.%N | tee -a clock.txt"
@@ -567,7 +579,7 @@ proc reference::evaluate {pair numbers} {
     }
 
     # The source current is positive into its + terminal, so the pin takes
-    # the negative of its integral. The DC current at the edge start is
+    # the negative of its integral. The DC current before the edge is
     # taken out up to the middle of the ramp and the current at the end of
     # the hold after it, because a CMOS input left at mid-rail conducts.
     set result [dict create]

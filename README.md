@@ -45,7 +45,7 @@ Each pin is driven by an ideal ramp at three slews of the kit's input transition
 
 Note that OpenSTA loads a pin with the ends of these ranges, the least in min and the greatest in max analysis, and not with `rise_capacitance` and `fall_capacitance`, because its Liberty reader sets both min and max from a range given after them. The timing that users see therefore comes from the range ends. On the committed sample, `report_net` in `sta` gives a net with the PAD pin as its only load 1.0636 to 1.7887 pF, against `rise_capacitance` 1.667 pF and `fall_capacitance` 1.721 pF. The datasheet states the same for its pad pin.
 
-One ngspice process loads the models and the netlist once per session (103 to 111 s for the extracted gpiov2 in the runs of 2026-12-20) and runs one transient per slew, with the sources altered between them. The PAD pin has a session of its own and the core-side pins share the others, each pin switching in its own time slot. The specification asks for one model load per pad and corner, and with two sessions side by side a pad and corner costs two loads. One session would run the PAD and core-side transients one after the other, which CI on 2 cores cannot afford, so the trade stands in `signoff/pending`. A session whose deck is unchanged (the deck carries the netlist's checksum) is reused, like make. The prepared netlist in turn is reused only when its header carries the same preparation key, a checksum of the raw netlist, the preparation procedures as loaded and the pad's table entry, so an edit of `tcl/netlist.tcl` or of the pad table prepares it again. Any ngspice error, failed measurement, aborted analysis or missing output fails the command, and no value is ever defaulted.
+One ngspice process loads the models and the netlist once per session (84 s for the prepared extracted gpiov2 with one operating point, timed on one core on 2026-12-20) and runs one transient per slew, with the sources altered between them. The PAD pin has a session of its own and the core-side pins share the others, each pin switching in its own time slot. The specification asks for one model load per pad and corner, and with two sessions side by side a pad and corner costs two loads. One session would run the PAD and core-side transients one after the other, which CI on 2 cores cannot afford, so the trade stands in `signoff/pending`. A session whose deck is unchanged (the deck carries the netlist's checksum) is reused, like make. The prepared netlist in turn is reused only when its header carries the same preparation key, a checksum of the raw netlist, the preparation procedures as loaded and the pad's table entry, so an edit of `tcl/netlist.tcl` or of the pad table prepares it again. Any ngspice error, failed measurement, aborted analysis or missing output fails the command, and no value is ever defaulted.
 
 The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom_voltage`) are the kit's, and only the temperature in `operating_conditions` and `nom_temperature` is ours. Pin directions, functions, `three_state`, related power pins, `pg_pin` groups and bus types are read from the kit Liberty. No table and no number is copied from it, and the cell area comes from the kit LEF.
 
@@ -66,7 +66,7 @@ The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom
 | Pending list | no key names an accuracy gate, and a part row says what is not built yet | `tests/pending.tcl` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
-The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side.
+The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. Its DC currents are averages over the 2 ns that end 0.5 ns before the next edge, because a current read at the edge start itself picks up the ramp through ngspice's interpolation. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side.
 
 The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries in `signoff/orcap.toml`.
 
