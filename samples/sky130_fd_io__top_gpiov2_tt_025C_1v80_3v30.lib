@@ -188,7 +188,7 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       capacitance : 0.043006;
       rise_capacitance : 0.043043;
       fall_capacitance : 0.040331;
-      rise_capacitance_range (0.039845, 0.043279);
+      rise_capacitance_range (0.039845, 0.043278);
       fall_capacitance_range (0.039600, 0.046547);
     }
     pin ("ENABLE_INP_H") {
@@ -248,7 +248,7 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       capacitance : 0.028333;
       rise_capacitance : 0.028235;
       fall_capacitance : 0.026320;
-      rise_capacitance_range (0.025767, 0.028487);
+      rise_capacitance_range (0.025767, 0.028522);
       fall_capacitance_range (0.025690, 0.029522);
     }
     pin ("INP_DIS") {
@@ -268,7 +268,7 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       capacitance : 0.022146;
       rise_capacitance : 0.020713;
       fall_capacitance : 0.016931;
-      rise_capacitance_range (0.016918, 0.021222);
+      rise_capacitance_range (0.016918, 0.021260);
       fall_capacitance_range (0.014951, 0.025977);
     }
     pin ("ENABLE_VDDA_H") {
