@@ -392,8 +392,8 @@ proc orcap::netlist::prepared_key {path} {
     return $key
 }
 
-# Prepare unless the netlist at out carries the same key. Returns 1 when it
-# was written, 0 when the one in place was kept.
+# Prepare unless the netlist at out carries the same key. Returns {1 counts}
+# when it was written and {0 {}} when the one in place was kept.
 proc orcap::netlist::prepare_once {raw cell ports supplies reference substrate esd out settings} {
     set key [key $raw [list $cell $ports $supplies $reference $substrate $esd $settings]]
     if {[file exists $out] && [prepared_key $out] eq $key} {
