@@ -146,7 +146,6 @@ proc cap_unseen::read_liberty {path} {
     }
 
     set pins [dict get [orcap::libread::cell $path $cell] pins]
-    set ranges [range_attributes $path]
     set result [dict create]
     dict for {pin attributes} $pins {
         set entry [dict create]
@@ -156,45 +155,11 @@ proc cap_unseen::read_liberty {path} {
             }
         }
         foreach key {rise_capacitance_range fall_capacitance_range} {
-            if {[dict exists $ranges $pin $key]} {
-                dict set entry $key [lmap value [dict get $ranges $pin $key] {expr {$value * $scale}}]
+            if {[dict exists $attributes $key]} {
+                dict set entry $key [lmap value [dict get $attributes $key] {expr {$value * $scale}}]
             }
         }
         dict set result $pin $entry
-    }
-    return $result
-}
-
-proc cap_unseen::range_attributes {path} {
-    variable cell
-    set library [orcap::libread::parse $path $cell]
-    set cells [orcap::libread::groups [lindex $library 3] cell]
-    if {[llength $cells] == 0} {
-        error "cap_unseen: $path has no cell $cell"
-    }
-    set body [lindex $cells 0 3]
-    set pin_groups [orcap::libread::groups $body pin]
-    foreach bus [orcap::libread::groups $body bus] {
-        lappend pin_groups {*}[orcap::libread::groups [lindex $bus 3] pin]
-    }
-
-    set result [dict create]
-    foreach group $pin_groups {
-        lassign $group kind type names pin_body
-        foreach key {rise_capacitance_range fall_capacitance_range} {
-            set found [orcap::libread::complexes $pin_body $key]
-            if {[llength $found] == 0} {
-                continue
-            }
-            set values [lindex $found end]
-            if {[llength $values] != 2} {
-                error "cap_unseen: $path: $key of pin [join $names ,] needs two values, got ([join $values ,])"
-            }
-            set numbers [lmap value $values {orcap::libread::number $path "pin [join $names ,] $key" $value}]
-            foreach name $names {
-                dict set result $name $key $numbers
-            }
-        }
     }
     return $result
 }

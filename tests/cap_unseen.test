@@ -413,7 +413,6 @@ test log-empty {an empty log fails the session} -body {
     reference::parse_log "" 1
 } -returnCodes error -result {reference: ngspice log has no end marker}
 
-# Pair stop time of a slew: two moves and settles, then two ramps and holds
 test deck-dc-windows {DC currents are averaged over 2 ns that end 0.5 ns before each edge and the stop} -body {
     lassign [reference::pair_times 0.01] ramp rise fall stop
     set block [reference::run_block 0 {OE_N 0.01 0} {OE_N}]
@@ -427,6 +426,7 @@ test deck-dc-windows {DC currents are averaged over 2 ns that end 0.5 ns before 
     list $windows [lmap edge [list $rise $fall $stop] {format "%.3f" [expr {$edge * 1e9 - 0.5}]}]
 } -result {{{-2.000 19.900} {-2.000 29.917} {-2.000 39.933}} {19.900 29.917 39.933}}
 
+# Pair stop time of a slew: two moves and settles, then two ramps and holds
 proc pair_stop {slew} {
     lindex [reference::pair_times $slew] 3
 }
