@@ -13,9 +13,23 @@ GRID = build/$(ORCAP_CORNER)/$(ORCAP_CELL)/grid.csv
 # CI characterises this sample of pins; make and make release do every pin
 CI_PINS ?= PAD OE_N
 
-.PHONY: all lib ci-lib extract test release clean
+# C++ extension: Tcl stubs and Eigen, no host-specific code generation
+CXX ?= g++
+CXXFLAGS ?= -O2
+TCL_INCLUDE ?= /usr/include/tcl8.6
+EIGEN_INCLUDE ?= /usr/include/eigen3
+ORCAPLA = build/orcapla/liborcapla.so
+
+.PHONY: all lib ci-lib extract orcapla test release clean
 
 all: lib
+
+$(ORCAPLA): src/orcapla.cpp
+	mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -std=c++17 -fPIC -shared -DUSE_TCL_STUBS \
+		-I$(TCL_INCLUDE) -I$(EIGEN_INCLUDE) $< -o $@ -ltclstub8.6
+
+orcapla: $(ORCAPLA)
 
 lib:
 	$(STA) -no_init -no_splash -exit scripts/liberty.tcl
@@ -26,11 +40,12 @@ ci-lib:
 extract:
 	echo 'source orcap.tcl; orcap::extract $(ORCAP_CELL) sky130A' | $(TCLSH)
 
-test:
+test: $(ORCAPLA)
 	$(TCLSH) tests/all.tcl
 
 # every pin, its accuracy gates, then the release bars of signoff
-release: lib
+release: lib $(ORCAPLA)
+	$(TCLSH) tests/linearise.tcl
 	$(TCLSH) tests/cap_unseen.tcl $(LIB) $(GRID)
 	$(TCLSH) tests/kit_compare.tcl $(LIB) -grid $(GRID)
 	signoff run signoff/orcap.toml --release

@@ -19,6 +19,6 @@ proc orcap::declare {command arguments} {
     }
 }
 
-foreach file {kit libread netlist deck capgrid pad liberty} {
+foreach file {kit libread netlist deck capgrid pad liberty linearise} {
     source [file join $::orcap::root tcl $file.tcl]
 }

@@ -70,8 +70,8 @@ First review of the plan
    * - B2
      - One stop of the extracted gpiov2 with every capacitor is 6.4 MB, so 400 stops give 2.5 GB for each trajectory and hundreds of GB in all. ngspice's ``show`` also cuts instance names to 21 characters.
      - medium
-     - Linear R and C are not dumped. Device quantities are fetched by full name with ``print @m.NAME[param]`` from a flat netlist with short unique names, node voltages are binary, and dumps are deleted once the tuples are placed. A disk row of 2 GB for each pin and corner joins the budget.
-     - ``tests/netlist.test`` (short unique device names with a map file, no R or C dumps) and the disk row in the README budget table. Stage 1 for the netlist part, later stage for the dumps.
+     - Capacitors are not dumped. Device quantities are fetched under full names from a flat netlist with short unique names, node voltages are binary, and dumps are deleted once used. A disk row of 2 GB for each pin and corner joins the budget. The fetch was planned with ``print @m.NAME[param]``, which took 106 s for one state of gpiov2, so it is ngspice's ``show`` under ``set altshow``, which prints full names (row L5 below).
+     - ``tests/netlist.test`` (short unique device names with a map file). ``tests/linearise.test`` (the dump reader refuses a garbled, cut or incomplete dump). The trajectory benchmark in the README gives the disk of one 0.76 ns PAD trajectory.
    * - B3
      - A 60-state load subcircuit with 20 tuples took 39 ms for each Newton iteration, against about 2.6 ms for the 1,756 devices of the transistor netlist.
      - medium
@@ -91,7 +91,7 @@ First review of the plan
      - ngspice gives each sky130 MOSFET internal nodes for its body resistor network, and gbd, gbs, capbd and capbs refer to those nodes, which the planned state did not contain.
      - medium
      - The assembly adds the internal body nodes to the state and the body resistors to G.
-     - ``tests/linearise.tcl``. Later stage (local linear models), not built yet, listed.
+     - ``tests/linearise.test`` (the body network of a hand-made MOSFET against hand-derived G and C). ``tests/linearise.tcl`` in CI, where PAD and OE_N agree with ngspice's AC solve within 0.016% at 3 biases and 3 frequencies, and every node voltage agrees as well.
 
 Second review of the plan
 -------------------------
@@ -278,3 +278,54 @@ What landed in the first stage was read again (a clean clone run on 2 cores, the
      - medium
      - The reference averages each DC current over the 2 ns that end 0.5 ns before the edge (and before the end of the run).
      - ``tests/cap_unseen.test`` (the deck's averaging windows) and the CI run of ``tests/cap_unseen.tcl``.
+
+Review of the local linear models
+---------------------------------
+
+The capture and assembly changed the plan in five places, measured on the extracted gpiov2. ``print`` gave way to ``show`` for speed, the internal drain and source of each MOSFET are rebuilt because ngspice leaves them out of its output, impact-ionisation and GIDL conductances are not assembled because ngspice does not print them, the linearisation session runs without KLU because ngspice's AC operating point fails to converge with it, and the trip-point bias comes from a DC sweep. A fresh reviewer with the specification, the plan and these changes tried small sky130 decks in ngspice against them. L1 to L4 and L6 are the reviewer's findings, and L5 records the change itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - BSIM4 prints voltages in the frame of the device type and currents, conductances and charge derivatives in the frame of the effective drain, which is the source when vds < 0. A reversed NMOS (drain 0 V, source 1.0 V) prints vds -0.99 V and id +26 uA. Rebuilding the internal drain from the currents without the type and mode put it at -5.7 mV instead of +5.7 mV, and the 0.1 mV consistency check could not see it. The current-based rebuild also misses the displacement current of a transient state (1.9 mV on an inverter edge).
+     - high
+     - The netlist gives the type (n or p) in the circuit file, the mode follows from the sign of the printed vds, and the stamps swap the drain and source roles as ngspice's own AC load does. The internal source is v(g) - type vgs, checked against v(body) - type vbs, and the internal drain is the source plus type vds. Channel and impact-ionisation currents take the mode.
+     - ``tests/linearise.test`` (reverse mode, series drain, PMOS frame through the gpiov2 states). ``tests/linearise.tcl``: KCL residual at every operating point of PAD and OE_N in ``linearise.rpt``.
+   * - L2
+     - Overlap capacitance is kept out of cgg, cgd and cdd. An off nfet of W = 10 um shows 3.43 fF gate-drain capacitance in ngspice AC against 0.285 fF printed as cgd, so leaving it out would lose about 140 fF at PAD.
+     - high
+     - The dump carries cgso, cgdo and cgbo, which ngspice prints with their bias dependence, and the gate row and the drain, source and body columns take them as ngspice's AC load does.
+     - ``tests/linearise.test`` (hand-made charge stamps with the overlap terms). ``tests/linearise.tcl`` (1,808 fF at PAD and 0 V against ngspice within 0.001%).
+   * - L3
+     - The PAD receiver is a Schmitt trigger. On the kit's plain ipath a rising DC sweep first takes IN across VCCD/2 at 1.315 V, near the falling fold, and then hops between the branches up to 1.92 V, so an operating point at the first crossing may land on either branch.
+     - medium
+     - The trip bias is the sweep's last crossing plus one 10 mV step, past the rising fold where only the high branch is left, so the operating point is unique. On the extracted gpiov2 the last crossing is at 1.855 V and the bias at 1.865 V.
+     - ``tests/linearise.tcl`` (the trip bias in ``linearise.rpt``).
+   * - L4
+     - The port admittance is mostly capacitive below 1 GHz, so a 50% error in the port conductance moves it by less than 1%, and no device of gpiov2 conducts in reverse mode at the three DC biases. The port check alone can pass with wrong stamps on internal nodes or in reverse mode.
+     - medium
+     - Every node voltage of ngspice's AC solution is compared with the assembled model's at the same frequencies, each within 1% of its own size or 0.1 mV for the 1 V drive. Reverse-mode devices on an edge are checked with the tuples of the trajectory stage, where the local models of a transient are used.
+     - ``tests/linearise.test`` (a node 1.01% and 0.99% away). ``tests/linearise.tcl`` (6,244 nodes at each point, worst at 18% of its limit). Reverse mode on an edge stands in ``signoff/pending`` under the trajectory stage.
+   * - L5
+     - ``print @m.NAME[param]`` took 106 s for the 1,799 MOSFETs of one gpiov2 state, so 400 stops would take 12 hours.
+     - medium
+     - ``show`` under ``set altshow`` prints every device under its full name in well under a second, with six significant digits, and ``showmod`` cuts model names to 21 characters, which still holds the instance part of the kit's one model per instance.
+     - ``tests/linearise.test`` (dump reader). ``tests/linearise.tcl`` (the 1% checks pass with six digits).
+   * - L6
+     - ``show`` prints ``?????????`` for a quantity it does not know and exits with status 0, and the kit's wrappers ignore ``mult``, so a multiplier given that way would show as m = 1.
+     - medium
+     - The dump reader refuses any value that is not a number, every circuit device must be in the dump and every dump device in the circuit, and each MOSFET's m must equal the netlist's.
+     - ``tests/linearise.test`` (an unprinted quantity, a device missing, an unknown device and a wrong m each fail).
+   * - L7
+     - Found by the KCL residual of ``tests/linearise.tcl``. The internal drain and source follow from six printed digits, and across the few ohms of the ESD devices' series resistance this leaves up to 1.5 uA of KCL residual at DC. A local model built on such a j would drift at those nodes.
+     - medium
+     - The trajectory stage must restore KCL at the internal drain and source before it places tuples, for example from the printed currents at DC or from the trajectory's own derivative. Listed in ``signoff/pending`` under that stage.
+     - ``linearise.rpt`` gives the residual at each state.
+

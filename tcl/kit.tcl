@@ -17,7 +17,8 @@ namespace eval orcap::kit {
 
     # Supplies map to a rail of the corner: vccd (1.80 V) or vddio (3.30 V).
     # Levels are logic values on the pin's own related_power_pin rail.
-    # The first state is the default.
+    # The first state is the default. trip names the receiver output whose
+    # half-rail crossing marks a pin's trip point.
     set pads [dict create \
         sky130_fd_io__top_gpiov2 [dict create \
             kit sky130A \
@@ -28,6 +29,7 @@ namespace eval orcap::kit {
             pad PAD \
             three_state {PAD OE_N} \
             receiver {PAD Xsky130_fd_io__gpiov2_ipath_0/Xsky130_fd_io__gpiov2_ictl_logic_0/IN_H} \
+            trip {PAD IN} \
             levels {ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 1
                     ENABLE_VSWITCH_H 1 ENABLE_VDDIO 1 IB_MODE_SEL 0 ANALOG_EN 0
                     ANALOG_SEL 0 ANALOG_POL 0 HLD_OVR 0 SLOW 0 OUT 0 PAD 0

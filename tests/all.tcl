@@ -68,6 +68,9 @@ file delete -force $lib $grid
 step extract make extract
 step ci-lib make ci-lib
 
+# local model assembly against ngspice AC
+gate linearise tclsh tests/linearise.tcl
+
 # accuracy gates
 gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
 gate kit_compare tclsh tests/kit_compare.tcl $lib -grid $grid

@@ -6,8 +6,10 @@ namespace eval pending {
     # let a missed accuracy figure through, so it fails.
     variable gates {cap_unseen kit_compare playback miller dcalc}
 
-    # Kinds of the project's own rows; signoff's own rows start with orcap:
-    variable kinds {pad pin corner stage format fault release sample spec}
+    # Kinds of the project's own rows; signoff's own rows start with orcap:.
+    # A linearise row is a pin and bias whose assembled model misses
+    # ngspice's AC solve, and it gives the measured error.
+    variable kinds {pad pin corner stage format fault release sample spec linearise}
 }
 
 # Rows as {key reason line}; comment and blank lines are left out, a row
@@ -57,6 +59,9 @@ proc pending::problems {text} {
         }
         if {$kind in {pad pin corner stage format fault} && ![string match "not built yet: *" $reason]} {
             lappend problems "line $number: $key must say \"not built yet:\" and what is missing"
+        }
+        if {$kind eq "linearise" && ![regexp {[0-9.]+ ?%} $reason]} {
+            lappend problems "line $number: $key must give the measured error in percent"
         }
     }
     return $problems

@@ -29,11 +29,16 @@ test no-reason {a key without a reason fails} -body {
 
 test unknown-kind {a key of no known kind fails} -body {
     pending::problems "stuff:thing  reason"
-} -result {{line 1: key stuff:thing is of no known kind (pad, pin, corner, stage, format, fault, release, sample, spec or orcap)}}
+} -result {{line 1: key stuff:thing is of no known kind (pad, pin, corner, stage, format, fault, release, sample, spec, linearise or orcap)}}
 
 test bare-key {a key without a kind fails} -body {
     pending::problems "cap_unseen  reason"
 } -result {{line 1: key cap_unseen is not of the form KIND:NAME}}
+
+test linearise-error {a listed assembly miss gives its measured error} -body {
+    list [pending::problems "linearise:PAD:trip  misses ngspice AC by 1.4% at 1 GHz"] \
+        [pending::problems "linearise:PAD:trip  misses ngspice AC at 1 GHz"]
+} -result {{} {{line 1: linearise:PAD:trip must give the measured error in percent}}}
 
 test repeated {a key given twice fails} -body {
     pending::problems "sample:a  one\nsample:a  two"

@@ -19,7 +19,7 @@ make test     # unit tests, the CI sample written afresh, the accuracy gates and
 
 `make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist and runs the capacitance grid. `make release` does the same and then runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
 
-The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `md5sum` and `signoff`, and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum` and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about a minute). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -49,6 +49,45 @@ One ngspice process loads the models and the netlist once per session (84 s for 
 
 The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom_voltage`) are the kit's, and only the temperature in `operating_conditions` and `nom_temperature` is ours. Pin directions, functions, `three_state`, related power pins, `pg_pin` groups and bus types are read from the kit Liberty. No table and no number is copied from it, and the cell area comes from the kit LEF.
 
+## Local linear models
+
+The later load model of a pin is built from local linear models of the whole pad network, C dx/dt + G (x - x_i) + j_i + B u = 0, taken at states x_i of the pad. The C++ extension `orcapla` (`src/orcapla.cpp`, Tcl stubs and Eigen sparse matrices) assembles them from the operating points of the devices, because ngspice gives no usable matrix dump. x holds every node that no source holds, the internal nodes that ngspice gives each MOSFET and the branch current of the source that drives the pin. Supplies and held pins are small-signal ground, B and L select that branch, and the output is the pin current. On the extracted gpiov2 a model has 9,843 unknowns.
+
+| Internal node | Element |
+|---|---|
+| `NAME#body`, `NAME#dbody`, `NAME#sbody` | body resistor network (rbodymod 1): junctions sit between the drain or source and its body node |
+| `NAME#drain`, `NAME#source` | diffusion resistance rsh times nrd (and nrs), which the kit's wrappers always give: 75 ohm for an nfet_01v8 of W = 1 um |
+
+A state is captured in an ngspice session that loads the pad once. ngspice writes the node voltages in binary (`write`), and `show` under `set altshow` dumps every MOSFET under its full name with the quantities of the table below, `show r` the value of every model resistor and `showmod` the sheet resistance of each instance's model. Capacitors come from the prepared netlist and never from a dump. Model resistors (metal and poly) are read from the dump of the same state, because the kit computes them from rsh, dw and the temperature. The plan was `print @m.NAME[param]`, but that took 106 s for the 1,799 MOSFETs of one state, while `show` takes well under a second and prints six significant digits. The dump starts with the session temperature and ends with an `end` line, and the assembly refuses a dump of another temperature, a value that is not a number, a device that is missing or unknown, and a multiplier other than the netlist's.
+
+| Quantity | Use |
+|---|---|
+| gm, gds, gmbs, gbd, gbs | conductances (ngspice multiplies them by m) |
+| cgg, cgd, cgs, cdg, cdd, cds, cbg, cbd, cbs | intrinsic charge derivatives |
+| cgso, cgdo, cgbo, capbd, capbs | overlap and junction capacitance |
+| rbdb, rbsb, rbpb, rbps, rbpd, m, nrd, nrs | body and diffusion resistances (per unit of m) |
+| vds, vgs, vbs, id, ibd, ibs, isub, igidl, igisl | frame, internal drain and source, and j |
+| rbodymod, rgatemod, trnqsmod, acnqsmod | a device other than rbodymod 0 or 1 and the other three 0 is refused |
+
+The stamps are those of ngspice's own BSIM4 small-signal load in its quasi-static form, with gate resistance, gate tunnelling and rdsmod 1 left out, which no device of the pad uses. BSIM4 prints voltages in the frame of the device type and currents, conductances and charge derivatives in the frame of the effective drain, which is the source when vds is negative, so the stamps swap the roles of drain and source there. Impact-ionisation and GIDL conductances are not among the quantities that ngspice prints, and they are left out, as is gbmin (1 pS) beside each 50 ohm body resistor. ngspice leaves the internal drain and source out of its output files, so their voltages are rebuilt as v(g) - vgs and that plus vds in the device's frame. The source found through vgs must agree with the one found through vbs within 0.1 mV, or the dump and the node voltages belong to different states and the assembly fails. The extraction contains four metal resistors of 0.02 um width, which the kit model turns into -0.033 ohm after its width correction. ngspice simulates them as they are, in the grid too, so the assembly keeps them.
+
+The check runs ngspice's own AC analysis at the same bias, in the same session (`tests/linearise.tcl`, in CI). At three DC biases of PAD and of OE_N (0 V, the trip point and the rail) the port admittance of (G, C) must equal ngspice's within 1% at 1 MHz, 100 MHz and 1 GHz, and so must every node voltage of the solution, within 1% of its own size or 0.1 mV for the 1 V drive, because the port is mostly capacitive and a wrong stamp on an internal node could hide behind it. A miss prints the contributions of each device class and subcell to the admittance, which add up to it. The PAD receiver has hysteresis, so its trip bias is the last crossing of IN through VCCD/2 on a rising DC sweep in 10 mV steps plus one step, where only the high branch is left and the operating point is unique. A core-side pin is checked at half its rail. The session runs without KLU, because ngspice's AC operating point of the extracted gpiov2 stops with "Too many iterations without convergence" under KLU and converges with the default solver.
+
+| Pin | Bias | 1 MHz | 100 MHz | 1 GHz | Worst node |
+|---|---|---|---|---|---|
+| PAD | 0 V | 1807.97 fF, 0.0000% | 1797.63 fF, 0.0037% | 1643.38 fF, 0.0099% | 18% of its limit |
+| PAD | trip, 1.865 V | 1827.39 fF, 0.0000% | 1817.52 fF, 0.0041% | 1627.78 fF, 0.0149% | 18% |
+| PAD | 3.3 V | 1901.64 fF, 0.0000% | 1891.04 fF, 0.0042% | 1708.03 fF, 0.0151% | 18% |
+| OE_N | 0 V | 27.91 fF, 0.0000% | 27.90 fF, 0.0000% | 27.74 fF, 0.0000% | 0.2% |
+| OE_N | 0.9 V | 27.41 fF, 0.0000% | 27.41 fF, 0.0000% | 27.21 fF, 0.0000% | 1% |
+| OE_N | 1.8 V | 26.69 fF, 0.0000% | 26.68 fF, 0.0000% | 26.59 fF, 0.0000% | 1% |
+
+The capacitance is the imaginary part of the assembled admittance over 2 pi f, and the percentage is its distance from ngspice's complex admittance. The figures come from `tests/linearise.tcl` on this tree, 2026-12-20, and CI writes them afresh into `linearise.rpt`. The KCL residual of j at each operating point (up to 1.5 uA) comes from the six printed digits of the internal drain and source across the few ohms of the ESD devices, and the trajectory stage has to restore KCL there (`signoff/pending`).
+
+A local model is stable when every finite generalised eigenvalue of C dx/dt = -G x has a real part of at most 1e-9 times the largest eigenvalue's magnitude (`orcapla::stability`). G and C are scaled to unit size first, and an eigenvalue whose beta is below 1e-12 of its alpha belongs to an unknown without capacitance and is left out as infinite. The solver is dense, so the test takes models of up to 2,000 unknowns, which covers the reduced models of the next stage. The full 9,843-unknown model is not checked this way, and its AC check stands in.
+
+A trajectory is captured in one transient that stops at every candidate time (`stop when time > T`, the dump, `delete all`, the next `stop when`, then `resume`). ngspice puts a time point on each condition and stops just past it. A condition within femtoseconds of a PWL corner aborts the transient without a message, so the candidates on the ramp's two corners stop 1 ps early. The node voltages of every time point are written once, in binary, when the transient ends, and `stops.txt` gives the time point of each stop. `scripts/capture_benchmark.tcl` runs one such trajectory of PAD and assembles the model at every stop. Batch control can do all of this, so libngspice is not needed.
+
 ## Tests and gates
 
 `make test` prints every step with its wall time and ends with `N passed, N failed`, followed by the pending list.
@@ -62,6 +101,8 @@ The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom
 | Liberty values and every grid.csv value at the nine grid points against independent direct runs, range ends against the direct extremes, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl`, first part |
 | Direct 50% values at unseen slews (0.38 ns, 1.13 ns) and swings (0 V to 2.5 V, 0.8 V to 3.3 V and the same shares of other rails) inside the written range, and direct full values at the unseen slews against `capacitance` | range widened by 5% or 10 fF, and 5% or 10 fF | `tests/cap_unseen.tcl`, second part |
 | Every measured pin carries `capacitance`, `rise_capacitance`, `fall_capacitance` and both ranges | none missing | `tests/cap_unseen.tcl`, `tests/kit_compare.tcl` |
+| Local model assembly: a hand-made resistor, capacitor, diode and MOSFET against hand-derived G and C, reverse mode, series drain, PMOS frame, a resistor and capacitor against the hand formula of their admittance, contributions adding up to the admittance, dump, raw and circuit errors, stability of a planted unstable case, the comparison's limits | exact to 1e-9, and the limits just past and just inside | `tests/linearise.test` |
+| Port admittance and every node voltage of the assembled local model against ngspice AC, PAD and OE_N at three biases and three frequencies | 1%, and for a node 1% of its size or 0.1 mV | `tests/linearise.tcl` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
 | Pending list | no key names an accuracy gate, and a part row says what is not built yet | `tests/pending.tcl` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
