@@ -40,7 +40,8 @@ ci-lib:
 extract:
 	echo 'source orcap.tcl; orcap::extract $(ORCAP_CELL) sky130A' | $(TCLSH)
 
-test: $(ORCAPLA)
+# tests/all.tcl builds the extension itself, beside the extraction
+test:
 	$(TCLSH) tests/all.tcl
 
 # every pin, its accuracy gates, then the release bars of signoff

@@ -61,3 +61,9 @@ puts [format "trajectory: %s %s at %s ns, %d candidates on %d distinct time poin
 puts [format "capture: %.0f s for the session (model load, transient, stops and dumps)" $session]
 puts [format "assembly: %.1f s in all, %.2f s a state" $assembly [expr {$assembly / $count}]]
 puts [format "disk: %.0f MB of dumps and node voltages before they are deleted" [expr {$disk / 1e6}]]
+
+# the assembly runs in this process, ngspice in its own
+set channel [open /proc/self/status r]
+regexp {VmHWM:\s+(\d+) kB} [read $channel] -> peak
+close $channel
+puts [format "memory: %.0f MB at most in the assembling process" [expr {$peak / 1024.0}]]

@@ -23,6 +23,34 @@ proc run {args} {
     return [list $status $output [expr {[clock seconds] - $started}]]
 }
 
+# Start a shell command in the background, its output into build/ci/NAME.log.
+# Extraction and signoff keep one of the two CI cores idle for most of
+# their time, and other steps run beside them there.
+proc start {name command} {
+    file mkdir build/ci
+    set log [file join build ci $name.log]
+    set status [file join build ci $name.status]
+    file delete -force $log $status
+    exec sh -c "( $command ) > $log 2>&1; echo \$? > $status" &
+    return [list $log $status [clock seconds]]
+}
+
+# Wait for a started command; returns {status output seconds} as run does
+proc await {handle} {
+    lassign $handle log status started
+    while {![file exists $status] || [file size $status] == 0} {
+        after 1000
+    }
+    set channel [open $status r]
+    set code [string trim [read $channel]]
+    close $channel
+    set channel [open $log r]
+    set output [string trimright [read $channel]]
+    close $channel
+    puts $output
+    return [list [expr {$code eq "0" ? 0 : 1}] $output [expr {[clock seconds] - $started}]]
+}
+
 # A tcltest file counts its own tests; no summary line is a failure
 proc unit {file} {
     lassign [run sta -no_init -no_splash -exit $file] status output seconds
@@ -38,7 +66,11 @@ proc unit {file} {
 
 # A gate prints "NAME: N passed, M failed" as its last summary
 proc gate {name args} {
-    lassign [run {*}$args] status output seconds
+    judge $name [run {*}$args]
+}
+
+proc judge {name result} {
+    lassign $result status output seconds
     if {[regexp {:\s+(\d+) passed, (\d+) failed} $output -> good bad]} {
         if {$status != 0 && $bad == 0} {
             incr bad
@@ -51,35 +83,43 @@ proc gate {name args} {
 
 # A build step passes or fails as one
 proc step {name args} {
-    lassign [run {*}$args] status output seconds
+    settle $name [run {*}$args]
+}
+
+proc settle {name result} {
+    lassign $result status output seconds
     tally $name [expr {$status == 0}] [expr {$status != 0}] $seconds
     return $status
 }
 
-# unit tests
+# extraction on one core, the extension and the unit tests on the other
+set extraction [start extract "make extract"]
+step orcapla make orcapla
 foreach file [lsort [glob -nocomplain tests/*.test]] {
     unit $file
 }
+settle extract [await $extraction]
 
 # CI sample, written afresh
 set lib build/lib/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib
 set grid build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/grid.csv
 file delete -force $lib $grid
-step extract make extract
 step ci-lib make ci-lib
-
-# local model assembly against ngspice AC
-gate linearise tclsh tests/linearise.tcl
 
 # accuracy gates
 gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
 gate kit_compare tclsh tests/kit_compare.tcl $lib -grid $grid
+
+# local model assembly against ngspice AC, one session at a time on the
+# core that signoff leaves idle
+set linearisation [start linearise "ORCAP_JOBS=1 tclsh tests/linearise.tcl"]
 
 # signoff, whole; OPEN is accepted only because every open item is listed
 lassign [run signoff run signoff/orcap.toml] status output seconds
 set last [lindex [split [string trim $output] "\n"] end]
 set signed [expr {$status == 0 && ([string match "SIGNOFF PASS*" $last] || [string match "SIGNOFF OPEN*" $last])}]
 tally signoff $signed [expr {!$signed}] $seconds
+judge linearise [await $linearisation]
 
 # pending list: printed whole, and no accuracy gate may stand on it
 source [file join $root tests pending.tcl]
