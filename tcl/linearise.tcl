@@ -340,20 +340,6 @@ proc orcap::linearise::passes {error} {
     return [expr {$error <= $limit}]
 }
 
-# Worst of a list of {name error}; ties keep the first
-proc orcap::linearise::worst {entries} {
-    if {[llength $entries] == 0} {
-        error "orcap: no entries to pick the worst from"
-    }
-    set best [lindex $entries 0]
-    foreach entry [lrange $entries 1 end] {
-        if {[lindex $entry 1] > [lindex $best 1]} {
-            set best $entry
-        }
-    }
-    return $best
-}
-
 # Run the linearisation sessions of pins side by side and compare every bias
 # and frequency. Returns a list of dicts, one per point.
 proc orcap::linearise::cross_check {context pins jobs} {

@@ -48,7 +48,7 @@ proc await {handle} {
     set output [string trimright [read $channel]]
     close $channel
     puts $output
-    return [list [expr {$code eq "0" ? 0 : 1}] $output [expr {[clock seconds] - $started}]]
+    return [list [expr {$code eq "0" ? 0 : 1}] $output [expr {[file mtime $status] - $started}]]
 }
 
 # A tcltest file counts its own tests; no summary line is a failure

@@ -161,6 +161,20 @@ test nodes-rc {every node voltage against an AC raw file: equal, 1.01% and 0.99%
     set result
 } -result {n1 1 n1 0 n1 1}
 
+test nodes-worst-order {the worst of two unequal node errors, given in both orders} -body {
+    set circuit [write_file $scratch/ladder.circuit "orcap circuit 1\ntemperature 25\nport p\nR r1 resistor - p n1 1000\nR r2 resistor - n1 n2 1000\nC c1 capacitor - n2 0 1e-12\nend\n"]
+    set model [orcapla::assemble $circuit [write_file $scratch/emptyl.dump "orcap dump 1\ntemperature 25\nend\n"]]
+    # at 1 MHz the ladder barely loads: v(n1) and v(n2) are close to 1
+    set result {}
+    foreach scales {{1.02 1.05} {1.05 1.02}} {
+        lassign $scales first second
+        set raw [write_ac_raw $scratch/ladder.raw {frequency v(p) v(n1) v(n2)} \
+            [list [list 1e6 0 1 0 $first 0 $second 0]]]
+        lappend result [dict get [orcapla::nodes $model 1e6 $raw 0 1e-4] worst]
+    }
+    set result
+} -result {n2 n1}
+
 test nodes-wrong-point {an AC point at another frequency fails} -body {
     set circuit [write_file $scratch/rcw.circuit "orcap circuit 1\ntemperature 25\nport p\nR r1 resistor - p n1 1000\nC c1 capacitor - n1 0 1e-12\nend\n"]
     set model [orcapla::assemble $circuit [write_file $scratch/emptyw.dump "orcap dump 1\ntemperature 25\nend\n"]]
@@ -211,6 +225,15 @@ test state-pmos {a PMOS prints vgs in its own frame and its current along the ef
     # 10 uA flows from source to drain, into n2
     near [orcapla::entry $model j n2] [expr {-1e-5 + 0.5e-12}]
 } -result 1
+
+test state-residual-worst {the KCL residual names the node that carries the larger one, in either order} -body {
+    # n2 is left with the 10 uA channel current; r1 carries nothing, and
+    # the port row balances when the branch supplies only the shunt's 0.9 pA
+    set balanced [write_raw $scratch/r1.raw $hand_names {{0.9 0.9 0.5 0.0 0.0 0.0 -0.9e-12}}]
+    set unbalanced [write_raw $scratch/r2.raw $hand_names {{0.9 0.9 0.5 0.0 0.0 0.0 -1e-3}}]
+    list [dict get [orcapla::info [orcapla::assemble $hand_circuit $hand_dump -state $balanced 0]] residual_node] \
+        [dict get [orcapla::info [orcapla::assemble $hand_circuit $hand_dump -state $unbalanced 0]] residual_node]
+} -result {n2 p}
 
 test state-differs {dump and raw file of different states fail} -body {
     set raw [write_raw $scratch/other.raw $hand_names {{1.0 0.8 0.5 0.0 0.0 0.0 0.0}}]
@@ -328,6 +351,12 @@ test stability-limit {a right-half-plane pole just past the tolerance fails, one
     list [dict get [orcapla::stability $past 1e-9] stable] [dict get [orcapla::stability $inside 1e-9] stable]
 } -result {0 1}
 
+test stability-worst-order {the largest real part is found in either order} -body {
+    set first [orcapla::matrices {{1 0} {0 -2e-9}} {{1 0} {0 1}}]
+    set second [orcapla::matrices {{-2e-9 0} {0 1}} {{1 0} {0 1}}]
+    list [format %.3g [dict get [orcapla::stability $first] worst]] [format %.3g [dict get [orcapla::stability $second] worst]]
+} -result {2e-09 2e-09}
+
 test stability-algebraic {an unknown without capacitance has an infinite eigenvalue, which is left out} -body {
     set model [orcapla::matrices {{1 -1} {-1 2}} {{1e-15 0} {0 0}}]
     set result [orcapla::stability $model]
@@ -350,14 +379,6 @@ test error-limit {1.01% misses the 1% limit, 0.99% meets it} -body {
 test error-complex {the error is the distance in the complex plane} -body {
     format %.6f [orcap::linearise::error_of {3 4.1} {3 4}]
 } -result 0.020000
-
-test worst-order {the worst of unequal errors, given in both orders} -body {
-    list [orcap::linearise::worst {{a 0.002} {b 0.004}}] [orcap::linearise::worst {{b 0.004} {a 0.002}}]
-} -result {{b 0.004} {b 0.004}}
-
-test worst-empty {no entries fail} -body {
-    orcap::linearise::worst {}
-} -returnCodes error -result {orcap: no entries to pick the worst from}
 
 test ac-sign {ngspice's branch current is minus the pin current} -body {
     set path [write_file $scratch/ac.txt " 1.000000000000000e+06 -8.0e-09 -1.1e-05\n 9.999999999999998e+07 -3.0e-05 -1.1e-03\n"]

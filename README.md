@@ -132,19 +132,20 @@ Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` stat
 
 ## Budget
 
-Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 601c7e7 with an empty `HOME`, on 2 cores of a quiet machine (2026-12-20).
+Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit afc84ea with an empty `HOME`, on 2 cores (2026-12-20). The extension build and the unit tests run beside the extraction, and `tests/linearise.tcl` runs beside signoff with one session at a time.
 
 | Step | Wall time (s) |
 |---|---|
-| unit tests (seven tcltest files) | 17 |
-| Magic extraction of gpiov2 | 233 |
-| CI sample grid (PAD and OE_N in two sessions) | 285 |
-| `tests/cap_unseen.tcl` reference runs (two sessions of 13 point pairs, 109 to 111 s of load, 49 to 83 s a pair) | 1001 |
-| `tests/kit_compare.tcl` | 0 |
-| `signoff run` (logic 344, arcs 829, faults 214) | 1045 |
-| whole CI | 2581 |
+| `orcapla` build, then the unit tests (eight tcltest files), beside the extraction | 76 and 17 |
+| Magic extraction of gpiov2 | 208 |
+| CI sample grid (PAD and OE_N in two sessions) | 241 |
+| `tests/cap_unseen.tcl` reference runs (two sessions of 13 point pairs) | 1121 |
+| `tests/kit_compare.tcl` | 1 |
+| `signoff run` (logic 346, arcs 798, faults 227) | 1026 |
+| `tests/linearise.tcl` beside signoff (PAD, then OE_N) | 285 |
+| whole CI | 2597 |
 
-The same CI took 2462 s on commit 0baa95f while signoff probes ran on two other cores, and 2638 s on commit 5d9ec2a. signoff runs one ngspice process at a time, so one of the two cores is idle for most of its 17 minutes. A busy machine that stretches every step by 1.6, as one did for the first landing, would take about 69 minutes, so the CI sample cannot grow without a faster reference.
+The CI run of the commit before it, ee701f0, ran every step one after the other and took 3155 s. There the extension took 65 s, the extraction 242 s, the grid 293 s, `tests/linearise.tcl` 160 s with both sessions side by side, `tests/cap_unseen.tcl` 1159 s and signoff 1200 s. The steps that both runs share took about 12% longer on that host. Commit 601c7e7, before the local models, took 2581 s. signoff runs one ngspice process at a time, so one of the two cores is idle for most of its 17 minutes, and `tests/linearise.tcl` now runs there. A busy machine that stretches every step by 1.6, as one did for the first landing, would take about 69 minutes, so the CI sample cannot grow without a faster reference.
 
 `make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
 
