@@ -133,13 +133,17 @@ proc orcap::linearise::device_groups {map} {
     return $groups
 }
 
-# ngspice control lines that write the dump of one state into file
+# ngspice control lines that write the dump of one state into file. A class
+# without instances (diodes on gpiov2) prints "No matching instances" on
+# the log and adds nothing to the file.
 proc orcap::linearise::dump_lines {file temperature} {
     variable mosfet_quantities
+    variable diode_quantities
     return [list \
         "echo \"orcap dump 1\" > $file" \
         "echo \"temperature $temperature\" >> $file" \
         "show m : [join $mosfet_quantities { }] >> $file" \
+        "show d : [join $diode_quantities { }] >> $file" \
         "show r : resistance >> $file" \
         "showmod m : rsh >> $file" \
         "echo \"end\" >> $file"]

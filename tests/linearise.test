@@ -400,6 +400,12 @@ test ac-missing {a missing AC file fails} -body {
 
 # circuit file from a prepared netlist
 
+test dump-lines {the dump asks for every MOSFET and diode quantity, model resistors and sheet resistances} -body {
+    set lines [orcap::linearise::dump_lines stop3.dump 25]
+    list [lindex $lines 0] [lindex $lines 1] [string match "show m : m nrd nrs *igisl >> stop3.dump" [lindex $lines 2]] \
+        [lindex $lines 3] [lindex $lines 4] [lindex $lines 5] [lindex $lines end]
+} -result {{echo "orcap dump 1" > stop3.dump} {echo "temperature 25" >> stop3.dump} 1 {show d : gd cd id >> stop3.dump} {show r : resistance >> stop3.dump} {showmod m : rsh >> stop3.dump} {echo "end" >> stop3.dump}}
+
 test circuit-text {devices by ngspice's full names, ports as deck nodes} -body {
     set text [orcap::linearise::circuit_text [file join $cases pad.spice] padcell 25 PAD {VDD VSS} 1e12 {X1 driver}]
     lrange [split $text "\n"] 0 end
