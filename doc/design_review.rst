@@ -282,7 +282,7 @@ What landed in the first stage was read again (a clean clone run on 2 cores, the
 Review of the local linear models
 ---------------------------------
 
-The capture and assembly changed the plan in five places, measured on the extracted gpiov2. ``print`` gave way to ``show`` for speed, the internal drain and source of each MOSFET are rebuilt because ngspice leaves them out of its output, impact-ionisation and GIDL conductances are not assembled because ngspice does not print them, the linearisation session runs without KLU because ngspice's AC operating point fails to converge with it, and the trip-point bias comes from a DC sweep. A fresh reviewer with the specification, the plan and these changes tried small sky130 decks in ngspice against them. L1 to L4 and L6 are the reviewer's findings, and L5 records the change itself.
+The capture and assembly changed the plan in five places, measured on the extracted gpiov2. ``print`` gave way to ``show`` for speed, the internal drain and source of each MOSFET are rebuilt because ngspice leaves them out of its output, impact-ionisation and GIDL conductances are not assembled because ngspice does not print them, the linearisation session runs without KLU because ngspice's AC operating point fails to converge with it, and the trip-point bias comes from a DC sweep. A fresh reviewer with the specification, the plan and these changes tried small sky130 decks in ngspice against them. L1 to L4, L6 and L8 are the reviewer's findings, L5 records the change itself and L7 was found by the new KCL report.
 
 .. list-table::
    :header-rows: 1
@@ -328,4 +328,9 @@ The capture and assembly changed the plan in five places, measured on the extrac
      - medium
      - The trajectory stage must restore KCL at the internal drain and source before it places tuples, for example from the printed currents at DC or from the trajectory's own derivative. Listed in ``signoff/pending`` under that stage.
      - ``linearise.rpt`` gives the residual at each state.
+   * - L8
+     - Inside the receiver's hysteresis window the operating point depends on the solver and on the path. On the kit's plain ipath, a rising DC sweep gives IN low at 1.65 V with the default solver and high with KLU, while a plain operating point at 1.65 V gives high with both. A trajectory that starts at VDDIO/2 from a plain operating point may therefore start on either branch, and the linearisation session (default solver) and the trajectory sessions (KLU) need not agree.
+     - medium
+     - Every trajectory of the next stage starts from a state reached from a named side (a ramp and a hold), and the tuple file records the receiver's level. Listed in ``signoff/pending`` under the trajectory stage. The PAD biases of this stage lie outside the window (0 V, the rail, and one step past the rising fold).
+     - ``tests/linearise.tcl`` for the three biases. The start states come with the trajectory stage.
 
