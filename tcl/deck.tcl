@@ -221,3 +221,37 @@ proc orcap::deck::checksum {path} {
     }
     return [lindex [exec md5sum $path] 0]
 }
+
+# Template fields that every session of a pad and corner shares: models,
+# netlist, temperature, supplies, the control pins held at their state
+# levels (all but the driven pins) and the pad instance. The deck runs in
+# build/.../run/NAME, two levels below the netlist, and names it by a
+# relative path so that a copy of the project reuses its runs.
+proc orcap::deck::pad_fields {context driven} {
+    set cell [dict get $context cell]
+    set kit [dict get $context kit]
+
+    set supplies {}
+    dict for {supply rail} [dict get [orcap::kit::pad $cell] supplies] {
+        lappend supplies "v[orcap::capgrid::safe_name $supply] [orcap::capgrid::safe_name $supply] 0 [format %.4g [orcap::rail_voltage $context $rail]]"
+    }
+    set controls {}
+    dict for {pin level} [dict get $context levels] {
+        if {$pin in $driven} {
+            continue
+        }
+        set volts [expr {$level * [orcap::pin_voltage $context $pin]}]
+        lappend controls "v[orcap::capgrid::safe_name $pin] [orcap::capgrid::safe_name $pin] 0 [format %.4g $volts]"
+    }
+
+    set ports [orcap::kit_ports $kit $cell]
+    return [dict create \
+        MODELS [orcap::kit::path $kit models] \
+        PROCESS [dict get $context conditions process] \
+        NETLIST [file join .. .. [file tail [dict get $context netlist]]] \
+        NETLIST_MD5 [checksum [dict get $context netlist]] \
+        TEMPERATURE [dict get $context temperature] \
+        SUPPLIES [join $supplies "\n"] \
+        CONTROLS [join $controls "\n"] \
+        INSTANCE "xpad [join [lmap port $ports {orcap::capgrid::safe_name $port}] { }] $cell"]
+}

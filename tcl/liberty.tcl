@@ -134,29 +134,7 @@ proc orcap::liberty::sessions {context pins jobs} {
 
 # Render the deck of one session. Deck nodes are the pad's port names in
 # lower case with brackets replaced, which ngspice's vector syntax accepts.
-# The deck runs in build/.../run/NAME, two levels
-# below the netlist, and names it by a relative path so that a copy of the
-# project reuses its runs.
 proc orcap::liberty::session_deck {context grid pins name} {
-    set cell [dict get $context cell]
-    set entry [orcap::kit::pad $cell]
-    set kit [dict get $context kit]
-    set conditions [dict get $context conditions]
-
-    set supplies {}
-    dict for {supply rail} [dict get $entry supplies] {
-        lappend supplies "v[orcap::capgrid::safe_name $supply] [orcap::capgrid::safe_name $supply] 0 [format %.4g [orcap::rail_voltage $context $rail]]"
-    }
-
-    set controls {}
-    dict for {pin level} [dict get $context levels] {
-        if {[lsearch -exact $pins $pin] >= 0} {
-            continue
-        }
-        set volts [expr {$level * [orcap::pin_voltage $context $pin]}]
-        lappend controls "v[orcap::capgrid::safe_name $pin] [orcap::capgrid::safe_name $pin] 0 [format %.4g $volts]"
-    }
-
     set specs [dict create]
     foreach pin $pins {
         dict set specs $pin [dict get $grid pins $pin]
@@ -164,19 +142,10 @@ proc orcap::liberty::session_deck {context grid pins name} {
     set parts [orcap::capgrid::session_parts $specs [dict get $grid slews] \
         [dict get $grid lower] [dict get $grid upper]]
 
-    set ports [orcap::kit_ports $kit $cell]
-    set text [orcap::deck::render capgrid.sp [dict create \
-        TITLE "capacitance grid $name of $cell at [dict get $context corner]" \
-        MODELS [orcap::kit::path $kit models] \
-        PROCESS [dict get $conditions process] \
-        NETLIST [file join .. .. [file tail [dict get $context netlist]]] \
-        NETLIST_MD5 [orcap::deck::checksum [dict get $context netlist]] \
-        TEMPERATURE [dict get $context temperature] \
-        SUPPLIES [join $supplies "\n"] \
-        CONTROLS [join $controls "\n"] \
+    set text [orcap::deck::render capgrid.sp [dict merge [orcap::deck::pad_fields $context $pins] [dict create \
+        TITLE "capacitance grid $name of [dict get $context cell] at [dict get $context corner]" \
         DRIVES [dict get $parts drives] \
-        INSTANCE "xpad [join [lmap port $ports {orcap::capgrid::safe_name $port}] { }] $cell" \
-        ANALYSES [dict get $parts analyses]]]
+        ANALYSES [dict get $parts analyses]]]]
     return [dict replace $parts text $text]
 }
 

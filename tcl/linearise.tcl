@@ -165,41 +165,6 @@ proc orcap::linearise::biases {context pin} {
         [dict create name rail kind fixed value $rail]]
 }
 
-# Supply and control sources of a session in which pin is driven
-proc orcap::linearise::sources {context pin} {
-    set entry [orcap::kit::pad [dict get $context cell]]
-    set supplies {}
-    dict for {supply rail} [dict get $entry supplies] {
-        lappend supplies "v[orcap::capgrid::safe_name $supply] [orcap::capgrid::safe_name $supply] 0 [format %.4g [orcap::rail_voltage $context $rail]]"
-    }
-    set controls {}
-    dict for {control level} [dict get $context levels] {
-        if {$control eq $pin} {
-            continue
-        }
-        set volts [expr {$level * [orcap::pin_voltage $context $control]}]
-        lappend controls "v[orcap::capgrid::safe_name $control] [orcap::capgrid::safe_name $control] 0 [format %.4g $volts]"
-    }
-    return [list [join $supplies "\n"] [join $controls "\n"]]
-}
-
-# Template fields that every session of a pin shares
-proc orcap::linearise::deck_fields {context pin} {
-    set cell [dict get $context cell]
-    set kit [dict get $context kit]
-    lassign [sources $context $pin] supplies controls
-    set ports [orcap::kit_ports $kit $cell]
-    return [dict create \
-        MODELS [orcap::kit::path $kit models] \
-        PROCESS [dict get $context conditions process] \
-        NETLIST [file join .. .. [file tail [dict get $context netlist]]] \
-        NETLIST_MD5 [orcap::deck::checksum [dict get $context netlist]] \
-        TEMPERATURE [dict get $context temperature] \
-        SUPPLIES $supplies \
-        CONTROLS $controls \
-        INSTANCE "xpad [join [lmap port $ports {orcap::capgrid::safe_name $port}] { }] $cell"]
-}
-
 # Deck of one pin's linearisation session
 proc orcap::linearise::session_deck {context pin name} {
     set cell [dict get $context cell]
@@ -237,7 +202,7 @@ proc orcap::linearise::session_deck {context pin name} {
         incr index
     }
 
-    set text [orcap::deck::render linearise.sp [dict merge [deck_fields $context $pin] [dict create \
+    set text [orcap::deck::render linearise.sp [dict merge [orcap::deck::pad_fields $context [list $pin]] [dict create \
         TITLE "linearisation $name of $cell pin $pin at [dict get $context corner]" \
         DRIVE "v$safe $safe 0 dc 0 ac 1" \
         ANALYSES [join $analyses "\n"]]]]
@@ -445,6 +410,23 @@ proc orcap::linearise::candidates {start ramp hold settling} {
     return $times
 }
 
+# ngspice puts a time point on each stop condition and stops just past it.
+# A condition within femtoseconds of a PWL corner aborts the transient
+# without a message, so a candidate within 1 ps of a corner stops 1 ps
+# before it.
+proc orcap::linearise::stop_times {times corners} {
+    set stops {}
+    foreach time $times {
+        foreach corner $corners {
+            if {abs($time - $corner) < 1e-12} {
+                set time [expr {$corner - 1e-12}]
+            }
+        }
+        lappend stops $time
+    }
+    return $stops
+}
+
 # Session that stops at every candidate of one full-swing ramp of pin and
 # dumps the device operating points there. The node voltages of every time
 # point are written once, in binary, at the end; stops.txt gives the time
@@ -469,18 +451,10 @@ proc orcap::linearise::trajectory_deck {context pin edge slew name} {
     set stop [lindex $times end]
     set points [list 0.0 $from $start $from [expr {$start + $ramp}] $to $stop $to]
 
-    # ngspice puts a time point on each stop condition and stops just past
-    # it. A condition within femtoseconds of a PWL corner aborts the
-    # transient, so the candidates on the two corners stop 1 ps early.
     set analyses {}
     set outputs {stops.txt trajectory.raw}
     set index 0
-    foreach time $times {
-        foreach corner [list $start [expr {$start + $ramp}]] {
-            if {abs($time - $corner) < 1e-12} {
-                set time [expr {$corner - 1e-12}]
-            }
-        }
+    foreach time [stop_times $times [list $start [expr {$start + $ramp}]]] {
         set condition [format %.15g $time]
         if {$index > 0} {
             lappend analyses "delete all"
@@ -502,7 +476,7 @@ proc orcap::linearise::trajectory_deck {context pin edge slew name} {
     lappend analyses resume
     lappend analyses "write trajectory.raw all"
 
-    set text [orcap::deck::render trajectory.sp [dict merge [deck_fields $context $pin] [dict create \
+    set text [orcap::deck::render trajectory.sp [dict merge [orcap::deck::pad_fields $context [list $pin]] [dict create \
         TITLE "trajectory $name of $cell pin $pin, $edge at $slew ns, at [dict get $context corner]" \
         DRIVE [orcap::deck::pwl v$safe $safe $points] \
         ANALYSES [join $analyses "\n"]]]]

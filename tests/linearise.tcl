@@ -32,40 +32,32 @@ set failed 0
 set lines {}
 set node_lines {}
 set misses [dict create]
+
+# PASS, a listed MISS or a FAIL of one check
+proc verdict {key pass line} {
+    upvar #0 passed passed failed failed misses misses listed listed
+    if {$pass} {
+        incr passed
+        return "PASS $line"
+    }
+    dict set misses $key 1
+    if {[dict exists $listed $key]} {
+        return "MISS (listed in signoff/pending) $line"
+    }
+    incr failed
+    return "FAIL $line"
+}
+
 foreach point $points {
     set key [dict get $point pin]:[dict get $point bias]
-    set line [orcap::linearise::point_line $point]
     set nodes [dict get $point nodes]
-    set node_line [format "%-6s %-5s %8.3g Hz  every node voltage: %d nodes, worst %s at %.3f of its limit" \
-        [dict get $point pin] [dict get $point bias] [dict get $point frequency] \
-        [dict get $nodes compared] [dict get $nodes worst] [dict get $nodes error]]
-    if {[dict get $point nodes_pass]} {
-        incr passed
-        lappend node_lines "PASS $node_line"
-    } elseif {[dict exists $listed $key]} {
-        dict set misses $key 1
-        lappend node_lines "MISS (listed in signoff/pending) $node_line"
-    } else {
-        dict set misses $key 1
-        incr failed
-        lappend node_lines "FAIL $node_line"
-    }
-    if {[dict get $point pass]} {
-        incr passed
-        lappend lines "PASS $line"
-        if {[dict get $point nodes_pass]} {
-            continue
-        }
-    } else {
-        dict set misses $key 1
-    }
-    if {![dict get $point pass]} {
-        if {[dict exists $listed $key]} {
-            lappend lines "MISS (listed in signoff/pending) $line"
-        } else {
-            incr failed
-            lappend lines "FAIL $line"
-        }
+    lappend node_lines [verdict $key [dict get $point nodes_pass] \
+        [format "%-6s %-5s %8.3g Hz  every node voltage: %d nodes, worst %s at %.3f of its limit" \
+            [dict get $point pin] [dict get $point bias] [dict get $point frequency] \
+            [dict get $nodes compared] [dict get $nodes worst] [dict get $nodes error]]]
+    lappend lines [verdict $key [dict get $point pass] [orcap::linearise::point_line $point]]
+    if {![dict exists $point contributions]} {
+        continue
     }
     foreach {table rows} [dict get $point contributions] {
         lappend lines "  contributions $table (conductance uS, capacitance fF), largest first:"

@@ -161,6 +161,22 @@ test nodes-rc {every node voltage against an AC raw file: equal, 1.01% and 0.99%
     set result
 } -result {n1 1 n1 0 n1 1}
 
+test nodes-floor {a node that barely moves is held to 0.1 mV: 0.101 mV off fails, 0.099 mV passes} -body {
+    set circuit [write_file $scratch/floor.circuit "orcap circuit 1\ntemperature 25\nport p\nR r1 resistor - p n1 1000\nC c1 capacitor - n1 0 1e-12\nend\n"]
+    set model [orcapla::assemble $circuit [write_file $scratch/emptyf.dump "orcap dump 1\ntemperature 25\nend\n"]]
+    # at 100 GHz v(n1) is about 1.6 mV, so 1% of it is below the floor
+    set x [expr {2 * acos(-1) * 1e11 * 1000 * 1e-12}]
+    set real [expr {1 / (1 + $x * $x)}]
+    set imaginary [expr {-$x / (1 + $x * $x)}]
+    set result {}
+    foreach offset {1.01e-4 0.99e-4} {
+        set raw [write_ac_raw $scratch/floor.raw {frequency v(p) v(n1)} \
+            [list [list 1e11 0 1 0 $real [expr {$imaginary + $offset}]]]]
+        lappend result [expr {[dict get [orcapla::nodes $model 1e11 $raw 0 1e-4] error] <= 1.0}]
+    }
+    set result
+} -result {0 1}
+
 test nodes-worst-order {the worst of two unequal node errors, given in both orders} -body {
     set circuit [write_file $scratch/ladder.circuit "orcap circuit 1\ntemperature 25\nport p\nR r1 resistor - p n1 1000\nR r2 resistor - n1 n2 1000\nC c1 capacitor - n2 0 1e-12\nend\n"]
     set model [orcapla::assemble $circuit [write_file $scratch/emptyl.dump "orcap dump 1\ntemperature 25\nend\n"]]
@@ -405,6 +421,47 @@ test dump-lines {the dump asks for every MOSFET and diode quantity, model resist
     list [lindex $lines 0] [lindex $lines 1] [string match "show m : m nrd nrs *igisl >> stop3.dump" [lindex $lines 2]] \
         [lindex $lines 3] [lindex $lines 4] [lindex $lines 5] [lindex $lines end]
 } -result {{echo "orcap dump 1" > stop3.dump} {echo "temperature 25" >> stop3.dump} 1 {show d : gd cd id >> stop3.dump} {show r : resistance >> stop3.dump} {showmod m : rsh >> stop3.dump} {echo "end" >> stop3.dump}}
+
+# PAD's trip bias comes from a DC sweep of its receiver output, OE_N's is half its rail
+test biases {0 V, the trip point and the rail} -body {
+    set pad [orcap::context sky130_fd_io__top_gpiov2 PAD "" "" tt_025C_1v80_3v30 extracted ""]
+    set core [orcap::context sky130_fd_io__top_gpiov2 OE_N "" "" tt_025C_1v80_3v30 extracted ""]
+    list [orcap::linearise::biases $pad PAD] [lindex [orcap::linearise::biases $core OE_N] 1]
+} -result {{{name 0V kind fixed value 0.0} {name trip kind sweep output IN level 0.9} {name rail kind fixed value 3.3}} {name trip kind fixed value 0.9}}
+
+# trajectory candidates and stops
+
+test candidates-count {101 candidates on the ramp, the settling ones ending at the hold} -body {
+    set times [orcap::linearise::candidates 1e-10 1e-9 30e-9 100]
+    list [llength $times] [format %.4g [lindex $times 50]] [format %.4g [lindex $times end]] \
+        [expr {[lindex $times 102] > [lindex $times 101]}]
+} -result {201 6e-10 3.11e-08 1}
+
+test candidates-limit {299 settling candidates make 400, 300 are refused} -body {
+    list [llength [orcap::linearise::candidates 1e-10 1e-9 30e-9 299]] \
+        [catch {orcap::linearise::candidates 1e-10 1e-9 30e-9 300} message] $message
+} -result {400 1 {orcap: 300 settling candidates and 101 on the ramp exceed 400}}
+
+test stop-times {a stop within 1 ps of a PWL corner moves 1 ps before it, one just beyond stays} -body {
+    lmap time [orcap::linearise::stop_times {1e-10 1.0099e-10 1.0101e-10 5e-10 1.1e-9} {1e-10 1.1e-9}] {format %.6g $time}
+} -result {9.9e-11 9.9e-11 1.0101e-10 5e-10 1.099e-09}
+
+test read-stops {the stop list gives index, time point and time} -body {
+    set path [write_file $scratch/stops.txt "0 11 9.99999E-11\n1 16 1.12658E-10\n"]
+    orcap::linearise::read_stops $path 2
+} -result {{0 11 9.99999E-11} {1 16 1.12658E-10}}
+
+test read-stops-short {a stop list with fewer stops than candidates fails} -body {
+    orcap::linearise::read_stops [write_file $scratch/stops1.txt "0 11 9.99999E-11\n"] 2
+} -returnCodes error -match glob -result {*has 1 stops, expected 2}
+
+test read-stops-garbled {a garbled stop line fails} -body {
+    orcap::linearise::read_stops [write_file $scratch/stops2.txt "0 11 9.99999E-11\n1 x 1e-10\n"] 2
+} -returnCodes error -match glob -result {*line 2: cannot read '1 x 1e-10'}
+
+test read-stops-missing {a missing stop list fails} -body {
+    orcap::linearise::read_stops $scratch/none.txt 2
+} -returnCodes error -match glob -result {orcap: stop list * is missing}
 
 test circuit-text {devices by ngspice's full names, ports as deck nodes} -body {
     set text [orcap::linearise::circuit_text [file join $cases pad.spice] padcell 25 PAD {VDD VSS} 1e12 {X1 driver}]

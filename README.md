@@ -108,7 +108,7 @@ The first row is from the CI run of commit ee701f0 on `taskset -c 0,1`. The seco
 | Liberty values and every grid.csv value at the nine grid points against independent direct runs, range ends against the direct extremes, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl`, first part |
 | Direct 50% values at unseen slews (0.38 ns, 1.13 ns) and swings (0 V to 2.5 V, 0.8 V to 3.3 V and the same shares of other rails) inside the written range, and direct full values at the unseen slews against `capacitance` | range widened by 5% or 10 fF, and 5% or 10 fF | `tests/cap_unseen.tcl`, second part |
 | Every measured pin carries `capacitance`, `rise_capacitance`, `fall_capacitance` and both ranges | none missing | `tests/cap_unseen.tcl`, `tests/kit_compare.tcl` |
-| Local model assembly: a hand-made resistor, capacitor, diode and MOSFET against hand-derived G and C, reverse mode, series drain, PMOS frame, a resistor and capacitor against the hand formula of their admittance, contributions adding up to the admittance, dump, raw and circuit errors, stability of a planted unstable case, the comparison's limits | exact to 1e-9, and the limits just past and just inside | `tests/linearise.test` |
+| Local model assembly: a hand-made resistor, capacitor, diode and MOSFET against hand-derived G and C, reverse mode, series drain, PMOS frame, a resistor and capacitor against the hand formula of their admittance, contributions adding up to the admittance, dump, raw and circuit errors, stability of a planted unstable case, the comparison's limits, the trip bias, trajectory candidates (at most 400), stops moved off PWL corners and the stop list | exact to 1e-9, and the limits just past and just inside | `tests/linearise.test` |
 | Port admittance and every node voltage of the assembled local model against ngspice AC, PAD and OE_N at three biases and three frequencies | 1%, and for a node 1% of its size or 0.1 mV | `tests/linearise.tcl` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
 | Pending list | no key names an accuracy gate, and a part row says what is not built yet | `tests/pending.tcl` |
