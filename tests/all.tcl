@@ -92,13 +92,14 @@ proc settle {name result} {
     return $status
 }
 
-# extraction on one core, the extension and the unit tests on the other
+# extraction on one core, the extension on the other. The unit tests wait
+# for both, because some of them check that nothing is written under build/.
 set extraction [start extract "make extract"]
 step orcapla make orcapla
+settle extract [await $extraction]
 foreach file [lsort [glob -nocomplain tests/*.test]] {
     unit $file
 }
-settle extract [await $extraction]
 
 # CI sample, written afresh
 set lib build/lib/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib

@@ -97,7 +97,7 @@ The first row is from the CI run of commit ee701f0 on `taskset -c 0,1`. The seco
 
 ## Tests and gates
 
-`make test` prints every step with its wall time and ends with `N passed, N failed`, followed by the pending list. It builds the extension and runs the unit tests while Magic extracts the pad, and runs `tests/linearise.tcl` one session at a time while signoff runs, because both of those leave one of the two CI cores idle.
+`make test` prints every step with its wall time and ends with `N passed, N failed`, followed by the pending list. It builds the extension while Magic extracts the pad, and runs `tests/linearise.tcl` one session at a time while signoff runs, because both of those leave one of the two CI cores idle.
 
 | Check | Limit | Where |
 |---|---|---|
@@ -132,11 +132,11 @@ Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` stat
 
 ## Budget
 
-Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit afc84ea with an empty `HOME`, on 2 cores (2026-12-20). The extension build and the unit tests run beside the extraction, and `tests/linearise.tcl` runs beside signoff with one session at a time.
+Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit afc84ea with an empty `HOME`, on 2 cores (2026-12-20). The extension build and the unit tests ran beside the extraction, and `tests/linearise.tcl` runs beside signoff with one session at a time. The unit tests now wait for the extraction (about 17 s more), because the CI run of dca6daf showed that `tests/pad.test`, which checks that `orcap::context` writes nothing under `build/`, saw the extraction's files appear.
 
 | Step | Wall time (s) |
 |---|---|
-| `orcapla` build, then the unit tests (eight tcltest files), beside the extraction | 76 and 17 |
+| `orcapla` build beside the extraction, and the unit tests (eight tcltest files) | 76 and 17 |
 | Magic extraction of gpiov2 | 208 |
 | CI sample grid (PAD and OE_N in two sessions) | 241 |
 | `tests/cap_unseen.tcl` reference runs (two sessions of 13 point pairs) | 1121 |
