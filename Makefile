@@ -20,9 +20,9 @@ TCL_INCLUDE ?= /usr/include/tcl8.6
 EIGEN_INCLUDE ?= /usr/include/eigen3
 ORCAPLA = build/orcapla/liborcapla.so
 
-.PHONY: all lib ci-lib extract orcapla test release clean
+.PHONY: all lib model ci-lib extract orcapla test release clean
 
-all: lib
+all: lib model
 
 $(ORCAPLA): src/orcapla.cpp
 	mkdir -p $(dir $@)
@@ -33,6 +33,10 @@ orcapla: $(ORCAPLA)
 
 lib:
 	$(STA) -no_init -no_splash -exit scripts/liberty.tcl
+
+# training trajectories and the TPWL load model of the pad pin
+model: $(ORCAPLA)
+	$(STA) -no_init -no_splash -exit scripts/tpwl.tcl
 
 ci-lib:
 	ORCAP_PINS="$(CI_PINS)" $(STA) -no_init -no_splash -exit scripts/liberty.tcl
@@ -47,6 +51,8 @@ test:
 # every pin, its accuracy gates, then the release bars of signoff
 release: lib $(ORCAPLA)
 	$(TCLSH) tests/linearise.tcl
+	$(TCLSH) tests/weights.tcl
+	$(TCLSH) tests/playback.tcl release
 	$(TCLSH) tests/cap_unseen.tcl $(LIB) $(GRID)
 	$(TCLSH) tests/kit_compare.tcl $(LIB) -grid $(GRID)
 	signoff run signoff/orcap.toml --release

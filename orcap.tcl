@@ -19,6 +19,6 @@ proc orcap::declare {command arguments} {
     }
 }
 
-foreach file {kit libread netlist deck capgrid pad liberty linearise} {
+foreach file {kit libread netlist deck capgrid pad liberty linearise trajectory tpwl} {
     source [file join $::orcap::root tcl $file.tcl]
 }

@@ -51,12 +51,12 @@ First review of the plan
      - With beta = 25 and distances (1, 2, 4) the correct weights are (1, 1e-11, 0) and those normalised by the largest distance are (0.998, 0.002, 0). Playback between neighbouring tuples can stay inside its bound with the fault in place.
      - high
      - A unit test of the weight function at hand-calculated near-ties, with the tuples in both orders. A pin check that the load model's small-signal capacitance at each tuple state equals that tuple's local capacitance within 1%, which correct weights give exactly.
-     - ``tests/weights.tcl`` and the tuple-state check in ``tests/playback.tcl``. Later stage (TPWL), not built yet, listed.
+     - ``tests/weights.tcl`` (near-ties (1, 2, 4) and (1.0, 1.1, 5.0) with beta 25 and a spread point, in both orders) and the tuple-state check in ``tests/playback.tcl`` (every PAD tuple within 1%). Fault ``weights_largest_distance`` fails both, as two ``[[fault]]`` entries.
    * - L3
      - When y equals a tuple state the smallest distance m is zero and the weight formula divides by zero.
      - medium
      - No change, because the plan already shares the weight equally among the nearest tuples when m is below 1e-12. The test places y on a tuple, midway between two tuples, and in a model with a single tuple.
-     - ``tests/weights.tcl``. Later stage, not built yet, listed.
+     - ``tests/weights.tcl`` (y on a tuple, on two coinciding tuples, two tuples at equal distance, one tuple, the 1e-12 rule just inside and just outside). The subcircuit carries a floor of 1e-6 in quadrature on each distance, which gives the same limit with a finite derivative.
    * - L4
      - Dropping a pin whose model missed makes ``pad_ring.v`` fail to link in the SDF, Yosys and dcalc gates. signoff's leave-out rows name a cell or a corner, not a pin.
      - medium
@@ -76,17 +76,17 @@ First review of the plan
      - A 60-state load subcircuit with 20 tuples took 39 ms for each Newton iteration, against about 2.6 ms for the 1,756 devices of the transistor netlist.
      - medium
      - Each tuple's products G_ri z and C_ri z are helper nodes, so each state source depends only on the weights and those products. ``playback.rpt`` gives the CPU time of both runs.
-     - Later stage (TPWL), not built yet, listed in ``signoff/pending``.
+     - ``playback.rpt`` of every CI run. The products as behavioural sources were still far too slow in ngspice (row T12), so they are linear controlled sources. The model remains slower than the netlist, and the speed goal stands in ``signoff/pending`` with the measured ratio.
    * - B4
      - Nine tuples at order 6 already give 63 columns. Truncating the SVD to the 60-column cap drops tuple states from span(V), which the distance weights rely on.
      - medium
      - The tuple states are orthonormalised first and all kept, and the local bases fill the rest with the states projected out. The command stops with an error that names the tuple count when the states alone exceed the cap.
-     - Later stage (TPWL), not built yet, listed in ``signoff/pending``.
+     - ``tests/tpwl.test`` (states in both orders give one span, a duplicate adds no column, more states than the cap fail with the tuple count, the cap is met exactly).
    * - B5
      - At the smallest kit slew the whole ramp lasts 17 ps, shorter than the 30 ps between 400 evenly spaced candidates, so no tuple can be placed on the edge.
      - medium
      - A candidate is placed at every 1% of the swing during the ramp and log-spaced through settling. When one interval jumps past delta the tuple goes on its far candidate, so the controller always advances.
-     - Later stage (TPWL), not built yet, listed in ``signoff/pending``.
+     - ``tests/trajectory.test`` (101 candidates on each ramp, 167 fs apart at 0.01 ns, and the controller on a diode-RC toy). ``tests/tpwl.test`` (the far candidate when the first interval jumps past delta). On the gpiov2 PAD the 0.01 ns edges got their tuples in the settling after the ramp and none on the 17 ps ramp itself, because the state error stayed below delta there (row T16).
    * - B6
      - ngspice gives each sky130 MOSFET internal nodes for its body resistor network, and gbd, gbs, capbd and capbs refer to those nodes, which the planned state did not contain.
      - medium
@@ -121,7 +121,7 @@ The cases below came from a second reading of the plan and the specification. Ea
      - While the receiver snaps through its hysteresis, the true linearised circuit has a right-half-plane pole. A stability test that requires every reduced model to lie in the closed left half-plane rejects correct tuples there.
      - medium
      - The right-half-plane poles of each reduced model are compared with those of its full local model, and only poles added by the reduction are rejected. Stability is required at settled tuples.
-     - The stability check in ``orcap::tpwl`` and ``tests/playback.tcl``. Not built yet, rule and case in the ``stage:trajectory_tpwl`` row of ``signoff/pending``.
+     - ``orcap::tpwl::pole_check`` and its verdict for every tuple in ``tests/playback.tcl``: on the gpiov2 PAD the tuples where the receiver regenerates keep poles that the full model has as well (4.7e9 and 2.6e9 1/s with the example training set, 4.4e9 1/s at one tuple of the CI training set), and every settled tuple is stable. ``tests/tpwl.test`` (``rightpoles`` and ``nearpoles`` on a model with a known pole).
 
 Changes found while building the first stage
 ---------------------------------------------
@@ -311,8 +311,8 @@ The capture and assembly changed the plan in five places, measured on the extrac
    * - L4
      - The port admittance is mostly capacitive below 1 GHz, so a 50% error in the port conductance moves it by less than 1%, and no device of gpiov2 conducts in reverse mode at the three DC biases. The port check alone can pass with wrong stamps on internal nodes or in reverse mode.
      - medium
-     - Every node voltage of ngspice's AC solution is compared with the assembled model's at the same frequencies, each within 1% of its own size or 0.1 mV for the 1 V drive. Reverse-mode devices on an edge are checked with the tuples of the trajectory stage, where the local models of a transient are used.
-     - ``tests/linearise.test`` (a node 1.01% and 0.99% away). ``tests/linearise.tcl`` (6,244 nodes at each point, worst at 18% of its limit). Reverse mode on an edge stands in ``signoff/pending`` under the trajectory stage.
+     - Every node voltage of ngspice's AC solution is compared with the assembled model's at the same frequencies, each within 1% of its own size or 0.1 mV for the 1 V drive. Reverse-mode devices on an edge are covered by the playback of the load model, whose local models come from edges.
+     - ``tests/linearise.test`` (a node 1.01% and 0.99% away). ``tests/linearise.tcl`` (6,244 nodes at each point, worst at 18% of its limit). Reverse mode on an edge is covered only through the playback of the load model, whose local models are taken on edges (``tests/playback.tcl``); no AC check exists at a transient state.
    * - L5
      - ``print @m.NAME[param]`` took 106 s for the 1,799 MOSFETs of one gpiov2 state, so 400 stops would take 12 hours.
      - medium
@@ -326,11 +326,106 @@ The capture and assembly changed the plan in five places, measured on the extrac
    * - L7
      - Found by the KCL residual of ``tests/linearise.tcl``. The internal drain and source follow from six printed digits, and across the few ohms of the ESD devices' series resistance this leaves up to 1.5 uA of KCL residual at DC. A local model built on such a j would drift at those nodes.
      - medium
-     - The trajectory stage must restore KCL at the internal drain and source before it places tuples, for example from the printed currents at DC or from the trajectory's own derivative. Listed in ``signoff/pending`` under that stage.
-     - ``linearise.rpt`` gives the residual at each state.
+     - The internal drain and source voltages are set from KCL at those nodes: the outer node less the device currents leaving it over the series conductance (and rshunt). j is then zero there to rounding at a DC state.
+     - ``tests/tpwl.test`` (a hand device with nrd and nrs in both modes: residual below 1e-15 A at both internal nodes). ``linearise.rpt`` gives the residual at each state.
    * - L8
      - Inside the receiver's hysteresis window the operating point depends on the solver and on the path. On the kit's plain ipath, a rising DC sweep gives IN low at 1.65 V with the default solver and high with KLU, while a plain operating point at 1.65 V gives high with both. A trajectory that starts at VDDIO/2 from a plain operating point may therefore start on either branch, and the linearisation session (default solver) and the trajectory sessions (KLU) need not agree.
      - medium
-     - Every trajectory of the next stage starts from a state reached from a named side (a ramp and a hold), and the tuple file records the receiver's level. Listed in ``signoff/pending`` under the trajectory stage. The PAD biases of this stage lie outside the window (0 V, the rail, and one step past the rising fold).
-     - ``tests/linearise.tcl`` for the three biases. The start states come with the trajectory stage.
+     - Every trained edge starts from a settled state at a rail reached from its named side: the training transient starts from the operating point at 0 V, below the window, and with ``-ramp rise`` or ``fall`` an untrained edge takes the pin back between slews. The PAD biases of the linearisation lie outside the window (0 V, the rail, and one step past the rising fold).
+     - ``tests/linearise.tcl`` for the three biases. ``tests/trajectory.test`` (every trained edge starts from the level that the edge before it left, for every ramp mode).
 
+
+Review of the trajectories, reduction and load subcircuit
+---------------------------------------------------------
+
+Building the trajectory stage changed the plan in several places: one training transient for every edge, the stop guard of 20 fs, KCL at the internal drain and source, the projection with the port row negated, a pole check against the full model, a subcircuit built from linear controlled sources around a few behavioural products, and a playback that starts from initial conditions. A fresh reviewer with the specification, the plan and these changes worked cases through them with small ngspice decks and hand calculations (T1 to T11). T12 to T16 were found by the runs of this stage on the extracted gpiov2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - A charge-conserving blend, Q = sum_i w_i (q_i + C_i (z - z_i)), needs each tuple's reduced charge q_i. Chained from tuple to tuple by the trapezoid rule, q_i is off by 30 to 45 fC between two tuples of the same settled state, because C steps at the receiver's trip between tuples, and Q then jumps wherever the weights hand over.
+     - high
+     - The charge-conserving form was tried and dropped: on the extracted gpiov2 its playback stopped at the first edge with "timestep too small". The subcircuit keeps the thesis's form sum_i w_i C_i dz/dt, whose charge depends on the path. With the training set below its playback stays within the bound.
+     - ``tests/playback.tcl`` (pin charge along every window, the untrained moves included).
+   * - T2
+     - Under ``uic`` a capacitor on a node without an initial condition starts at 0 V, so a playback that starts away from the first tuple would start with a charge kick.
+     - high
+     - Every node of the subcircuit, the 1 pF state copies included, gets an ``.ic`` value at the tuple nearest the first waveform's start, computed in Tcl (``orcap::tpwl::node_values``). Only the VCVS outputs, which KLU cannot hold, are left out, and they follow the states.
+     - ``tests/blend.test`` (every node that ``node_values`` names agrees with ngspice at a held state; the playback deck carries the ``.ic`` values and ``uic``).
+   * - T3
+     - Only the PRIMA model is gated in CI, so a PMTBR model that misses could be shipped by ``make release``.
+     - high
+     - ``orcap::tpwl`` writes its output only when every reduced model passes the pole check, the tuple-state check holds and the playback stays within its bound, whatever the method. ``make release`` reports the PMTBR figures beside PRIMA's.
+     - ``tests/playback.tcl`` (the model is written only when it passes).
+   * - T4
+     - Fetching device values one at a time with ``print`` took 15.8 s for each dump of 1,800 devices.
+     - medium
+     - No change needed: the dumps use ``show`` (review row L5), 0.3 s for each stop of the training session.
+     - The training time in the README budget.
+   * - T5
+     - The training session and the playback add ngspice time to a CI that must end within 60 minutes on 2 cores, and a third process on 2 cores slows each session.
+     - medium
+     - The training runs beside the two reference sessions of the capacitance gate, where the total work and not the process count decides the wall time, and the playback runs beside signoff. The playback waveforms hold 2 ns after each edge. Every CI run prints each step's time.
+     - ``.ci/run`` step times; README budget.
+   * - T6
+     - The state error weighs a node voltage and the pin current alike, so a large error in the pin current alone never places a tuple.
+     - medium
+     - A pin-charge criterion was tried in the controller. On the 0.01 ns edges it placed a tuple on 114 of 131 candidates (245 tuples, far above the 60-column cap) and was dropped. Instead the training set follows the playback: both edges at the kit's slowest slew with delta 0.01 place 23 tuples whose playback stays within the bound.
+     - ``tests/playback.tcl``.
+   * - T7
+     - The untrained moves between the judged waveforms were not compared.
+     - medium
+     - Every waveform of the chain is a judged window, the moves (2.5 V to 3.3 V, 0.8 V to 0.3 V) included, so the comparison covers the whole waveform after its first start.
+     - ``tests/blend.test`` (the windows follow one another without gaps).
+   * - T8
+     - The disk of a training session depends on its time points and could pass 2 GB.
+     - medium
+     - The session's dumps and node voltages are measured when it ends and the training fails above 2 GB.
+     - ``orcap::trajectory`` prints the figure; README budget.
+   * - T9
+     - A subcircuit of this structure costs more for each Newton iteration than the 1,756 devices of the netlist.
+     - low
+     - Measured: the playback CPU time of the model and of the netlist are both in ``playback.rpt``, and the goal of a hundredfold speed-up stands in ``signoff/pending`` with the measured ratio.
+     - ``playback.rpt``.
+   * - T10
+     - A Ritz value of (G + sC)^-1 C is 1/(s - lambda), not a pole, so comparing it with a reduced pole directly never matches.
+     - low
+     - ``orcapla::nearpoles`` returns lambda = s - 1/mu for each Ritz value mu, and the check compares poles with poles.
+     - ``tests/tpwl.test`` (a model with one pole at +1e9 1/s: the reduced pole and the full model's Ritz value next to it).
+   * - T11
+     - At a near-tie of ratio 1 : 1 + eps the planted largest-distance fault moves the weights by about beta eps^2 / 4, below the test's 1e-9.
+     - low
+     - A spread point (1, 1.5, 3) joins the hand-calculated cases, in both orders.
+     - ``tests/weights.tcl``.
+   * - T12
+     - ngspice evaluates every derivative of a behavioural source over its whole expression tree. A subcircuit whose products G_i z were 60-term behavioural sources spent 2.6 s of matrix load in each Newton iteration (26 tuples).
+     - high
+     - The products are sums of linear controlled sources into 1 ohm, and only the weights and w_i times each tuple's part are behavioural, with two variables each. The squared distances use behavioural squares of the states and linear sums.
+     - ``tests/blend.test`` (element counts of a hand model's subcircuit).
+   * - T13
+     - ``ddt()`` in a behavioural source counts in transient analysis only, so ngspice's AC analysis of the first subcircuit gave a capacitance of zero at every tuple.
+     - high
+     - dz/dt is the current of a 1 pF capacitor driven by a copy of each state, which AC and transient analysis both see.
+     - ``tests/blend.test`` (AC of a hand model through the subcircuit against L'(G + sC)^-1(-B) in Tcl, to 1e-6).
+   * - T14
+     - The state rows had no diagonal entry of their own, and Newton stopped with "singular matrix" from the start. KLU answered ``.nodeset`` and ``.ic`` on a node without a diagonal entry with "out of memory".
+     - medium
+     - The mean local model is stamped on the state rows directly, each tuple's part carries only its difference from the mean, and the VCVS outputs get no ``.ic`` or ``.nodeset``.
+     - ``tests/blend.test`` (a held state converges in ngspice with KLU and the node values).
+   * - T15
+     - The last settling candidate of an edge fell on the next edge's first, so two stop conditions coincided and ngspice ignored the second ("would set breakpoint in the past"), which shifted the stops after it.
+     - medium
+     - The settling candidates end at 99.9% of the hold, every stop's time from the raw file must lie between its candidate and the next, and the warning voids the session.
+     - ``tests/trajectory.test`` (timeline, check_stops on raw times, the log check).
+   * - T16
+     - The example training set (both edges at 0.01 ns and 1.5 ns, delta 0.02) places its 26 tuples mostly where the pin stands at a rail and the receiver settles after the fast edges. Between 0 V and 2.2 V on the rising edges no tuple lies, and the playback missed its bound (rising 1.1 ns edge 2.07 times the bound, the sine 3.4 times).
+     - high
+     - The CI model trains on both edges at the slowest kit slew with delta 0.01 (23 tuples). Denser training sets (0.01 ns and 1.5 ns at delta 0.005, 48 tuples, or 0.76 ns and 1.5 ns at delta 0.01, 43 tuples) also kept the first four windows within 0.8 of the bound, at twice the CPU time.
+     - ``tests/playback.tcl``.

@@ -6,17 +6,21 @@
 // the charges, both over every non-supply node and the branch current of the
 // voltage source that drives the pin. The MOSFET stamps follow ngspice's own
 // BSIM4 small-signal load, so that the port admittance can be held against
-// ngspice's AC solve at the same bias.
+// ngspice's AC solve at the same bias. For the TPWL load models a model can
+// be saved and loaded, integrated along an ngspice transient with backward
+// Euler, and projected on a PRIMA, PMTBR or global basis.
 
 #include <tcl.h>
 
 #include <Eigen/Dense>
+#include <Eigen/SVD>
 #include <Eigen/Eigenvalues>
 #include <Eigen/Sparse>
 #include <Eigen/SparseLU>
 
 #include <cmath>
 #include <complex>
+#include <cstdint>
 #include <cstdio>
 #include <cstring>
 #include <fstream>
@@ -435,6 +439,10 @@ struct Model {
     Eigen::VectorXd x, j;
     double input = 0.0;
     double temperature = 0.0;
+
+    // a port is B and L; a reduced model has them without a branch unknown
+    bool has_port = false;
+    std::string origin = "assembled";
 };
 
 class Assembler {
@@ -503,6 +511,7 @@ public:
         model_.B(model_.branch) = -1.0;
         model_.L = Eigen::VectorXd::Zero(model_.size);
         model_.L(model_.branch) = -1.0;
+        model_.has_port = true;
 
         std::vector<Triplet> g, c;
         for (const auto &stamp : model_.stamps) {
@@ -771,6 +780,17 @@ private:
     }
 };
 
+// node voltages that ngspice does not print
+
+bool derived_node(const std::string &name)
+{
+    auto ends = [&](const char *suffix) {
+        size_t length = std::strlen(suffix);
+        return name.size() > length && name.compare(name.size() - length, length, suffix) == 0;
+    };
+    return ends("#drain") || ends("#source");
+}
+
 // static currents of the state, for j: every element's current leaving
 // each node, and the port branch
 
@@ -811,11 +831,8 @@ void attach_state(Model &model, const Circuit &circuit, const Dump &dump, const 
 
     model.x = Eigen::VectorXd::Zero(model.size);
     for (int i = 0; i < model.branch; ++i) {
-        const std::string &name = model.unknowns[i];
-        bool derived = name.size() > 6 && (name.compare(name.size() - 6, 6, "#drain") == 0 ||
-                                           (name.size() > 7 && name.compare(name.size() - 7, 7, "#source") == 0));
-        if (!derived) {
-            model.x(i) = voltage_of(voltages, name);
+        if (!derived_node(model.unknowns[i])) {
+            model.x(i) = voltage_of(voltages, model.unknowns[i]);
         }
     }
     model.x(model.branch) = branch_found->second;
@@ -852,11 +869,8 @@ void attach_state(Model &model, const Circuit &circuit, const Dump &dump, const 
             std::string db = body ? element.name + "#dbody" : n[3];
             std::string sb = body ? element.name + "#sbody" : n[3];
 
-            // ngspice leaves the internal drain and source out of its output,
-            // so they follow from the printed terminal voltages (six digits).
             // The source by vgs and by vbs must agree, or dump and raw file
-            // hold different states. Currents would miss the displacement
-            // current of a transient state.
+            // hold different states.
             double type = element.polarity;
             double vgs = type * quantity(dump, element, "vgs");
             double vbs = type * quantity(dump, element, "vbs");
@@ -876,18 +890,27 @@ void attach_state(Model &model, const Circuit &circuit, const Dump &dump, const 
                               " V by vgs but " + std::to_string(source_by_body) +
                               " V by vbs; dump and state differ");
             }
+
+            // ngspice leaves the internal drain and source out of its output.
+            // We solve KCL at each of them (device currents, series resistor
+            // and rshunt) rather than rebuild them from the printed vgs and
+            // vds, whose six digits leave microamps of residual in j. At a
+            // transient state the displacement current into the node is not
+            // in the dump, so it is left out of that balance.
             std::string dp = n[0], sp = n[2];
             double gdpr = series_conductance(dump, element, "nrd");
             double gspr = series_conductance(dump, element, "nrs");
-            double vds = type * quantity(dump, element, "vds");
+            double gshunt = circuit.rshunt > 0 ? 1.0 / circuit.rshunt : 0.0;
             if (gspr > 0.0) {
                 sp = element.name + "#source";
-                if (!voltages.count(sp)) voltages[sp] = source_by_gate;
+                double leaving = -id - ibs + isub_source + igisl;
+                if (!voltages.count(sp)) voltages[sp] = (gspr * v(n[2]) - leaving) / (gspr + gshunt);
                 leave(n[2], sp, gspr * (v(n[2]) - v(sp)));
             }
             if (gdpr > 0.0) {
                 dp = element.name + "#drain";
-                if (!voltages.count(dp)) voltages[dp] = v(sp) + vds;
+                double leaving = id - ibd + isub_drain + igidl;
+                if (!voltages.count(dp)) voltages[dp] = (gdpr * v(n[0]) - leaving) / (gdpr + gshunt);
                 leave(n[0], dp, gdpr * (v(n[0]) - v(dp)));
             }
             int index_dp = at(dp), index_sp = at(sp);
@@ -1023,25 +1046,588 @@ Stability stability(const Model &model, double tolerance, int limit)
     return result;
 }
 
+// model file: the magic line, then binary fields in the host's byte order,
+// so a file is read back on the kind of machine that wrote it
+
+const char *const model_magic = "orcapla model 1";
+
+void put_integer(std::ostream &out, int64_t value)
+{
+    out.write(reinterpret_cast<const char *>(&value), sizeof value);
+}
+
+void put_real(std::ostream &out, double value)
+{
+    out.write(reinterpret_cast<const char *>(&value), sizeof value);
+}
+
+void put_vector(std::ostream &out, const Eigen::VectorXd &vector)
+{
+    for (int i = 0; i < vector.size(); ++i) {
+        put_real(out, vector(i));
+    }
+}
+
+void put_sparse(std::ostream &out, const Sparse &matrix)
+{
+    put_integer(out, matrix.nonZeros());
+    for (int k = 0; k < matrix.outerSize(); ++k) {
+        for (Sparse::InnerIterator it(matrix, k); it; ++it) {
+            put_integer(out, it.row());
+            put_integer(out, it.col());
+            put_real(out, it.value());
+        }
+    }
+}
+
+void save_model(const Model &model, const std::string &path)
+{
+    std::string temporary = path + ".tmp";
+    {
+        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+        if (!out) {
+            throw Failure("cannot write model file " + temporary);
+        }
+        out << model_magic << '\n';
+        put_integer(out, model.size);
+        put_integer(out, model.port);
+        put_integer(out, model.branch);
+        put_real(out, model.input);
+        put_real(out, model.temperature);
+        put_integer(out, model.has_state ? 1 : 0);
+        for (const auto &name : model.unknowns) {
+            put_integer(out, static_cast<int64_t>(name.size()));
+            out.write(name.data(), static_cast<std::streamsize>(name.size()));
+        }
+        put_sparse(out, model.G);
+        put_sparse(out, model.C);
+        put_vector(out, model.B);
+        put_vector(out, model.L);
+        if (model.has_state) {
+            put_vector(out, model.x);
+            put_vector(out, model.j);
+        }
+        out.flush();
+        if (!out) {
+            std::remove(temporary.c_str());
+            throw Failure("writing model file " + temporary + " failed");
+        }
+    }
+    if (std::rename(temporary.c_str(), path.c_str()) != 0) {
+        std::remove(temporary.c_str());
+        throw Failure("cannot move " + temporary + " to " + path);
+    }
+}
+
+class ModelReader {
+public:
+    explicit ModelReader(const std::string &path) : path_(path), in_(path, std::ios::binary)
+    {
+        if (!in_) {
+            throw Failure("model file " + path + " is missing");
+        }
+        in_.seekg(0, std::ios::end);
+        remaining_ = static_cast<uint64_t>(in_.tellg());
+        in_.seekg(0, std::ios::beg);
+    }
+
+    void magic()
+    {
+        std::string line;
+        if (!std::getline(in_, line) || line != model_magic) {
+            throw Failure("model file " + path_ + " does not begin with '" + model_magic + "'");
+        }
+        remaining_ -= line.size() + 1;
+    }
+
+    int64_t integer(const std::string &what)
+    {
+        int64_t value;
+        take(&value, sizeof value, what);
+        return value;
+    }
+
+    // a count of records of record_bytes each, which the rest of the file must hold
+    int64_t count(const std::string &what, uint64_t record_bytes)
+    {
+        int64_t value = integer(what);
+        if (value < 0 || static_cast<uint64_t>(value) > remaining_ / record_bytes) {
+            throw Failure("model file " + path_ + " is garbled at " + what + " (" + std::to_string(value) + ")");
+        }
+        return value;
+    }
+
+    double real(const std::string &what)
+    {
+        double value;
+        take(&value, sizeof value, what);
+        if (!std::isfinite(value)) {
+            throw Failure("model file " + path_ + " is garbled at " + what + " (not finite)");
+        }
+        return value;
+    }
+
+    std::string text(const std::string &what)
+    {
+        int64_t length = count(what, 1);
+        std::string value(static_cast<size_t>(length), '\0');
+        take(&value[0], value.size(), what);
+        return value;
+    }
+
+    Eigen::VectorXd vector(int size, const std::string &what)
+    {
+        Eigen::VectorXd value(size);
+        for (int i = 0; i < size; ++i) {
+            value(i) = real(what);
+        }
+        return value;
+    }
+
+    Sparse sparse(int size, const std::string &what)
+    {
+        int64_t entries = count(what + " entry count", 24);
+        std::vector<Triplet> triplets;
+        triplets.reserve(static_cast<size_t>(entries));
+        for (int64_t k = 0; k < entries; ++k) {
+            int64_t row = integer(what + " row"), column = integer(what + " column");
+            double value = real(what + " value");
+            if (row < 0 || row >= size || column < 0 || column >= size) {
+                throw Failure("model file " + path_ + " is garbled at " + what + " entry " + std::to_string(k) +
+                              " (" + std::to_string(row) + ", " + std::to_string(column) + ")");
+            }
+            triplets.emplace_back(static_cast<int>(row), static_cast<int>(column), value);
+        }
+        Sparse matrix(size, size);
+        matrix.setFromTriplets(triplets.begin(), triplets.end());
+        return matrix;
+    }
+
+    void end()
+    {
+        if (remaining_ != 0) {
+            throw Failure("model file " + path_ + " has " + std::to_string(remaining_) + " bytes after its end");
+        }
+    }
+
+private:
+    std::string path_;
+    std::ifstream in_;
+    uint64_t remaining_ = 0;
+
+    void take(void *data, size_t bytes, const std::string &what)
+    {
+        if (bytes > remaining_ || !in_.read(static_cast<char *>(data), static_cast<std::streamsize>(bytes))) {
+            throw Failure("model file " + path_ + " is truncated at " + what);
+        }
+        remaining_ -= bytes;
+    }
+};
+
+Model load_model(const std::string &path)
+{
+    ModelReader reader(path);
+    reader.magic();
+    Model model;
+    int64_t size = reader.count("size", 8);
+    int64_t port = reader.integer("port");
+    int64_t branch = reader.integer("branch");
+    if (size < 1 || port < -1 || port >= size || branch < -1 || branch >= size) {
+        throw Failure("model file " + path + " is garbled: size " + std::to_string(size) + ", port " +
+                      std::to_string(port) + ", branch " + std::to_string(branch));
+    }
+    model.size = static_cast<int>(size);
+    model.port = static_cast<int>(port);
+    model.branch = static_cast<int>(branch);
+    model.input = reader.real("input");
+    model.temperature = reader.real("temperature");
+    int64_t state = reader.integer("state flag");
+    if (state != 0 && state != 1) {
+        throw Failure("model file " + path + " is garbled at the state flag (" + std::to_string(state) + ")");
+    }
+    model.has_state = state == 1;
+    for (int i = 0; i < model.size; ++i) {
+        std::string name = reader.text("unknown " + std::to_string(i));
+        if (name.empty() || model.index.count(name)) {
+            throw Failure("model file " + path + " is garbled at unknown " + std::to_string(i) + " ('" + name + "')");
+        }
+        model.index[name] = i;
+        model.unknowns.push_back(name);
+    }
+    model.G = reader.sparse(model.size, "G");
+    model.C = reader.sparse(model.size, "C");
+    model.B = reader.vector(model.size, "B");
+    model.L = reader.vector(model.size, "L");
+    if (model.has_state) {
+        model.x = reader.vector(model.size, "x");
+        model.j = reader.vector(model.size, "j");
+    }
+    reader.end();
+    model.has_port = true;
+    model.origin = "loaded";
+    return model;
+}
+
+// tuple controller: backward Euler of the local model along a transient,
+// against the node voltages ngspice gives at the same time points
+
+struct Integration {
+    std::vector<double> errors;
+    long next = -1;
+};
+
+Integration integrate(const Model &model, const Raw &raw, const std::vector<long> &points, double delta)
+{
+    if (!model.has_state) {
+        throw Failure("model has no state to start from");
+    }
+    if (model.port < 0 || model.branch < 0) {
+        throw Failure("model has no port node and branch; integrate needs a full model");
+    }
+    if (raw.complex || raw.names.empty() || raw.names[0] != "time") {
+        throw Failure("raw file holds no transient (its first variable is not time)");
+    }
+    std::map<std::string, size_t> column;
+    for (size_t i = 0; i < raw.names.size(); ++i) {
+        column.emplace(raw.names[i], i);
+    }
+    std::vector<int> compared;
+    std::vector<size_t> columns;
+    for (int i = 0; i < model.size; ++i) {
+        if (i == model.branch || derived_node(model.unknowns[i])) {
+            continue;
+        }
+        auto found = column.find(model.unknowns[i]);
+        if (found == column.end()) {
+            throw Failure("node " + model.unknowns[i] + " of the model is not in the raw file");
+        }
+        compared.push_back(i);
+        columns.push_back(found->second);
+    }
+    size_t input_column = column.at(model.unknowns[model.port]);
+    for (size_t k = 0; k < points.size(); ++k) {
+        if (points[k] < 0 || points[k] >= static_cast<long>(raw.points.size())) {
+            throw Failure("point " + std::to_string(points[k]) + " is outside the raw file's " +
+                          std::to_string(raw.points.size()) + " points");
+        }
+    }
+
+    Integration result;
+    Eigen::VectorXd constant = model.G * model.x - model.j;
+    Eigen::VectorXd state = model.x;
+
+    Sparse A = model.G + model.C;
+    A.makeCompressed();
+    Eigen::SparseLU<Sparse, Eigen::COLAMDOrdering<int>> lu;
+    lu.analyzePattern(A);
+    double step = 0.0;
+    for (size_t k = 1; k < points.size(); ++k) {
+        const auto &row = raw.points[points[k]];
+        double h = row[0] - raw.points[points[k - 1]][0];
+        if (h < 0.0 || !std::isfinite(h)) {
+            throw Failure("point " + std::to_string(points[k]) + " lies before point " +
+                          std::to_string(points[k - 1]) + " in time");
+        }
+
+        // candidates on one time point: the state stays
+        if (h > 0.0) {
+            // The ramp candidates are evenly spaced, so a step within 1e-9
+            // of the factored one reuses its LU and keeps that h.
+            if (step == 0.0 || std::fabs(h - step) > 1e-9 * step) {
+                A = model.G + model.C * (1.0 / h);
+                A.makeCompressed();
+                lu.factorize(A);
+                if (lu.info() != Eigen::Success) {
+                    throw Failure("C/h + G is singular at h = " + std::to_string(h) + " s");
+                }
+                step = h;
+            }
+            Eigen::VectorXd rhs = model.C * state * (1.0 / step) + constant - model.B * row[input_column];
+            state = lu.solve(rhs);
+            if (lu.info() != Eigen::Success || !state.allFinite()) {
+                throw Failure("backward Euler step to point " + std::to_string(points[k]) + " has no finite solution");
+            }
+        }
+
+        double difference = 0.0, scale = 0.0;
+        for (size_t c = 0; c < compared.size(); ++c) {
+            double reference = row[columns[c]];
+            double deviation = state(compared[c]) - reference;
+            difference += deviation * deviation;
+            scale += reference * reference;
+        }
+        if (!(scale > 0.0)) {
+            throw Failure("every node voltage is zero at point " + std::to_string(points[k]) +
+                          ", so the relative error has no scale");
+        }
+        double error = std::sqrt(difference / scale);
+        if (!std::isfinite(error)) {
+            throw Failure("error at point " + std::to_string(points[k]) + " is not finite");
+        }
+        result.errors.push_back(error);
+        if (error >= delta) {
+            result.next = k > 1 ? static_cast<long>(k) - 1 : static_cast<long>(k);
+            break;
+        }
+    }
+    return result;
+}
+
+// projection bases
+
+struct Basis {
+    Eigen::MatrixXd V;
+    int states = 0;
+    Eigen::VectorXd singular;
+};
+
+// modified Gram-Schmidt against the first count columns, twice; the norm left
+double orthogonalise(const Eigen::MatrixXd &basis, int count, Eigen::VectorXd &column)
+{
+    for (int pass = 0; pass < 2; ++pass) {
+        for (int c = 0; c < count; ++c) {
+            column -= basis.col(c).dot(column) * basis.col(c);
+        }
+    }
+    return column.norm();
+}
+
+// PRIMA: block Arnoldi on A^-1 C from A^-1 B, A = G + s0 C
+Basis prima(const Model &model, int order, double s0)
+{
+    Sparse A = model.G + model.C * s0;
+    A.makeCompressed();
+    Eigen::SparseLU<Sparse, Eigen::COLAMDOrdering<int>> lu;
+    lu.compute(A);
+    if (lu.info() != Eigen::Success) {
+        throw Failure("G + s0 C is singular at s0 = " + std::to_string(s0));
+    }
+    Basis basis;
+    basis.V.resize(model.size, std::min(order, model.size));
+    Eigen::VectorXd column = lu.solve(model.B);
+    int count = 0;
+    while (count < basis.V.cols()) {
+        if (!column.allFinite()) {
+            throw Failure("Arnoldi vector " + std::to_string(count) + " is not finite");
+        }
+        double before = column.norm();
+        double after = orthogonalise(basis.V, count, column);
+        if (!(before > 0.0) || after <= 1e-12 * before) {
+            break;
+        }
+        basis.V.col(count++) = column / after;
+        if (count < basis.V.cols()) {
+            column = lu.solve(model.C * basis.V.col(count - 1));
+        }
+    }
+    if (count == 0) {
+        throw Failure("A^-1 B vanishes, so the model has no port input");
+    }
+    basis.V.conservativeResize(Eigen::NoChange, count);
+    return basis;
+}
+
+// PMTBR: dominant left singular vectors of (jwC + G)^-1 B over a log band
+Basis pmtbr(const Model &model, int order, double fmin, double fmax, int count, double tolerance)
+{
+    Eigen::MatrixXd samples(model.size, 2 * count);
+    for (int k = 0; k < count; ++k) {
+        double frequency = count == 1 ? fmin : fmin * std::pow(fmax / fmin, static_cast<double>(k) / (count - 1));
+        Eigen::VectorXcd z = -solve_port(model, frequency);
+        samples.col(2 * k) = z.real();
+        samples.col(2 * k + 1) = z.imag();
+    }
+    Eigen::BDCSVD<Eigen::MatrixXd> svd(samples, Eigen::ComputeThinU);
+    Basis basis;
+    basis.singular = svd.singularValues();
+    if (basis.singular.size() == 0 || !(basis.singular(0) > 0.0)) {
+        throw Failure("the frequency samples vanish, so the model has no port input");
+    }
+    int kept = 0;
+    while (kept < order && kept < basis.singular.size() && basis.singular(kept) >= tolerance * basis.singular(0)) {
+        ++kept;
+    }
+    basis.V = svd.matrixU().leftCols(kept);
+    return basis;
+}
+
+// global basis: the tuple states, then the dominant local directions
+Basis global_basis(const std::vector<const Model *> &states, const std::vector<const Basis *> &locals, int cap)
+{
+    int size = !states.empty() ? states[0]->size : !locals.empty() ? static_cast<int>(locals[0]->V.rows()) : 0;
+    if (size == 0) {
+        throw Failure("basis needs at least one model or basis");
+    }
+    Eigen::MatrixXd V(size, 0);
+    std::vector<Eigen::VectorXd> columns;
+    auto append = [&](Eigen::VectorXd column) {
+        double before = column.norm();
+        double after = orthogonalise(V, static_cast<int>(V.cols()), column);
+        if (!(after > 1e-9 * before)) {
+            return false;
+        }
+        V.conservativeResize(Eigen::NoChange, V.cols() + 1);
+        V.col(V.cols() - 1) = column / after;
+        return true;
+    };
+
+    for (const Model *model : states) {
+        append(model->x);
+    }
+    Basis basis;
+    basis.states = static_cast<int>(V.cols());
+    if (basis.states > cap) {
+        throw Failure(std::to_string(states.size()) + " tuple states need " + std::to_string(basis.states) +
+                      " basis columns, above the cap of " + std::to_string(cap));
+    }
+
+    int width = 0;
+    for (const Basis *local : locals) {
+        width += static_cast<int>(local->V.cols());
+    }
+    if (width == 0 || basis.states == cap) {
+        basis.V = V;
+        return basis;
+    }
+    Eigen::MatrixXd W(size, width);
+    int at = 0;
+    for (const Basis *local : locals) {
+        W.middleCols(at, local->V.cols()) = local->V;
+        at += static_cast<int>(local->V.cols());
+    }
+    for (int pass = 0; pass < 2 && V.cols() > 0; ++pass) {
+        W -= V * (V.transpose() * W);
+    }
+    Eigen::BDCSVD<Eigen::MatrixXd> svd(W, Eigen::ComputeThinU);
+    basis.singular = svd.singularValues();
+    double largest = basis.singular.size() ? basis.singular(0) : 0.0;
+
+    // A left vector of a small singular value carries the rounding of the
+    // state projection divided by that value, so each one is orthogonalised
+    // again before it is kept.
+    for (int k = 0; k < basis.singular.size() && V.cols() < cap; ++k) {
+        if (!(largest > 0.0) || basis.singular(k) < 1e-10 * largest) {
+            break;
+        }
+        append(svd.matrixU().col(k));
+    }
+    basis.V = V;
+    return basis;
+}
+
+Model project(const Model &model, const Basis &basis)
+{
+    const Eigen::MatrixXd &V = basis.V;
+    if (V.rows() != model.size) {
+        throw Failure("basis has " + std::to_string(V.rows()) + " rows and the model " +
+                      std::to_string(model.size) + " unknowns");
+    }
+
+    // The port source row is negated (-v(port) = -u) before the congruence,
+    // which gives G PRIMA's form [Gn E; -E' 0]. With the assembler's
+    // symmetric row, V'GV of a plain RC network can have right-half-plane
+    // poles. The solution of the full model does not change.
+    Eigen::VectorXd sign = Eigen::VectorXd::Ones(model.size);
+    if (model.branch >= 0) {
+        sign(model.branch) = -1.0;
+    }
+    Eigen::MatrixXd GV = sign.asDiagonal() * (model.G * V);
+    Eigen::MatrixXd CV = sign.asDiagonal() * (model.C * V);
+
+    Model reduced;
+    reduced.size = static_cast<int>(V.cols());
+    Eigen::MatrixXd G = V.transpose() * GV;
+    Eigen::MatrixXd C = V.transpose() * CV;
+    reduced.G = G.sparseView();
+    reduced.C = C.sparseView();
+    reduced.B = V.transpose() * sign.asDiagonal() * model.B;
+    reduced.L = V.transpose() * model.L;
+    reduced.has_state = model.has_state;
+    if (model.has_state) {
+        reduced.x = V.transpose() * model.x;
+        reduced.j = V.transpose() * sign.asDiagonal() * model.j;
+    }
+    reduced.input = model.input;
+    reduced.temperature = model.temperature;
+    reduced.has_port = model.has_port;
+    reduced.origin = "reduced";
+    for (int i = 0; i < reduced.size; ++i) {
+        reduced.unknowns.push_back("z" + std::to_string(i));
+        reduced.index[reduced.unknowns.back()] = i;
+    }
+    return reduced;
+}
+
 // Tcl commands
 
 std::map<std::string, std::unique_ptr<Model>> models;
-int model_count = 0;
+std::map<std::string, std::unique_ptr<Raw>> raws;
+std::map<std::string, std::unique_ptr<Basis>> bases;
+int handle_count = 0;
+
+std::string kind_of(const std::string &handle)
+{
+    if (models.count(handle)) return "a model";
+    if (raws.count(handle)) return "a raw file";
+    if (bases.count(handle)) return "a basis";
+    return "";
+}
+
+template <typename Object>
+Object &find_handle(const std::map<std::string, std::unique_ptr<Object>> &store, const std::string &handle,
+                    const char *noun)
+{
+    auto found = store.find(handle);
+    if (found != store.end()) {
+        return *found->second;
+    }
+    std::string kind = kind_of(handle);
+    if (!kind.empty()) {
+        throw Failure(handle + " is " + kind + ", not a " + noun);
+    }
+    throw Failure(std::string("no ") + noun + " " + handle);
+}
 
 Model &lookup(const char *handle)
 {
-    auto found = models.find(handle);
-    if (found == models.end()) {
-        throw Failure(std::string("no model ") + handle);
-    }
-    return *found->second;
+    return find_handle(models, handle, "model");
+}
+
+Basis &lookup_basis(const char *handle)
+{
+    return find_handle(bases, handle, "basis");
 }
 
 std::string store(Model model)
 {
-    std::string handle = "orcapla" + std::to_string(++model_count);
+    std::string handle = "orcapla" + std::to_string(++handle_count);
     models[handle] = std::make_unique<Model>(std::move(model));
     return handle;
+}
+
+std::string store(Raw raw)
+{
+    std::string handle = "orcaplaraw" + std::to_string(++handle_count);
+    raws[handle] = std::make_unique<Raw>(std::move(raw));
+    return handle;
+}
+
+std::string store(Basis basis)
+{
+    std::string handle = "orcaplabasis" + std::to_string(++handle_count);
+    bases[handle] = std::make_unique<Basis>(std::move(basis));
+    return handle;
+}
+
+// a raw handle, or else the path of a raw file to read into owned
+const Raw &raw_of(Tcl_Obj *object, Raw &owned)
+{
+    auto found = raws.find(Tcl_GetString(object));
+    if (found != raws.end()) {
+        return *found->second;
+    }
+    owned = read_raw(Tcl_GetString(object));
+    return owned;
 }
 
 Tcl_Obj *complex_obj(Complex value)
@@ -1064,6 +1650,44 @@ double double_arg(Tcl_Interp *interp, Tcl_Obj *object, const char *what)
     }
     (void)interp;
     return value;
+}
+
+long integer_arg(Tcl_Obj *object, const char *what)
+{
+    long value;
+    if (Tcl_GetLongFromObj(nullptr, object, &value) != TCL_OK) {
+        throw Failure(std::string(what) + " must be an integer, got '" + Tcl_GetString(object) + "'");
+    }
+    return value;
+}
+
+int positive_arg(Tcl_Obj *object, const char *what)
+{
+    long value;
+    if (Tcl_GetLongFromObj(nullptr, object, &value) != TCL_OK || value < 1 || value > 1000000000L) {
+        throw Failure(std::string(what) + " must be a positive integer, got '" + Tcl_GetString(object) + "'");
+    }
+    return static_cast<int>(value);
+}
+
+std::vector<Tcl_Obj *> list_arg(Tcl_Interp *interp, Tcl_Obj *object, const char *what)
+{
+    Tcl_Size count;
+    Tcl_Obj **items;
+    if (Tcl_ListObjGetElements(nullptr, object, &count, &items) != TCL_OK) {
+        throw Failure(std::string(what) + " must be a list, got '" + Tcl_GetString(object) + "'");
+    }
+    (void)interp;
+    return std::vector<Tcl_Obj *>(items, items + count);
+}
+
+Tcl_Obj *vector_obj(const Eigen::VectorXd &vector)
+{
+    Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+    for (int i = 0; i < vector.size(); ++i) {
+        Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(vector(i)));
+    }
+    return list;
 }
 
 // orcapla::assemble circuit dump ?-state raw point? -> handle
@@ -1092,12 +1716,9 @@ int assemble_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const ob
             if (std::string(Tcl_GetString(objv[3])) != "-state") {
                 throw Failure("usage: orcapla::assemble circuit dump ?-state raw point?");
             }
-            long point;
-            if (Tcl_GetLongFromObj(nullptr, objv[5], &point) != TCL_OK) {
-                throw Failure(std::string("state point must be an integer, got '") + Tcl_GetString(objv[5]) + "'");
-            }
-            Raw raw = read_raw(Tcl_GetString(objv[4]));
-            attach_state(model, circuit, dump, raw, point);
+            long point = integer_arg(objv[5], "state point");
+            Raw owned;
+            attach_state(model, circuit, dump, raw_of(objv[4], owned), point);
         }
         Tcl_SetObjResult(interp, Tcl_NewStringObj(store(std::move(model)).c_str(), -1));
         return TCL_OK;
@@ -1110,8 +1731,8 @@ int assemble_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const ob
 int matrices_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     try {
-        if (objc != 3) {
-            throw Failure("usage: orcapla::matrices G C (lists of rows)");
+        if (objc != 3 && objc != 5) {
+            throw Failure("usage: orcapla::matrices G C ?B L? (G and C lists of rows, B and L lists)");
         }
         auto dense = [&](Tcl_Obj *object, const char *what) {
             Tcl_Size rows;
@@ -1142,8 +1763,27 @@ int matrices_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const ob
         model.C = C.sparseView();
         model.B = Eigen::VectorXd::Zero(model.size);
         model.L = Eigen::VectorXd::Zero(model.size);
+        model.origin = "matrices";
+        if (objc == 5) {
+            auto column = [&](Tcl_Obj *object, const char *what) {
+                auto items = list_arg(interp, object, what);
+                if (static_cast<int>(items.size()) != model.size) {
+                    throw Failure(std::string(what) + " must be a list of " + std::to_string(model.size) +
+                                  " numbers, got " + std::to_string(items.size()));
+                }
+                Eigen::VectorXd vector(model.size);
+                for (int i = 0; i < model.size; ++i) {
+                    vector(i) = double_arg(interp, items[i], what);
+                }
+                return vector;
+            };
+            model.B = column(objv[3], "B");
+            model.L = column(objv[4], "L");
+            model.has_port = true;
+        }
         for (int i = 0; i < model.size; ++i) {
             model.unknowns.push_back("x" + std::to_string(i));
+            model.index[model.unknowns.back()] = i;
         }
         Tcl_SetObjResult(interp, Tcl_NewStringObj(store(std::move(model)).c_str(), -1));
         return TCL_OK;
@@ -1160,7 +1800,7 @@ int admittance_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const 
             throw Failure("usage: orcapla::admittance model frequencies");
         }
         Model &model = lookup(Tcl_GetString(objv[1]));
-        if (model.branch < 0) {
+        if (!model.has_port) {
             throw Failure("model has no port");
         }
         Tcl_Size count;
@@ -1192,8 +1832,11 @@ int contributions_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
             throw Failure("usage: orcapla::contributions model frequency");
         }
         Model &model = lookup(Tcl_GetString(objv[1]));
-        if (model.branch < 0) {
-            throw Failure("model has no port");
+        if (model.origin != "assembled") {
+            throw Failure("model " + std::string(Tcl_GetString(objv[1])) + " is " +
+                          (model.origin == "loaded" ? "loaded from a file"
+                           : model.origin == "reduced" ? "a reduced model" : "built from matrices") +
+                          " and has no element stamps; contributions needs an assembled model");
         }
         double frequency = double_arg(interp, objv[2], "frequency");
         double omega = 2.0 * M_PI * frequency;
@@ -1238,10 +1881,11 @@ int nodes_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[
         }
         Model &model = lookup(Tcl_GetString(objv[1]));
         if (model.branch < 0) {
-            throw Failure("model has no port");
+            throw Failure("model has no port branch");
         }
         double frequency = double_arg(interp, objv[2], "frequency");
-        Raw raw = read_raw(Tcl_GetString(objv[3]));
+        Raw owned;
+        const Raw &raw = raw_of(objv[3], owned);
         long point;
         if (Tcl_GetLongFromObj(nullptr, objv[4], &point) != TCL_OK) {
             throw Failure(std::string("point must be an integer, got '") + Tcl_GetString(objv[4]) + "'");
@@ -1268,11 +1912,7 @@ int nodes_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[
         int compared = 0;
         for (int i = 0; i < model.branch; ++i) {
             const std::string &name = model.unknowns[i];
-            auto ends = [&](const char *suffix) {
-                size_t length = std::strlen(suffix);
-                return name.size() > length && name.compare(name.size() - length, length, suffix) == 0;
-            };
-            if (ends("#drain") || ends("#source")) {
+            if (derived_node(name)) {
                 continue;
             }
             auto found = reference.find(name);
@@ -1405,12 +2045,477 @@ int stability_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const o
     }
 }
 
+// orcapla::rawfile path -> handle of the raw file, read once
+int rawfile_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 2) {
+            throw Failure("usage: orcapla::rawfile path");
+        }
+        Raw raw = read_raw(Tcl_GetString(objv[1]));
+        Tcl_SetObjResult(interp, Tcl_NewStringObj(store(std::move(raw)).c_str(), -1));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::save model path
+int save_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 3) {
+            throw Failure("usage: orcapla::save model path");
+        }
+        save_model(lookup(Tcl_GetString(objv[1])), Tcl_GetString(objv[2]));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::load path -> handle
+int load_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 2) {
+            throw Failure("usage: orcapla::load path");
+        }
+        Model model = load_model(Tcl_GetString(objv[1]));
+        Tcl_SetObjResult(interp, Tcl_NewStringObj(store(std::move(model)).c_str(), -1));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::integrate model raw points delta -> dict errors next
+int integrate_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 5) {
+            throw Failure("usage: orcapla::integrate model raw points delta");
+        }
+        Model &model = lookup(Tcl_GetString(objv[1]));
+        Raw owned;
+        const Raw &raw = raw_of(objv[2], owned);
+        std::vector<long> points;
+        for (Tcl_Obj *item : list_arg(interp, objv[3], "points")) {
+            points.push_back(integer_arg(item, "point"));
+        }
+        if (points.empty()) {
+            throw Failure("points must hold at least the tuple's own point");
+        }
+        double delta = double_arg(interp, objv[4], "delta");
+        if (!(delta > 0.0)) {
+            throw Failure("delta must be positive, got '" + std::string(Tcl_GetString(objv[4])) + "'");
+        }
+        Integration result = integrate(model, raw, points, delta);
+        Tcl_Obj *errors = Tcl_NewListObj(0, nullptr);
+        for (double error : result.errors) {
+            Tcl_ListObjAppendElement(interp, errors, Tcl_NewDoubleObj(error));
+        }
+        Tcl_Obj *dict = Tcl_NewDictObj();
+        Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("errors", -1), errors);
+        Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("next", -1), Tcl_NewLongObj(result.next));
+        Tcl_SetObjResult(interp, dict);
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::krylov model prima order s0
+// orcapla::krylov model pmtbr order fmin fmax count tolerance
+int krylov_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    const char *usage = "usage: orcapla::krylov model prima order s0, "
+                        "or orcapla::krylov model pmtbr order fmin fmax count tolerance";
+    try {
+        if (objc < 3) {
+            throw Failure(usage);
+        }
+        Model &model = lookup(Tcl_GetString(objv[1]));
+        std::string method = Tcl_GetString(objv[2]);
+        if (method != "prima" && method != "pmtbr") {
+            throw Failure("method must be prima or pmtbr, got '" + method + "'");
+        }
+        if ((method == "prima" && objc != 5) || (method == "pmtbr" && objc != 8)) {
+            throw Failure(usage);
+        }
+        if (!model.has_port) {
+            throw Failure("model has no port");
+        }
+        int order = positive_arg(objv[3], "order");
+        Basis basis;
+        if (method == "prima") {
+            double s0 = double_arg(interp, objv[4], "s0");
+            if (!(s0 >= 0.0) || !std::isfinite(s0)) {
+                throw Failure("s0 must be a number >= 0, got '" + std::string(Tcl_GetString(objv[4])) + "'");
+            }
+            basis = prima(model, order, s0);
+        } else {
+            double fmin = double_arg(interp, objv[4], "fmin");
+            double fmax = double_arg(interp, objv[5], "fmax");
+            if (!(fmin > 0.0) || !(fmax >= fmin) || !std::isfinite(fmax)) {
+                throw Failure("fmin and fmax must be frequencies with 0 < fmin <= fmax, got '" +
+                              std::string(Tcl_GetString(objv[4])) + "' and '" + Tcl_GetString(objv[5]) + "'");
+            }
+            int count = positive_arg(objv[6], "count");
+            double tolerance = double_arg(interp, objv[7], "tolerance");
+            if (!(tolerance >= 0.0 && tolerance < 1.0)) {
+                throw Failure("tolerance must be in [0, 1), got '" + std::string(Tcl_GetString(objv[7])) + "'");
+            }
+            basis = pmtbr(model, order, fmin, fmax, count, tolerance);
+        }
+        Tcl_SetObjResult(interp, Tcl_NewStringObj(store(std::move(basis)).c_str(), -1));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::columns basis -> column count
+int columns_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 2) {
+            throw Failure("usage: orcapla::columns basis");
+        }
+        Basis &basis = lookup_basis(Tcl_GetString(objv[1]));
+        Tcl_SetObjResult(interp, Tcl_NewIntObj(static_cast<int>(basis.V.cols())));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::vector basis k -> column k, from 0
+int vector_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 3) {
+            throw Failure("usage: orcapla::vector basis k");
+        }
+        Basis &basis = lookup_basis(Tcl_GetString(objv[1]));
+        long k = integer_arg(objv[2], "column");
+        if (k < 0 || k >= basis.V.cols()) {
+            throw Failure("column " + std::to_string(k) + " is outside the basis's " +
+                          std::to_string(basis.V.cols()) + " columns");
+        }
+        Tcl_SetObjResult(interp, vector_obj(basis.V.col(k)));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::rightpoles model ?tolerance? -> {re im} of each finite
+// generalised eigenvalue of C dx/dt = -G x whose real part exceeds
+// tolerance times the largest magnitude; dense, for reduced models
+int rightpoles_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 2 && objc != 3) {
+            throw Failure("usage: orcapla::rightpoles model ?tolerance?");
+        }
+        Model &model = lookup(Tcl_GetString(objv[1]));
+        double tolerance = objc > 2 ? double_arg(interp, objv[2], "tolerance") : 1e-9;
+        if (model.size > 2000) {
+            throw Failure("model of " + std::to_string(model.size) + " unknowns is above the dense eigenvalue limit of 2000");
+        }
+        Eigen::MatrixXd G = Eigen::MatrixXd(model.G);
+        Eigen::MatrixXd C = Eigen::MatrixXd(model.C);
+        double g_scale = G.cwiseAbs().maxCoeff();
+        double c_scale = C.cwiseAbs().maxCoeff();
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        if (!(g_scale > 0.0) || !(c_scale > 0.0)) {
+            Tcl_SetObjResult(interp, result);
+            return TCL_OK;
+        }
+        Eigen::GeneralizedEigenSolver<Eigen::MatrixXd> solver(-G / g_scale, C / c_scale, false);
+        if (solver.info() != Eigen::Success) {
+            throw Failure("generalised eigenvalue solver did not converge");
+        }
+        std::vector<Complex> values;
+        double largest = 0.0;
+        for (int i = 0; i < solver.alphas().size(); ++i) {
+            double beta = solver.betas()(i);
+            Complex alpha = solver.alphas()(i);
+            if (beta == 0.0 || std::fabs(beta) <= 1e-12 * std::abs(alpha)) {
+                continue;
+            }
+            Complex value = alpha / beta * (g_scale / c_scale);
+            values.push_back(value);
+            largest = std::max(largest, std::abs(value));
+        }
+        for (const auto &value : values) {
+            if (value.real() > tolerance * std::max(largest, 1.0)) {
+                Tcl_ListObjAppendElement(interp, result, complex_obj(value));
+            }
+        }
+        Tcl_SetObjResult(interp, result);
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::nearpoles model re im steps -> {re im residual} of the Ritz
+// values of the generalised eigenvalues of C dx/dt = -G x nearest the shift
+// s = re + j im: Arnoldi on (G + sC)^-1 C, whose eigenvalue 1/(s - lambda)
+// is largest for the lambda nearest s. residual is the Ritz residual
+// relative to the Ritz value. For the sparse full models.
+int nearpoles_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 5) {
+            throw Failure("usage: orcapla::nearpoles model re im steps");
+        }
+        Model &model = lookup(Tcl_GetString(objv[1]));
+        Complex shift(double_arg(interp, objv[2], "real part"), double_arg(interp, objv[3], "imaginary part"));
+        long steps = integer_arg(objv[4], "steps");
+        if (steps < 1 || steps > 200 || steps > model.size) {
+            throw Failure("steps must be between 1 and 200 and at most the model size");
+        }
+        int n = model.size;
+        SparseComplex A(n, n), Cc(n, n);
+        std::vector<Eigen::Triplet<Complex>> entries, c_entries;
+        for (int k = 0; k < model.G.outerSize(); ++k) {
+            for (Sparse::InnerIterator it(model.G, k); it; ++it) {
+                entries.emplace_back(it.row(), it.col(), Complex(it.value(), 0.0));
+            }
+        }
+        for (int k = 0; k < model.C.outerSize(); ++k) {
+            for (Sparse::InnerIterator it(model.C, k); it; ++it) {
+                entries.emplace_back(it.row(), it.col(), shift * it.value());
+                c_entries.emplace_back(it.row(), it.col(), Complex(it.value(), 0.0));
+            }
+        }
+        A.setFromTriplets(entries.begin(), entries.end());
+        Cc.setFromTriplets(c_entries.begin(), c_entries.end());
+        A.makeCompressed();
+        Eigen::SparseLU<SparseComplex, Eigen::COLAMDOrdering<int>> lu;
+        lu.compute(A);
+        if (lu.info() != Eigen::Success) {
+            throw Failure("G + sC is singular at the shift");
+        }
+
+        // Arnoldi with a fixed start, twice-orthogonalised
+        int m = static_cast<int>(steps);
+        Eigen::MatrixXcd Q = Eigen::MatrixXcd::Zero(n, m + 1);
+        Eigen::MatrixXcd H = Eigen::MatrixXcd::Zero(m + 1, m);
+        Eigen::VectorXcd start = Eigen::VectorXcd::Ones(n);
+        Q.col(0) = start / start.norm();
+        int built = m;
+        for (int j = 0; j < m; ++j) {
+            Eigen::VectorXcd w = lu.solve(Cc * Q.col(j));
+            if (lu.info() != Eigen::Success || !w.allFinite()) {
+                throw Failure("solve of G + sC failed in the Arnoldi steps");
+            }
+            for (int pass = 0; pass < 2; ++pass) {
+                for (int i = 0; i <= j; ++i) {
+                    Complex h = Q.col(i).dot(w);
+                    H(i, j) += h;
+                    w -= h * Q.col(i);
+                }
+            }
+            double norm = w.norm();
+            H(j + 1, j) = norm;
+            if (norm <= 1e-14 * H.col(j).norm()) {
+                built = j + 1;
+                break;
+            }
+            Q.col(j + 1) = w / norm;
+        }
+        Eigen::MatrixXcd square = H.topLeftCorner(built, built);
+        Eigen::ComplexEigenSolver<Eigen::MatrixXcd> small(square);
+        if (small.info() != Eigen::Success) {
+            throw Failure("Hessenberg eigenvalue solver did not converge");
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (int i = 0; i < built; ++i) {
+            Complex mu = small.eigenvalues()(i);
+            if (std::abs(mu) == 0.0) {
+                continue;
+            }
+            Complex lambda = shift - 1.0 / mu;
+            double residual = built < m + 1 ? std::abs(H(built, built - 1) * small.eigenvectors()(built - 1, i)) / std::abs(mu) : 0.0;
+            Tcl_Obj *item[3] = {Tcl_NewDoubleObj(lambda.real()), Tcl_NewDoubleObj(lambda.imag()),
+                                Tcl_NewDoubleObj(residual)};
+            Tcl_ListObjAppendElement(interp, result, Tcl_NewListObj(3, item));
+        }
+        Tcl_SetObjResult(interp, result);
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::times raw points -> the time of each point of a transient raw
+int times_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 3) {
+            throw Failure("usage: orcapla::times raw points");
+        }
+        Raw owned;
+        const Raw &raw = raw_of(objv[1], owned);
+        if (raw.complex || raw.names.empty() || raw.names[0] != "time") {
+            throw Failure("raw file holds no transient time");
+        }
+        Tcl_Size count;
+        Tcl_Obj **items;
+        if (Tcl_ListObjGetElements(interp, objv[2], &count, &items) != TCL_OK) {
+            throw Failure("points must be a list");
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (Tcl_Size i = 0; i < count; ++i) {
+            long point = integer_arg(items[i], "point");
+            if (point < 0 || point >= static_cast<long>(raw.points.size())) {
+                throw Failure("point " + std::to_string(point) + " is outside the raw file's " +
+                              std::to_string(raw.points.size()) + " points");
+            }
+            Tcl_ListObjAppendElement(interp, result, Tcl_NewDoubleObj(raw.points[point][0]));
+        }
+        Tcl_SetObjResult(interp, result);
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::basis models bases cap -> global basis handle
+int basis_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 4) {
+            throw Failure("usage: orcapla::basis models bases cap");
+        }
+        std::vector<const Model *> states;
+        std::vector<const Basis *> locals;
+        for (Tcl_Obj *item : list_arg(interp, objv[1], "models")) {
+            const Model &model = lookup(Tcl_GetString(item));
+            if (!model.has_state) {
+                throw Failure("model " + std::string(Tcl_GetString(item)) + " has no state");
+            }
+            states.push_back(&model);
+        }
+        for (Tcl_Obj *item : list_arg(interp, objv[2], "bases")) {
+            locals.push_back(&lookup_basis(Tcl_GetString(item)));
+        }
+        int cap = positive_arg(objv[3], "cap");
+        long size = -1;
+        for (const Model *model : states) {
+            if (size >= 0 && model->size != size) {
+                throw Failure("models differ in size");
+            }
+            size = model->size;
+        }
+        for (const Basis *local : locals) {
+            if (size >= 0 && local->V.rows() != size) {
+                throw Failure("a basis of " + std::to_string(local->V.rows()) + " rows does not fit models of " +
+                              std::to_string(size) + " unknowns");
+            }
+            size = local->V.rows();
+        }
+        Basis basis = global_basis(states, locals, cap);
+        Tcl_SetObjResult(interp, Tcl_NewStringObj(store(std::move(basis)).c_str(), -1));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::basis_info basis -> dict columns states singular
+int basis_info_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 2) {
+            throw Failure("usage: orcapla::basis_info basis");
+        }
+        Basis &basis = lookup_basis(Tcl_GetString(objv[1]));
+        Tcl_Obj *dict = Tcl_NewDictObj();
+        Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("columns", -1), Tcl_NewIntObj(static_cast<int>(basis.V.cols())));
+        Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("states", -1), Tcl_NewIntObj(basis.states));
+        Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("singular", -1), vector_obj(basis.singular));
+        Tcl_SetObjResult(interp, dict);
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::project model basis -> handle of the reduced model
+int project_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    try {
+        if (objc != 3) {
+            throw Failure("usage: orcapla::project model basis");
+        }
+        Model reduced = project(lookup(Tcl_GetString(objv[1])), lookup_basis(Tcl_GetString(objv[2])));
+        Tcl_SetObjResult(interp, Tcl_NewStringObj(store(std::move(reduced)).c_str(), -1));
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::export model -> dict of dense matrices, small models only
+int export_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    const int limit = 300;
+    try {
+        if (objc != 2) {
+            throw Failure("usage: orcapla::export model");
+        }
+        Model &model = lookup(Tcl_GetString(objv[1]));
+        if (model.size > limit) {
+            throw Failure("model of " + std::to_string(model.size) + " unknowns is above the export limit of " +
+                          std::to_string(limit));
+        }
+        auto rows = [&](const Sparse &sparse) {
+            Eigen::MatrixXd dense = Eigen::MatrixXd(sparse);
+            Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+            for (int r = 0; r < dense.rows(); ++r) {
+                Tcl_ListObjAppendElement(interp, list, vector_obj(dense.row(r).transpose()));
+            }
+            return list;
+        };
+        Tcl_Obj *unknowns = Tcl_NewListObj(0, nullptr);
+        for (const auto &name : model.unknowns) {
+            Tcl_ListObjAppendElement(interp, unknowns, Tcl_NewStringObj(name.c_str(), -1));
+        }
+        Tcl_Obj *dict = Tcl_NewDictObj();
+        auto put = [&](const char *key, Tcl_Obj *value) {
+            Tcl_DictObjPut(interp, dict, Tcl_NewStringObj(key, -1), value);
+        };
+        put("size", Tcl_NewIntObj(model.size));
+        put("unknowns", unknowns);
+        put("G", rows(model.G));
+        put("C", rows(model.C));
+        put("B", vector_obj(model.B));
+        put("L", vector_obj(model.L));
+        put("x", vector_obj(model.has_state ? model.x : Eigen::VectorXd()));
+        put("j", vector_obj(model.has_state ? model.j : Eigen::VectorXd()));
+        put("input", Tcl_NewDoubleObj(model.input));
+        Tcl_SetObjResult(interp, dict);
+        return TCL_OK;
+    } catch (const std::exception &error) {
+        return fail(interp, error.what());
+    }
+}
+
+// orcapla::free handle: a model, a raw file or a basis
 int free_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     if (objc != 2) {
-        return fail(interp, "usage: orcapla::free model");
+        return fail(interp, "usage: orcapla::free handle");
     }
-    models.erase(Tcl_GetString(objv[1]));
+    std::string handle = Tcl_GetString(objv[1]);
+    models.erase(handle);
+    raws.erase(handle);
+    bases.erase(handle);
     return TCL_OK;
 }
 
@@ -1430,6 +2535,20 @@ extern "C" int Orcapla_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::orcapla::nodes", nodes_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::orcapla::info", info_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::orcapla::stability", stability_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::rawfile", rawfile_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::save", save_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::load", load_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::integrate", integrate_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::krylov", krylov_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::columns", columns_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::times", times_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::rightpoles", rightpoles_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::nearpoles", nearpoles_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::vector", vector_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::basis", basis_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::basis_info", basis_info_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::project", project_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::orcapla::export", export_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::orcapla::free", free_command, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "orcapla", "1.0");
 }

@@ -53,6 +53,7 @@ proc orcap::deck::check_log {text} {
         {(?i)unknown subckt}
         {(?i)fatal}
         {(?i)non-increasing}
+        {(?i)would set breakpoint in the past}
     }
     foreach line [split $text "\n"] {
         foreach pattern $patterns {

@@ -412,14 +412,15 @@ proc orcap::linearise::candidates {start ramp hold settling} {
 
 # ngspice puts a time point on each stop condition and stops just past it.
 # A condition within femtoseconds of a PWL corner aborts the transient
-# without a message, so a candidate within 1 ps of a corner stops 1 ps
-# before it.
+# without a message, and one 10 fs away works, so a candidate within 20 fs
+# of a corner stops 20 fs before it. The guard is kept that small because
+# the fastest ramp puts its candidates 167 fs apart.
 proc orcap::linearise::stop_times {times corners} {
     set stops {}
     foreach time $times {
         foreach corner $corners {
-            if {abs($time - $corner) < 1e-12} {
-                set time [expr {$corner - 1e-12}]
+            if {abs($time - $corner) < 20e-15} {
+                set time [expr {$corner - 20e-15}]
             }
         }
         lappend stops $time

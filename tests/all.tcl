@@ -107,13 +107,22 @@ set grid build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/grid.csv
 file delete -force $lib $grid
 step ci-lib make ci-lib
 
+# The training session of the load model is a third process beside the
+# two reference sessions of cap_unseen, because its tuples must exist
+# before signoff copies the project for the planted faults.
+set training [start train "ORCAP_JOBS=1 tclsh tests/playback.tcl train"]
+
 # accuracy gates
 gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
 gate kit_compare tclsh tests/kit_compare.tcl $lib -grid $grid
+judge train [await $training]
+gate weights tclsh tests/weights.tcl
 
-# local model assembly against ngspice AC, one session at a time on the
-# core that signoff leaves idle
+# local model assembly against ngspice AC, then the load model at its
+# tuples and its playback, one session at a time on the core that signoff
+# leaves idle
 set linearisation [start linearise "ORCAP_JOBS=1 tclsh tests/linearise.tcl"]
+set playback [start playback "while \[ ! -s build/ci/linearise.status \]; do sleep 1; done; ORCAP_JOBS=1 tclsh tests/playback.tcl"]
 
 # signoff, whole; OPEN is accepted only because every open item is listed
 lassign [run signoff run signoff/orcap.toml] status output seconds
@@ -121,6 +130,7 @@ set last [lindex [split [string trim $output] "\n"] end]
 set signed [expr {$status == 0 && ([string match "SIGNOFF PASS*" $last] || [string match "SIGNOFF OPEN*" $last])}]
 tally signoff $signed [expr {!$signed}] $seconds
 judge linearise [await $linearisation]
+judge playback [await $playback]
 
 # pending list: printed whole, and no accuracy gate may stand on it
 source [file join $root tests pending.tcl]

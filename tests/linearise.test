@@ -442,9 +442,9 @@ test candidates-limit {299 settling candidates make 400, 300 are refused} -body 
         [catch {orcap::linearise::candidates 1e-10 1e-9 30e-9 300} message] $message
 } -result {400 1 {orcap: 300 settling candidates and 101 on the ramp exceed 400}}
 
-test stop-times {a stop within 1 ps of a PWL corner moves 1 ps before it, one just beyond stays} -body {
-    lmap time [orcap::linearise::stop_times {1e-10 1.0099e-10 1.0101e-10 5e-10 1.1e-9} {1e-10 1.1e-9}] {format %.6g $time}
-} -result {9.9e-11 9.9e-11 1.0101e-10 5e-10 1.099e-09}
+test stop-times {a stop within 20 fs of a PWL corner moves 20 fs before it, one just beyond stays} -body {
+    lmap time [orcap::linearise::stop_times {1e-10 1.00019e-10 1.00021e-10 5e-10 1.1e-9} {1e-10 1.1e-9}] {format %.7g $time}
+} -result {9.998e-11 9.998e-11 1.00021e-10 5e-10 1.09998e-09}
 
 test read-stops {the stop list gives index, time point and time} -body {
     set path [write_file $scratch/stops.txt "0 11 9.99999E-11\n1 16 1.12658E-10\n"]

@@ -1,6 +1,6 @@
 # Orcap
 
-Orcap characterises the signal pins of sky130_fd_io pads from our own ngspice runs on the kit's extracted layout. For each pad, pin, state and corner it writes a pin-capacitance datasheet and a Liberty file with `capacitance`, `rise_capacitance`, `fall_capacitance` and their ranges. It is a Tcl package that is sourced in OpenSTA's `sta`, so the library it writes is read and timed where it is used.
+Orcap characterises the signal pins of sky130_fd_io pads from our own ngspice runs on the kit's extracted layout. For each pad, pin, state and corner it writes a pin-capacitance datasheet and a Liberty file with `capacitance`, `rise_capacitance`, `fall_capacitance` and their ranges, and for the pad pin a reduced nonlinear load model as an ngspice subcircuit. It is a Tcl package that is sourced in OpenSTA's `sta`, so the library it writes is read and timed where it is used.
 
 ```
 sta> source orcap.tcl
@@ -13,13 +13,13 @@ sta> orcap::liberty -out build/gpiov2_pin_cap.lib
 Two commands do all the set-up on a fresh machine with the tools listed below:
 
 ```
-make          # every pin of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30 into build/lib/
+make          # every pin of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30, and the PAD load model, into build/lib/
 make test     # unit tests, the CI sample written afresh, the accuracy gates and signoff
 ```
 
-`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist and runs the capacitance grid. `make release` does the same and then runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
+`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist, runs the capacitance grid and builds the load model of the PAD pin (`make model`). `make release` does the same and then runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
 
-The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum` and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about a minute). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum` and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make`, `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about two and a half minutes). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -27,8 +27,10 @@ The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `mag
 |---|---|---|
 | `orcap::pad CELL -pin P [-state S] [-temp T] [-corner C] [-netlist extracted\|plain] [-kit K]` | Selects pad, pin, state and corner, finds the kit Liberty whose process and voltages match and reads its header, and prepares the netlist. | `build/<corner>/<cell>/netlist.spice` and its `.map` |
 | `orcap::liberty -out F [-pins L] [-jobs N]` | Runs the capacitance grid of every pin (or of `L`) and writes Liberty. | `F`, `build/<corner>/<cell>/grid.csv`, `datasheet.md` |
+| `orcap::trajectory [-ramp rise\|fall\|both] [-slews L] [-delta D]` | Runs the training transient of the pin and places the linearisation tuples. | `build/<corner>/<cell>/<pin>/tuples.tcl` and `tuples/` |
+| `orcap::tpwl [-beta B] [-reduce prima\|pmtbr] [-order Q] -out F [-jobs N]` | Reduces and blends the local models, writes the load subcircuit, checks it at every tuple and plays it back against the transistor netlist. | `F` when it passes, `playback.rpt` beside the tuples |
 
-Both are declared with OpenSTA's `define_cmd_args`, so `help orcap::pad` works in `sta`. An unknown pad, pin, state key or kit, or a corner for which the kit has no Liberty, stops the command before anything is written.
+All are declared with OpenSTA's `define_cmd_args`, so `help orcap::pad` works in `sta`. An unknown pad, pin, state key or kit, or a corner for which the kit has no Liberty, stops the command before anything is written.
 
 ## Method
 
@@ -69,7 +71,7 @@ A state is captured in an ngspice session that loads the pad once. ngspice write
 | vds, vgs, vbs, id, ibd, ibs, isub, igidl, igisl | frame, internal drain and source, and j |
 | rbodymod, rgatemod, trnqsmod, acnqsmod | a device other than rbodymod 0 or 1 and the other three 0 is refused |
 
-The stamps are those of ngspice's own BSIM4 small-signal load in its quasi-static form, with gate resistance, gate tunnelling and rdsmod 1 left out, which no device of the pad uses. BSIM4 prints voltages in the frame of the device type and currents, conductances and charge derivatives in the frame of the effective drain, which is the source when vds is negative, so the stamps swap the roles of drain and source there. Impact-ionisation and GIDL conductances are not among the quantities that ngspice prints, and they are left out, as is gbmin (1 pS) beside each 50 ohm body resistor. ngspice leaves the internal drain and source out of its output files, so their voltages are rebuilt as v(g) - vgs and that plus vds in the device's frame. The source found through vgs must agree with the one found through vbs within 0.1 mV, or the dump and the node voltages belong to different states and the assembly fails. The extraction contains four metal resistors of 0.02 um width, which the kit model turns into -0.033 ohm after its width correction. ngspice simulates them as they are, in the grid too, so the assembly keeps them.
+The stamps are those of ngspice's own BSIM4 small-signal load in its quasi-static form, with gate resistance, gate tunnelling and rdsmod 1 left out, which no device of the pad uses. BSIM4 prints voltages in the frame of the device type and currents, conductances and charge derivatives in the frame of the effective drain, which is the source when vds is negative, so the stamps swap the roles of drain and source there. Impact-ionisation and GIDL conductances are not among the quantities that ngspice prints, and they are left out, as is gbmin (1 pS) beside each 50 ohm body resistor. ngspice leaves the internal drain and source out of its output files, so their voltages are rebuilt from KCL at those nodes. The source found through vgs must agree with the one found through vbs within 0.1 mV, or the dump and the node voltages belong to different states and the assembly fails. The extraction contains four metal resistors of 0.02 um width, which the kit model turns into -0.033 ohm after its width correction. ngspice simulates them as they are, in the grid too, so the assembly keeps them.
 
 The check runs ngspice's own AC analysis at the same bias, in the same session (`tests/linearise.tcl`, in CI). At three DC biases of PAD and of OE_N (0 V, the trip point and the rail) the port admittance of (G, C) must equal ngspice's within 1% at 1 MHz, 100 MHz and 1 GHz, and so must every node voltage of the solution, within 1% of its own size or 0.1 mV for the 1 V drive, because the port is mostly capacitive and a wrong stamp on an internal node could hide behind it. A miss prints the contributions of each device class and subcell to the admittance, which add up to it. The PAD receiver has hysteresis, so its trip bias is the last crossing of IN through VCCD/2 on a rising DC sweep in 10 mV steps plus one step, where only the high branch is left and the operating point is unique. A core-side pin is checked at half its rail. The session runs without KLU, because ngspice's AC operating point of the extracted gpiov2 stops with "Too many iterations without convergence" under KLU and converges with the default solver.
 
@@ -82,11 +84,11 @@ The check runs ngspice's own AC analysis at the same bias, in the same session (
 | OE_N | 0.9 V | 27.41 fF, 0.0000% | 27.41 fF, 0.0000% | 27.21 fF, 0.0000% | 1% |
 | OE_N | 1.8 V | 26.69 fF, 0.0000% | 26.68 fF, 0.0000% | 26.59 fF, 0.0000% | 1% |
 
-The capacitance is the imaginary part of the assembled admittance over 2 pi f, and the percentage is its distance from ngspice's complex admittance. The figures come from `tests/linearise.tcl` in the CI run of commit ee701f0 (2026-12-20), and every CI run writes them afresh into `linearise.rpt`. The KCL residual of j at each operating point (up to 1.5 uA) comes from the six printed digits of the internal drain and source across the few ohms of the ESD devices, and the trajectory stage has to restore KCL there (`signoff/pending`).
+The capacitance is the imaginary part of the assembled admittance over 2 pi f, and the percentage is its distance from ngspice's complex admittance. The figures come from `tests/linearise.tcl` in the CI run of commit ee701f0 (2026-12-20), and every CI run writes them afresh into `linearise.rpt`. The internal drain and source voltages were first rebuilt from the six printed digits of vgs and vds, which left up to 1.5 uA of KCL residual across the few ohms of the ESD devices. They are now set from KCL at those nodes (the outer node less the device currents over the series conductance), so j vanishes there to rounding at a DC state.
 
 A local model is stable when every finite generalised eigenvalue of C dx/dt = -G x has a real part of at most 1e-9 times the largest eigenvalue's magnitude (`orcapla::stability`). G and C are scaled to unit size first, and an eigenvalue whose beta is below 1e-12 of its alpha belongs to an unknown without capacitance and is left out as infinite. The solver is dense, so the test takes models of up to 2,000 unknowns, which covers the reduced models of the next stage. The full 9,843-unknown model is not checked this way, and its AC check stands in.
 
-A trajectory is captured in one transient that stops at every candidate time (`stop when time > T`, the dump, `delete all`, the next `stop when`, then `resume`). ngspice puts a time point on each condition and stops just past it. A condition within femtoseconds of a PWL corner aborts the transient without a message, so the candidates on the ramp's two corners stop 1 ps early. The node voltages of every time point are written once, in binary, when the transient ends, and `stops.txt` gives the time point of each stop. `scripts/capture_benchmark.tcl` runs one such trajectory of PAD and assembles the model at every stop. Batch control can do all of this, so libngspice is not needed.
+A trajectory is captured in one transient that stops at every candidate time (`stop when time > T`, the dump, `delete all`, the next `stop when`, then `resume`). ngspice puts a time point on each condition and stops just past it. A condition within femtoseconds of a PWL corner aborts the transient without a message, so a candidate within 20 fs of a corner stops 20 fs before it. The node voltages of every time point are written once, in binary, when the transient ends, and `stops.txt` gives the time point of each stop. `scripts/capture_benchmark.tcl` runs one such trajectory of PAD and assembles the model at every stop. Batch control can do all of this, so libngspice is not needed.
 
 | Capture and assembly, 2 cores | Time | Disk before deletion |
 |---|---|---|
@@ -95,9 +97,87 @@ A trajectory is captured in one transient that stops at every candidate time (`s
 
 The first row is from the CI run of commit ee701f0 on `taskset -c 0,1`. The second is `taskset -c 4,5 tclsh scripts/capture_benchmark.tcl` on the same tree (2026-12-20), whose assembling process peaked at 128 MB, well within the 4 GiB allowed.
 
+## Load model (TPWL)
+
+The load model of the pad pin is a trajectory piecewise-linear model after Model reduction for nonlinear differential algebraic equations (sections 2.4, 3.1, 4.2.1, 5.4.4, 5.6 and 6.2), written as a plain ngspice subcircuit with two pins, the pad node and its ground.
+
+```
+sta> orcap::pad sky130_fd_io__top_gpiov2 -pin PAD
+sta> orcap::trajectory -ramp both -slews {slow} -delta 0.01
+sta> orcap::tpwl -beta 25 -reduce prima -order 6 -out build/lib/tt_025C_1v80_3v30/gpiov2_pad_load.sub
+```
+
+| Command | What it does | What it writes |
+|---|---|---|
+| `orcap::trajectory [-ramp rise\|fall\|both] [-slews L] [-delta D]` | One training transient with every trained edge of the pin, a stop and a device dump at every candidate, and the tuple controller | `build/<corner>/<cell>/<pin>/tuples.tcl`, and the dump and saved local model of each tuple under `tuples/` |
+| `orcap::tpwl [-beta B] [-reduce prima\|pmtbr] [-order Q] -out F [-jobs N]` | Reduction, global basis, projection, pole check, the subcircuit, the check at every tuple state and the playback | `F` when every check passes, and `playback.rpt` beside the tuples |
+
+`fast` and `slow` are the smallest and the largest slew of the kit's input transition index (0.01 ns and 1.5 ns for gpiov2), and a number is a slew in ns. Both commands refuse a wrong argument, and `orcap::tpwl` refuses to run before `orcap::trajectory`.
+
+### Training and the tuple controller
+
+All trained edges run in one transient, one after the other, each followed by a 10 ns hold, so the models are loaded once. With `-ramp rise` (or `fall`) an untrained edge takes the pin back between slews, so that every trained edge starts from a settled state at a rail, reached from its named side, and never from inside the receiver's hysteresis window. The candidates of an edge are every 1% of the swing on the ramp and 30 log-spaced times through 99.9% of the hold. The session stops at each candidate (`stop when time > T`, `resume`), dumps the devices and writes every node voltage once, in binary, at the end. A candidate within 20 fs of a PWL corner stops 20 fs before it, because a stop condition within femtoseconds of a corner aborts the transient, and the fastest ramp puts its candidates 167 fs apart. Each stop's time in the raw file must lie between its candidate and the next, and a log line saying that a stop "would set breakpoint in the past" voids the session.
+
+The controller places a tuple at the first candidate of each edge. From a tuple it integrates that tuple's local model by backward Euler on the candidate grid, beside the stored solution, and places the next tuple on the last candidate before the relative error of the node voltages, ||x~ - x|| / ||x||, reaches delta. When the first interval already jumps past delta, the tuple goes on that interval's far candidate, so the controller always advances. Each tuple keeps its dump and its local model (`orcapla::save`), every other dump is deleted as soon as its edge is done, and `tuples.tcl` is reused by a later `orcap::trajectory` of the same deck and delta.
+
+### Reduction and blending
+
+Each local model is reduced by PRIMA (block Arnoldi on (G + s0 C)^-1 C from (G + s0 C)^-1 B, s0 = 2 pi 1 GHz, `-order` columns) or by PMTBR (32 samples from 1 MHz to 100 GHz, singular vectors above 1e-6 of the largest, at most `-order`). The global basis holds every tuple state first, orthonormalised and all kept, then the local bases with the states projected out, by SVD, up to 60 columns. When the states alone need more than 60 columns the command stops and names the tuple count. Every local model is projected on that basis. The projection negates the port source's row, because the assembler's symmetric source row made the projected RC ladders of the unit tests unstable.
+
+A reduced model with a pole in the right half-plane passes only where the full local model has that pole too (a Ritz value of an Arnoldi run on the full model, shifted to the pole, within 10% of it) and the tuple is not settled (some node's KCL residual above 10 uA). The two tuples where the receiver regenerates on the training edges have such poles, and the full model has them as well.
+
+The weights are those of section 4.2.1 with the time term left out: d_i = ||z - z_i||, m the least d_i, w_i = exp(-beta (d_i / m - 1)) normalised, and equal shares of the tuples within 1e-12 when m is below it. `orcap::tpwl::weights` computes them, and `tests/weights.tcl` holds it to hand-calculated values.
+
+### The subcircuit
+
+The model blends the projected local models as the thesis does, sum_i w_i (C_i dz/dt + G_i (z - z_i) + j_i) + B u = 0, with the pin current L' z. ngspice evaluates every derivative of a behavioural source over its whole expression tree, so a 60-term behavioural source costs about 60 times its size at every Newton iteration; a first version with behavioural products took 2.6 s of matrix load for each iteration of a 26-tuple model. So only the weights and the products with them are behavioural, and none of those has more than two variables apart from the least distance. The mean of the tuples' G and C is stamped on each state row by linear controlled sources, which gives every row a diagonal for Newton. Each tuple's part (G_i - mean G) z + (C_i - mean C) dz/dt + j_i - G_i z_i is a sum of linear controlled sources into 1 ohm, in mA, and t_ik = w_i p_ik is the only behavioural source of each tuple and row. dz/dt is the current of a 1 pF capacitor driven by a copy of each state, which ngspice's AC analysis sees as well, whereas `ddt()` in a behavioural source counts in transient analysis only. The squared distances are |z|^2 - 2 z.z_i + |z_i|^2 with behavioural squares z_l^2 and linear sums. The distance carries a floor of 1e-6 in quadrature, so that its derivative on a tuple stays finite, and the shares and the normalisation carry max() guards that change nothing at a solution but keep Newton's first iterations from 0/0 and overflow. The file names pad, pin, state, corner, beta, order, method, tuple count, its playback error and the run that made it, and uses no OSDI or XSPICE model.
+
+The model decks use KLU. The playback starts with `tran ... uic` from `.ic` values of every node at the tuple nearest the first waveform's start voltage, computed in Tcl, because Newton from zero stalls between the weights. KLU refuses `.ic` and `.nodeset` on a node without a diagonal entry, so the outputs of the state copies are left out.
+
+### Checks
+
+| Check | Limit | Where |
+|---|---|---|
+| Load model at each tuple state: the states held at z_i by a DC current j_i + B u_i into each state node, AC at 100 MHz against that tuple's reduced local model | 1% in capacitance, states within 1e-6 | `tests/playback.tcl` |
+| Reduced local models | stable, or right-half-plane poles that the full model has too, on an edge | `tests/playback.tcl` |
+| Pin charge of the model against the transistor netlist, from the point where the pin has moved 10% of the swing, at every netlist time point | 5% of the netlist's charge or 10 fF for each volt moved | `tests/playback.tcl` |
+| Weights at hand-calculated near-ties (1, 2, 4) and (1.0, 1.1, 5.0) with beta 25, in both orders, on a tuple, at equal distance, one tuple, the 1e-12 rule just inside and outside, bad inputs, and the subcircuit's weights in ngspice against the function | 1e-9 | `tests/weights.tcl` |
+| Controller, stops, tuples file, argument errors, window comparison, plan, subcircuit text and nodes in ngspice, AC of a hand model through the subcircuit | exact or 1e-9 | `tests/trajectory.test`, `tests/blend.test` |
+| PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, basis cap, projection, backward Euler by hand, save and load | 1e-9 | `tests/tpwl.test` |
+
+The playback drives the model and the prepared transistor netlist with the same PWL: rising and falling full-swing edges at 0.3 ns and 1.1 ns, 0 V to 2.5 V and 3.3 V to 0.8 V at 0.5 ns (with untrained moves between them) and a ramp from 0.3 V to 3.0 V over 20 ns carrying a 100 MHz sine of 0.3 V, each followed by 4 ns. None of these slews or swings is in the training set.
+
+### Results
+
+The CI model trains on both edges at the kit's slowest slew (1.5 ns) with delta 0.01, which places 23 tuples (13 on the rise, 10 on the fall). The state error barely sees the pad's junction capacitance, which moves charge and hardly any node voltage, so the tuples gather where the receiver switches and its internal nodes settle. The example session's set (0.01 ns and 1.5 ns, delta 0.02) places 26 tuples, most of them where the pin stands at a rail after the fast edges, none between 0 V and 2.2 V on the rising edges, and its model missed the bound on the rising 1.1 ns edge by a factor of 2.07 (design review row T16).
+
+| Waveform | Worst charge error over its bound | C_eff, netlist (fF) | C_eff, model (fF) |
+|---|---|---|---|
+| rise 0.3 ns | 0.408 | 1683.2 | 1694.4 |
+| fall 0.3 ns | 0.708 | 1684.6 | 1685.1 |
+| rise 1.1 ns | 0.409 | 1803.0 | 1809.2 |
+| fall 1.1 ns | 0.533 | 1791.1 | 1810.4 |
+| 0 V to 2.5 V | 0.363 | 1711.1 | 1720.5 |
+| 2.5 V to 3.3 V | 0.366 | 1765.2 | 1779.4 |
+| 3.3 V to 0.8 V | 0.543 | 1738.0 | 1734.3 |
+| 0.8 V to 0.3 V | 0.501 | 1682.4 | 1715.1 |
+| 0.3 V to 3.0 V with a 100 MHz sine | 0.580 | 1839.2 | 1856.4 |
+
+C_eff is the charge over the voltage moved at the end of each ramp. At all 23 tuple states the model's capacitance at 100 MHz equals the reduced local model's within 0.0001%, with the states held within 6e-10 of the tuple state. Every reduced model passes the pole check: 22 are stable, and the one where the receiver regenerates on the rising edge (1.85 ns) keeps a pole at 4.4e9 1/s that its full local model has as well. The figures come from `tests/playback.tcl` on the tree of this landing on 2026-12-21 (two sessions side by side on an 8-core host), and every CI run writes them afresh into `playback.rpt`.
+
+The model is slower than the netlist it replaces. Its playback took 468.7 s of transient CPU time against 56.7 s for the transistor netlist (a ratio of 0.12, against the goal of 100), because 23 tuples of 60 states make about 166,000 linear controlled sources and 1,400 behavioural products that ngspice loads at every Newton iteration. The file is 8.4 MB. The goal stands in `signoff/pending` with these figures.
+
+| Step of the load model, one core | Time |
+|---|---|
+| Training session (262 candidates on the two 1.5 ns edges, load, stops, dumps; 0.83 GB before deletion) | 207 s |
+| Controller and saved local models (23 tuples) | about 40 s |
+| PRIMA reduction, basis, projection and pole check | 9.3 s |
+| The model at 23 tuple states (one ngspice deck each) | about 300 s |
+| Playback, transistor netlist and model | about 160 s and 560 s |
+
 ## Tests and gates
 
-`make test` prints every step with its wall time and ends with `N passed, N failed`, followed by the pending list. It builds the extension while Magic extracts the pad, and runs `tests/linearise.tcl` one session at a time while signoff runs, because both of those leave one of the two CI cores idle.
+`make test` prints every step with its wall time and ends with `N passed, N failed`, followed by the pending list. It builds the extension while Magic extracts the pad, runs the training session of the load model as a third process beside the two reference sessions of `tests/cap_unseen.tcl` (signoff's fault copy needs its tuples), and runs `tests/linearise.tcl` and then `tests/playback.tcl` one session at a time while signoff runs, because extraction and signoff leave one of the two CI cores idle.
 
 | Check | Limit | Where |
 |---|---|---|
@@ -110,6 +190,11 @@ The first row is from the CI run of commit ee701f0 on `taskset -c 0,1`. The seco
 | Every measured pin carries `capacitance`, `rise_capacitance`, `fall_capacitance` and both ranges | none missing | `tests/cap_unseen.tcl`, `tests/kit_compare.tcl` |
 | Local model assembly: a hand-made resistor, capacitor, diode and MOSFET against hand-derived G and C, reverse mode, series drain, PMOS frame, a resistor and capacitor against the hand formula of their admittance, contributions adding up to the admittance, dump, raw and circuit errors, stability of a planted unstable case, the comparison's limits, the trip bias, trajectory candidates (at most 400), stops moved off PWL corners and the stop list | exact to 1e-9, and the limits just past and just inside | `tests/linearise.test` |
 | Port admittance and every node voltage of the assembled local model against ngspice AC, PAD and OE_N at three biases and three frequencies | 1%, and for a node 1% of its size or 0.1 mV | `tests/linearise.tcl` |
+| Reduction, basis, projection, backward Euler, poles, save and load: PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, the basis cap, KCL at the internal drain and source | 1e-9, and each error case | `tests/tpwl.test` |
+| Candidates, stops on raw times, the training chain, the tuples file, the controller on a diode-RC toy, argument errors of both commands | exact | `tests/trajectory.test` |
+| Subcircuit text, node values and AC of hand models in ngspice, window comparison, playback plan | 1e-9, 1e-6 for AC, the 5% and 10 fF limits just past and just inside | `tests/blend.test` |
+| Weights at hand-calculated points and the subcircuit's weights in ngspice | 1e-9 | `tests/weights.tcl` |
+| PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist | 1% at 100 MHz, and 5% of the charge or 10 fF for each volt moved | `tests/playback.tcl` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
 | Pending list | no key names an accuracy gate, and a part row says what is not built yet | `tests/pending.tcl` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
@@ -123,6 +208,7 @@ The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entr
 | `oe_left_on` | `oe off` state in `tcl/kit.tcl` | the PAD grid, which refuses an edge that conducts more charge than it stores (signoff expects that message) |
 | `ff_as_pf` | unit conversion of the Liberty writer | `tests/cap_unseen.tcl`, capacitance of every pin |
 | `rise_fall_swapped` | Liberty writer | `tests/cap_unseen.tcl`, sign of rise minus fall on PAD |
+| `weights_largest_distance` | weight function and subcircuit writer of `tcl/tpwl.tcl` | `tests/weights.tcl` (hand-calculated weights) and `tests/playback.tcl tuples` (the PAD load model at its tuple states), two entries |
 
 CI characterises a sample of pins, PAD and OE_N of gpiov2 at tt_025C_1v80_3v30, writes them afresh on every run and holds them to both accuracy gates. PAD stays because it has the widest range and the largest values, and OE_N because it is the three-state control that the faults name and the input pin that signoff re-measures. The other 20 signal pins, OUT among them, are characterised by `make` and gated by `make release`, because 13 reference pairs for each pin with the fault runs do not fit a CI that must stay well within 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
 
@@ -144,6 +230,8 @@ Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit afc84ea w
 | `signoff run` (logic 346, arcs 798, faults 227) | 1026 |
 | `tests/linearise.tcl` beside signoff (PAD, then OE_N) | 285 |
 | whole CI | 2597 |
+
+This landing adds three steps: the training session of the load model runs as a third process beside the two reference sessions of `tests/cap_unseen.tcl` (about 250 s of one core), `tests/weights.tcl` takes a second, and `tests/playback.tcl` follows `tests/linearise.tcl` beside signoff (reduction, the 23 tuple decks and both playback runs, about 900 s of one core). signoff's fault copy reduces and checks the model again for the planted weights fault, which fails at the first tuple. The CI wall time of the landing is printed at the end of its run.
 
 The CI run of the commit before it, ee701f0, ran every step one after the other and took 3155 s. There the extension took 65 s, the extraction 242 s, the grid 293 s, `tests/linearise.tcl` 160 s with both sessions side by side, `tests/cap_unseen.tcl` 1159 s and signoff 1200 s. The steps that both runs share took about 12% longer on that host. Commit 601c7e7, before the local models, took 2581 s. signoff runs one ngspice process at a time, so one of the two cores is idle for most of its 17 minutes, and `tests/linearise.tcl` now runs there. A busy machine that stretches every step by 1.6, as one did for the first landing, would take about 69 minutes, so the CI sample cannot grow without a faster reference.
 
