@@ -215,6 +215,25 @@ proc orcap::deck::reusable {run} {
     return 1
 }
 
+# Path of a file as seen from a run folder. Decks name what they include
+# this way, so that a copy of the project, whose folder differs, renders the
+# same deck text and reuses the runs.
+proc orcap::deck::relative {folder path} {
+    set from [file split [file normalize $folder]]
+    set to [file split [file normalize $path]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to] &&
+           [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    lappend parts {*}[lrange $to $common end]
+    if {[llength $parts] == 0} {
+        error "orcap: $path is the folder $folder itself"
+    }
+    return [file join {*}$parts]
+}
+
 # md5 checksum of a file, for deck comments
 proc orcap::deck::checksum {path} {
     if {![file readable $path]} {

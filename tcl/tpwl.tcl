@@ -329,22 +329,52 @@ proc orcap::tpwl::nodeset {values {card .nodeset}} {
 # Playback
 
 # Waveforms that no tuple saw: full-swing edges at 0.3 ns and 1.1 ns, two
-# partial swings and a 100 MHz sine of 0.3 V on a slow ramp. Slews are
-# 20% to 80% of each waveform's own swing. Each is {name kind from to slew};
-# kind move takes the pin to the next start, and is judged as well.
+# partial swings, a 100 MHz sine of 0.3 V on a slow ramp and both edges at
+# the kit's fastest slew. Slews are 20% to 80% of each waveform's own
+# swing. Each is {name kind from to slew gated}; kind move takes the pin to
+# the next start, and is judged as well. The 0.01 ns edges lie outside the
+# range that the model is stated for, so they are reported and not gated,
+# and they come last, so that the gated windows start from the states that
+# the netlist and the model reach alike.
 proc orcap::tpwl::playback_waves {rail} {
     set low 0.3
     set high [expr {$rail - 0.3}]
     return [list \
-        [list rise_0.3ns edge 0.0 $rail 0.3] \
-        [list fall_0.3ns edge $rail 0.0 0.3] \
-        [list rise_1.1ns edge 0.0 $rail 1.1] \
-        [list fall_1.1ns edge $rail 0.0 1.1] \
-        [list rise_0V_2.5V edge 0.0 2.5 0.5] \
-        [list move_2.5V_3.3V move 2.5 $rail 0.5] \
-        [list fall_3.3V_0.8V edge $rail 0.8 0.5] \
-        [list move_0.8V_0.3V move 0.8 $low 0.5] \
-        [list sine_100MHz sine $low $high 6.0]]
+        [list rise_0.3ns edge 0.0 $rail 0.3 1] \
+        [list fall_0.3ns edge $rail 0.0 0.3 1] \
+        [list rise_1.1ns edge 0.0 $rail 1.1 1] \
+        [list fall_1.1ns edge $rail 0.0 1.1 1] \
+        [list rise_0V_2.5V edge 0.0 2.5 0.5 1] \
+        [list move_2.5V_3.3V move 2.5 $rail 0.5 1] \
+        [list fall_3.3V_0.8V edge $rail 0.8 0.5 1] \
+        [list move_0.8V_0.3V move 0.8 $low 0.5 1] \
+        [list sine_100MHz sine $low $high 6.0 1] \
+        [list move_3.0V_3.3V move $high $rail 0.5 1] \
+        [list fall_0.01ns edge $rail 0.0 0.01 0] \
+        [list rise_0.01ns edge 0.0 $rail 0.01 0]]
+}
+
+# Slews and pad voltages of the gated waveforms, the range that a model
+# which passes is stated for: {least_slew greatest_slew lowest highest}
+proc orcap::tpwl::checked_range {waves} {
+    set slews {}
+    set levels {}
+    foreach wave $waves {
+        lassign $wave name kind from to slew gated
+        if {!$gated} {
+            continue
+        }
+        lappend slews $slew
+        lappend levels $from $to
+        if {$kind eq "sine"} {
+            lappend levels [expr {$from - 0.3}] [expr {$to + 0.3}]
+        }
+    }
+    if {[llength $slews] == 0} {
+        error "orcap: no playback waveform is gated"
+    }
+    return [list [::tcl::mathfunc::min {*}$slews] [::tcl::mathfunc::max {*}$slews] \
+        [::tcl::mathfunc::min {*}$levels] [::tcl::mathfunc::max {*}$levels]]
 }
 
 # PWL points and the judged windows of a chain of waveforms
@@ -359,7 +389,7 @@ proc orcap::tpwl::playback_plan {waves lower upper} {
     set time $start
     set fastest 1
     foreach wave $waves {
-        lassign $wave name kind from to slew
+        lassign $wave name kind from to slew gated
         set ramp [orcap::capgrid::ramp_time [expr {$slew * 1e-9}] $lower $upper]
         set fastest [expr {min($fastest, $ramp)}]
         lappend points $time $from
@@ -374,7 +404,7 @@ proc orcap::tpwl::playback_plan {waves lower upper} {
             lappend points [expr {$time + $ramp}] $to
         }
         lappend windows [dict create name $name from $from to $to start $time ramp $ramp \
-            end [expr {$time + $ramp + $hold}]]
+            end [expr {$time + $ramp + $hold}] slew $slew gated $gated]
         set time [expr {$time + $ramp + $hold}]
     }
     lappend points $time [lindex $waves end 3]
@@ -549,7 +579,8 @@ proc orcap::tpwl::playback {context pin model_file name tag reduced beta jobs} {
     set model_name playback_${safe}_$tag
     set model_text [orcap::deck::render load_model.sp [dict create \
         TITLE "playback of the $name load model of $cell pin $pin at [dict get $context corner]" \
-        MODEL [file normalize $model_file] MODEL_MD5 [orcap::deck::checksum $model_file] \
+        MODEL [orcap::deck::relative [file join $run $model_name] $model_file] \
+        MODEL_MD5 [orcap::deck::checksum $model_file] \
         DRIVE $drive HOLD "" PIN $safe NAME $name \
         NODESET [nodeset [node_values $reduced $beta [dict get $nearest z]] .ic] ANALYSES $model_analyses]]
 
@@ -563,9 +594,12 @@ proc orcap::tpwl::playback {context pin model_file name tag reduced beta jobs} {
     set windows {}
     set worst 0.0
     foreach window [dict get $plan windows] {
-        set result [compare_window $window $netlist $model]
+        set result [dict merge [compare_window $window $netlist $model] \
+            [dict create slew [dict get $window slew] gated [dict get $window gated]]]
         lappend windows $result
-        set worst [expr {max($worst, [dict get $result worst])}]
+        if {[dict get $window gated]} {
+            set worst [expr {max($worst, [dict get $result worst])}]
+        }
     }
     return [dict create windows $windows worst $worst \
         netlist_cpu [cpu_seconds [file join $run $netlist_name $netlist_name.log]] \
@@ -635,7 +669,8 @@ proc orcap::tpwl::tuple_check {context pin model_file name tag reduced beta jobs
         set deck_name tuple_${safe}_${tag}_$number
         set text [orcap::deck::render load_model.sp [dict create \
             TITLE "load model $name of pin $pin held at tuple $number" \
-            MODEL [file normalize $model_file] MODEL_MD5 [orcap::deck::checksum $model_file] \
+            MODEL [orcap::deck::relative [file join $run $deck_name] $model_file] \
+            MODEL_MD5 [orcap::deck::checksum $model_file] \
             DRIVE "v$safe $safe 0 dc [number $volts] ac 1" HOLD [join $hold "\n"] PIN $safe NAME $name \
             NODESET [nodeset $values] ANALYSES [join $analyses "\n"]]]
         lappend entries [dict create tuple $tuple run [dict create folder [file join $run $deck_name] \
@@ -933,7 +968,12 @@ proc orcap::tpwl::build {context tuples beta method order out jobs {play 1}} {
         set played [dict create windows {} worst Inf netlist_cpu 0.0 model_cpu 0.0 skipped $reason]
     }
 
+    set training [orcap::trajectory::read_tuples [file join $folder tuples.tcl]]
+    set rail [orcap::pin_voltage $context $pin]
     set figures [dict create name $name cell [dict get $context cell] pin $pin \
+        training [dict create ramp [dict get $training ramp] slews [dict get $training slews] \
+            delta [dict get $training delta] rail $rail] \
+        checked [checked_range [playback_waves $rail]] \
         state [dict get $context state_name] corner [dict get $context corner] \
         beta $beta method $method order $order tuples [llength $tuples] \
         size [dict get $reduced size] states [dict get $reduced states] \
@@ -980,9 +1020,35 @@ proc orcap::tpwl::header_lines {figures} {
         "method   [dict get $figures method]" \
         "tuples   [dict get $figures tuples]" \
         "states   [dict get $figures size] (tuple states [dict get $figures states])" \
+        [trained_line [dict get $figures training]] \
+        [checked_line [dict get $figures checked] $played] \
         [format "playback worst charge error %.1f%% of its bound (5%% or 10 fF of the effective capacitance), CPU %.2f s against %.2f s for the transistor netlist" \
             [expr {100.0 * [dict get $played worst]}] [dict get $played model_cpu] [dict get $played netlist_cpu]] \
         "run      orcap::tpwl on [dict get $figures written], ngspice playback in build/[dict get $figures corner]/[dict get $figures cell]/run/playback_*"]
+}
+
+# Header lines of the range a model was trained and checked over
+proc orcap::tpwl::trained_line {training} {
+    set edges [dict get {rise {rising edges} fall {falling edges} both {rising and falling edges}} [dict get $training ramp]]
+    return [format "trained  %s at %s ns (20%% to 80%%), 0 V to %g V, delta %s" $edges \
+        [join [lmap slew [dict get $training slews] {format %g $slew}] { and }] \
+        [dict get $training rail] [dict get $training delta]]
+}
+
+proc orcap::tpwl::checked_line {checked played} {
+    lassign $checked least greatest lowest highest
+    set line [format "checked  slews %g ns to %g ns, pad %g V to %g V, against the transistor netlist" \
+        $least $greatest $lowest $highest]
+    set reported {}
+    foreach window [dict get $played windows] {
+        if {![dict get $window gated]} {
+            lappend reported [format "%s %.2f" [dict get $window name] [dict get $window worst]]
+        }
+    }
+    if {[llength $reported] > 0} {
+        append line "; outside that range, reported and not gated: [join $reported {, }] of the bound"
+    }
+    return $line
 }
 
 # playback.rpt
@@ -992,6 +1058,8 @@ proc orcap::tpwl::report {figures} {
     lappend lines [format "method %s, order %d, beta %s, %d tuples, %d states (%d tuple states), reduced in %.1f s" \
         [dict get $figures method] [dict get $figures order] [dict get $figures beta] [dict get $figures tuples] \
         [dict get $figures size] [dict get $figures states] [dict get $figures reduce_seconds]]
+    lappend lines [string map {"trained  " "Trained on "} [trained_line [dict get $figures training]]]
+    lappend lines [string map {"checked  " "Checked over "} [checked_line [dict get $figures checked] $played]]
     lappend lines [format "CPU time of the playback transient: transistor netlist %.2f s, load model %.2f s, ratio %.1f" \
         [dict get $played netlist_cpu] [dict get $played model_cpu] \
         [expr {[dict get $played netlist_cpu] / max([dict get $played model_cpu], 1e-9)}]]
@@ -999,11 +1067,12 @@ proc orcap::tpwl::report {figures} {
         lappend lines "" "Playback not run: [dict get $played skipped]."
     }
     lappend lines "" "## Charge along each waveform" ""
-    lappend lines "| waveform | worst error / bound | at (ns) | C_eff netlist (fF) | C_eff model (fF) | points |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "| waveform | slew (ns) | gated | worst error / bound | at (ns) | C_eff netlist (fF) | C_eff model (fF) | points |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
     foreach window [dict get $played windows] {
-        lappend lines [format "| %s | %.3f | %.3f | %.1f | %.1f | %d |" [dict get $window name] [dict get $window worst] \
-            [expr {[dict get $window time] * 1e9}] [expr {[dict get $window effective] * 1e15}] \
+        lappend lines [format "| %s | %g | %s | %.3f | %.3f | %.1f | %.1f | %d |" [dict get $window name] \
+            [dict get $window slew] [expr {[dict get $window gated] ? "yes" : "no, outside the stated range"}] \
+            [dict get $window worst] [expr {[dict get $window time] * 1e9}] [expr {[dict get $window effective] * 1e15}] \
             [expr {[dict get $window model_effective] * 1e15}] [dict get $window judged]]
     }
     lappend lines "" "## Load model at the tuple states ([format %g $orcap::tpwl::tuple_frequency] Hz)" ""

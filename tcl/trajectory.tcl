@@ -310,6 +310,31 @@ proc orcap::trajectory::train {context ramp slews delta} {
     return $tuples
 }
 
+# Tuples placed on the ramp of a trained edge itself, after its start and
+# up to its end. The first tuple of an edge sits on its start candidate,
+# which stops 20 fs early, so it never counts. edge is a trained edge of the
+# timeline (start and ramp in s).
+proc orcap::trajectory::ramp_tuples {tuples edge} {
+    foreach key {start ramp} {
+        if {![dict exists $edge $key] || ![string is double -strict [dict get $edge $key]]} {
+            error "orcap: edge has no $key time"
+        }
+    }
+    set start [dict get $edge start]
+    set end [expr {$start + [dict get $edge ramp]}]
+    set found {}
+    foreach tuple $tuples {
+        set time [dict get $tuple time]
+        if {![string is double -strict $time]} {
+            error "orcap: tuple time '$time' is not a number"
+        }
+        if {$time > $start && $time <= $end} {
+            lappend found $tuple
+        }
+    }
+    return $found
+}
+
 # Every stop must land at or just past its candidate and not past the next
 # one, or a dump would stand for the wrong time. times are the stops' times
 # from the raw file, because stops.txt has six digits only.

@@ -3,6 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+source [file join $root tests pending.tcl]
+
 set passed 0
 set failed 0
 set steps {}
@@ -81,6 +83,37 @@ proc judge {name result} {
     }
 }
 
+# A known miss stands in signoff/pending under its key and does not fail
+# CI, and a listed case that passes fails until its row is gone. The case
+# prints "NAME: N passed, M failed, K missed"; a failure or no summary at
+# all is never a miss.
+set missed {}
+proc listed {name key result} {
+    global missed
+    lassign $result status output seconds
+    if {![regexp {:\s+(\d+) passed, (\d+) failed, (\d+) missed} $output -> good bad miss]} {
+        tally $name 0 1 $seconds
+        return
+    }
+    set channel [open signoff/pending r]
+    set keys [lmap row [pending::rows [read $channel]] {lindex $row 0}]
+    close $channel
+    set listed [expr {$key in $keys}]
+    if {$miss > 0 && !$listed} {
+        puts "$name: $key misses and is not in signoff/pending"
+        incr bad $miss
+    } elseif {$miss > 0} {
+        lappend missed $key
+    } elseif {$listed && $bad == 0} {
+        puts "$name: $key passes, so its row in signoff/pending must go"
+        incr bad
+    }
+    if {$status != 0 && $bad == 0 && $miss == 0} {
+        incr bad
+    }
+    tally $name $good $bad $seconds
+}
+
 # A build step passes or fails as one
 proc step {name args} {
     settle $name [run {*}$args]
@@ -107,15 +140,18 @@ set grid build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/grid.csv
 file delete -force $lib $grid
 step ci-lib make ci-lib
 
-# The training session of the load model is a third process beside the
-# two reference sessions of cap_unseen, because its tuples must exist
-# before signoff copies the project for the planted faults.
-set training [start train "ORCAP_JOBS=1 tclsh tests/playback.tcl train"]
+# The training session of the load model and the model at its tuple
+# states run as a third process beside the two reference sessions of
+# cap_unseen. Both must be done before signoff copies the project for the
+# planted faults, whose clean copy and the playback gate then reuse every
+# tuple deck.
+set training [start tuples "ORCAP_JOBS=1 tclsh tests/playback.tcl tuples"]
+set fast_ramp [start fast_ramp "while \[ ! -s build/ci/tuples.status \]; do sleep 1; done; ORCAP_JOBS=1 tclsh tests/fast_ramp.tcl"]
 
 # accuracy gates
 gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
 gate kit_compare tclsh tests/kit_compare.tcl $lib -grid $grid
-judge train [await $training]
+judge tuples [await $training]
 gate weights tclsh tests/weights.tcl
 
 # local model assembly against ngspice AC, then the load model at its
@@ -131,9 +167,9 @@ set signed [expr {$status == 0 && ([string match "SIGNOFF PASS*" $last] || [stri
 tally signoff $signed [expr {!$signed}] $seconds
 judge linearise [await $linearisation]
 judge playback [await $playback]
+listed fast_ramp model:gpiov2_pad_fast_ramp [await $fast_ramp]
 
 # pending list: printed whole, and no accuracy gate may stand on it
-source [file join $root tests pending.tcl]
 set channel [open signoff/pending r]
 set rows [read $channel]
 close $channel
@@ -151,6 +187,9 @@ puts ""
 foreach item $steps {
     lassign $item name good bad seconds
     puts [format "%-28s %6d s" $name $seconds]
+}
+foreach key $missed {
+    puts "listed miss: $key"
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -181,9 +181,38 @@ proc value_at {points time} {
     return none
 }
 
-test playback-waves {six edges, two moves and the sine, in order} -body {
-    lmap wave $waves {lrange $wave 0 1}
-} -result {{rise_0.3ns edge} {fall_0.3ns edge} {rise_1.1ns edge} {fall_1.1ns edge} {rise_0V_2.5V edge} {move_2.5V_3.3V move} {fall_3.3V_0.8V edge} {move_0.8V_0.3V move} {sine_100MHz sine}}
+test playback-waves {six edges, two moves, the sine, a move to the rail and the fastest edges last, in order} -body {
+    lmap wave $waves {list {*}[lrange $wave 0 1] [lindex $wave 5]}
+} -result {{rise_0.3ns edge 1} {fall_0.3ns edge 1} {rise_1.1ns edge 1} {fall_1.1ns edge 1} {rise_0V_2.5V edge 1} {move_2.5V_3.3V move 1} {fall_3.3V_0.8V edge 1} {move_0.8V_0.3V move 1} {sine_100MHz sine 1} {move_3.0V_3.3V move 1} {fall_0.01ns edge 0} {rise_0.01ns edge 0}}
+
+test playback-fastest {both edges at the kit's fastest slew swing the full rail} -body {
+    lmap wave [lrange $waves end-1 end] {lrange $wave 2 4}
+} -result {{3.3 0.0 0.01} {0.0 3.3 0.01}}
+
+test checked-range {the gated waveforms give the stated slews and pad voltages, the sine's swing included} -body {
+    orcap::tpwl::checked_range $waves
+} -result {0.3 6.0 0.0 3.3}
+
+test checked-range-order {the least and greatest slew and level do not depend on the order} -body {
+    list [orcap::tpwl::checked_range {{a edge 1.0 2.0 0.7 1} {b edge 2.0 0.5 0.2 1} {c edge 0.5 3.0 4.0 0} {d edge 3.0 1.0 5.0 1}}] \
+        [orcap::tpwl::checked_range {{d edge 3.0 1.0 5.0 1} {c edge 0.5 3.0 4.0 0} {b edge 2.0 0.5 0.2 1} {a edge 1.0 2.0 0.7 1}}]
+} -result {{0.2 5.0 0.5 3.0} {0.2 5.0 0.5 3.0}}
+
+test trained-line {the header names the trained edges, slews, swing and delta} -body {
+    list [orcap::tpwl::trained_line {ramp both slews 1.5 delta 0.01 rail 3.3}] \
+        [orcap::tpwl::trained_line {ramp rise slews {0.01 1.5} delta 0.02 rail 3.3}]
+} -result {{trained  rising and falling edges at 1.5 ns (20% to 80%), 0 V to 3.3 V, delta 0.01} {trained  rising edges at 0.01 and 1.5 ns (20% to 80%), 0 V to 3.3 V, delta 0.02}}
+
+test checked-line {the header states the checked range and what was reported outside it} -body {
+    set played [dict create windows [list [dict create name rise_0.3ns worst 0.4 gated 1] \
+        [dict create name fall_0.01ns worst 2.567 gated 0] [dict create name rise_0.01ns worst 8.11 gated 0]]]
+    list [orcap::tpwl::checked_line {0.3 6.0 0.0 3.3} $played] \
+        [orcap::tpwl::checked_line {0.3 6.0 0.0 3.3} [dict create windows [list [dict create name rise_0.3ns worst 0.4 gated 1]]]]
+} -result {{checked  slews 0.3 ns to 6 ns, pad 0 V to 3.3 V, against the transistor netlist; outside that range, reported and not gated: fall_0.01ns 2.57, rise_0.01ns 8.11 of the bound} {checked  slews 0.3 ns to 6 ns, pad 0 V to 3.3 V, against the transistor netlist}}
+
+test checked-range-none {a chain without a gated waveform fails} -body {
+    orcap::tpwl::checked_range {{a edge 0.0 3.3 0.01 0}}
+} -returnCodes error -result {orcap: no playback waveform is gated}
 
 test playback-chain {every waveform starts where the one before left the pin} -body {
     set level 0.0
@@ -198,15 +227,15 @@ test playback-chain {every waveform starts where the one before left the pin} -b
     set breaks
 } -result 0
 
-test playback-windows {every waveform is judged, the moves as well} -body {
-    lmap window [dict get $plan windows] {dict get $window name}
-} -result {rise_0.3ns fall_0.3ns rise_1.1ns fall_1.1ns rise_0V_2.5V move_2.5V_3.3V fall_3.3V_0.8V move_0.8V_0.3V sine_100MHz}
+test playback-windows {every waveform is judged, the moves as well, and only the fastest edges are not gated} -body {
+    lmap window [dict get $plan windows] {list [dict get $window name] [dict get $window gated]}
+} -result {{rise_0.3ns 1} {fall_0.3ns 1} {rise_1.1ns 1} {fall_1.1ns 1} {rise_0V_2.5V 1} {move_2.5V_3.3V 1} {fall_3.3V_0.8V 1} {move_0.8V_0.3V 1} {sine_100MHz 1} {move_3.0V_3.3V 1} {fall_0.01ns 0} {rise_0.01ns 0}}
 
 test playback-corners {every window starts on a PWL corner at its from level} -body {
     lmap window [dict get $plan windows] {
         expr {[value_at [dict get $plan points] [dict get $window start]] == [dict get $window from]}
     }
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test playback-no-gaps {the windows cover the whole waveform after its first start, one after the other} -body {
     set windows [dict get $plan windows]
@@ -215,10 +244,10 @@ test playback-no-gaps {the windows cover the whole waveform after its first star
         lappend gaps [format %.4g [expr {([dict get $later start] - [dict get $earlier end]) * 1e9}]]
     }
     list $gaps [format %.4g [expr {([dict get $plan stop] - [dict get [lindex $windows end] end]) * 1e9}]]
-} -result {{0 0 0 0 0 0 0 0} 0}
+} -result {{0 0 0 0 0 0 0 0 0 0 0} 0}
 
 test playback-sine-range {the sine stays between 0 V and the rail, and swings around its ramp} -body {
-    set window [lindex [dict get $plan windows] end]
+    set window [lindex [dict get $plan windows] 8]
     set values {}
     foreach {time value} [dict get $plan points] {
         if {$time >= [dict get $window start] && $time <= [dict get $window start] + [dict get $window ramp]} {
@@ -241,10 +270,10 @@ test playback-times {PWL times rise, and the stop and step follow the waveforms}
             set rising 0
         }
     }
-    set ramps [expr {(2 * 0.3 + 2 * 1.1 + 4 * 0.5 + 6.0) / 0.6}]
-    list $rising [format %.6g [expr {[dict get $plan stop] * 1e9}]] [format %.6g [expr {0.5 + $ramps + 9 * 2.0}]] \
+    set ramps [expr {(2 * 0.3 + 2 * 1.1 + 5 * 0.5 + 6.0 + 2 * 0.01) / 0.6}]
+    list $rising [format %.6g [expr {[dict get $plan stop] * 1e9}]] [format %.6g [expr {0.5 + $ramps + 12 * 2.0}]] \
         [format %.4g [dict get $plan step]]
-} -result {1 36.5 36.5 5e-12}
+} -result {1 43.3667 43.3667 1.667e-13}
 
 # CPU time and run data
 
@@ -385,7 +414,7 @@ test playback-same {a model with the netlist's own charge has no error in any wi
     set played [hand_playback {}]
     list [expr {[dict get $played worst] < 1e-6}] [llength [dict get $played windows]] \
         [dict get $played netlist_cpu] [dict get $played model_cpu]
-} -result {1 9 12.5 0.75}
+} -result {1 12 12.5 0.75}
 
 test playback-worst-order {the worst of two unequal windows is found whichever comes first} -body {
     set result {}
@@ -395,7 +424,14 @@ test playback-worst-order {the worst of two unequal windows is found whichever c
             [lmap window [dict get $played windows] {format %.2f [dict get $window worst]}]
     }
     set result
-} -result {0.900 {0.60 0.00 0.00 0.90 0.00 0.00 0.00 0.00 0.00} 0.900 {0.90 0.00 0.00 0.60 0.00 0.00 0.00 0.00 0.00}}
+} -result {0.900 {0.60 0.00 0.00 0.90 0.00 0.00 0.00 0.00 0.00 0.00 0.00 0.00} 0.900 {0.90 0.00 0.00 0.60 0.00 0.00 0.00 0.00 0.00 0.00 0.00 0.00}}
+
+test playback-ungated {a miss at the fastest slew is reported in its window and leaves the gated worst alone} -body {
+    set played [hand_playback {rise_0.01ns 1.2 fall_1.1ns 1.03}]
+    set window [lindex [dict get $played windows] end]
+    list [format %.3f [dict get $played worst]] [dict get $window name] [dict get $window gated] \
+        [format %.2f [dict get $window worst]] [dict get $window slew]
+} -result {0.600 rise_0.01ns 0 4.00 0.01}
 
 test playback-decks {both decks drive the pin with the same PWL and write its voltage and current} -body {
     hand_playback {}
@@ -475,6 +511,51 @@ test tuple-check-decks {each deck holds the states with j + B u and starts Newto
     }
     set result
 } -result {{{ih1 0 x1.z1 dc -0.0004} {ih2 0 x1.z2 dc -0.0001}} 1 {{ih1 0 x1.z1 dc -0.0028} {ih2 0 x1.z2 dc 0.0009}} 1}
+
+# A copy of the project in another folder renders the same deck text, so
+# its runs are reused
+test tuple-check-relative {the tuple decks include the model by a path relative to their run folder} -body {
+    hand_tuple_check $checked_pair
+    set text [read_text [file join $playback_folder run tuple_pad_prima_0 tuple_pad_prima_0.sp]]
+    set include [lsearch -inline -regexp [split $text \n] {^\.include }]
+    list $include [file exists [file join $playback_folder run tuple_pad_prima_0 [lindex $include 1]]]
+} -result {{.include ../../gpiov2_pad_load.sub} 1}
+
+test playback-relative {the model playback deck includes the model by a relative path} -body {
+    hand_playback {}
+    set text [read_text [file join $playback_folder run playback_pad_prima playback_pad_prima.sp]]
+    lsearch -inline -regexp [split $text \n] {^\.include }
+} -result {.include ../../gpiov2_pad_load.sub}
+
+test tuple-check-copy {a copy of the project in another folder renders the same tuple decks} -body {
+    hand_tuple_check $checked_pair
+    set first [read_text [file join $playback_folder run tuple_pad_prima_1 tuple_pad_prima_1.sp]]
+    set copy [file join $scratch copy playback]
+    file mkdir [file dirname $copy]
+    file delete -force $copy
+    file copy $playback_folder $copy
+    set saved [list $::playback_context $::playback_model]
+    dict set ::playback_context build $copy
+    dict set ::playback_context netlist [file join $copy netlist.spice]
+    set ::playback_model [file join $copy gpiov2_pad_load.sub]
+    try {
+        hand_tuple_check $checked_pair
+    } finally {
+        lassign $saved ::playback_context ::playback_model
+    }
+    string equal $first [read_text [file join $copy run tuple_pad_prima_1 tuple_pad_prima_1.sp]]
+} -result 1
+
+test relative-paths {paths from a run folder to a file, up and down} -body {
+    list [orcap::deck::relative build/tt/cell/run/deck build/tt/cell/PAD/model.sub] \
+        [orcap::deck::relative build/tt/cell/run/deck build/tt/cell/run/deck/local.sub] \
+        [orcap::deck::relative build/a build/b/c/d.sub] \
+        [orcap::deck::relative /x/y/z /x/other.sub]
+} -result {../../PAD/model.sub local.sub ../b/c/d.sub ../../other.sub}
+
+test relative-itself {a folder is no file of its own} -body {
+    orcap::deck::relative build/tt/run build/tt/run
+} -returnCodes error -result {orcap: build/tt/run is the folder build/tt/run itself}
 
 # mean of the tuples' matrices
 

@@ -101,8 +101,10 @@ proc playback_lines {figures label gate} {
         set line [format "%s playback %s: worst charge error %.3f of its bound at %.3f ns, C_eff %.1f fF netlist, %.1f fF model" \
             $label [dict get $window name] [dict get $window worst] [expr {[dict get $window time] * 1e9}] \
             [expr {[dict get $window effective] * 1e15}] [expr {[dict get $window model_effective] * 1e15}]]
-        if {$gate} {
+        if {$gate && [dict get $window gated]} {
             verdict [expr {[dict get $window worst] <= 1.0}] $line
+        } elseif {$gate} {
+            puts "REPORT $line (outside the model's stated range, not gated)"
         } else {
             puts "REPORT $line"
         }

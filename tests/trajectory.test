@@ -774,5 +774,37 @@ test place-no-stops {an edge without candidates fails} -body {
     orcap::trajectory::place $diode_circuit $diode_raw {} 0.01 ::diode_dump ::keep_tuple
 } -returnCodes error -result {orcap: an edge without candidates cannot be linearised}
 
+# tuples on the ramp of a trained edge: start 100 ps, ramp 16.7 ps
+
+proc tuple_times {times} {
+    lmap time $times {dict create time $time}
+}
+
+set fast_edge [dict create start 1e-10 ramp 1.67e-11]
+
+test ramp-tuples-ends {the start candidate does not count, the ramp end does, just past it does not} -body {
+    lmap tuple [orcap::trajectory::ramp_tuples [tuple_times {9.998e-11 1.00001e-10 1.1668e-10 1.167e-10 1.16701e-10 5e-9}] $fast_edge] {
+        dict get $tuple time
+    }
+} -result {1.00001e-10 1.1668e-10 1.167e-10}
+
+test ramp-tuples-order {tuples in the other order give the same ones, in their own order} -body {
+    lmap tuple [orcap::trajectory::ramp_tuples [tuple_times {5e-9 1.16701e-10 1.167e-10 1.1668e-10 1.00001e-10 9.998e-11}] $fast_edge] {
+        dict get $tuple time
+    }
+} -result {1.167e-10 1.1668e-10 1.00001e-10}
+
+test ramp-tuples-none {a session whose tuples all lie off the ramp gives none} -body {
+    orcap::trajectory::ramp_tuples [tuple_times {9.998e-11 2e-10 4e-9}] $fast_edge
+} -result {}
+
+test ramp-tuples-no-ramp {an edge without its ramp time fails} -body {
+    orcap::trajectory::ramp_tuples [tuple_times {1.1e-10}] [dict create start 1e-10]
+} -returnCodes error -result {orcap: edge has no ramp time}
+
+test ramp-tuples-garbled {a tuple time that is not a number fails} -body {
+    orcap::trajectory::ramp_tuples [tuple_times {1.1e-10 soon}] $fast_edge
+} -returnCodes error -result {orcap: tuple time 'soon' is not a number}
+
 file delete -force $scratch
 cleanupTests
