@@ -19,15 +19,22 @@ CXXFLAGS ?= -O2
 TCL_INCLUDE ?= /usr/include/tcl8.6
 EIGEN_INCLUDE ?= /usr/include/eigen3
 ORCAPLA = build/orcapla/liborcapla.so
+ORCAPLA_SOURCES = $(wildcard src/*.cpp)
+ORCAPLA_HEADERS = $(wildcard src/*.h)
+ORCAPLA_OBJECTS = $(patsubst src/%.cpp,build/orcapla/%.o,$(ORCAPLA_SOURCES))
 
 .PHONY: all lib model ci-lib extract orcapla test release clean
 
 all: lib model
 
-$(ORCAPLA): src/orcapla.cpp
+# one object a source, each rebuilt when a header changes
+build/orcapla/%.o: src/%.cpp $(ORCAPLA_HEADERS)
 	mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -std=c++17 -fPIC -shared -DUSE_TCL_STUBS \
-		-I$(TCL_INCLUDE) -I$(EIGEN_INCLUDE) $< -o $@ -ltclstub8.6
+	$(CXX) $(CXXFLAGS) -std=c++17 -fPIC -DUSE_TCL_STUBS \
+		-I$(TCL_INCLUDE) -I$(EIGEN_INCLUDE) -c $< -o $@
+
+$(ORCAPLA): $(ORCAPLA_OBJECTS)
+	$(CXX) $(CXXFLAGS) -std=c++17 -fPIC -shared $(ORCAPLA_OBJECTS) -o $@ -ltclstub8.6
 
 orcapla: $(ORCAPLA)
 

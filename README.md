@@ -53,7 +53,7 @@ The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom
 
 ## Local linear models
 
-The later load model of a pin is built from local linear models of the whole pad network, C dx/dt + G (x - x_i) + j_i + B u = 0, taken at states x_i of the pad. The C++ extension `orcapla` (`src/orcapla.cpp`, Tcl stubs and Eigen sparse matrices) assembles them from the operating points of the devices, because ngspice gives no usable matrix dump. x holds every node that no source holds, the internal nodes that ngspice gives each MOSFET and the branch current of the source that drives the pin. Supplies and held pins are small-signal ground, B and L select that branch, and the output is the pin current. On the extracted gpiov2 a model has 9,843 unknowns.
+The later load model of a pin is built from local linear models of the whole pad network, C dx/dt + G (x - x_i) + j_i + B u = 0, taken at states x_i of the pad. The C++ extension `orcapla` (Tcl stubs and Eigen sparse matrices) assembles them from the operating points of the devices, because ngspice gives no usable matrix dump. x holds every node that no source holds, the internal nodes that ngspice gives each MOSFET and the branch current of the source that drives the pin. Supplies and held pins are small-signal ground, B and L select that branch, and the output is the pin current. On the extracted gpiov2 a model has 9,843 unknowns. The extension's sources in `src/` go by concern: `read.cpp` reads the circuit file, the dump and the raw file, `assemble.cpp` assembles a model and its state, `analysis.cpp` gives admittance, contributions, stability and poles, `modelfile.cpp` saves and loads a model, `reduce.cpp` integrates and reduces, and `commands.cpp` holds the Tcl commands. `orcapla.h` and the Eigen-free `input.h` hold what they share.
 
 | Internal node | Element |
 |---|---|
