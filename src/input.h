@@ -71,6 +71,7 @@ double series_conductance(const Dump &dump, const Element &element, const char *
 // binary ngspice raw file, real data
 
 struct Raw {
+    std::string path;
     bool complex = false;
     std::vector<std::string> names;
     std::vector<std::vector<double>> points;

@@ -204,7 +204,7 @@ Model load_model(const std::string &path)
     int64_t size = reader.count("size", 8);
     int64_t port = reader.integer("port");
     int64_t branch = reader.integer("branch");
-    if (size < 1 || port < -1 || port >= size || branch < -1 || branch >= size) {
+    if (size < 1 || port < -1 || port >= size || branch < -1 || branch >= size || (port >= 0 && port == branch)) {
         throw Failure("model file " + path + " is garbled: size " + std::to_string(size) + ", port " +
                       std::to_string(port) + ", branch " + std::to_string(branch));
     }

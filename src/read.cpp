@@ -302,6 +302,7 @@ Raw read_raw(const std::string &path)
         throw Failure("raw file " + path + " is missing");
     }
     Raw raw;
+    raw.path = path;
     std::string line;
     long variables = -1, points = -1;
     bool binary = false, real = true;
@@ -342,12 +343,16 @@ Raw read_raw(const std::string &path)
     }
     raw.complex = !real;
     long width = real ? variables : 2 * variables;
-    raw.points.assign(points, std::vector<double>(width));
+
+    // Points are read one at a time, so a header that gives more points
+    // than the file holds fails where the data ends, not in allocating them.
+    std::vector<double> row(width);
     for (long p = 0; p < points; ++p) {
-        in.read(reinterpret_cast<char *>(raw.points[p].data()), sizeof(double) * width);
+        in.read(reinterpret_cast<char *>(row.data()), sizeof(double) * width);
         if (!in) {
             throw Failure("raw file " + path + " is truncated at point " + std::to_string(p));
         }
+        raw.points.push_back(row);
     }
     return raw;
 }

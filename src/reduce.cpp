@@ -31,6 +31,11 @@ Integration integrate(const Model &model, const Raw &raw, const std::vector<long
     for (size_t i = 0; i < raw.names.size(); ++i) {
         column.emplace(raw.names[i], i);
     }
+    auto input_found = column.find(model.unknowns[model.port]);
+    if (input_found == column.end()) {
+        throw Failure("port node " + model.unknowns[model.port] + " of the model is not in raw file " + raw.path);
+    }
+    size_t input_column = input_found->second;
     std::vector<int> compared;
     std::vector<size_t> columns;
     for (int i = 0; i < model.size; ++i) {
@@ -39,12 +44,11 @@ Integration integrate(const Model &model, const Raw &raw, const std::vector<long
         }
         auto found = column.find(model.unknowns[i]);
         if (found == column.end()) {
-            throw Failure("node " + model.unknowns[i] + " of the model is not in the raw file");
+            throw Failure("node " + model.unknowns[i] + " of the model is not in raw file " + raw.path);
         }
         compared.push_back(i);
         columns.push_back(found->second);
     }
-    size_t input_column = column.at(model.unknowns[model.port]);
     for (size_t k = 0; k < points.size(); ++k) {
         if (points[k] < 0 || points[k] >= static_cast<long>(raw.points.size())) {
             throw Failure("point " + std::to_string(points[k]) + " is outside the raw file's " +

@@ -524,10 +524,22 @@ test integrate-no-time {an operating-point raw file fails} -body {
     orcapla::integrate $rc_model $raw {0 1} 0.07
 } -returnCodes error -result {orcapla: raw file holds no transient (its first variable is not time)}
 
-test integrate-missing-node {a model node that the raw file lacks fails} -body {
+test integrate-missing-node {a model node that the raw file lacks fails, naming the node and the file} -body {
     set raw [write_raw $scratch/short.raw {time v(p) i(vp)} {{0 0 0} {1e-9 1 0}}]
     orcapla::integrate $rc_model $raw {0 1} 0.07
-} -returnCodes error -result {orcapla: node n1 of the model is not in the raw file}
+} -returnCodes error -result "orcapla: node n1 of the model is not in raw file $scratch/short.raw"
+
+test integrate-missing-port {a raw file without the port node fails, naming the node and the file} -body {
+    set raw [write_raw $scratch/noport.raw {time v(n1) i(vp)} {{0 0 0} {1e-9 0.5 -5e-4}}]
+    orcapla::integrate $rc_model $raw {0 1} 0.07
+} -returnCodes error -result "orcapla: port node p of the model is not in raw file $scratch/noport.raw"
+
+test integrate-missing-port-handle {through a raw handle the message names the file behind it} -body {
+    set handle [orcapla::rawfile [write_raw $scratch/noport_handle.raw {time v(n1) i(vp)} {{0 0 0} {1e-9 0.5 -5e-4}}]]
+    set code [catch {orcapla::integrate $rc_model $handle {0 1} 0.07} message]
+    orcapla::free $handle
+    list $code $message
+} -result [list 1 "orcapla: port node p of the model is not in raw file $scratch/noport_handle.raw"]
 
 test integrate-no-state {a model without a state fails} -body {
     orcapla::integrate [orcapla::assemble $rc_circuit $empty_dump] $rc_handle {0 1} 0.07
@@ -562,6 +574,11 @@ test rawfile-garbled {a raw file with a garbled variable line fails} -body {
 test rawfile-truncated {a raw file cut inside its data fails} -body {
     orcapla::rawfile [write_binary $scratch/cut.raw [string range [read_binary $rc_raw] 0 end-8]]
 } -returnCodes error -match glob -result {*is truncated at point 4}
+
+test rawfile-points-beyond-data {a header that gives more points than the file holds fails where the data ends} -body {
+    set data [string map {"No. Points: 5\n" "No. Points: 4000000000\n"} [read_binary $rc_raw]]
+    orcapla::rawfile [write_binary $scratch/many.raw $data]
+} -returnCodes error -result "orcapla: raw file $scratch/many.raw is truncated at point 5"
 
 test rawfile-free {a freed raw handle is read as a path, which does not exist} -body {
     set handle [orcapla::rawfile $rc_raw]
@@ -629,6 +646,15 @@ test load-garbled {a size beyond the file fails} -body {
     set data [string replace $data $start [expr {$start + 7}] [binary format w 1000000000]]
     orcapla::load [write_binary $scratch/size.model $data]
 } -returnCodes error -match glob -result {orcapla: model file * is garbled at size (1000000000)}
+
+test load-port-branch {a model file whose port is its branch fails} -body {
+    orcapla::save $rc_model $scratch/port.model
+    set data [read_binary $scratch/port.model]
+    set start [expr {[string first "\n" $data] + 1}]
+    binary scan [string range $data [expr {$start + 16}] [expr {$start + 23}]] w branch
+    set data [string replace $data [expr {$start + 8}] [expr {$start + 15}] [binary format w $branch]]
+    orcapla::load [write_binary $scratch/port.model $data]
+} -returnCodes error -match glob -result {orcapla: model file * is garbled: size 3, port 2, branch 2}
 
 test load-magic {a file of another kind fails} -body {
     orcapla::load $series_dump
