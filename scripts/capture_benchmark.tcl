@@ -1,6 +1,10 @@
 # Time and disk of state capture and assembly on one PAD trajectory
 #
 # usage: tclsh scripts/capture_benchmark.tcl ?edge? ?slew_ns?   (default rise 0.76)
+#
+# The session is the capture deck of orcap::trajectory with the one trained
+# edge; a fall is trained after an untrained rise to the rail, as
+# orcap::trajectory -ramp fall has it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root orcap.tcl]
@@ -9,14 +13,18 @@ orcap::linearise::load_extension
 
 set edge [expr {$argc > 0 ? [lindex $argv 0] : "rise"}]
 set slew [expr {$argc > 1 ? [lindex $argv 1] : 0.76}]
+if {$edge ni {rise fall}} {
+    error "orcap: edge must be rise or fall, got '$edge'"
+}
 set pin PAD
 set context [orcap::context sky130_fd_io__top_gpiov2 $pin "" "" tt_025C_1v80_3v30 extracted ""]
 orcap::prepare_netlist $context
 
 set name trajectory_[orcap::capgrid::safe_name $pin]_$edge
 set folder [file join [dict get $context build] run $name]
-set parts [orcap::linearise::trajectory_deck $context $pin $edge $slew $name]
-set count [llength [dict get $parts times]]
+set edges [orcap::trajectory::chain $edge [list $slew]]
+set parts [orcap::trajectory::capture_deck $context $pin $edges $name]
+set count [dict get $parts count]
 
 set started [clock milliseconds]
 orcap::deck::run_all [list [dict create folder $folder name $name \

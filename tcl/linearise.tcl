@@ -428,62 +428,6 @@ proc orcap::linearise::stop_times {times corners} {
     return $stops
 }
 
-# Session that stops at every candidate of one full-swing ramp of pin and
-# dumps the device operating points there. The node voltages of every time
-# point are written once, in binary, at the end; stops.txt gives the time
-# point of each stop.
-proc orcap::linearise::trajectory_deck {context pin edge slew name} {
-    set cell [dict get $context cell]
-    set temperature [dict get $context temperature]
-    set safe [orcap::capgrid::safe_name $pin]
-
-    set thresholds [dict get $context header thresholds]
-    set ramp [orcap::capgrid::ramp_time [expr {$slew * 1e-9}] \
-        [dict get $thresholds slew_lower_threshold_pct_rise] [dict get $thresholds slew_upper_threshold_pct_rise]]
-    if {$edge ni {rise fall}} {
-        error "orcap: edge must be rise or fall, got '$edge'"
-    }
-    set rail [orcap::pin_voltage $context $pin]
-    lassign [expr {$edge eq "rise" ? [list 0.0 $rail] : [list $rail 0.0]}] from to
-    set start 0.1e-9
-    set hold 30e-9
-    set times [candidates $start $ramp $hold 100]
-
-    set stop [lindex $times end]
-    set points [list 0.0 $from $start $from [expr {$start + $ramp}] $to $stop $to]
-
-    set analyses {}
-    set outputs {stops.txt trajectory.raw}
-    set index 0
-    foreach time [stop_times $times [list $start [expr {$start + $ramp}]]] {
-        set condition [format %.15g $time]
-        if {$index > 0} {
-            lappend analyses "delete all"
-        }
-        lappend analyses "stop when time > $condition"
-        if {$index == 0} {
-            lappend analyses [format "tran %.4g %.6g 0 50p" [expr {$ramp / 100.0}] $stop]
-        } else {
-            lappend analyses resume
-        }
-        lappend analyses "let point = length(time) - 1"
-        lappend analyses "let now = time\[point\]"
-        lappend analyses "echo \"$index \$&point \$&now\" >> stops.txt"
-        lappend analyses {*}[dump_lines stop$index.dump $temperature]
-        lappend outputs stop$index.dump
-        incr index
-    }
-    lappend analyses "delete all"
-    lappend analyses resume
-    lappend analyses "write trajectory.raw all"
-
-    set text [orcap::deck::render trajectory.sp [dict merge [orcap::deck::pad_fields $context [list $pin]] [dict create \
-        TITLE "trajectory $name of $cell pin $pin, $edge at $slew ns, at [dict get $context corner]" \
-        DRIVE [orcap::deck::pwl v$safe $safe $points] \
-        ANALYSES [join $analyses "\n"]]]]
-    return [dict create text $text outputs $outputs times $times]
-}
-
 # Stops of a trajectory session: {index point time} each
 proc orcap::linearise::read_stops {path count} {
     if {![file readable $path]} {

@@ -88,14 +88,14 @@ The capacitance is the imaginary part of the assembled admittance over 2 pi f, a
 
 A local model is stable when every finite generalised eigenvalue of C dx/dt = -G x has a real part of at most 1e-9 times the largest eigenvalue's magnitude (`orcapla::stability`). G and C are scaled to unit size first, and an eigenvalue whose beta is below 1e-12 of its alpha belongs to an unknown without capacitance and is left out as infinite. The solver is dense, so the test takes models of up to 2,000 unknowns, which covers the reduced models of the next stage. The full 9,843-unknown model is not checked this way, and its AC check stands in.
 
-A trajectory is captured in one transient that stops at every candidate time (`stop when time > T`, the dump, `delete all`, the next `stop when`, then `resume`). ngspice puts a time point on each condition and stops just past it. A condition within femtoseconds of a PWL corner aborts the transient without a message, so a candidate within 20 fs of a corner stops 20 fs before it. The node voltages of every time point are written once, in binary, when the transient ends, and `stops.txt` gives the time point of each stop. `scripts/capture_benchmark.tcl` runs one such trajectory of PAD and assembles the model at every stop. Batch control can do all of this, so libngspice is not needed.
+A trajectory is captured in one transient that stops at every candidate time (`stop when time > T`, the dump, `delete all`, the next `stop when`, then `resume`). ngspice puts a time point on each condition and stops just past it. A condition within femtoseconds of a PWL corner aborts the transient without a message, so a candidate within 20 fs of a corner stops 20 fs before it. The node voltages of every time point are written once, in binary, when the transient ends, and `stops.txt` gives the time point of each stop. `scripts/capture_benchmark.tcl` runs the capture deck of `orcap::trajectory` (below) with one trained edge of PAD and assembles the model at every stop. Batch control can do all of this, so libngspice is not needed.
 
-| Capture and assembly, 2 cores | Time | Disk before deletion |
+| Capture and assembly | Time | Disk before deletion |
 |---|---|---|
 | PAD and OE_N at three biases each (the CI gate, two sessions side by side: load, DC sweep, three op points with dumps, three AC runs) | 146 s, and 0.42 to 0.48 s to assemble a state | 3.9 MB a state |
-| PAD rising at 0.76 ns, full swing (201 candidates on 201 distinct time points: 101 on the ramp, 100 log-spaced over 30 ns of settling) | 252 s to capture, 101 s to assemble all 201 states (0.50 s each) | 651 MB |
+| PAD rising at 0.76 ns, full swing (131 candidates on 131 distinct time points: 101 on the ramp, 30 log-spaced through 99.9% of the 10 ns hold) | 163 s to capture, 49 s to assemble all 131 states (0.37 s each) | 416 MB |
 
-The first row is from the CI run of commit ee701f0 on `taskset -c 0,1`. The second is `taskset -c 4,5 tclsh scripts/capture_benchmark.tcl` on the same tree (2026-12-20), whose assembling process peaked at 128 MB, well within the 4 GiB allowed.
+The first row is from the CI run of commit ee701f0 on `taskset -c 0,1` (2 cores). The second is `taskset -c 2 tclsh scripts/capture_benchmark.tcl` on one core after `make extract` (2026-12-21), whose assembling process peaked at 151 MB, well within the 4 GiB allowed.
 
 ## Load model (TPWL)
 
