@@ -8,8 +8,29 @@ namespace eval pending {
 
     # Kinds of the project's own rows; signoff's own rows start with orcap:.
     # A linearise row is a pin and bias whose assembled model misses
-    # ngspice's AC solve, and it gives the measured error.
-    variable kinds {pad pin corner stage format fault release sample spec linearise}
+    # ngspice's AC solve, and it gives the measured error. A model row is a
+    # load model left out because it misses, and it gives the measured
+    # error, the run that measured it and the date of that run.
+    variable kinds {pad pin corner stage format fault release sample spec linearise model}
+}
+
+# A measured error of a model row: a share of the bound ("2.07 times the
+# bound", "0.744 of its bound"), a percentage, or the failure of a run
+# that did not finish, written after "failed:"
+proc pending::has_figure {reason} {
+    set number {[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?}
+    return [expr {[regexp "(^|\\s)$number (times|of) (the|its) bound" $reason] ||
+        [regexp {[0-9.]+ ?%} $reason] || [regexp {failed:\s*[A-Za-z]} $reason]}]
+}
+
+# The run that measured it, as the command or test of the project that ran
+proc pending::has_run {reason} {
+    return [regexp {(^|[\s(`])(orcap::|tests/|scripts/|make )\S} $reason]
+}
+
+# The date of that run, as 2026-12-21
+proc pending::has_date {reason} {
+    return [regexp {\m[0-9]{4}-(0[1-9]|1[0-2])-(0[1-9]|[12][0-9]|3[01])\M} $reason]
 }
 
 # Rows as {key reason line}; comment and blank lines are left out, a row
@@ -62,6 +83,17 @@ proc pending::problems {text} {
         }
         if {$kind eq "linearise" && ![regexp {[0-9.]+ ?%} $reason]} {
             lappend problems "line $number: $key must give the measured error in percent"
+        }
+        if {$kind eq "model"} {
+            if {![has_figure $reason]} {
+                lappend problems "line $number: $key must give the measured error as a share of the bound, in percent or as the failure after \"failed:\""
+            }
+            if {![has_run $reason]} {
+                lappend problems "line $number: $key must name the run that measured it (orcap::, tests/, scripts/ or make)"
+            }
+            if {![has_date $reason]} {
+                lappend problems "line $number: $key must give the date of that run (YYYY-MM-DD)"
+            }
         }
     }
     return $problems

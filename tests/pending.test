@@ -29,7 +29,7 @@ test no-reason {a key without a reason fails} -body {
 
 test unknown-kind {a key of no known kind fails} -body {
     pending::problems "stuff:thing  reason"
-} -result {{line 1: key stuff:thing is of no known kind (pad, pin, corner, stage, format, fault, release, sample, spec, linearise or orcap)}}
+} -result {{line 1: key stuff:thing is of no known kind (pad, pin, corner, stage, format, fault, release, sample, spec, linearise, model or orcap)}}
 
 test bare-key {a key without a kind fails} -body {
     pending::problems "cap_unseen  reason"
@@ -39,6 +39,30 @@ test linearise-error {a listed assembly miss gives its measured error} -body {
     list [pending::problems "linearise:PAD:trip  misses ngspice AC by 1.4% at 1 GHz"] \
         [pending::problems "linearise:PAD:trip  misses ngspice AC at 1 GHz"]
 } -result {{} {{line 1: linearise:PAD:trip must give the measured error in percent}}}
+
+test model-figure {a model left out gives its error as a share of the bound or in percent} -body {
+    list [pending::problems "model:gpiov2_pad_fast  worst charge error 2.07 times the bound on the rising 1.1 ns edge (tests/playback.tcl, 2026-12-21)"] \
+        [pending::problems "model:gpiov2_pad_pmtbr  playback within 0.744 of its bound, tuple 15 missed (orcap::tpwl -reduce pmtbr on 2026-12-21)"] \
+        [pending::problems "model:gpiov2_pad_b5  misses its tuple check by 1.3% at tuple 4 (make release, 2026-12-21)"]
+} -result {{} {} {}}
+
+test model-no-figure {a model row without its measured error fails} -body {
+    pending::problems "model:gpiov2_pad_fast  misses the playback bound on the rising edge (tests/playback.tcl, 2026-12-21)"
+} -result {{line 1: model:gpiov2_pad_fast must give the measured error as a share of the bound, in percent or as the failure after "failed:"}}
+
+test model-failed-run {a run that failed gives its failure after "failed:", and nothing else in its place} -body {
+    list [pending::problems "model:gpiov2_pad_pmtbr  tuple check failed: ngspice found the operating point of tuple 15 only through its transient fallback (orcap::tpwl -reduce pmtbr, 2026-12-21)"] \
+        [pending::problems "model:gpiov2_pad_pmtbr  tuple check failed: (orcap::tpwl -reduce pmtbr, 2026-12-21)"]
+} -result {{} {{line 1: model:gpiov2_pad_pmtbr must give the measured error as a share of the bound, in percent or as the failure after "failed:"}}}
+
+test model-no-run {a model row that names no run fails} -body {
+    pending::problems "model:gpiov2_pad_fast  2.07 times the bound on the rising 1.1 ns edge, measured on 2026-12-21"
+} -result {{line 1: model:gpiov2_pad_fast must name the run that measured it (orcap::, tests/, scripts/ or make)}}
+
+test model-no-date {a model row without the date of its run fails} -body {
+    list [pending::problems "model:gpiov2_pad_fast  2.07 times the bound on the rising 1.1 ns edge (tests/playback.tcl)"] \
+        [pending::problems "model:gpiov2_pad_fast  2.07 times the bound (tests/playback.tcl, 2026-13-21)"]
+} -result {{{line 1: model:gpiov2_pad_fast must give the date of that run (YYYY-MM-DD)}} {{line 1: model:gpiov2_pad_fast must give the date of that run (YYYY-MM-DD)}}}
 
 test repeated {a key given twice fails} -body {
     pending::problems "sample:a  one\nsample:a  two"
