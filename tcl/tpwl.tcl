@@ -37,10 +37,12 @@ namespace eval orcap::tpwl {
     variable tuple_frequency 1e8
     variable tuple_limit 0.01
 
-    # playback limit: 5% of the effective capacitance or 10 fF, past 10%
-    # of the swing
+    # playback limit: 5% of the effective capacitance or 10 fF, from 1% of
+    # the swing on, held in capacitance form below 10% of the swing and in
+    # charge form from there
     variable relative_limit 0.05
     variable absolute_limit 10e-15
+    variable start_share 0.01
     variable swing_share 0.1
 
     # the last model written: dict out, report, figures
@@ -439,14 +441,20 @@ proc orcap::tpwl::window_rows {times values start end} {
 
 # Pin charge of the model against the transistor netlist over one window.
 # Both charges are integrated from the window's start, the model's on its
-# own time points and then interpolated onto the netlist's. From the point
-# where the pin has moved 10% of its swing, each time point must hold
-# |Q_model - Q_netlist| <= max(5% of |Q_netlist|, 10 fF times the voltage
-# moved), which is the bound of 5% or 10 fF on the effective capacitance.
-# Returns a dict with the worst ratio to that limit and where it falls.
+# own time points and then interpolated onto the netlist's. Each time point
+# where the pin has moved at least 1% of its swing is held to the bound of
+# 5% or 10 fF on the effective capacitance. Until the pin first reaches 10%
+# of its swing the bound is held in capacitance form, |Q_model - Q_netlist|
+# / dV against max(5% of |Q_netlist| / dV, 10 fF), because the charge there
+# is small. From 10% on every point is held in charge form, |Q_model -
+# Q_netlist| <= max(5% of |Q_netlist|, 10 fF times dV). The two forms are
+# the same inequality divided by dV. Returns a dict with the worst ratio to
+# the bound, its time and the part of the swing that holds it (below or
+# above 10%).
 proc orcap::tpwl::compare_window {window netlist model} {
     variable relative_limit
     variable absolute_limit
+    variable start_share
     variable swing_share
     set start [dict get $window start]
     set end [dict get $window end]
@@ -463,33 +471,48 @@ proc orcap::tpwl::compare_window {window netlist model} {
 
     set origin [lindex $volts 0]
     set judged 0
+    set below 0
     set worst -1.0
     set worst_time {}
     set worst_pair {}
-    set moved 0
-    foreach time $times volt $volts ours_reference $reference {
+    set worst_part {}
+    set charge_form 0
+    foreach time $times volt $volts netlist_charge $reference {
         set delta [expr {$volt - $origin}]
-        if {!$moved && abs($delta) >= $swing_share * $swing} {
-            set moved 1
+        if {!$charge_form && abs($delta) >= $swing_share * $swing} {
+            set charge_form 1
         }
-        if {!$moved} {
+        if {!$charge_form && abs($delta) < $start_share * $swing} {
             continue
         }
         set ours [orcap::capgrid::interpolate $model_times $model_charge $time]
-        set limit [expr {max($relative_limit * abs($ours_reference), $absolute_limit * abs($delta))}]
-        if {!($limit > 0)} {
-            continue
+        if {$charge_form} {
+            # charge form, from 10% of the swing
+            set limit [expr {max($relative_limit * abs($netlist_charge), $absolute_limit * abs($delta))}]
+            if {!($limit > 0)} {
+                continue
+            }
+            set ratio [expr {abs($ours - $netlist_charge) / $limit}]
+            set part above
+        } else {
+            # capacitance form, from 1% to 10% of the swing
+            set netlist_capacitance [expr {$netlist_charge / $delta}]
+            set model_capacitance [expr {$ours / $delta}]
+            set limit [expr {max($relative_limit * abs($netlist_capacitance), $absolute_limit)}]
+            set ratio [expr {abs($model_capacitance - $netlist_capacitance) / $limit}]
+            set part below
+            incr below
         }
-        set ratio [expr {abs($ours - $ours_reference) / $limit}]
         incr judged
         if {$ratio > $worst} {
             set worst $ratio
             set worst_time $time
-            set worst_pair [list $ours $ours_reference $delta]
+            set worst_pair [list $ours $netlist_charge $delta]
+            set worst_part $part
         }
     }
     if {$judged == 0} {
-        error "orcap: window [dict get $window name] never moves 10% of its swing"
+        error "orcap: window [dict get $window name] never moves 1% of its swing"
     }
     # effective capacitance at the end of the ramp
     set ramp_end [expr {$start + [dict get $window ramp]}]
@@ -497,7 +520,8 @@ proc orcap::tpwl::compare_window {window netlist model} {
     set moved_end [expr {[orcap::capgrid::interpolate $times $volts $ramp_end] - $origin}]
     set model_end [orcap::capgrid::interpolate $model_times $model_charge $ramp_end]
     return [dict create name [dict get $window name] worst $worst time $worst_time pair $worst_pair \
-        judged $judged effective [expr {$at_end / $moved_end}] model_effective [expr {$model_end / $moved_end}]]
+        part $worst_part judged $judged judged_below $below \
+        effective [expr {$at_end / $moved_end}] model_effective [expr {$model_end / $moved_end}]]
 }
 
 # Run data of a playback: time, pin voltage and the current into the pin,
@@ -985,6 +1009,11 @@ proc orcap::tpwl::header_lines {figures} {
         "run      orcap::tpwl on [dict get $figures written], ngspice playback in build/[dict get $figures corner]/[dict get $figures cell]/run/playback_*"]
 }
 
+# Part of the swing that holds a window's worst point
+proc orcap::tpwl::part_text {part} {
+    return [expr {$part eq "below" ? "1% to 10%" : "from 10%"}]
+}
+
 # playback.rpt
 proc orcap::tpwl::report {figures} {
     set played [dict get $figures playback]
@@ -999,11 +1028,11 @@ proc orcap::tpwl::report {figures} {
         lappend lines "" "Playback not run: [dict get $played skipped]."
     }
     lappend lines "" "## Charge along each waveform" ""
-    lappend lines "| waveform | worst error / bound | at (ns) | C_eff netlist (fF) | C_eff model (fF) | points |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "| waveform | worst error / bound | at (ns) | part of the swing | C_eff netlist (fF) | C_eff model (fF) | points |"
+    lappend lines "|---|---|---|---|---|---|---|"
     foreach window [dict get $played windows] {
-        lappend lines [format "| %s | %.3f | %.3f | %.1f | %.1f | %d |" [dict get $window name] [dict get $window worst] \
-            [expr {[dict get $window time] * 1e9}] [expr {[dict get $window effective] * 1e15}] \
+        lappend lines [format "| %s | %.3f | %.3f | %s | %.1f | %.1f | %d |" [dict get $window name] [dict get $window worst] \
+            [expr {[dict get $window time] * 1e9}] [part_text [dict get $window part]] [expr {[dict get $window effective] * 1e15}] \
             [expr {[dict get $window model_effective] * 1e15}] [dict get $window judged]]
     }
     lappend lines "" "## Load model at the tuple states ([format %g $orcap::tpwl::tuple_frequency] Hz)" ""

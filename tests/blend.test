@@ -80,8 +80,9 @@ proc ramp_volts {time} {
     expr {3.3 * max(0.0, min(1.0, ($time - 1e-9) / 1e-9))}
 }
 
-proc ramp_times {step {last 7000}} {
+proc ramp_times {step {last 7000} {extra {}}} {
     set picoseconds [lmap corner {1000 2000 6000} {expr {$corner <= $last ? $corner : 0}}]
+    lappend picoseconds {*}$extra
     for {set ps 0} {$ps <= $last} {incr ps $step} {
         lappend picoseconds $ps
     }
@@ -115,19 +116,71 @@ test compare-effective {the effective capacitance of both runs at the end of the
         [format %.4g [expr {[dict get $result model_effective] * 1e12}]]
 } -result {1 1.04}
 
-test compare-start {errors before the pin has moved 10% of its swing are not judged} -body {
-    set netlist [ramp_run 10 1e-12]
+# Model charge off at single time points, given in picoseconds, by a
+# charge of its own at each
+proc bumped_run {netlist bumps} {
     set times [dict get $netlist time]
-    set result {}
-    # 1 pC off at 1.09 ns (9% of the swing) and at 1.11 ns (11%)
-    foreach ps {1090 1110} {
-        set charges [lmap time $times {
-            expr {1e-12 * [ramp_volts $time] + (round($time * 1e12) == $ps ? 1e-12 : 0.0)}
-        }]
-        lappend result [judge $netlist [run_of $times [dict get $netlist volts] $charges]]
-    }
-    lmap item $result {lindex $item 1}
+    set charges [lmap time $times {
+        set ps [expr {round($time * 1e12)}]
+        expr {1e-12 * [ramp_volts $time] + ([dict exists $bumps $ps] ? [dict get $bumps $ps] : 0.0)}
+    }]
+    run_of $times [dict get $netlist volts] $charges
+}
+
+proc judge_part {netlist model} {
+    set result [orcap::tpwl::compare_window $::window $netlist $model]
+    list [format %.4f [dict get $result worst]] [expr {[dict get $result worst] <= 1.0}] \
+        [format %.4g [dict get $result time]] [dict get $result part]
+}
+
+test compare-start {errors before the pin has moved 1% of its swing are not judged} -body {
+    set times [ramp_times 10 7000 {1009 1011}]
+    set volts [lmap time $times {ramp_volts $time}]
+    set netlist [run_of $times $volts [lmap volt $volts {expr {1e-12 * $volt}}]]
+    # 1 pC off at 1.009 ns (0.9% of the swing) and at 1.011 ns (1.1%)
+    lmap ps {1009 1011} {lindex [judge $netlist [bumped_run $netlist [list $ps 1e-12]]] 1}
 } -result {1 0}
+
+# At 1.02 ns the pin has moved 2% of its swing, 66 mV. A model charge off
+# by dC times 66 mV there is dC off in capacitance form, against 5% of
+# 1 pF or against 10 fF for 0.1 pF.
+test compare-two-percent-relative {at 2% of the swing a 1 pF load is held to 50 fF: 49 fF off passes, 51 fF fails} -body {
+    set netlist [ramp_run 10 1e-12]
+    set dv [ramp_volts 1.02e-9]
+    lmap off {49e-15 -49e-15 51e-15 -51e-15} {judge_part $netlist [bumped_run $netlist [list 1020 [expr {$off * $dv}]]]}
+} -result {{0.9800 1 1.02e-09 below} {0.9800 1 1.02e-09 below} {1.0200 0 1.02e-09 below} {1.0200 0 1.02e-09 below}}
+
+test compare-two-percent-floor {at 2% of the swing a 0.1 pF load is held to 10 fF: 9.9 fF off passes, 10.1 fF fails} -body {
+    set times [ramp_times 10]
+    set volts [lmap time $times {ramp_volts $time}]
+    set netlist [run_of $times $volts [lmap volt $volts {expr {0.1e-12 * $volt}}]]
+    set dv [ramp_volts 1.02e-9]
+    lmap off {9.9e-15 -9.9e-15 10.1e-15 -10.1e-15} {
+        set charges [lmap time $times volt $volts {
+            expr {0.1e-12 * $volt + (round($time * 1e12) == 1020 ? $off * $dv : 0.0)}
+        }]
+        judge_part $netlist [run_of $times $volts $charges]
+    }
+} -result {{0.9900 1 1.02e-09 below} {0.9900 1 1.02e-09 below} {1.0100 0 1.02e-09 below} {1.0100 0 1.02e-09 below}}
+
+test compare-parts {an error at 9% of the swing is judged in capacitance form, one at 11% in charge form} -body {
+    set netlist [ramp_run 10 1e-12]
+    lmap ps {1090 1110} {lrange [judge_part $netlist [bumped_run $netlist [list $ps 1e-12]]] 1 end}
+} -result {{0 1.09e-09 below} {0 1.11e-09 above}}
+
+# A bump at 5% of the swing (165 mV, bound 5% of 165 fC) and one in the
+# hold (bound 5% of 3.3 pC); the larger share of its own bound is the worst
+test compare-worst-part-order {the worst of two unequal errors in both parts is found whichever comes first} -body {
+    set netlist [ramp_run 10 1e-12]
+    set early_limit [expr {0.05 * 1e-12 * [ramp_volts 1.05e-9]}]
+    set late_limit [expr {0.05 * 3.3e-12}]
+    lmap shares {{0.6 0.9} {0.9 0.6}} {
+        lassign $shares early late
+        set result [orcap::tpwl::compare_window $window $netlist \
+            [bumped_run $netlist [list 1050 [expr {$early * $early_limit}] 3000 [expr {$late * $late_limit}]]]]
+        list [format %.4f [dict get $result worst]] [format %.4g [dict get $result time]] [dict get $result part]
+    }
+} -result {{0.9000 3e-09 above} {0.9000 1.05e-09 below}}
 
 # Bumps of model charge at two time points of the hold, where the limit is
 # 5% of the final 3.3 pC. The larger bump is the worst in either order.
@@ -160,12 +213,23 @@ test compare-no-points {a run without a time point in the window fails} -body {
     orcap::tpwl::compare_window $window [ramp_run 10 1e-12] $model
 } -returnCodes error -result {orcap: the run holds no time points between 1e-9 and 6e-9 s}
 
-test compare-never-moves {a window whose pin never moves 10% of its swing fails} -body {
+proc stalled_run {top} {
     set times [ramp_times 10]
-    set volts [lmap time $times {expr {min(0.3, [ramp_volts $time])}}]
-    set netlist [run_of $times $volts [lmap volt $volts {expr {1e-12 * $volt}}]]
+    set volts [lmap time $times {expr {min($top, [ramp_volts $time])}}]
+    run_of $times $volts [lmap volt $volts {expr {1e-12 * $volt}}]
+}
+
+test compare-never-moves {a window whose pin stops at 0.97% of its swing fails} -body {
+    set netlist [stalled_run 0.032]
     orcap::tpwl::compare_window $window $netlist $netlist
-} -returnCodes error -result {orcap: window rise never moves 10% of its swing}
+} -returnCodes error -result {orcap: window rise never moves 1% of its swing}
+
+test compare-barely-moves {a window whose pin stops at 1.03% of its swing is judged, in capacitance form only} -body {
+    set netlist [stalled_run 0.034]
+    set result [orcap::tpwl::compare_window $window $netlist $netlist]
+    list [expr {[dict get $result judged] > 0}] [expr {[dict get $result judged_below] == [dict get $result judged]}] \
+        [dict get $result part]
+} -result {1 1 below}
 
 # playback waveforms
 

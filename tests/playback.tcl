@@ -98,8 +98,9 @@ proc playback_lines {figures label gate} {
         return
     }
     foreach window [dict get $played windows] {
-        set line [format "%s playback %s: worst charge error %.3f of its bound at %.3f ns, C_eff %.1f fF netlist, %.1f fF model" \
+        set line [format "%s playback %s: worst charge error %.3f of its bound at %.3f ns (%s of the swing), C_eff %.1f fF netlist, %.1f fF model" \
             $label [dict get $window name] [dict get $window worst] [expr {[dict get $window time] * 1e9}] \
+            [orcap::tpwl::part_text [dict get $window part]] \
             [expr {[dict get $window effective] * 1e15}] [expr {[dict get $window model_effective] * 1e15}]]
         if {$gate} {
             verdict [expr {[dict get $window worst] <= 1.0}] $line

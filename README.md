@@ -140,12 +140,14 @@ The model decks use KLU. The playback starts with `tran ... uic` from `.ic` valu
 |---|---|---|
 | Load model at each tuple state: the states held at z_i by a DC current j_i + B u_i into each state node, AC at 100 MHz against that tuple's reduced local model | 1% in capacitance, states within 1e-6 | `tests/playback.tcl` |
 | Reduced local models | stable, or right-half-plane poles that the full model has too, on an edge | `tests/playback.tcl` |
-| Pin charge of the model against the transistor netlist, from the point where the pin has moved 10% of the swing, at every netlist time point | 5% of the netlist's charge or 10 fF for each volt moved | `tests/playback.tcl` |
+| Pin charge of the model against the transistor netlist, from the point where the pin has moved 1% of the swing, at every netlist time point | below 10% of the swing, charge over the voltage moved within 5% of the netlist's value or 10 fF, and from there 5% of the netlist's charge or 10 fF for each volt moved | `tests/playback.tcl` |
 | Weights at hand-calculated near-ties (1, 2, 4) and (1.0, 1.1, 5.0) with beta 25, in both orders, on a tuple, at equal distance, one tuple, the 1e-12 rule just inside and outside, bad inputs, and the subcircuit's weights in ngspice against the function | 1e-9 | `tests/weights.tcl` |
 | Controller, stops, tuples file, argument errors, window comparison, plan, subcircuit text and nodes in ngspice, AC of a hand model through the subcircuit | exact or 1e-9 | `tests/trajectory.test`, `tests/blend.test` |
 | PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, basis cap, projection, backward Euler by hand, save and load | 1e-9 | `tests/tpwl.test` |
 
 The playback drives the model and the prepared transistor netlist with the same PWL: rising and falling full-swing edges at 0.3 ns and 1.1 ns, 0 V to 2.5 V and 3.3 V to 0.8 V at 0.5 ns (with untrained moves between them) and a ramp from 0.3 V to 3.0 V over 20 ns carrying a 100 MHz sine of 0.3 V, each followed by 4 ns. None of these slews or swings is in the training set.
+
+Each waveform is judged at every netlist time point from the point where the pin has moved 1% of its swing, with the model's charge interpolated onto the netlist's time points. Until the pin has moved 10% of its swing the charge is still small, so the bound is held in capacitance form there: the charge over the voltage moved must stay within 5% of the netlist's value or 10 fF. From 10% on it is held on the charge itself, within 5% of the netlist's charge or 10 fF for each volt moved. The two forms are the same inequality, and `playback.rpt` gives the part of the swing that holds the worst point of each waveform.
 
 ### Results
 
@@ -194,11 +196,11 @@ The model is slower than the netlist it replaces. Its playback took 468.7 s of t
 | Port admittance and every node voltage of the assembled local model against ngspice AC, PAD and OE_N at three biases and three frequencies | 1%, and for a node 1% of its size or 0.1 mV | `tests/linearise.tcl` |
 | Reduction, basis, projection, backward Euler, poles, save and load: PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, the basis cap, KCL at the internal drain and source | 1e-9, and each error case | `tests/tpwl.test` |
 | Candidates, stops on raw times, the training chain, the tuples file, the controller on a diode-RC toy, argument errors of both commands | exact | `tests/trajectory.test` |
-| Subcircuit text, node values and AC of hand models in ngspice, window comparison, playback plan | 1e-9, 1e-6 for AC, the 5% and 10 fF limits just past and just inside | `tests/blend.test` |
+| Subcircuit text, node values and AC of hand models in ngspice, window comparison, playback plan | 1e-9, 1e-6 for AC, the 5% and 10 fF limits just past and just inside at 2% of the swing and beyond 10%, and the 1% start | `tests/blend.test` |
 | Weights at hand-calculated points and the subcircuit's weights in ngspice | 1e-9 | `tests/weights.tcl` |
 | PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist | 1% at 100 MHz, and 5% of the charge or 10 fF for each volt moved | `tests/playback.tcl` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
-| Pending list | no key names an accuracy gate, and a part row says what is not built yet | `tests/pending.tcl` |
+| Pending list | no key names an accuracy gate, a part row says what is not built yet, and a model row gives its measured error, the run that measured it and the date | `tests/pending.tcl` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
 The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. Its DC currents are averages over the 2 ns that end 0.5 ns before the next edge, because a current read at the edge start itself picks up the ramp through ngspice's interpolation. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side.
