@@ -276,10 +276,25 @@ proc orcap::linearise::error_of {ours reference} {
 # Contributions to the admittance summed by element class and by subcell,
 # largest first; each entry is {key conductance capacitance}
 proc orcap::linearise::contribution_table {model frequency} {
+    return [contribution_sums [orcapla::contributions $model $frequency] $frequency]
+}
+
+# The same from element rows {element class group real imaginary}
+proc orcap::linearise::contribution_sums {rows frequency} {
+    if {![string is double -strict $frequency] || !($frequency > 0)} {
+        error "orcap: contributions need a positive frequency, got '$frequency'"
+    }
+    if {[llength $rows] == 0} {
+        error "orcap: no element contributions to sum"
+    }
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set by_class [dict create]
     set by_group [dict create]
-    foreach row [orcapla::contributions $model $frequency] {
+    foreach row $rows {
+        if {[catch {llength $row} length] || $length != 5 ||
+            ![string is double -strict [lindex $row 3]] || ![string is double -strict [lindex $row 4]]} {
+            error "orcap: contribution row '$row' is not {element class group real imaginary}"
+        }
         lassign $row element class group real imaginary
         foreach {table key} [list by_class $class by_group $group] {
             if {![dict exists [set $table] $key]} {
@@ -291,15 +306,15 @@ proc orcap::linearise::contribution_table {model frequency} {
     }
     set result {}
     foreach table {by_class by_group} {
-        set rows {}
+        set entries {}
         dict for {key value} [set $table] {
-            lappend rows [list $key {*}$value]
+            lappend entries [list $key {*}$value]
         }
         lappend result $table [lsort -real -decreasing -command {apply {{a b} {
             set x [expr {hypot([lindex $a 1], [lindex $a 2] * 1e9)}]
             set y [expr {hypot([lindex $b 1], [lindex $b 2] * 1e9)}]
             expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}
-        }}} $rows]
+        }}} $entries]
     }
     return $result
 }

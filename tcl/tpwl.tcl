@@ -32,10 +32,21 @@ namespace eval orcap::tpwl {
     variable stability_tolerance 1e-9
     variable settled_current 1e-5
 
+    # A right-half-plane pole of a reduced model is one of the full model's
+    # own when a Ritz value of the full model lies within this share of the
+    # pole's size, with at most this relative residual.
+    variable pole_match 0.1
+    variable ritz_residual 1e-3
+
     # the load model at each tuple state against that tuple's reduced local
-    # model, at this frequency
+    # model, at this frequency, with the states held within state_limit
     variable tuple_frequency 1e8
     variable tuple_limit 0.01
+    variable state_limit 1e-6
+
+    # the held state is at rest in the model when the KCL residual of each
+    # state row stays within this share of the largest row's terms
+    variable rest_tolerance 1e-9
 
     # playback limit: 5% of the effective capacitance or 10 fF, from 1% of
     # the swing on, held in capacitance form below 10% of the swing and in
@@ -603,7 +614,6 @@ proc orcap::tpwl::playback {context pin model_file name tag reduced beta jobs} {
 # same linear model, because only the tuple itself has weight there.
 proc orcap::tpwl::tuple_check {context pin model_file name tag reduced beta jobs} {
     variable tuple_frequency
-    variable current_scale
     set safe [orcap::capgrid::safe_name $pin]
     set run [file join [dict get $context build] run]
     set tuples [dict get $reduced tuples]
@@ -614,32 +624,10 @@ proc orcap::tpwl::tuple_check {context pin model_file name tag reduced beta jobs
         set volts [dict get $tuple input]
         set z [dict get $tuple z]
 
-        # The held state must be at rest in the model's own node values
-        # first: the mean model, the weighted parts and B u against the hold
-        # currents j + B u. Only the tuple's own weight counts there, so this
-        # holds to rounding, and a model that fails it would send ngspice
-        # into minutes of fruitless Newton iterations.
         set values [node_values $reduced $beta $z]
-        set worst 0.0
-        set scale 0.0
-        set row 1
-        foreach g_row $mean_g current [dict get $tuple j] {
-            set sum [expr {-$current}]
-            set size [expr {abs($current)}]
-            foreach a $g_row value $z {
-                set sum [expr {$sum + $a * $value}]
-                set size [expr {$size + abs($a * $value)}]
-            }
-            for {set other 1} {$other <= [llength $tuples]} {incr other} {
-                set sum [expr {$sum + [dict get $values t${other}_$row] / $current_scale}]
-            }
-            set worst [expr {max($worst, abs($sum))}]
-            set scale [expr {max($scale, $size)}]
-            incr row
-        }
-        if {$worst > 1e-9 * $scale} {
-            lappend entries [dict create tuple $tuple failure [format \
-                "the held state is not at rest in the model: KCL residual %.3g A against terms of %.3g A" $worst $scale]]
+        set failure [rest_failure $mean_g $tuple $values [llength $tuples]]
+        if {$failure ne ""} {
+            lappend entries [dict create tuple $tuple failure $failure]
             incr number
             continue
         }
@@ -695,14 +683,72 @@ proc orcap::tpwl::tuple_check {context pin model_file name tag reduced beta jobs
             } elseif {[catch {tuple_result [dict get $entry run] $tuple $omega} result]} {
                 set result [failed_tuple $tuple $result]
             }
-            if {[dict get $result failure] ne "" || [dict get $result error] > $orcap::tpwl::tuple_limit ||
-                [dict get $result deviation] > 1e-6} {
+            if {![tuple_passes $result]} {
                 set missed 1
             }
             lappend results $result
         }
     }
     return $results
+}
+
+# The held state must be at rest in the model's own node values before its
+# deck runs: the mean model, the weighted parts and B u against the hold
+# currents j + B u. Only the tuple's own weight counts there, so this holds
+# to rounding, and a model that fails it would send ngspice into minutes of
+# fruitless Newton iterations. Returns the failure, or "" at rest.
+proc orcap::tpwl::rest_failure {mean_g tuple values count} {
+    variable current_scale
+    variable rest_tolerance
+    set z [dict get $tuple z]
+    set currents [dict get $tuple j]
+    if {[llength $currents] != [llength $mean_g] || [llength $z] != [llength $mean_g]} {
+        error "orcap: a tuple of [llength $z] states and [llength $currents] currents against a model of [llength $mean_g] rows"
+    }
+    set worst 0.0
+    set scale 0.0
+    set row 1
+    foreach g_row $mean_g current $currents {
+        set sum [expr {-$current}]
+        set size [expr {abs($current)}]
+        foreach a $g_row value $z {
+            set sum [expr {$sum + $a * $value}]
+            set size [expr {$size + abs($a * $value)}]
+        }
+        for {set other 1} {$other <= $count} {incr other} {
+            if {![dict exists $values t${other}_$row]} {
+                error "orcap: the node values have no weighted part t${other}_$row"
+            }
+            set sum [expr {$sum + [dict get $values t${other}_$row] / $current_scale}]
+        }
+        set worst [expr {max($worst, abs($sum))}]
+        set scale [expr {max($scale, $size)}]
+        incr row
+    }
+    if {!($worst <= $rest_tolerance * $scale)} {
+        return [format "the held state is not at rest in the model: KCL residual %.3g A against terms of %.3g A" $worst $scale]
+    }
+    return ""
+}
+
+# Verdict of one tuple: no failure, the model's capacitance within
+# tuple_limit of the reduced local model's and the held state within
+# state_limit of the tuple state
+proc orcap::tpwl::tuple_passes {result} {
+    variable tuple_limit
+    variable state_limit
+    foreach key {failure error deviation} {
+        if {![dict exists $result $key]} {
+            error "orcap: the tuple result has no $key"
+        }
+    }
+    foreach key {error deviation} {
+        if {![string is double -strict [dict get $result $key]]} {
+            error "orcap: the tuple result's $key '[dict get $result $key]' is not a number"
+        }
+    }
+    return [expr {[dict get $result failure] eq "" && [dict get $result error] <= $tuple_limit &&
+        [dict get $result deviation] <= $state_limit}]
 }
 
 proc orcap::tpwl::failed_tuple {tuple message} {
@@ -831,28 +877,60 @@ proc orcap::tpwl::reduce {tuples method order} {
 # added (those the full model lacks).
 proc orcap::tpwl::pole_check {model projected} {
     variable stability_tolerance
-    variable settled_current
     set basic [orcapla::stability $projected $stability_tolerance]
     set poles [orcapla::rightpoles $projected $stability_tolerance]
     set added {}
     foreach pole $poles {
         lassign $pole real imaginary
-        set size [expr {hypot($real, $imaginary)}]
-        set found 0
-        foreach ritz [orcapla::nearpoles $model $real $imaginary 12] {
-            lassign $ritz a b residual
-            if {$a > 0 && hypot($a - $real, $b - $imaginary) <= 0.1 * $size && $residual <= 1e-3} {
-                set found 1
-            }
-        }
-        if {!$found} {
+        if {![full_has_pole $pole [orcapla::nearpoles $model $real $imaginary 12]]} {
             lappend added $pole
         }
     }
-    set settled [expr {abs([dict get [orcapla::info $model] residual]) <= $settled_current}]
+    set settled [settled [dict get [orcapla::info $model] residual]]
     set stable [expr {[llength $poles] == 0}]
     set pass [expr {$stable || ([llength $added] == 0 && !$settled)}]
     return [dict merge $basic [dict create pass $pass stable $stable settled $settled poles $poles added $added]]
+}
+
+# Whether the full model has a reduced model's right-half-plane pole
+# {real imaginary}: one of its Ritz values {real imaginary residual} lies in
+# the right half-plane within pole_match of the pole's size from it, with a
+# relative residual of at most ritz_residual
+proc orcap::tpwl::full_has_pole {pole ritz_values} {
+    variable pole_match
+    variable ritz_residual
+    require_numbers $pole 2 "pole"
+    lassign $pole real imaginary
+    set size [expr {hypot($real, $imaginary)}]
+    foreach ritz $ritz_values {
+        require_numbers $ritz 3 "Ritz value"
+        lassign $ritz a b residual
+        if {$a > 0 && hypot($a - $real, $b - $imaginary) <= $pole_match * $size && $residual <= $ritz_residual} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A tuple is settled when no node's KCL residual exceeds settled_current
+proc orcap::tpwl::settled {residual} {
+    variable settled_current
+    if {![string is double -strict $residual] || $residual != $residual} {
+        error "orcap: a KCL residual must be a number, got '$residual'"
+    }
+    return [expr {abs($residual) <= $settled_current}]
+}
+
+# count numbers, or an error that names what they are
+proc orcap::tpwl::require_numbers {values count what} {
+    if {[catch {llength $values} length] || $length != $count} {
+        error "orcap: a $what must be $count numbers, got '$values'"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "orcap: a $what must be $count numbers, got '$values'"
+        }
+    }
 }
 
 # Commands
@@ -912,7 +990,6 @@ proc orcap::tpwl::model_name {context} {
 # the tuples is written either way. play 0 (or a missed tuple check) leaves
 # the playback out, and the model is not written. Returns the figures.
 proc orcap::tpwl::build {context tuples beta method order out jobs {play 1}} {
-    variable tuple_limit
     variable last
     set pin [dict get $context pin]
     set name [model_name $context]
@@ -944,8 +1021,7 @@ proc orcap::tpwl::build {context tuples beta method order out jobs {play 1}} {
 
     set checked 1
     foreach result $tuple_results {
-        if {[dict get $result failure] ne "" || [dict get $result error] > $tuple_limit ||
-            [dict get $result deviation] > 1e-6} {
+        if {![tuple_passes $result]} {
             set checked 0
         }
     }

@@ -17,6 +17,9 @@ namespace eval orcap::trajectory {
     variable hold 10e-9
     variable settling 30
 
+    # one pin and corner must stay within this many bytes of disk
+    variable disk_limit 2e9
+
     # tuples of the last orcap::trajectory: dict context, file, tuples
     variable last {}
 }
@@ -260,16 +263,9 @@ proc orcap::trajectory::train {context ramp slews delta} {
         outputs [dict get $parts outputs]]] 1
     set capture_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    # one pin and corner must stay under 2 GB of disk
-    set disk 0
-    foreach output [dict get $parts outputs] {
-        incr disk [file size [file join $run $output]]
-    }
+    set disk [disk_check $pin $run [dict get $parts outputs]]
     puts [format "orcap: training session %.0f s, %d candidates, %.2f GB of dumps and node voltages" \
         $capture_seconds [dict get $parts count] [expr {$disk / 1e9}]]
-    if {$disk > 2e9} {
-        error "orcap: the training session of [dict get $context pin] left [format %.2f [expr {$disk / 1e9}]] GB, above the 2 GB for one pin and corner"
-    }
 
     set circuit [file join $run circuit.txt]
     set channel [open $circuit w]
@@ -308,6 +304,25 @@ proc orcap::trajectory::train {context ramp slews delta} {
     puts "orcap: [llength $tuples] tuples in $file"
     set last [dict create key [key $context] file $file tuples $tuples]
     return $tuples
+}
+
+# Bytes that the training session of a pin left in run; a missing output
+# or more than disk_limit fails
+proc orcap::trajectory::disk_check {pin run outputs} {
+    variable disk_limit
+    set disk 0
+    foreach output $outputs {
+        set path [file join $run $output]
+        if {![file isfile $path]} {
+            error "orcap: the training session of $pin left no $path"
+        }
+        incr disk [file size $path]
+    }
+    if {$disk > $disk_limit} {
+        error [format "orcap: the training session of %s left %d bytes (%.2f GB), above the %g GB for one pin and corner" \
+            $pin $disk [expr {$disk / 1e9}] [expr {$disk_limit / 1e9}]]
+    }
+    return $disk
 }
 
 # Every stop must land at or just past its candidate and not past the next

@@ -481,8 +481,12 @@ test playback-nodeset {the model deck uses KLU and starts from the nearest tuple
         [regexp -line {^\.option .*\mklu\M} $model] [regexp -line {^tran .* uic$} $model]
 } -result {1 0 1 1}
 
-# tuple check with ngspice replaced: every run reports its tuple's state
-# and a capacitance 0.2% above the tuple's own
+# tuple check with ngspice replaced: every run reports its tuple's state,
+# its first state moved by tuple_offset, and its capacitance times
+# tuple_factor, 0.2% above the tuple's own unless a test sets another
+
+set tuple_factor 1.002
+set tuple_offset 0.0
 
 proc tuple_run_all {runs jobs} {
     set omega [expr {2.0 * acos(-1) * $orcap::tpwl::tuple_frequency}]
@@ -497,9 +501,11 @@ proc tuple_run_all {runs jobs} {
             lappend names v(x1.z$row)
             incr row
         }
-        write_file [file join $folder state.txt] "[join $names { }]\n[join [dict get $tuple z] { }]\n"
+        set state [dict get $tuple z]
+        lset state 0 [expr {[lindex $state 0] + $::tuple_offset}]
+        write_file [file join $folder state.txt] "[join $names { }]\n[join $state { }]\n"
         write_file [file join $folder admittance.txt] \
-            "yre yim\n1e-3 [expr {$omega * 1.002 * [dict get $tuple capacitance]}]\n"
+            "yre yim\n1e-3 [expr {$omega * $::tuple_factor * [dict get $tuple capacitance]}]\n"
         write_file [file join $folder $name.log] "ngspice-45 done\n"
         write_file [file join $folder $name.status] "0\n"
     }
@@ -539,6 +545,119 @@ test tuple-check-decks {each deck holds the states with j + B u and starts Newto
     }
     set result
 } -result {{{ih1 0 x1.z1 dc -0.0004} {ih2 0 x1.z2 dc -0.0001}} 1 {{ih1 0 x1.z1 dc -0.0028} {ih2 0 x1.z2 dc 0.0009}} 1}
+
+# The tuple states of checked_pair are below 1 in size, so a state moved by
+# tuple_offset deviates by that much. Once a tuple misses, the next one
+# (jobs 1) stands as not run.
+proc tuple_verdicts {factor offset} {
+    set ::tuple_factor $factor
+    set ::tuple_offset $offset
+    try {
+        lmap result [hand_tuple_check $::checked_pair] {
+            list [orcap::tpwl::tuple_passes $result] [format %.4g [dict get $result error]] [dict get $result failure]
+        }
+    } finally {
+        set ::tuple_factor 1.002
+        set ::tuple_offset 0.0
+    }
+}
+
+test tuple-limit {a capacitance 0.99% off passes, 1.01% off misses and stops the check} -body {
+    list [tuple_verdicts 1.0099 0.0] [tuple_verdicts 0.9901 0.0] [tuple_verdicts 1.0101 0.0]
+} -result {{{1 0.0099 {}} {1 0.0099 {}}} {{1 0.0099 {}} {1 0.0099 {}}} {{0 0.0101 {}} {0 inf {not run, because an earlier tuple failed}}}}
+
+test tuple-state-limit {a state held within 0.99e-6 passes, 1.01e-6 off misses} -body {
+    lmap offset {0.99e-6 -0.99e-6 1.01e-6} {
+        lmap result [tuple_verdicts 1.0 $offset] {lindex $result 0}
+    }
+} -result {{1 1} {1 1} {0 0}}
+
+proc tuple_result_of {error deviation failure} {
+    dict create time 1e-10 model 1e-12 local 1e-12 error $error deviation $deviation failure $failure
+}
+
+test tuple-failed {a tuple whose deck failed misses, whatever its figures say} -body {
+    list [orcap::tpwl::tuple_passes [tuple_result_of 0.0 0.0 "ngspice: timestep too small"]] \
+        [orcap::tpwl::tuple_passes [orcap::tpwl::failed_tuple [dict create time 1e-10 capacitance 1e-12] "no output"]]
+} -result {0 0}
+
+test tuple-result-missing {a tuple result without its state deviation fails} -body {
+    orcap::tpwl::tuple_passes [dict remove [tuple_result_of 0.0 0.0 ""] deviation]
+} -returnCodes error -result {orcap: the tuple result has no deviation}
+
+test tuple-result-garbled {a capacitance error that is not a number fails} -body {
+    orcap::tpwl::tuple_passes [tuple_result_of 0.5% 0.0 ""]
+} -returnCodes error -result {orcap: the tuple result's error '0.5%' is not a number}
+
+# Rest of the held state. At tuple 1 of pair_model only its own weight
+# counts, so the residual is rounding. Row 1 has terms of 1.005e-3 A
+# (|j| plus |mean G z| entrywise) and row 2 of 4.3e-4 A, so every row is
+# held to 1e-9 of row 1's. A weighted part moved by a share of that is a
+# residual of that share.
+proc rest_of {model shares} {
+    set tuples [dict get $model tuples]
+    set tuple [lindex $tuples 0]
+    set values [orcap::tpwl::node_values $model 25 [dict get $tuple z]]
+    set row 1
+    foreach share $shares {
+        dict set values t1_$row [expr {[dict get $values t1_$row] + $share * 1.005e-3 * $orcap::tpwl::current_scale}]
+        incr row
+    }
+    orcap::tpwl::rest_failure [orcap::tpwl::mean_matrix $tuples G] $tuple $values [llength $tuples]
+}
+
+# the same model with its two states in the other order
+proc swapped {model} {
+    dict set model B [lreverse [dict get $model B]]
+    dict set model L [lreverse [dict get $model L]]
+    dict set model tuples [lmap tuple [dict get $model tuples] {
+        foreach key {G C} {
+            dict set tuple $key [lreverse [lmap row [dict get $tuple $key] {lreverse $row}]]
+        }
+        foreach key {z j} {
+            dict set tuple $key [lreverse [dict get $tuple $key]]
+        }
+        set tuple
+    }]
+    return $model
+}
+
+test rest-exact {the held state of a tuple is at rest to rounding} -body {
+    list [rest_of $pair_model {0 0}] [rest_of [swapped $pair_model] {0 0}]
+} -result {{} {}}
+
+test rest-limit {either row 0.9e-9 of the largest row's terms off passes, 1.1e-9 fails} -body {
+    set result {}
+    foreach model [list $pair_model [swapped $pair_model]] {
+        foreach shares {{0.9e-9 0} {0 0.9e-9} {1.1e-9 0} {0 1.1e-9}} {
+            lappend result [expr {[rest_of $model $shares] eq ""}]
+        }
+    }
+    set result
+} -result {1 1 0 0 1 1 0 0}
+
+test rest-worst-order {the larger of two unequal residuals is judged, in either order} -body {
+    set result {}
+    foreach model [list $pair_model [swapped $pair_model]] {
+        lappend result [rest_of $model {0.5e-9 0.8e-9}] [rest_of $model {0.8e-9 0.5e-9}]
+        set high [rest_of $model {0.5e-9 1.2e-9}]
+        lappend result [expr {$high eq [rest_of $model {1.2e-9 0.5e-9}]}] [string match "*KCL residual 1.21e-12 A*" $high]
+    }
+    set result
+} -result {{} {} 1 1 {} {} 1 1}
+
+test rest-missing {node values without a tuple's weighted part fail} -body {
+    set tuples [dict get $pair_model tuples]
+    set values [dict remove [orcap::tpwl::node_values $pair_model 25 {0.6 -0.1}] t2_2]
+    orcap::tpwl::rest_failure [orcap::tpwl::mean_matrix $tuples G] [lindex $tuples 0] $values 2
+} -returnCodes error -result {orcap: the node values have no weighted part t2_2}
+
+test rest-garbled {a tuple of three states against a two-row model fails} -body {
+    set tuples [dict get $pair_model tuples]
+    set tuple [lindex $tuples 0]
+    dict set tuple z {0.6 -0.1 0.2}
+    orcap::tpwl::rest_failure [orcap::tpwl::mean_matrix $tuples G] $tuple [orcap::tpwl::node_values $pair_model 25 {0.6 -0.1}] 2
+} -returnCodes error -result {orcap: a tuple of 3 states and 2 currents against a model of 2 rows}
 
 # mean of the tuples' matrices
 

@@ -210,6 +210,64 @@ test contributions-sum {element contributions add up to the port admittance} -bo
     list [near $sum_real $real 1e-9] [near $sum_imaginary $imaginary 1e-9]
 } -result {1 1}
 
+# Contribution tables of a cross-check that misses: sums by class and by
+# subcell, largest first. Each row is {element class group real imaginary}
+# at 1 GHz.
+set omega_1g [expr {2.0 * acos(-1) * 1e9}]
+set contribution_rows [list \
+    [list m1 mosfet pad 1e-3 [expr {$omega_1g * 2e-15}]] \
+    [list c1 capacitor wiring 0.0 [expr {$omega_1g * 500e-15}]] \
+    [list m2 mosfet esd 4e-3 [expr {$omega_1g * 1e-15}]] \
+    [list r1 resistor pad -1e-5 0.0] \
+    [list c2 capacitor esd 0.0 [expr {$omega_1g * 100e-15}]]]
+
+# conductance in uS and capacitance in fF, to four places
+proc table_text {tables} {
+    set result {}
+    foreach {table rows} $tables {
+        lappend result $table [lmap row $rows {
+            lassign $row key g c
+            list $key [format %.4f [expr {$g * 1e6}]] [format %.4f [expr {$c * 1e15}]]
+        }]
+    }
+    return $result
+}
+
+test contribution-sums {sums by class and by subcell, largest first, whichever order the rows come in} -body {
+    list [table_text [orcap::linearise::contribution_sums $contribution_rows 1e9]] \
+        [table_text [orcap::linearise::contribution_sums [lreverse $contribution_rows] 1e9]]
+} -result [lrepeat 2 {by_class {{mosfet 5000.0000 3.0000} {capacitor 0.0000 600.0000} {resistor -10.0000 0.0000}} by_group {{esd 4000.0000 101.0000} {pad 990.0000 2.0000} {wiring 0.0000 500.0000}}}]
+
+test contribution-table-sum {both tables of the hand model add up to its admittance} -body {
+    set model [orcapla::assemble $hand_circuit $hand_dump]
+    lassign [lindex [orcapla::admittance $model 1e9] 0] real imaginary
+    set result {}
+    foreach {table rows} [orcap::linearise::contribution_table $model 1e9] {
+        set g 0.0
+        set c 0.0
+        foreach row $rows {
+            set g [expr {$g + [lindex $row 1]}]
+            set c [expr {$c + [lindex $row 2]}]
+        }
+        lappend result $table [near $g $real 1e-9] [near $c [expr {$imaginary / $omega_1g}] 1e-9]
+    }
+    orcapla::free $model
+    set result
+} -result {by_class 1 1 by_group 1 1}
+
+test contribution-short-row {a row without its imaginary part fails} -body {
+    orcap::linearise::contribution_sums [list {*}[lrange $contribution_rows 0 1] {r1 resistor pad -1e-5}] 1e9
+} -returnCodes error -result {orcap: contribution row 'r1 resistor pad -1e-5' is not {element class group real imaginary}}
+
+test contribution-garbled {a part that is not a number fails} -body {
+    orcap::linearise::contribution_sums [list {*}[lrange $contribution_rows 0 1] {r1 resistor pad -1e-5 j0}] 1e9
+} -returnCodes error -result {orcap: contribution row 'r1 resistor pad -1e-5 j0' is not {element class group real imaginary}}
+
+test contribution-none {no rows and no frequency fail} -body {
+    list [catch {orcap::linearise::contribution_sums {} 1e9} message] $message \
+        [catch {orcap::linearise::contribution_sums $contribution_rows 0} message] $message
+} -result {1 {orcap: no element contributions to sum} 1 {orcap: contributions need a positive frequency, got '0'}}
+
 # state: x from the raw file, j from the device currents
 
 set hand_names {v(p) v(n1) v(n2) v(m1#body) v(m1#dbody) v(m1#sbody) i(vp)}

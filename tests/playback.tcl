@@ -76,8 +76,7 @@ foreach stability [dict get $figures stability] result [dict get $figures tuple_
         incr number
         continue
     }
-    set good [expr {[dict get $result error] <= $orcap::tpwl::tuple_limit && [dict get $result deviation] <= 1e-6}]
-    verdict $good [format "%s tuple %d (%s ns) load model %.3f fF against its local model %.3f fF, error %.4f%%, state held within %.2g" \
+    verdict [orcap::tpwl::tuple_passes $result] [format "%s tuple %d (%s ns) load model %.3f fF against its local model %.3f fF, error %.4f%%, state held within %.2g" \
         $pin $number $time [expr {[dict get $result model] * 1e15}] [expr {[dict get $result local] * 1e15}] \
         [expr {100.0 * [dict get $result error]}] [dict get $result deviation]]
     incr number

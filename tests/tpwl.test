@@ -813,4 +813,45 @@ test nearpoles-errors {steps out of range and a wrong argument count fail} -body
     set result
 } -result {1 1 1 1}
 
+# right-half-plane poles of a reduced model against the full model's Ritz
+# values {real imaginary residual}; the pole 3e9 + 4e9 i has size 5e9
+
+set pole {3e9 4e9}
+
+test pole-match-distance {a Ritz value 9.9% of the pole's size away matches, 10.1% away does not} -body {
+    lmap ritz {{3.495e9 4e9 1e-4} {3.505e9 4e9 1e-4} {3e9 3.505e9 1e-4} {3e9 3.495e9 1e-4}} {
+        orcap::tpwl::full_has_pole $pole [list $ritz]
+    }
+} -result {1 0 1 0}
+
+test pole-match-residual {a relative residual of 0.99e-3 matches, 1.01e-3 does not} -body {
+    lmap residual {0.99e-3 1.01e-3} {orcap::tpwl::full_has_pole $pole [list [list 3e9 4e9 $residual]]}
+} -result {1 0}
+
+test pole-match-left {a Ritz value in the left half-plane does not match, however near} -body {
+    list [orcap::tpwl::full_has_pole {2e7 1e9} {{-2e7 1e9 1e-6}}] [orcap::tpwl::full_has_pole {2e7 1e9} {{1e7 1e9 1e-6}}]
+} -result {0 1}
+
+test pole-match-order {one matching Ritz value among others is found in either order} -body {
+    set near {3.2e9 4.1e9 1e-5}
+    set far {3.6e9 4e9 1e-5}
+    set loose {3e9 4e9 2e-3}
+    list [orcap::tpwl::full_has_pole $pole [list $far $loose $near]] [orcap::tpwl::full_has_pole $pole [list $near $loose $far]] \
+        [orcap::tpwl::full_has_pole $pole [list $far $loose]] [orcap::tpwl::full_has_pole $pole [list $loose $far]] \
+        [orcap::tpwl::full_has_pole $pole {}]
+} -result {1 1 0 0 0}
+
+test pole-match-garbled {a Ritz value without its residual, or a pole that is not a number, fails} -body {
+    list [catch {orcap::tpwl::full_has_pole $pole {{3e9 4e9}}} message] $message \
+        [catch {orcap::tpwl::full_has_pole {3e9 x} {{3e9 4e9 1e-4}}} message] $message
+} -result {1 {orcap: a Ritz value must be 3 numbers, got '3e9 4e9'} 1 {orcap: a pole must be 2 numbers, got '3e9 x'}}
+
+test settled-limit {a KCL residual of 9.9 uA is settled, 10.1 uA is not, of either sign} -body {
+    lmap residual {9.9e-6 -9.9e-6 10.1e-6 -10.1e-6} {orcap::tpwl::settled $residual}
+} -result {1 1 0 0}
+
+test settled-garbled {a residual that is not a number fails} -body {
+    list [catch {orcap::tpwl::settled {}} message] $message [catch {orcap::tpwl::settled NaN} message] $message
+} -result {1 {orcap: a KCL residual must be a number, got ''} 1 {orcap: a KCL residual must be a number, got 'NaN'}}
+
 cleanupTests

@@ -774,5 +774,36 @@ test place-no-stops {an edge without candidates fails} -body {
     orcap::trajectory::place $diode_circuit $diode_raw {} 0.01 ::diode_dump ::keep_tuple
 } -returnCodes error -result {orcap: an edge without candidates cannot be linearised}
 
+# disk of a training session; sparse files stand in for large outputs, so
+# that 2 GB of them take no space
+
+proc sparse_file {path size} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    chan seek $channel [expr {$size - 1}]
+    puts -nonewline $channel x
+    close $channel
+    return $path
+}
+
+set disk_folder [file join $scratch disk]
+
+test disk-limit {outputs of 2 GB in all pass, one byte more fails} -body {
+    sparse_file [file join $disk_folder trajectory.raw] 1500000000
+    sparse_file [file join $disk_folder stop0.dump] 500000000
+    set inside [orcap::trajectory::disk_check PAD $disk_folder {trajectory.raw stop0.dump}]
+    sparse_file [file join $disk_folder stop0.dump] 500000001
+    list $inside [failure [list orcap::trajectory::disk_check PAD $disk_folder {trajectory.raw stop0.dump}]]
+} -cleanup {
+    file delete -force $disk_folder
+} -result {2000000000 {orcap: the training session of PAD left 2000000001 bytes (2.00 GB), above the 2 GB for one pin and corner}}
+
+test disk-missing {a missing output fails} -body {
+    sparse_file [file join $disk_folder stops.txt] 100
+    orcap::trajectory::disk_check PAD $disk_folder {stops.txt trajectory.raw}
+} -cleanup {
+    file delete -force $disk_folder
+} -returnCodes error -result "orcap: the training session of PAD left no [file join $disk_folder trajectory.raw]"
+
 file delete -force $scratch
 cleanupTests

@@ -142,8 +142,8 @@ The model decks use KLU. The playback starts with `tran ... uic` from `.ic` valu
 | Reduced local models | stable, or right-half-plane poles that the full model has too, on an edge | `tests/playback.tcl` |
 | Pin charge of the model against the transistor netlist, from the point where the pin has moved 1% of the swing, at every netlist time point | below 10% of the swing, charge over the voltage moved within 5% of the netlist's value or 10 fF, and from there 5% of the netlist's charge or 10 fF for each volt moved | `tests/playback.tcl` |
 | Weights at hand-calculated near-ties (1, 2, 4) and (1.0, 1.1, 5.0) with beta 25, in both orders, on a tuple, at equal distance, one tuple, the 1e-12 rule just inside and outside, bad inputs, and the subcircuit's weights in ngspice against the function | 1e-9 | `tests/weights.tcl` |
-| Controller, stops, tuples file, argument errors, window comparison, plan, subcircuit text and nodes in ngspice, AC of a hand model through the subcircuit | exact or 1e-9 | `tests/trajectory.test`, `tests/blend.test` |
-| PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, basis cap, projection, backward Euler by hand, save and load | 1e-9 | `tests/tpwl.test` |
+| Controller, stops, tuples file, argument errors, window comparison, plan, subcircuit text and nodes in ngspice, AC of a hand model through the subcircuit, the tuple verdict, the rest of the held state and the training session's disk | exact or 1e-9, and each limit just past and just inside | `tests/trajectory.test`, `tests/blend.test` |
+| PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, basis cap, projection, backward Euler by hand, save and load, the pole match and the settled current | 1e-9, and each limit just past and just inside | `tests/tpwl.test` |
 
 The playback drives the model and the prepared transistor netlist with the same PWL: rising and falling full-swing edges at 0.3 ns and 1.1 ns, 0 V to 2.5 V and 3.3 V to 0.8 V at 0.5 ns (with untrained moves between them) and a ramp from 0.3 V to 3.0 V over 20 ns carrying a 100 MHz sine of 0.3 V, each followed by 4 ns. None of these slews or swings is in the training set.
 
@@ -192,11 +192,11 @@ The model is slower than the netlist it replaces. Its playback took 468.7 s of t
 | Liberty values and every grid.csv value at the nine grid points against independent direct runs, range ends against the direct extremes, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl`, first part |
 | Direct 50% values at unseen slews (0.38 ns, 1.13 ns) and swings (0 V to 2.5 V, 0.8 V to 3.3 V and the same shares of other rails) inside the written range, and direct full values at the unseen slews against `capacitance` | range widened by 5% or 10 fF, and 5% or 10 fF | `tests/cap_unseen.tcl`, second part |
 | Every measured pin carries `capacitance`, `rise_capacitance`, `fall_capacitance` and both ranges | none missing | `tests/cap_unseen.tcl`, `tests/kit_compare.tcl` |
-| Local model assembly: a hand-made resistor, capacitor, diode and MOSFET against hand-derived G and C, reverse mode, series drain, PMOS frame, a resistor and capacitor against the hand formula of their admittance, contributions adding up to the admittance, dump, raw and circuit errors, stability of a planted unstable case, the comparison's limits, the trip bias, trajectory candidates (at most 400), stops moved off PWL corners and the stop list | exact to 1e-9, and the limits just past and just inside | `tests/linearise.test` |
+| Local model assembly: a hand-made resistor, capacitor, diode and MOSFET against hand-derived G and C, reverse mode, series drain, PMOS frame, a resistor and capacitor against the hand formula of their admittance, contributions adding up to the admittance, their tables by class and subcell sorted and summed, dump, raw and circuit errors, stability of a planted unstable case, the comparison's limits, the trip bias, trajectory candidates (at most 400), stops moved off PWL corners and the stop list | exact to 1e-9, and the limits just past and just inside | `tests/linearise.test` |
 | Port admittance and every node voltage of the assembled local model against ngspice AC, PAD and OE_N at three biases and three frequencies | 1%, and for a node 1% of its size or 0.1 mV | `tests/linearise.tcl` |
-| Reduction, basis, projection, backward Euler, poles, save and load: PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, the basis cap, KCL at the internal drain and source | 1e-9, and each error case | `tests/tpwl.test` |
-| Candidates, stops on raw times, the training chain, the tuples file, the controller on a diode-RC toy, argument errors of both commands | exact | `tests/trajectory.test` |
-| Subcircuit text, node values and AC of hand models in ngspice, window comparison, playback plan | 1e-9, 1e-6 for AC, the 5% and 10 fF limits just past and just inside at 2% of the swing and beyond 10%, and the 1% start | `tests/blend.test` |
+| Reduction, basis, projection, backward Euler, poles, save and load: PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, the basis cap, KCL at the internal drain and source, a Ritz value within 10% of a pole with a residual of at most 1e-3, a tuple settled at 10 uA | 1e-9, each error case, and the limits just past and just inside | `tests/tpwl.test` |
+| Candidates, stops on raw times, the training chain, the tuples file, the controller on a diode-RC toy, argument errors of both commands, the 2 GB disk limit of the training session | exact, the disk limit to the byte | `tests/trajectory.test` |
+| Subcircuit text, node values and AC of hand models in ngspice, window comparison, playback plan, the tuple verdict and the rest of the held state | 1e-9, 1e-6 for AC, the 5% and 10 fF limits just past and just inside at 2% of the swing and beyond 10%, the 1% start, and the 1% and 1e-6 of the tuple check and its 1e-9 rest residual just past and just inside | `tests/blend.test` |
 | Weights at hand-calculated points and the subcircuit's weights in ngspice | 1e-9 | `tests/weights.tcl` |
 | PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist | 1% at 100 MHz, and 5% of the charge or 10 fF for each volt moved | `tests/playback.tcl` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
