@@ -167,6 +167,8 @@ The CI model trains on both edges at the kit's slowest slew (1.5 ns) with delta 
 
 C_eff is the charge over the voltage moved at the end of each ramp. At all 23 tuple states the model's capacitance at 100 MHz equals the reduced local model's within 0.0001%, with the states held within 6e-10 of the tuple state. Every reduced model passes the pole check: 22 are stable, and the one where the receiver regenerates on the rising edge (1.85 ns) keeps a pole at 4.4e9 1/s that its full local model has as well. The figures come from `tests/playback.tcl` on the tree of this landing on 2026-12-21 (two sessions side by side on an 8-core host), and every CI run writes them afresh into `playback.rpt`.
 
+The charge errors in the table were judged from 10% of the swing. We recomputed them from 1% on with the playback data of a CI run of commit 528935b (2026-12-21), whose figures from 10% agree with its own playback report. Six of the nine waveforms then miss the bound, by up to 4.30 times (the move from 2.5 V to 3.3 V), each at one of the netlist's first time points after the waveform's start. There the netlist run takes a first step of 5 ps and the model run one below 1 ps. ngspice takes that first step by backward Euler, and the trapezoid rule of the comparison counts half of its charge, which on the 0.3 ns fall is about 18 fC of the netlist's charge against a bound of 5 fC at that point. Summed by the right-endpoint rule instead, which is exact for a backward Euler step, the same data stay within 0.87 of the bound in every window. This was an analysis of the data only, and the comparison still uses the trapezoid rule, so the playback gate misses until the charge is integrated differently.
+
 PMTBR, reported beside PRIMA by `make release`, reduces the same 23 local models in 174 s (32 complex factorisations each) to a basis of 60 columns. Its playback stays within 0.744 of the bound in every window (0.3 ns fall the worst) at 417 s of CPU time. At one tuple state (tuple 15, 14.95 ns) ngspice found the held operating point only through its transient fallback after gmin and source stepping failed, which the log check counts as a failed run, so the PMTBR model misses its tuple check and is not written. These figures come from `orcap::tpwl -reduce pmtbr` on the tuples of the same training session (2026-12-21).
 
 The model is slower than the netlist it replaces. Its playback took 468.7 s of transient CPU time against 56.7 s for the transistor netlist (a ratio of 0.12, against the goal of 100), because 23 tuples of 60 states make about 166,000 linear controlled sources and 1,400 behavioural products that ngspice loads at every Newton iteration. The file is 8.4 MB. The goal stands in `signoff/pending` with these figures.
