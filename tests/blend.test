@@ -80,8 +80,9 @@ proc ramp_volts {time} {
     expr {3.3 * max(0.0, min(1.0, ($time - 1e-9) / 1e-9))}
 }
 
-proc ramp_times {step {last 7000}} {
+proc ramp_times {step {last 7000} {extra {}}} {
     set picoseconds [lmap corner {1000 2000 6000} {expr {$corner <= $last ? $corner : 0}}]
+    lappend picoseconds {*}$extra
     for {set ps 0} {$ps <= $last} {incr ps $step} {
         lappend picoseconds $ps
     }
@@ -115,19 +116,71 @@ test compare-effective {the effective capacitance of both runs at the end of the
         [format %.4g [expr {[dict get $result model_effective] * 1e12}]]
 } -result {1 1.04}
 
-test compare-start {errors before the pin has moved 10% of its swing are not judged} -body {
-    set netlist [ramp_run 10 1e-12]
+# Model charge off at single time points, given in picoseconds, by a
+# charge of its own at each
+proc bumped_run {netlist bumps} {
     set times [dict get $netlist time]
-    set result {}
-    # 1 pC off at 1.09 ns (9% of the swing) and at 1.11 ns (11%)
-    foreach ps {1090 1110} {
-        set charges [lmap time $times {
-            expr {1e-12 * [ramp_volts $time] + (round($time * 1e12) == $ps ? 1e-12 : 0.0)}
-        }]
-        lappend result [judge $netlist [run_of $times [dict get $netlist volts] $charges]]
-    }
-    lmap item $result {lindex $item 1}
+    set charges [lmap time $times {
+        set ps [expr {round($time * 1e12)}]
+        expr {1e-12 * [ramp_volts $time] + ([dict exists $bumps $ps] ? [dict get $bumps $ps] : 0.0)}
+    }]
+    run_of $times [dict get $netlist volts] $charges
+}
+
+proc judge_part {netlist model} {
+    set result [orcap::tpwl::compare_window $::window $netlist $model]
+    list [format %.4f [dict get $result worst]] [expr {[dict get $result worst] <= 1.0}] \
+        [format %.4g [dict get $result time]] [dict get $result part]
+}
+
+test compare-start {errors before the pin has moved 1% of its swing are not judged} -body {
+    set times [ramp_times 10 7000 {1009 1011}]
+    set volts [lmap time $times {ramp_volts $time}]
+    set netlist [run_of $times $volts [lmap volt $volts {expr {1e-12 * $volt}}]]
+    # 1 pC off at 1.009 ns (0.9% of the swing) and at 1.011 ns (1.1%)
+    lmap ps {1009 1011} {lindex [judge $netlist [bumped_run $netlist [list $ps 1e-12]]] 1}
 } -result {1 0}
+
+# At 1.02 ns the pin has moved 2% of its swing, 66 mV. A model charge off
+# by dC times 66 mV there is dC off in capacitance form, against 5% of
+# 1 pF or against 10 fF for 0.1 pF.
+test compare-two-percent-relative {at 2% of the swing a 1 pF load is held to 50 fF: 49 fF off passes, 51 fF fails} -body {
+    set netlist [ramp_run 10 1e-12]
+    set dv [ramp_volts 1.02e-9]
+    lmap off {49e-15 -49e-15 51e-15 -51e-15} {judge_part $netlist [bumped_run $netlist [list 1020 [expr {$off * $dv}]]]}
+} -result {{0.9800 1 1.02e-09 below} {0.9800 1 1.02e-09 below} {1.0200 0 1.02e-09 below} {1.0200 0 1.02e-09 below}}
+
+test compare-two-percent-floor {at 2% of the swing a 0.1 pF load is held to 10 fF: 9.9 fF off passes, 10.1 fF fails} -body {
+    set times [ramp_times 10]
+    set volts [lmap time $times {ramp_volts $time}]
+    set netlist [run_of $times $volts [lmap volt $volts {expr {0.1e-12 * $volt}}]]
+    set dv [ramp_volts 1.02e-9]
+    lmap off {9.9e-15 -9.9e-15 10.1e-15 -10.1e-15} {
+        set charges [lmap time $times volt $volts {
+            expr {0.1e-12 * $volt + (round($time * 1e12) == 1020 ? $off * $dv : 0.0)}
+        }]
+        judge_part $netlist [run_of $times $volts $charges]
+    }
+} -result {{0.9900 1 1.02e-09 below} {0.9900 1 1.02e-09 below} {1.0100 0 1.02e-09 below} {1.0100 0 1.02e-09 below}}
+
+test compare-parts {an error at 9% of the swing is judged in capacitance form, one at 11% in charge form} -body {
+    set netlist [ramp_run 10 1e-12]
+    lmap ps {1090 1110} {lrange [judge_part $netlist [bumped_run $netlist [list $ps 1e-12]]] 1 end}
+} -result {{0 1.09e-09 below} {0 1.11e-09 above}}
+
+# A bump at 5% of the swing (165 mV, bound 5% of 165 fC) and one in the
+# hold (bound 5% of 3.3 pC); the larger share of its own bound is the worst
+test compare-worst-part-order {the worst of two unequal errors in both parts is found whichever comes first} -body {
+    set netlist [ramp_run 10 1e-12]
+    set early_limit [expr {0.05 * 1e-12 * [ramp_volts 1.05e-9]}]
+    set late_limit [expr {0.05 * 3.3e-12}]
+    lmap shares {{0.6 0.9} {0.9 0.6}} {
+        lassign $shares early late
+        set result [orcap::tpwl::compare_window $window $netlist \
+            [bumped_run $netlist [list 1050 [expr {$early * $early_limit}] 3000 [expr {$late * $late_limit}]]]]
+        list [format %.4f [dict get $result worst]] [format %.4g [dict get $result time]] [dict get $result part]
+    }
+} -result {{0.9000 3e-09 above} {0.9000 1.05e-09 below}}
 
 # Bumps of model charge at two time points of the hold, where the limit is
 # 5% of the final 3.3 pC. The larger bump is the worst in either order.
@@ -160,12 +213,23 @@ test compare-no-points {a run without a time point in the window fails} -body {
     orcap::tpwl::compare_window $window [ramp_run 10 1e-12] $model
 } -returnCodes error -result {orcap: the run holds no time points between 1e-9 and 6e-9 s}
 
-test compare-never-moves {a window whose pin never moves 10% of its swing fails} -body {
+proc stalled_run {top} {
     set times [ramp_times 10]
-    set volts [lmap time $times {expr {min(0.3, [ramp_volts $time])}}]
-    set netlist [run_of $times $volts [lmap volt $volts {expr {1e-12 * $volt}}]]
+    set volts [lmap time $times {expr {min($top, [ramp_volts $time])}}]
+    run_of $times $volts [lmap volt $volts {expr {1e-12 * $volt}}]
+}
+
+test compare-never-moves {a window whose pin stops at 0.97% of its swing fails} -body {
+    set netlist [stalled_run 0.032]
     orcap::tpwl::compare_window $window $netlist $netlist
-} -returnCodes error -result {orcap: window rise never moves 10% of its swing}
+} -returnCodes error -result {orcap: window rise never moves 1% of its swing}
+
+test compare-barely-moves {a window whose pin stops at 1.03% of its swing is judged, in capacitance form only} -body {
+    set netlist [stalled_run 0.034]
+    set result [orcap::tpwl::compare_window $window $netlist $netlist]
+    list [expr {[dict get $result judged] > 0}] [expr {[dict get $result judged_below] == [dict get $result judged]}] \
+        [dict get $result part]
+} -result {1 1 below}
 
 # playback waveforms
 
@@ -453,8 +517,12 @@ test playback-nodeset {the model deck uses KLU and starts from the nearest tuple
         [regexp -line {^\.option .*\mklu\M} $model] [regexp -line {^tran .* uic$} $model]
 } -result {1 0 1 1}
 
-# tuple check with ngspice replaced: every run reports its tuple's state
-# and a capacitance 0.2% above the tuple's own
+# tuple check with ngspice replaced: every run reports its tuple's state,
+# its first state moved by tuple_offset, and its capacitance times
+# tuple_factor, 0.2% above the tuple's own unless a test sets another
+
+set tuple_factor 1.002
+set tuple_offset 0.0
 
 proc tuple_run_all {runs jobs} {
     set omega [expr {2.0 * acos(-1) * $orcap::tpwl::tuple_frequency}]
@@ -469,9 +537,11 @@ proc tuple_run_all {runs jobs} {
             lappend names v(x1.z$row)
             incr row
         }
-        write_file [file join $folder state.txt] "[join $names { }]\n[join [dict get $tuple z] { }]\n"
+        set state [dict get $tuple z]
+        lset state 0 [expr {[lindex $state 0] + $::tuple_offset}]
+        write_file [file join $folder state.txt] "[join $names { }]\n[join $state { }]\n"
         write_file [file join $folder admittance.txt] \
-            "yre yim\n1e-3 [expr {$omega * 1.002 * [dict get $tuple capacitance]}]\n"
+            "yre yim\n1e-3 [expr {$omega * $::tuple_factor * [dict get $tuple capacitance]}]\n"
         write_file [file join $folder $name.log] "ngspice-45 done\n"
         write_file [file join $folder $name.status] "0\n"
     }
@@ -556,6 +626,119 @@ test relative-paths {paths from a run folder to a file, up and down} -body {
 test relative-itself {a folder is no file of its own} -body {
     orcap::deck::relative build/tt/run build/tt/run
 } -returnCodes error -result {orcap: build/tt/run is the folder build/tt/run itself}
+
+# The tuple states of checked_pair are below 1 in size, so a state moved by
+# tuple_offset deviates by that much. Once a tuple misses, the next one
+# (jobs 1) stands as not run.
+proc tuple_verdicts {factor offset} {
+    set ::tuple_factor $factor
+    set ::tuple_offset $offset
+    try {
+        lmap result [hand_tuple_check $::checked_pair] {
+            list [orcap::tpwl::tuple_passes $result] [format %.4g [dict get $result error]] [dict get $result failure]
+        }
+    } finally {
+        set ::tuple_factor 1.002
+        set ::tuple_offset 0.0
+    }
+}
+
+test tuple-limit {a capacitance 0.99% off passes, 1.01% off misses and stops the check} -body {
+    list [tuple_verdicts 1.0099 0.0] [tuple_verdicts 0.9901 0.0] [tuple_verdicts 1.0101 0.0]
+} -result {{{1 0.0099 {}} {1 0.0099 {}}} {{1 0.0099 {}} {1 0.0099 {}}} {{0 0.0101 {}} {0 inf {not run, because an earlier tuple failed}}}}
+
+test tuple-state-limit {a state held within 0.99e-6 passes, 1.01e-6 off misses} -body {
+    lmap offset {0.99e-6 -0.99e-6 1.01e-6} {
+        lmap result [tuple_verdicts 1.0 $offset] {lindex $result 0}
+    }
+} -result {{1 1} {1 1} {0 0}}
+
+proc tuple_result_of {error deviation failure} {
+    dict create time 1e-10 model 1e-12 local 1e-12 error $error deviation $deviation failure $failure
+}
+
+test tuple-failed {a tuple whose deck failed misses, whatever its figures say} -body {
+    list [orcap::tpwl::tuple_passes [tuple_result_of 0.0 0.0 "ngspice: timestep too small"]] \
+        [orcap::tpwl::tuple_passes [orcap::tpwl::failed_tuple [dict create time 1e-10 capacitance 1e-12] "no output"]]
+} -result {0 0}
+
+test tuple-result-missing {a tuple result without its state deviation fails} -body {
+    orcap::tpwl::tuple_passes [dict remove [tuple_result_of 0.0 0.0 ""] deviation]
+} -returnCodes error -result {orcap: the tuple result has no deviation}
+
+test tuple-result-garbled {a capacitance error that is not a number fails} -body {
+    orcap::tpwl::tuple_passes [tuple_result_of 0.5% 0.0 ""]
+} -returnCodes error -result {orcap: the tuple result's error '0.5%' is not a number}
+
+# Rest of the held state. At tuple 1 of pair_model only its own weight
+# counts, so the residual is rounding. Row 1 has terms of 1.005e-3 A
+# (|j| plus |mean G z| entrywise) and row 2 of 4.3e-4 A, so every row is
+# held to 1e-9 of row 1's. A weighted part moved by a share of that is a
+# residual of that share.
+proc rest_of {model shares} {
+    set tuples [dict get $model tuples]
+    set tuple [lindex $tuples 0]
+    set values [orcap::tpwl::node_values $model 25 [dict get $tuple z]]
+    set row 1
+    foreach share $shares {
+        dict set values t1_$row [expr {[dict get $values t1_$row] + $share * 1.005e-3 * $orcap::tpwl::current_scale}]
+        incr row
+    }
+    orcap::tpwl::rest_failure [orcap::tpwl::mean_matrix $tuples G] $tuple $values [llength $tuples]
+}
+
+# the same model with its two states in the other order
+proc swapped {model} {
+    dict set model B [lreverse [dict get $model B]]
+    dict set model L [lreverse [dict get $model L]]
+    dict set model tuples [lmap tuple [dict get $model tuples] {
+        foreach key {G C} {
+            dict set tuple $key [lreverse [lmap row [dict get $tuple $key] {lreverse $row}]]
+        }
+        foreach key {z j} {
+            dict set tuple $key [lreverse [dict get $tuple $key]]
+        }
+        set tuple
+    }]
+    return $model
+}
+
+test rest-exact {the held state of a tuple is at rest to rounding} -body {
+    list [rest_of $pair_model {0 0}] [rest_of [swapped $pair_model] {0 0}]
+} -result {{} {}}
+
+test rest-limit {either row 0.9e-9 of the largest row's terms off passes, 1.1e-9 fails} -body {
+    set result {}
+    foreach model [list $pair_model [swapped $pair_model]] {
+        foreach shares {{0.9e-9 0} {0 0.9e-9} {1.1e-9 0} {0 1.1e-9}} {
+            lappend result [expr {[rest_of $model $shares] eq ""}]
+        }
+    }
+    set result
+} -result {1 1 0 0 1 1 0 0}
+
+test rest-worst-order {the larger of two unequal residuals is judged, in either order} -body {
+    set result {}
+    foreach model [list $pair_model [swapped $pair_model]] {
+        lappend result [rest_of $model {0.5e-9 0.8e-9}] [rest_of $model {0.8e-9 0.5e-9}]
+        set high [rest_of $model {0.5e-9 1.2e-9}]
+        lappend result [expr {$high eq [rest_of $model {1.2e-9 0.5e-9}]}] [string match "*KCL residual 1.21e-12 A*" $high]
+    }
+    set result
+} -result {{} {} 1 1 {} {} 1 1}
+
+test rest-missing {node values without a tuple's weighted part fail} -body {
+    set tuples [dict get $pair_model tuples]
+    set values [dict remove [orcap::tpwl::node_values $pair_model 25 {0.6 -0.1}] t2_2]
+    orcap::tpwl::rest_failure [orcap::tpwl::mean_matrix $tuples G] [lindex $tuples 0] $values 2
+} -returnCodes error -result {orcap: the node values have no weighted part t2_2}
+
+test rest-garbled {a tuple of three states against a two-row model fails} -body {
+    set tuples [dict get $pair_model tuples]
+    set tuple [lindex $tuples 0]
+    dict set tuple z {0.6 -0.1 0.2}
+    orcap::tpwl::rest_failure [orcap::tpwl::mean_matrix $tuples G] $tuple [orcap::tpwl::node_values $pair_model 25 {0.6 -0.1}] 2
+} -returnCodes error -result {orcap: a tuple of 3 states and 2 currents against a model of 2 rows}
 
 # mean of the tuples' matrices
 

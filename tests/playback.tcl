@@ -76,8 +76,7 @@ foreach stability [dict get $figures stability] result [dict get $figures tuple_
         incr number
         continue
     }
-    set good [expr {[dict get $result error] <= $orcap::tpwl::tuple_limit && [dict get $result deviation] <= 1e-6}]
-    verdict $good [format "%s tuple %d (%s ns) load model %.3f fF against its local model %.3f fF, error %.4f%%, state held within %.2g" \
+    verdict [orcap::tpwl::tuple_passes $result] [format "%s tuple %d (%s ns) load model %.3f fF against its local model %.3f fF, error %.4f%%, state held within %.2g" \
         $pin $number $time [expr {[dict get $result model] * 1e15}] [expr {[dict get $result local] * 1e15}] \
         [expr {100.0 * [dict get $result error]}] [dict get $result deviation]]
     incr number
@@ -98,8 +97,9 @@ proc playback_lines {figures label gate} {
         return
     }
     foreach window [dict get $played windows] {
-        set line [format "%s playback %s: worst charge error %.3f of its bound at %.3f ns, C_eff %.1f fF netlist, %.1f fF model" \
+        set line [format "%s playback %s: worst charge error %.3f of its bound at %.3f ns (%s of the swing), C_eff %.1f fF netlist, %.1f fF model" \
             $label [dict get $window name] [dict get $window worst] [expr {[dict get $window time] * 1e9}] \
+            [orcap::tpwl::part_text [dict get $window part]] \
             [expr {[dict get $window effective] * 1e15}] [expr {[dict get $window model_effective] * 1e15}]]
         if {$gate && [dict get $window gated]} {
             verdict [expr {[dict get $window worst] <= 1.0}] $line
