@@ -424,12 +424,13 @@ proc orcap::tpwl::playback_plan {waves lower upper} {
     return [dict create points $points windows $windows stop $time step [expr {$fastest / 100.0}]]
 }
 
-# Control lines of a playback transient: the pin voltage and current of
-# every time point into playback.txt, then the CPU time of the transient
+# Control lines of a playback transient: the pin voltage, current and
+# charge of every time point into playback.txt, then the CPU time of the
+# transient
 proc orcap::tpwl::playback_analyses {plan node source {start ""}} {
     return [list \
         [string trim [format "tran %.4g %.6g 0 50p %s" [dict get $plan step] [dict get $plan stop] $start]] \
-        "wrdata playback.txt v($node) i($source)" \
+        "wrdata playback.txt v($node) i($source) v(q$node)" \
         "rusage trantime"]
 }
 
@@ -446,18 +447,6 @@ proc orcap::tpwl::cpu_seconds {log} {
         error "orcap: $log gives no transient analysis time"
     }
     return $seconds
-}
-
-# Charge of each time point, by the trapezoid rule from the first
-proc orcap::tpwl::charge {times currents} {
-    set total 0.0
-    set result [list 0.0]
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        set step [expr {[lindex $times $k] - [lindex $times $k-1]}]
-        set total [expr {$total + 0.5 * $step * ([lindex $currents $k] + [lindex $currents $k-1])}]
-        lappend result $total
-    }
-    return $result
 }
 
 # Rows of a run that lie inside [start, end]
@@ -481,8 +470,8 @@ proc orcap::tpwl::window_rows {times values start end} {
 }
 
 # Pin charge of the model against the transistor netlist over one window.
-# Both charges are integrated from the window's start, the model's on its
-# own time points and then interpolated onto the netlist's. Each time point
+# Both charges are counted from the window's start, the model's on its own
+# time points and then interpolated onto the netlist's. Each time point
 # where the pin has moved at least 1% of its swing is held to the bound of
 # 5% or 10 fF on the effective capacitance. Until the pin first reaches 10%
 # of its swing the bound is held in capacitance form, |Q_model - Q_netlist|
@@ -504,11 +493,11 @@ proc orcap::tpwl::compare_window {window netlist model} {
     lassign [window_rows [dict get $netlist time] {} $start $end] first last
     set times [lrange [dict get $netlist time] $first $last]
     set volts [lrange [dict get $netlist volts] $first $last]
-    set reference [charge $times [lrange [dict get $netlist current] $first $last]]
+    set reference [from_start [lrange [dict get $netlist charge] $first $last]]
 
     lassign [window_rows [dict get $model time] {} $start $end] model_first model_last
     set model_times [lrange [dict get $model time] $model_first $model_last]
-    set model_charge [charge $model_times [lrange [dict get $model current] $model_first $model_last]]
+    set model_charge [from_start [lrange [dict get $model charge] $model_first $model_last]]
 
     set origin [lindex $volts 0]
     set judged 0
@@ -565,17 +554,34 @@ proc orcap::tpwl::compare_window {window netlist model} {
         effective [expr {$at_end / $moved_end}] model_effective [expr {$model_end / $moved_end}]]
 }
 
-# Run data of a playback: time, pin voltage and the current into the pin,
-# which is minus the drive source's branch current
+# Charges counted from the first one
+proc orcap::tpwl::from_start {charges} {
+    set first [lindex $charges 0]
+    return [lmap value $charges {expr {$value - $first}}]
+}
+
+# The pin current copied into a 1 pF integrator (1 V per pC), so that the
+# charge is integrated by ngspice's own method on its own time points. A
+# trapezoid sum over the written currents counts only half of the backward
+# Euler step that ngspice takes after every breakpoint, and at the start of
+# an edge that error alone exceeds the bound.
+proc orcap::tpwl::integrator {node source} {
+    return [list "f$node q$node 0 $source 1" "c$node q$node 0 1p" "r$node q$node 0 1e12"]
+}
+
+# Run data of a playback: time, pin voltage, the current into the pin,
+# which is minus the drive source's branch current, and the pin charge from
+# the integrator
 proc orcap::tpwl::read_run {path node source} {
     set columns [orcap::deck::read_wrdata $path]
-    foreach name [list time v($node) i($source)] {
+    foreach name [list time v($node) i($source) v(q$node)] {
         if {![dict exists $columns $name]} {
             error "orcap: $path has no column $name"
         }
     }
     return [dict create time [dict get $columns time] volts [dict get $columns v($node)] \
-        current [lmap value [dict get $columns i($source)] {expr {-$value}}]]
+        current [lmap value [dict get $columns i($source)] {expr {-$value}}] \
+        charge [lmap value [dict get $columns v(q$node)] {expr {1e-12 * $value}}]]
 }
 
 # Play the load model and the transistor netlist back with the same
@@ -588,7 +594,7 @@ proc orcap::tpwl::playback {context pin model_file name tag reduced beta jobs} {
     set rail [orcap::pin_voltage $context $pin]
     set plan [playback_plan [playback_waves $rail] \
         [dict get $thresholds slew_lower_threshold_pct_rise] [dict get $thresholds slew_upper_threshold_pct_rise]]
-    set drive [orcap::deck::pwl v$safe $safe [dict get $plan points]]
+    set drive [join [list [orcap::deck::pwl v$safe $safe [dict get $plan points]] {*}[integrator $safe v$safe]] "\n"]
     set analyses [join [playback_analyses $plan $safe v$safe] "\n"]
     # the load model starts from a tuple state as initial conditions, which
     # are consistent at rest, rather than from an operating point whose
