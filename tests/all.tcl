@@ -84,32 +84,21 @@ proc judge {name result} {
 }
 
 # A known miss stands in signoff/pending under its key and does not fail
-# CI, and a listed case that passes fails until its row is gone. The case
-# prints "NAME: N passed, M failed, K missed"; a failure or no summary at
-# all is never a miss.
+# CI (pending::case_verdict)
 set missed {}
 proc listed {name key result} {
     global missed
     lassign $result status output seconds
-    if {![regexp {:\s+(\d+) passed, (\d+) failed, (\d+) missed} $output -> good bad miss]} {
-        tally $name 0 1 $seconds
-        return
-    }
     set channel [open signoff/pending r]
     set keys [lmap row [pending::rows [read $channel]] {lindex $row 0}]
     close $channel
-    set listed [expr {$key in $keys}]
-    if {$miss > 0 && !$listed} {
-        puts "$name: $key misses and is not in signoff/pending"
-        incr bad $miss
-    } elseif {$miss > 0} {
-        lappend missed $key
-    } elseif {$listed && $bad == 0} {
-        puts "$name: $key passes, so its row in signoff/pending must go"
-        incr bad
+    set summary [lindex [split [string trim $output] "\n"] end]
+    lassign [pending::case_verdict $keys $key $summary $status] good bad miss message
+    if {$message ne ""} {
+        puts "$name: $message"
     }
-    if {$status != 0 && $bad == 0 && $miss == 0} {
-        incr bad
+    if {$miss > 0} {
+        lappend missed $key
     }
     tally $name $good $bad $seconds
 }

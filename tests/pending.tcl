@@ -98,3 +98,32 @@ proc pending::problems {text} {
     }
     return $problems
 }
+
+# Verdict of a case that may stand as a listed miss. keys are the keys of
+# signoff/pending, summary the case's last line "NAME: N passed, M failed,
+# K missed" (or "" when it printed none) and status its exit code. A miss
+# counts as failed unless its key is listed, a listed case that passes
+# fails until its row is gone, and a case without a summary or that failed
+# is never a miss. Returns {passed failed missed message}.
+proc pending::case_verdict {keys key summary status} {
+    if {![regexp {:\s+(\d+) passed, (\d+) failed, (\d+) missed$} [string trim $summary] -> good bad miss]} {
+        return [list 0 1 0 "no summary line"]
+    }
+    set listed [expr {$key in $keys}]
+    if {$bad > 0} {
+        return [list $good $bad 0 "failed"]
+    }
+    if {$miss > 0 && !$listed} {
+        return [list $good $miss 0 "$key misses and is not in signoff/pending"]
+    }
+    if {$miss > 0} {
+        return [list $good 0 $miss "listed miss: $key"]
+    }
+    if {$listed} {
+        return [list $good 1 0 "$key passes, so its row in signoff/pending must go"]
+    }
+    if {$status != 0} {
+        return [list $good 1 0 "exit status $status"]
+    }
+    return [list $good 0 0 ""]
+}

@@ -68,6 +68,40 @@ test repeated {a key given twice fails} -body {
     pending::problems "sample:a  one\nsample:a  two"
 } -result {{line 2 repeats the key sample:a}}
 
+# listed misses
+
+set listed_keys {model:gpiov2_pad_fast_ramp sample:gpiov2_ci_pins}
+
+test case-listed-miss {a miss whose key is listed does not fail} -body {
+    pending::case_verdict $listed_keys model:gpiov2_pad_fast_ramp "fast_ramp: 0 passed, 0 failed, 1 missed" 1
+} -result {0 0 1 {listed miss: model:gpiov2_pad_fast_ramp}}
+
+test case-unlisted-miss {a miss whose key is not listed fails} -body {
+    pending::case_verdict {sample:gpiov2_ci_pins} model:gpiov2_pad_fast_ramp "fast_ramp: 0 passed, 0 failed, 1 missed" 1
+} -result {0 1 0 {model:gpiov2_pad_fast_ramp misses and is not in signoff/pending}}
+
+test case-listed-pass {a listed case that passes fails until its row is gone} -body {
+    pending::case_verdict $listed_keys model:gpiov2_pad_fast_ramp "fast_ramp: 1 passed, 0 failed, 0 missed" 0
+} -result {1 1 0 {model:gpiov2_pad_fast_ramp passes, so its row in signoff/pending must go}}
+
+test case-pass {an unlisted case that passes passes} -body {
+    pending::case_verdict {sample:gpiov2_ci_pins} model:gpiov2_pad_fast_ramp "fast_ramp: 1 passed, 0 failed, 0 missed" 0
+} -result {1 0 0 {}}
+
+test case-failure {a case that failed is a failure even when its key is listed} -body {
+    pending::case_verdict $listed_keys model:gpiov2_pad_fast_ramp "fast_ramp: 0 passed, 1 failed, 0 missed" 1
+} -result {0 1 0 failed}
+
+test case-no-summary {a case that printed no summary, or a garbled one, fails} -body {
+    list [pending::case_verdict $listed_keys model:gpiov2_pad_fast_ramp "" 1] \
+        [pending::case_verdict $listed_keys model:gpiov2_pad_fast_ramp "fast_ramp: 0 passed, 0 failed" 1] \
+        [pending::case_verdict $listed_keys model:gpiov2_pad_fast_ramp "fast_ramp: one passed, 0 failed, 0 missed" 0]
+} -result {{0 1 0 {no summary line}} {0 1 0 {no summary line}} {0 1 0 {no summary line}}}
+
+test case-exit-status {a passing summary with a failing exit status fails} -body {
+    pending::case_verdict {} model:gpiov2_pad_fast_ramp "fast_ramp: 1 passed, 0 failed, 0 missed" 1
+} -result {1 1 0 {exit status 1}}
+
 test project-list {the project's own list passes} -body {
     set channel [open [file join $root signoff pending] r]
     set text [read $channel]
