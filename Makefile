@@ -48,8 +48,10 @@ extract:
 test:
 	$(TCLSH) tests/all.tcl
 
-# every pin, its accuracy gates, then the release bars of signoff
+# every pin, its accuracy gates, two extractions prepared alike, then the
+# release bars of signoff
 release: lib $(ORCAPLA)
+	$(TCLSH) tests/same_netlist.tcl $(ORCAP_CELL)
 	$(TCLSH) tests/linearise.tcl
 	$(TCLSH) tests/weights.tcl
 	$(TCLSH) tests/playback.tcl release

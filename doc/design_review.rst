@@ -226,8 +226,8 @@ What landed in the first stage was read again (a clean clone run on 2 cores, the
    * - F3
      - ``orcap::prepare_netlist`` kept ``netlist.spice`` whenever it was newer than the Magic output. An edit of ``tcl/netlist.tcl`` or of the pad table left the old netlist in place, the deck checksum then reused the ngspice sessions, and a fault patched into netlist preparation never reached a simulation.
      - high
-     - The netlist header carries a preparation key, the checksum of the raw netlist, the preparation procedures as loaded and the pad-table entry. A netlist without the same key is prepared again.
-     - ``tests/netlist.test`` (an edited preparation procedure, a changed pad entry and a changed raw netlist each rebuild; an unchanged one is kept).
+     - The netlist header carries a preparation key, the checksum of the canonical netlist content, the preparation procedures as loaded and the pad-table entry. A netlist without the same key is written again.
+     - ``tests/netlist.test`` (an edited preparation procedure, a changed pad entry and a changed value in the raw netlist each rebuild; an unchanged netlist, a comment added to the raw netlist and another writing of the same pad keep it).
    * - F4
      - Both gates took their pins from the Liberty, so a writer that dropped a pin's capacitance left them green.
      - high

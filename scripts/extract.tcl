@@ -1,13 +1,19 @@
 # C-only extraction of one kit pad layout into build/
-# Run by orcap::extract as magic -dnull -noconsole -rcfile <kit magicrc> scripts/extract.tcl
-# with ORCAP_CELL and ORCAP_EXTRACT_DIR set.
+# Run by orcap::extract from a copy in the extraction folder as
+# magic -dnull -noconsole -rcfile <kit magicrc> extract.tcl, with ORCAP_CELL
+# and ORCAP_EXTRACT_DIR set.
 
+# The folder stays relative so that no path of the project reaches Magic
 set cell $::env(ORCAP_CELL)
-set outdir [file normalize $::env(ORCAP_EXTRACT_DIR)]
+set outdir $::env(ORCAP_EXTRACT_DIR)
 file mkdir $outdir
 
 # the kit is read-only to us, so every .ext file goes under build/
 extract path $outdir
+
+# A Magic that finds a cell locked by another one opens it read-only, and
+# its netlist then came out with other net names.
+locking disable
 
 load $cell -dereference
 select top cell

@@ -205,7 +205,145 @@ proc orcap::netlist::map_esd {params width_min} {
     return [list $params 1]
 }
 
-# Prepare the characterisation netlist of one pad.
+# Ranks of a list of signatures. Equal signatures share a rank and ranks
+# follow the sorted text, so they do not depend on the order of the list.
+proc orcap::netlist::ranks {signatures} {
+    set rank [dict create]
+    set count 0
+    foreach signature [lsort -unique $signatures] {
+        dict set rank $signature [incr count]
+    }
+    return [lmap signature $signatures {dict get $rank $signature}]
+}
+
+# Colour refinement of the nets over an ordered partition. A net's colour
+# is the position of its class, and an element's signature is its label
+# with the colours of its nets, in pin order or sorted for a two-ended
+# element. A class is split by the sorted signatures of its members'
+# elements and the pin each one connects through, the parts ordered by that
+# text, and the first part keeps the position. Only classes next to a net
+# whose colour changed are examined again, until no class splits.
+# colours is updated in place and classes is a dict position -> nets.
+proc orcap::netlist::refine {coloursVar classesVar changed elements incidence} {
+    upvar 1 $coloursVar colours $classesVar classes
+    while {[llength $changed] > 0} {
+        set reached [dict create]
+        foreach net $changed {
+            foreach {element role} [lindex $incidence $net] {
+                foreach pin [lindex $elements $element 2] {
+                    set colour [lindex $colours $pin]
+                    if {[llength [dict get $classes $colour]] > 1} {
+                        dict set reached $colour 1
+                    }
+                }
+            }
+        }
+
+        # every class is split on the colours as they were at the start
+        set signatures [dict create]
+        set splits {}
+        foreach start [lsort -integer [dict keys $reached]] {
+            set keyed {}
+            foreach net [dict get $classes $start] {
+                set seen {}
+                foreach {element role} [lindex $incidence $net] {
+                    if {![dict exists $signatures $element]} {
+                        lassign [lindex $elements $element] label symmetric pins
+                        set around [lmap pin $pins {lindex $colours $pin}]
+                        if {$symmetric} {
+                            set around [lsort -integer $around]
+                        }
+                        dict set signatures $element "$label $around"
+                    }
+                    lappend seen "$role [dict get $signatures $element]"
+                }
+                lappend keyed [list [lsort $seen] $net]
+            }
+            set parts {}
+            set previous ""
+            foreach pair [lsort -index 0 $keyed] {
+                lassign $pair signature net
+                if {[llength $parts] == 0 || $signature ne $previous} {
+                    lappend parts {}
+                    set previous $signature
+                }
+                lset parts end [concat [lindex $parts end] $net]
+            }
+            if {[llength $parts] > 1} {
+                lappend splits $start $parts
+            }
+        }
+
+        set changed {}
+        foreach {start parts} $splits {
+            set position $start
+            foreach part $parts {
+                dict set classes $position $part
+                if {$position != $start} {
+                    foreach net $part {
+                        lset colours $net $position
+                        lappend changed $net
+                    }
+                }
+                incr position [llength $part]
+            }
+        }
+    }
+}
+
+# Canonical order of the nets. Refinement is seeded with the port names,
+# ground and plain nets. Nets it cannot tell apart are split by setting
+# apart the first net of the first class that has more than one, moving it
+# to the last position of that class, and refining again. When such nets
+# are truly symmetric either choice gives the same netlist.
+# Returns {order ties}, order being net indices from first to last.
+proc orcap::netlist::net_order {seeds elements incidence} {
+    set ranked [ranks $seeds]
+    set colours [lrepeat [llength $ranked] 0]
+    set classes [dict create]
+    set position 0
+    foreach rank [lsort -integer -unique $ranked] {
+        set members [lsearch -all -exact $ranked $rank]
+        dict set classes $position $members
+        foreach net $members {
+            lset colours $net $position
+        }
+        incr position [llength $members]
+    }
+    set every {}
+    for {set net 0} {$net < [llength $colours]} {incr net} {
+        lappend every $net
+    }
+    refine colours classes $every $elements $incidence
+
+    set ties 0
+    while {[dict size $classes] < [llength $colours]} {
+        foreach start [lsort -integer [dict keys $classes]] {
+            if {[llength [dict get $classes $start]] > 1} {
+                break
+            }
+        }
+        set members [lsort -integer [dict get $classes $start]]
+        set chosen [lindex $members 0]
+        set last [expr {$start + [llength $members] - 1}]
+        dict set classes $start [lrange $members 1 end]
+        dict set classes $last [list $chosen]
+        lset colours $chosen $last
+        refine colours classes [list $chosen] $elements $incidence
+        incr ties
+    }
+
+    set pairs {}
+    set net 0
+    foreach colour $colours {
+        lappend pairs [list $colour $net]
+        incr net
+    }
+    set order [lmap pair [lsort -integer -index 0 $pairs] {lindex $pair 1}]
+    return [list $order $ties]
+}
+
+# Canonical characterisation netlist of one pad.
 #   raw       Magic or kit SPICE file
 #   cell      top subckt
 #   ports     port order of the written subckt (the kit's)
@@ -213,11 +351,12 @@ proc orcap::netlist::map_esd {params width_min} {
 #   reference supply port that collects every capacitor to a supply
 #   substrate nodes named VSUBS that no port reaches are tied to this port
 #   esd       dict model -> smallest width of its bin
-#   preparation_key  written into the header, see key below
-# Writes out and a map file beside it, returns a dict of counts.
-proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd out {preparation_key ""}} {
+# Ports keep their names, other nets are numbered n1, n2 ... in the order
+# of net_order, and elements are sorted by their text and named in that
+# order. Returns a dict: elements (lines), map (lines) and counts.
+proc orcap::netlist::canonical {raw cell ports supplies reference substrate esd} {
     set subckts [read_spice $raw]
-    set elements [flatten $subckts $cell]
+    set flat [flatten $subckts $cell]
 
     set have [dict get $subckts $cell ports]
     foreach port $ports {
@@ -230,7 +369,7 @@ proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd ou
     # node of its own with only capacitors on it; it is the same p-substrate
     set alias [dict create]
     set floating_substrate 0
-    foreach element $elements {
+    foreach element $flat {
         foreach node [lindex $element 2] {
             if {[regexp {(^|/)VSUBS$} $node] && ![dict exists $alias $node]} {
                 dict set alias $node $substrate
@@ -239,52 +378,49 @@ proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd ou
         }
     }
 
-    set node_names [dict create]
+    # nets by index, in the order met
+    set index [dict create]
+    set names {}
+    set seeds {}
     foreach port $ports {
-        dict set node_names $port $port
+        dict set index $port [llength $names]
+        lappend names $port
+        lappend seeds "port $port"
     }
-    dict set node_names 0 0
-    set node_count 0
+    dict set index 0 [llength $names]
+    lappend names 0
+    lappend seeds ground
+
     set devices {}
     set capacitors [dict create]
     set counts [dict create devices 0 esd_mapped 0 capacitors_raw 0 capacitors 0 \
-        capacitors_negative 0 resistors 0 floating_substrate $floating_substrate]
-    set map {}
-
-    foreach element $elements {
+        capacitors_negative 0 resistors 0 floating_substrate $floating_substrate nets 0 ties 0]
+    foreach element $flat {
         lassign $element kind hier nodes model params
-        set short {}
+        set pins {}
         foreach node $nodes {
             if {[dict exists $alias $node]} {
                 set node [dict get $alias $node]
             }
-            if {![dict exists $node_names $node]} {
-                incr node_count
-                dict set node_names $node n$node_count
-                lappend map "node n$node_count $node"
+            if {$kind eq "C" && ($node in $supplies || $node eq "0")} {
+                set node $reference
             }
-            lappend short [dict get $node_names $node]
+            if {![dict exists $index $node]} {
+                dict set index $node [llength $names]
+                lappend names $node
+                lappend seeds net
+            }
+            lappend pins [dict get $index $node]
         }
 
         if {$kind eq "C"} {
             dict incr counts capacitors_raw
             set value [number [dict get $params value]]
-            lassign $short a b
-            if {[lsearch -exact $supplies $a] >= 0 || $a eq "0"} {
-                set a $reference
-            }
-            if {[lsearch -exact $supplies $b] >= 0 || $b eq "0"} {
-                set b $reference
-            }
-            if {$a eq $b || $value == 0.0} {
+            lassign $pins a b
+            if {$a == $b || $value == 0.0} {
                 continue
             }
-            set key [lsort [list $a $b]]
-            if {[dict exists $capacitors $key]} {
-                dict set capacitors $key [expr {[dict get $capacitors $key] + $value}]
-            } else {
-                dict set capacitors $key $value
-            }
+            dict lappend capacitors [lsort -integer $pins] $value
             continue
         }
 
@@ -304,59 +440,129 @@ proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd ou
             dict incr counts devices
             set prefix X
         }
-        set name $prefix[expr {[llength $devices] + 1}]
-        lappend map "device $name $hier"
-        set words [list $name {*}$short $model]
-        foreach {key value} $params {
-            lappend words $key=$value
+        set words {}
+        foreach key [lsort [dict keys $params]] {
+            lappend words $key=[dict get $params $key]
         }
-        lappend devices $words
+        lappend devices [list $prefix $pins $model $words $hier]
     }
 
-    # write to a temporary name, rename when complete
-    file mkdir [file dirname $out]
-    set temporary $out.tmp
-    set channel [open $temporary w]
-    puts $channel "* $cell prepared for characterisation by orcap::netlist::prepare"
-    puts $channel "* from $raw"
-    if {$preparation_key ne ""} {
-        puts $channel "* preparation key $preparation_key"
-    }
-    puts $channel "* floating metal nodes need a path to ground"
-    puts $channel ".option rshunt=1e12"
-    puts $channel ".subckt $cell [join $ports { }]"
-    foreach words $devices {
-        puts $channel [join $words " "]
-    }
-    set index 0
-    foreach key [lsort [dict keys $capacitors]] {
-        set value [dict get $capacitors $key]
-        if {$value == 0.0} {
-            continue
+    # Parallel capacitors are summed smallest first, so that the sum does
+    # not depend on the order of the raw netlist.
+    set merged {}
+    dict for {pins values} $capacitors {
+        set total 0.0
+        foreach value [lsort -real $values] {
+            set total [expr {$total + $value}]
         }
+        if {$total != 0.0} {
+            lappend merged [list $pins [format %.6g $total]]
+        }
+    }
+
+    # graph of nets and elements
+    set labels {}
+    set elements {}
+    foreach device $devices {
+        lassign $device prefix pins model words
+        lappend labels "$prefix $model $words"
+        lappend elements [list [expr {$prefix eq "R"}] $pins]
+    }
+    foreach capacitor $merged {
+        lappend labels "C [lindex $capacitor 1]"
+        lappend elements [list 1 [lindex $capacitor 0]]
+    }
+    set label_ids [ranks $labels]
+    set incidence [lrepeat [llength $names] {}]
+    set graph {}
+    set number 0
+    foreach label $label_ids element $elements {
+        lassign $element symmetric pins
+        lappend graph [list $label $symmetric $pins]
+        set role 0
+        foreach pin $pins {
+            lset incidence $pin [concat [lindex $incidence $pin] \
+                [list $number [expr {$symmetric ? "end" : $role}]]]
+            incr role
+        }
+        incr number
+    }
+    lassign [net_order $seeds $graph $incidence] order ties
+    dict set counts ties $ties
+
+    set short $names
+    set map {}
+    set count 0
+    foreach net $order {
+        if {[lindex $seeds $net] eq "net"} {
+            incr count
+            lset short $net n$count
+            lappend map "node n$count [lindex $names $net]"
+        }
+    }
+    dict set counts nets $count
+
+    set texts {}
+    foreach device $devices {
+        lassign $device prefix pins model words hier
+        set nodes [lmap pin $pins {lindex $short $pin}]
+        if {$prefix eq "R"} {
+            set nodes [lsort $nodes]
+        }
+        lappend texts [list [join [list $prefix {*}$nodes $model {*}$words] " "] $hier]
+    }
+    set lines {}
+    foreach text [lsort -index 0 $texts] {
+        lassign $text line hier
+        set prefix [string index $line 0]
+        set name $prefix[expr {[llength $lines] + 1}]
+        lappend lines $name[string range $line 1 end]
+        lappend map "device $name $hier"
+    }
+    set capacitor_lines {}
+    foreach capacitor $merged {
+        lassign $capacitor pins value
+        lappend capacitor_lines "[join [lsort [lmap pin $pins {lindex $short $pin}]] { }] $value"
         if {$value < 0} {
             dict incr counts capacitors_negative
         }
-        incr index
-        puts $channel "C$index [lindex $key 0] [lindex $key 1] [format %.6g $value]"
     }
-    dict set counts capacitors $index
-    puts $channel ".ends $cell"
-    close $channel
-    file rename -force $temporary $out
-
-    set channel [open $out.map.tmp w]
-    puts $channel [join $map "\n"]
-    close $channel
-    file rename -force $out.map.tmp [file rootname $out].map
-    return $counts
+    set number 0
+    foreach line [lsort $capacitor_lines] {
+        lappend lines "C[incr number] $line"
+    }
+    dict set counts capacitors $number
+    return [dict create elements $lines map $map counts $counts]
 }
 
-# A prepared netlist is reused only when it was made from the same raw
-# netlist, by the same preparation code and with the same pad settings. File
-# times are not enough, because an edit of this file or of the pad table
-# leaves the old netlist newer than the Magic output.
-proc orcap::netlist::key {raw settings} {
+# Text of the prepared netlist. The header names the raw netlist by its file
+# name only, so that an extraction in another folder gives the same text.
+proc orcap::netlist::text {raw cell ports elements key} {
+    set lines [list "* $cell prepared for characterisation by orcap::netlist::prepare" \
+        "* from [file tail $raw]" \
+        "* preparation key $key" \
+        "* floating metal nodes need a path to ground" \
+        ".option rshunt=1e12" \
+        ".subckt $cell [join $ports { }]"]
+    lappend lines {*}$elements ".ends $cell"
+    return [join $lines "\n"]\n
+}
+
+# Write to a temporary name and rename when complete
+proc orcap::netlist::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+# The preparation key is a checksum of what it is given (the raw netlist's
+# checksum, or the canonical content) with the pad settings and the
+# preparation procedures as loaded. File times are not enough, because an
+# edit of this file or of the pad table leaves the old netlist newer than
+# the Magic output.
+proc orcap::netlist::key {content settings} {
     set code {}
     foreach command [lsort [concat [info commands ::orcap::netlist::*] ::orcap::prepare_netlist]] {
         if {[info procs $command] eq ""} {
@@ -372,8 +578,7 @@ proc orcap::netlist::key {raw settings} {
         }
         lappend code $command $arguments [info body $command]
     }
-    set text [list [orcap::deck::checksum $raw] $settings $code]
-    return [lindex [exec md5sum << $text] 0]
+    return [lindex [exec md5sum << [list $content $settings $code]] 0]
 }
 
 # Key in the header of a prepared netlist, or "" when it has none
@@ -392,13 +597,58 @@ proc orcap::netlist::prepared_key {path} {
     return $key
 }
 
-# Prepare unless the netlist at out carries the same key. Returns {1 counts}
-# when it was written and {0 {}} when the one in place was kept.
+# Input and preparation keys at the head of a map file, or "" for each
+# that it does not hold
+proc orcap::netlist::map_keys {path} {
+    set inputs ""
+    set key ""
+    if {[file readable $path]} {
+        set channel [open $path r]
+        for {set count 0} {$count < 2 && [gets $channel line] >= 0} {incr count} {
+            regexp {^\* inputs ([0-9a-f]+)$} $line -> inputs
+            regexp {^\* preparation key ([0-9a-f]+)$} $line -> key
+        }
+        close $channel
+    }
+    return [list $inputs $key]
+}
+
+# Prepare the netlist of one pad into out and its map beside it, whatever
+# is in place. settings is the pad's table entry. Returns the counts.
+proc orcap::netlist::prepare {raw cell ports supplies reference substrate esd out {settings {}}} {
+    lassign [prepare_keep $raw $cell $ports $supplies $reference $substrate $esd $out $settings ""] \
+        written counts
+    return $counts
+}
+
+# Prepare unless the netlist at out was made from the same raw netlist,
+# code and settings. A netlist whose preparation key is unchanged is kept
+# as it is, so that every deck that carries its checksum stays valid.
+# Returns {1 counts} when the netlist was written, {0 counts} when the
+# preparation gave the same key and {0 {}} when it did not run.
 proc orcap::netlist::prepare_once {raw cell ports supplies reference substrate esd out settings} {
-    set key [key $raw [list $cell $ports $supplies $reference $substrate $esd $settings]]
-    if {[file exists $out] && [prepared_key $out] eq $key} {
+    set inputs [key [list raw [orcap::deck::checksum $raw]] \
+        [list $cell $ports $supplies $reference $substrate $esd $settings]]
+    set kept [prepared_key $out]
+    if {$kept ne "" && [map_keys [file rootname $out].map] eq [list $inputs $kept]} {
         return [list 0 {}]
     }
-    set counts [prepare $raw $cell $ports $supplies $reference $substrate $esd $out $key]
-    return [list 1 $counts]
+    return [prepare_keep $raw $cell $ports $supplies $reference $substrate $esd $out $settings $kept]
+}
+
+# Prepare and write the map. The netlist is written only when its key
+# differs from kept. Returns {written counts}.
+proc orcap::netlist::prepare_keep {raw cell ports supplies reference substrate esd out settings kept} {
+    set all [list $cell $ports $supplies $reference $substrate $esd $settings]
+    set inputs [key [list raw [orcap::deck::checksum $raw]] $all]
+    set prepared [canonical $raw $cell $ports $supplies $reference $substrate $esd]
+    set elements [dict get $prepared elements]
+    set key [key [list [file tail $raw] $cell $ports $elements] $all]
+    set written [expr {$key ne $kept}]
+    if {$written} {
+        write_file $out [text $raw $cell $ports $elements $key]
+    }
+    write_file [file rootname $out].map \
+        [join [list "* inputs $inputs" "* preparation key $key" {*}[dict get $prepared map]] "\n"]\n
+    return [list $written [dict get $prepared counts]]
 }

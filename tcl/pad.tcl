@@ -166,11 +166,7 @@ proc orcap::prepare_netlist {context} {
         set raw [orcap::kit::path $kit spice]
     }
 
-    set supplies [dict keys [dict get $entry supplies]]
-    set ports [kit_ports $kit $cell]
-    lassign [orcap::netlist::prepare_once $raw $cell $ports $supplies \
-        [dict get $entry reference] [dict get $entry substrate] \
-        [orcap::kit::esd_bins $kit] $out $entry] written counts
+    lassign [orcap::netlist::prepare_once $raw {*}[preparation $cell $kit] $out $entry] written counts
     if {!$written} {
         return $out
     }
@@ -179,6 +175,14 @@ proc orcap::prepare_netlist {context} {
     close $channel
     puts "orcap: prepared $out ($counts)"
     return $out
+}
+
+# Arguments of the netlist preparation of a pad between the raw netlist
+# and the output: cell, ports, supplies, reference, substrate and ESD bins
+proc orcap::preparation {cell kit} {
+    set entry [orcap::kit::pad $cell]
+    return [list $cell [kit_ports $kit $cell] [dict keys [dict get $entry supplies]] \
+        [dict get $entry reference] [dict get $entry substrate] [orcap::kit::esd_bins $kit]]
 }
 
 # Port order of the kit's SPICE subckt
@@ -190,21 +194,36 @@ proc orcap::kit_ports {kit cell} {
     return [dict get $subckts $cell ports]
 }
 
-# Magic C-only extraction of the kit layout, under build/extract
-proc orcap::extract {cell kit} {
-    set folder [file join build extract $cell]
+# Magic C-only extraction of the kit layout, under build/extract unless
+# another folder is given. Magic's net names and element order, and the
+# last printed digit of a few capacitances, change with its memory layout.
+# It runs with address randomisation off, with an environment of its own
+# and from a copy of the script in the folder, so that it holds no path of
+# the project, and the script turns file locking off. Two folders then gave
+# the same netlist byte for byte. Magic crashed without a HOME, and / is
+# the same for every user.
+proc orcap::extract {cell kit {folder ""}} {
+    if {$folder eq ""} {
+        set folder [file join build extract $cell]
+    }
     set spice [file join $folder $cell.spice]
     if {[file exists $spice]} {
         return $spice
     }
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "orcap: magic is not on the PATH"
+    }
     file mkdir $folder
     set magicrc [orcap::kit::path $kit magicrc]
-    set script [file normalize [file join $::orcap::root scripts extract.tcl]]
+    file copy -force [file join $::orcap::root scripts extract.tcl] [file join $folder extract.tcl]
     set here [pwd]
     cd $folder
     set status [catch {
-        exec env ORCAP_CELL=$cell ORCAP_EXTRACT_DIR=. \
-            magic -dnull -noconsole -rcfile $magicrc $script >& magic.log
+        exec env -i PATH=[file dirname [lindex $magic 0]]:/usr/bin:/bin HOME=/ \
+            PDK_ROOT=$::env(PDK_ROOT) ORCAP_CELL=$cell ORCAP_EXTRACT_DIR=. \
+            setarch $::tcl_platform(machine) -R \
+            magic -dnull -noconsole -rcfile $magicrc extract.tcl >& magic.log
     } message]
     cd $here
     if {![file exists $spice] || [file size $spice] == 0} {

@@ -1,0 +1,5 @@
+* capacitor value that is not a number
+.subckt pad PAD VSS
+R0 PAD A 1k
+C0 A VSS wide
+.ends pad

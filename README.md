@@ -17,9 +17,9 @@ make          # every pin of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30, and 
 make test     # unit tests, the CI sample written afresh, the accuracy gates and signoff
 ```
 
-`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist, runs the capacitance grid and builds the load model of the PAD pin (`make model`). `make release` does the same and then runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
+`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist, runs the capacitance grid and builds the load model of the PAD pin (`make model`). `make release` does the same, checks that two fresh extractions of the pad prepare to the same netlist, and runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
 
-The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum` and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make`, `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about two and a half minutes). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum`, `setarch` (util-linux) and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make`, `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about two and a half minutes). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -34,7 +34,11 @@ All are declared with OpenSTA's `define_cmd_args`, so `help orcap::pad` works in
 
 ## Method
 
-The netlist is the kit layout extracted by Magic with coupling capacitance and no resistance, flattened by `tcl/netlist.tcl`. ESD NFETs narrower than the model's single bin (W = 5.57 um against 17.5 um) are mapped to W = 17.5 um with the multiplier scaled by W/17.5 and the junction areas and perimeters scaled back by 17.5/W, so that the junctions keep their extracted size. Capacitors in parallel and capacitors to supply nets are merged (exact with ideal supplies), and every device gets a short name with a map file. Substrate nodes that hierarchical extraction leaves floating under the pad-frame overlay are tied to VSSD, which is the substrate net of every other subcell. Every deck sets `rshunt=1e12` because the extraction has floating metal nodes.
+The netlist is the kit layout extracted by Magic with coupling capacitance and no resistance, flattened by `tcl/netlist.tcl`. ESD NFETs narrower than the model's single bin (W = 5.57 um against 17.5 um) are mapped to W = 17.5 um with the multiplier scaled by W/17.5 and the junction areas and perimeters scaled back by 17.5/W, so that the junctions keep their extracted size. Capacitors in parallel and capacitors to supply nets are merged (exact with ideal supplies), summed smallest first. Substrate nodes that hierarchical extraction leaves floating under the pad-frame overlay are tied to VSSD, which is the substrate net of every other subcell. Every deck sets `rshunt=1e12` because the extraction has floating metal nodes.
+
+Magic names merged nets, orders ports and elements, and rounds the last printed digit of a few capacitances according to its memory layout, so two plain extractions of one layout differ. Two of gpiov2, 34,245 and 34,246 lines long, differed in 54,727 lines after sorting, and after preparation still in one capacitor (0.60049 fF against 0.60048 fF). Magic therefore runs with address randomisation off (`setarch -R`), with an environment of its own, from a copy of the extraction script in its folder and with its file locking disabled, because a Magic that found a cell locked by another one opened it read-only and named the nets differently. Two extractions side by side in two folders then gave the same netlist byte for byte.
+
+The prepared netlist is also made independent of Magic's names and order, for extractions made elsewhere. Ports keep their names, and every other net is numbered by colour refinement. A net starts from its port name, ground or a plain net, and is refined by the sorted colours of its elements, each made of the element's kind, model and parameter values and the colours of its nets, together with the pin it connects through. Drain, gate, source and body are told apart, while the two ends of a resistor or capacitor are not. Refinement is repeated until no class splits. Nets that it cannot tell apart are split by setting one of them aside and refining again, which gives the same text whichever is chosen when the nets are truly symmetric (gpiov2 has 907 internal nets and needs 102 such splits). Elements are then sorted by their text and named in that order by the letter of their kind and their place (R1 to R212 and X213 to X2048 on gpiov2, and the capacitors C1 to C8928). The map file beside the netlist gives the hierarchical name of each device and Magic's name of each net in this extraction.
 
 Each pin is driven by an ideal ramp at three slews of the kit's input transition index (0.01 ns, 0.76 ns as the reference and 1.5 ns, 20% to 80%) through three swings, once rising and once falling, while the other pins hold the state. Before the measured edges of a swing the pin goes once through that swing and settles for 10 ns, so that a pin with hysteresis starts in the state that a steady toggle keeps it in (the PAD receiver trips near 1.95 V rising and holds its level at 1.65 V). A current-controlled source copies the pin current into a 1 pF integrator, so that the charge is integrated by ngspice's own method (Gear, because the trapezoidal method rings between the ideal source and the pad) on its own time points. The DC current just before the edge is subtracted up to the middle of the ramp and the DC current at the new level after it, because a pin held at mid-rail can draw a DC current of its own (ENABLE_H draws 60 to 80 nA at 1.65 V). Both are charge slopes over a quarter of the hold, and the schedule puts a PWL corner at the end of every such window so that ngspice has a time point there. Every edge is followed by a 30 ns hold, because some pins held at mid-rail keep switching inside for several nanoseconds (ENABLE_H at 1.65 V moves charge up to about 9 ns after its edge). A DC current that still changes is weighed over the time it is subtracted for, and the run fails where that error exceeds a tenth of the specification's bound (0.5%, or 1 fF for each volt moved) in a value that is written: every 50% value, and the full-swing value at the reference point. grid.csv marks the other full values that did not settle (`full_settled`), which happens at mid-rail levels where some inputs keep drifting. The run also fails when the DC current moves more charge over the edge and hold than the edge stores (a driver left on). The PAD pin swings 0 V to VDDIO, 0 V to VCCD and VDDIO/2 to VDDIO. Other pins swing over their related power rail, its lower half and its upper half. The default state `oe off` is DM = 110, OE_N = 1, INP_DIS = 0 and VTRIP_SEL = 0, because the drive modes 000 and 001 turn the driver off by themselves and would hide OE_N.
 
@@ -47,7 +51,7 @@ Each pin is driven by an ideal ramp at three slews of the kit's input transition
 
 Note that OpenSTA loads a pin with the ends of these ranges, the least in min and the greatest in max analysis, and not with `rise_capacitance` and `fall_capacitance`, because its Liberty reader sets both min and max from a range given after them. The timing that users see therefore comes from the range ends. On the committed sample, `report_net` in `sta` gives a net with the PAD pin as its only load 1.0636 to 1.7887 pF, against `rise_capacitance` 1.667 pF and `fall_capacitance` 1.721 pF. The datasheet states the same for its pad pin.
 
-One ngspice process loads the models and the netlist once per session (84 s for the prepared extracted gpiov2 with one operating point, timed on one core on 2026-12-20) and runs one transient per slew, with the sources altered between them. The PAD pin has a session of its own and the core-side pins share the others, each pin switching in its own time slot. The specification asks for one model load per pad and corner, and with two sessions side by side a pad and corner costs two loads. One session would run the PAD and core-side transients one after the other, which CI on 2 cores cannot afford, so the trade stands in `signoff/pending`. A session whose deck is unchanged (the deck carries the netlist's checksum) is reused, like make. The prepared netlist in turn is reused only when its header carries the same preparation key, a checksum of the raw netlist, the preparation procedures as loaded and the pad's table entry, so an edit of `tcl/netlist.tcl` or of the pad table prepares it again. Any ngspice error, failed measurement, aborted analysis or missing output fails the command, and no value is ever defaulted.
+One ngspice process loads the models and the netlist once per session (84 s for the prepared extracted gpiov2 with one operating point, timed on one core on 2026-12-20) and runs one transient per slew, with the sources altered between them. The PAD pin has a session of its own and the core-side pins share the others, each pin switching in its own time slot. The specification asks for one model load per pad and corner, and with two sessions side by side a pad and corner costs two loads. One session would run the PAD and core-side transients one after the other, which CI on 2 cores cannot afford, so the trade stands in `signoff/pending`. A session whose deck is unchanged (the deck carries the netlist's checksum) is reused, like make. The prepared netlist in turn is rewritten only when its preparation key changes. The key is a checksum of the canonical content, the preparation procedures as loaded and the pad's table entry, so an edit of `tcl/netlist.tcl` or of the pad table prepares it again, while a new extraction of the same layout leaves the file and every session that uses it in place. The map file also holds a checksum of the raw netlist, the procedures and the entry, and the preparation (3 s on gpiov2) is skipped when that is unchanged. Any ngspice error, failed measurement, aborted analysis or missing output fails the command, and no value is ever defaulted.
 
 The Liberty header values (thresholds, units, `voltage_map`, `nom_process`, `nom_voltage`) are the kit's, and only the temperature in `operating_conditions` and `nom_temperature` is ours. Pin directions, functions, `three_state`, related power pins, `pg_pin` groups and bus types are read from the kit Liberty. No table and no number is copied from it, and the cell area comes from the kit LEF.
 
@@ -185,6 +189,8 @@ The model is slower than the netlist it replaces. Its playback took 468.7 s of t
 |---|---|---|
 | Charge measurement on a linear 1 pF capacitor and a junction diode of known C(V) against hand calculation, ranges, interpolation, schedule, settle limit | 0.5% (capacitor), 1% (diode), sign of rise minus fall | `tests/capgrid.test` |
 | Netlist preparation, ESD mapping, junction capacitance of one mapped device by hand | 5% | `tests/netlist.test` |
+| Canonical netlist: one small pad written twice with other net names, element order and port order, a symmetric pair in both orders, a moved connection, a garbled input | same text and key, or a different text, or an error | `tests/netlist.test` |
+| Two extractions of the pad in two folders, and the first with the elements of every subckt reversed, prepare alike | byte for byte, and the same key | `tests/same_netlist.tcl` (`make release`) |
 | Kit Liberty reader | fails on a missing file, a garbled header and a missing attribute | `tests/libread.test` |
 | `orcap::pad` argument and kit errors | writes nothing | `tests/pad.test` |
 | Liberty values and every grid.csv value at the nine grid points against independent direct runs, range ends against the direct extremes, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl`, first part |
@@ -237,7 +243,7 @@ This landing adds three steps: the training session of the load model runs as a 
 
 The CI run of the commit before it, ee701f0, ran every step one after the other and took 3155 s. There the extension took 65 s, the extraction 242 s, the grid 293 s, `tests/linearise.tcl` 160 s with both sessions side by side, `tests/cap_unseen.tcl` 1159 s and signoff 1200 s. The steps that both runs share took about 12% longer on that host. Commit 601c7e7, before the local models, took 2581 s. signoff runs one ngspice process at a time, so one of the two cores is idle for most of its 17 minutes, and `tests/linearise.tcl` now runs there. A busy machine that stretches every step by 1.6, as one did for the first landing, would take about 69 minutes, so the CI sample cannot grow without a faster reference.
 
-`make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
+`make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
 
 ## Open items
 
