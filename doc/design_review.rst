@@ -429,3 +429,48 @@ Building the trajectory stage changed the plan in several places: one training t
      - high
      - The CI model trains on both edges at the slowest kit slew with delta 0.01 (23 tuples). Denser training sets (0.01 ns and 1.5 ns at delta 0.005, 48 tuples, or 0.76 ns and 1.5 ns at delta 0.01, 43 tuples) also kept the first four windows within 0.8 of the bound, at twice the CPU time.
      - ``tests/playback.tcl``.
+
+Review of the load-model landing
+--------------------------------
+
+The landing of the trajectory, reduction and load-model stage was read again with its closing note, a clean-clone CI run and runs of the written model on waveforms and training sets that CI does not use. The findings were then fixed in one repair stage, except M1 and M2, which need the compiled load model and are built in the two stages after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - The load subcircuit is slower than the pad it replaces. Its playback took 468.7 s of transient CPU time against 56.7 s for the transistor netlist, because ngspice loads each of about 166,000 linear controlled sources and differentiates each behavioural product at every Newton iteration.
+     - high
+     - Not fixed in this stage. The next stage makes the load model a compiled OSDI device with the blend and its exact Jacobian in C++.
+     - ``playback.rpt`` gives both CPU times from one run, and ``spec:tpwl_speed`` in ``signoff/pending`` holds the measured ratio until the model is at least twenty times faster than the netlist.
+   * - M2
+     - A user's deck cannot start the model. The playback gives every internal node an initial condition computed in Tcl at the nearest tuple and runs ``tran ... uic``, which a user who includes the subcircuit does not have.
+     - high
+     - Not fixed in this stage. The stage after the compiled device adds DC tuples at both rails and a deck written as a user would write it, run with ``op``, ``ac`` and ``tran`` and without ``uic``.
+     - The user deck in ``tests/cases/`` of that stage, run in CI.
+   * - M3
+     - CI took 3,472 s of the 3,600 allowed on 2 cores. The 23 tuple decks ran twice, in signoff's clean fault copy and in the playback gate, because they named the model by its absolute path.
+     - high
+     - The load-model decks name the model by a path relative to their run folder, as the grid decks name the netlist, so a copy of the project renders the same deck text and reuses the runs. CI runs the training and the tuple check as one step before signoff copies the project, and both signoff's clean copy and the playback gate reuse the 23 tuple decks.
+     - ``tests/blend.test`` (the decks include the model by a relative path, and a copy of the project in another folder renders the same deck text). The step table of the clean-clone CI run in the README budget.
+   * - M4
+     - Models that miss were not listed. The example training set gave a model 2.07 times the bound on the rising 1.1 ns edge and 3.4 times on the sine, the PMTBR model missed its tuple check at one tuple, and design review case B5 failed, yet the pending guard had no kind for a model left out.
+     - high
+     - ``tests/pending.tcl`` has a ``model`` kind whose reason must give the measured error (a share of the bound, a percentage or the failure after ``failed:``), the run and its date. The PMTBR model, both example models and case B5 stand in ``signoff/pending`` with their figures. The playback adds both edges at the kit's fastest slew (0.01 ns), reported beside the gated windows, and the model header and the README state the slews and swings over which the model was trained and checked.
+     - ``tests/pending.test`` (a row without a figure, a run or a date fails, rows with each kind of figure pass). ``tests/fast_ramp.tcl`` runs case B5 in CI and stands as a listed miss while it fails (``pending::case_verdict`` and its tests). The fastest-slew windows in ``playback.rpt``.
+   * - M5
+     - The playback comparison started where the pin had moved 10% of its swing, so the first tenth of every waveform was not compared.
+     - medium
+     - The bound is held from 1% of the swing on, in capacitance form below 10% (charge over the voltage moved, against 5% of the netlist's value or 10 fF) and in charge form above. The first runs under this rule missed by up to 4.3 times the bound at the first time point of a window, because the comparison summed the written currents by the trapezoid rule and so counted half of the backward Euler step that ngspice takes after a breakpoint. The pin current is now copied into a 1 pF integrator in both decks, so the charge is ngspice's own.
+     - ``tests/blend.test`` (a point at 2% of the swing just inside and just past the bound in both regimes, the 1% start, a window that never moves 1%, and the integrator against a 2 pF load in ngspice). The CI run of ``tests/playback.tcl``.
+   * - M11
+     - Four Magic extractions of the same gpiov2 layout gave four different netlists, with other names for merged nets and another port order of subcircuits. The PAD capacitance agreed to 7 digits, but the playback worst of the load model was 74.9% of the bound in one clean clone and 83.8% in another.
+     - high
+     - The prepared netlist numbers its nets by colour refinement seeded with the ports and orders its elements by their text, and its key is the checksum of that content. Magic's raw capacitances still changed in their last printed digit with its memory layout and when two Magic processes locked the same cells, so the extraction runs with address randomisation off, in an environment of its own and with file locking off.
+     - ``tests/netlist.test`` (a small netlist written twice with other net names, element order and port order prepares to the same text and key, a symmetric pair in both orders, a changed connection gives other text). ``tests/same_netlist.tcl`` in ``make release`` extracts gpiov2 twice in two folders and compares the prepared netlists byte for byte.
