@@ -1191,13 +1191,20 @@ proc orcap::tpwl::report {figures} {
     lappend lines "| tuple | time (ns) | model (fF) | reduced local (fF) | full local (fF) | error | state deviation | stable |"
     lappend lines "|---|---|---|---|---|---|---|---|"
     set number 0
+    set failures {}
     foreach result [dict get $figures tuple_results] full [dict get $figures full] stability [dict get $figures stability] {
+        if {[dict get $result failure] ne ""} {
+            lappend failures "tuple $number: [dict get $result failure]"
+        }
         lappend lines [format "| %d | %.4f | %.2f | %.2f | %.2f | %.4f%% | %.2e | %s |" $number \
             [expr {[dict get $result time] * 1e9}] [expr {[dict get $result model] * 1e15}] \
             [expr {[dict get $result local] * 1e15}] [expr {[lindex $full 1] * 1e15}] \
             [expr {100.0 * [dict get $result error]}] [dict get $result deviation] \
             [expr {[dict get $stability stable] ? "yes" : ([dict get $stability pass] ? "regenerating, as the full model" : "no")}]]
         incr number
+    }
+    if {[llength $failures] > 0} {
+        lappend lines "" "Tuples that failed:" "" {*}[lmap failure $failures {string cat "- " $failure}]
     }
     lappend lines "" "verdict: [expr {[dict get $figures pass] ? {PASS} : {MISS}}]"
     return [join $lines "\n"]\n
