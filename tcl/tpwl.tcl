@@ -480,7 +480,7 @@ proc orcap::tpwl::window_rows {times values start end} {
 # Q_netlist| <= max(5% of |Q_netlist|, 10 fF times dV). The two forms are
 # the same inequality divided by dV. Returns a dict with the worst ratio to
 # the bound, its time and the part of the swing that holds it (below or
-# above 10%).
+# above 10%), and the worst ratio below 10% alone.
 proc orcap::tpwl::compare_window {window netlist model} {
     variable relative_limit
     variable absolute_limit
@@ -502,6 +502,7 @@ proc orcap::tpwl::compare_window {window netlist model} {
     set origin [lindex $volts 0]
     set judged 0
     set below 0
+    set worst_below 0.0
     set worst -1.0
     set worst_time {}
     set worst_pair {}
@@ -532,6 +533,7 @@ proc orcap::tpwl::compare_window {window netlist model} {
             set ratio [expr {abs($model_capacitance - $netlist_capacitance) / $limit}]
             set part below
             incr below
+            set worst_below [expr {max($worst_below, $ratio)}]
         }
         incr judged
         if {$ratio > $worst} {
@@ -550,7 +552,7 @@ proc orcap::tpwl::compare_window {window netlist model} {
     set moved_end [expr {[orcap::capgrid::interpolate $times $volts $ramp_end] - $origin}]
     set model_end [orcap::capgrid::interpolate $model_times $model_charge $ramp_end]
     return [dict create name [dict get $window name] worst $worst time $worst_time pair $worst_pair \
-        part $worst_part judged $judged judged_below $below \
+        part $worst_part judged $judged judged_below $below worst_below $worst_below \
         effective [expr {$at_end / $moved_end}] model_effective [expr {$model_end / $moved_end}]]
 }
 
@@ -1178,12 +1180,13 @@ proc orcap::tpwl::report {figures} {
         lappend lines "" "Playback not run: [dict get $played skipped]."
     }
     lappend lines "" "## Charge along each waveform" ""
-    lappend lines "| waveform | slew (ns) | gated | worst error / bound | at (ns) | part of the swing | C_eff netlist (fF) | C_eff model (fF) | points |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| waveform | slew (ns) | gated | worst error / bound | at (ns) | part of the swing | worst from 1% to 10% | C_eff netlist (fF) | C_eff model (fF) | points |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach window [dict get $played windows] {
-        lappend lines [format "| %s | %g | %s | %.3f | %.3f | %s | %.1f | %.1f | %d |" [dict get $window name] \
+        lappend lines [format "| %s | %g | %s | %.3f | %.3f | %s | %.3f | %.1f | %.1f | %d |" [dict get $window name] \
             [dict get $window slew] [expr {[dict get $window gated] ? "yes" : "no, outside the stated range"}] \
             [dict get $window worst] [expr {[dict get $window time] * 1e9}] [part_text [dict get $window part]] \
+            [dict get $window worst_below] \
             [expr {[dict get $window effective] * 1e15}] \
             [expr {[dict get $window model_effective] * 1e15}] [dict get $window judged]]
     }

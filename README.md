@@ -149,33 +149,42 @@ The model decks use KLU. The playback starts with `tran ... uic` from `.ic` valu
 | Controller, stops, tuples file, argument errors, window comparison, plan, subcircuit text and nodes in ngspice, AC of a hand model through the subcircuit, the tuple verdict, the rest of the held state and the training session's disk | exact or 1e-9, and each limit just past and just inside | `tests/trajectory.test`, `tests/blend.test` |
 | PRIMA moments of an RC ladder by hand, PMTBR against the exact transfer function, basis cap, projection, backward Euler by hand, save and load, the pole match and the settled current | 1e-9, and each limit just past and just inside | `tests/tpwl.test` |
 
-The playback drives the model and the prepared transistor netlist with the same PWL: rising and falling full-swing edges at 0.3 ns and 1.1 ns, 0 V to 2.5 V and 3.3 V to 0.8 V at 0.5 ns (with untrained moves between them) and a ramp from 0.3 V to 3.0 V over 20 ns carrying a 100 MHz sine of 0.3 V, each followed by 4 ns. None of these slews or swings is in the training set.
+The playback drives the model and the prepared transistor netlist with the same PWL: rising and falling full-swing edges at 0.3 ns and 1.1 ns, 0 V to 2.5 V and 3.3 V to 0.8 V at 0.5 ns (with untrained moves between them), a ramp from 0.3 V to 3.0 V over 10 ns carrying a 100 MHz sine of 0.3 V, a move to the rail, and both full-swing edges at the kit's fastest slew (0.01 ns), each followed by 2 ns. None of these slews or swings is in the training set. The fastest edges come last, so that every gated window starts from a state that the netlist and the model reach alike.
 
-Each waveform is judged at every netlist time point from the point where the pin has moved 1% of its swing, with the model's charge interpolated onto the netlist's time points. Until the pin has moved 10% of its swing the charge is still small, so the bound is held in capacitance form there: the charge over the voltage moved must stay within 5% of the netlist's value or 10 fF. From 10% on it is held on the charge itself, within 5% of the netlist's charge or 10 fF for each volt moved. The two forms are the same inequality, and `playback.rpt` gives the part of the swing that holds the worst point of each waveform.
+The pin current of both runs is copied into a 1 pF integrator (1 V per pC), so that the charge is integrated by ngspice's own method on its own time points. A trapezoid sum over the written currents counts only half of the backward Euler step that ngspice takes after every breakpoint, and on the CI data of commit 528935b that alone put six of the nine windows past the bound at their first time points once they were judged from 1% of the swing (4.30 times the bound at worst). `tests/blend.test` holds the integrator to a 2 pF load in ngspice on a rising and a falling edge.
+
+Each waveform is judged at every netlist time point from the point where the pin has moved 1% of its swing, with the model's charge interpolated onto the netlist's time points. Until the pin has moved 10% of its swing the charge is still small, so the bound is held in capacitance form there: the charge over the voltage moved must stay within 5% of the netlist's value or 10 fF. From 10% on it is held on the charge itself, within 5% of the netlist's charge or 10 fF for each volt moved. The two forms are the same inequality, and `playback.rpt` gives the part of the swing that holds the worst point of each waveform and the worst point below 10% on its own.
+
+A model is stated for the range of its gated windows, slews of 0.3 ns to 6 ns and pad voltages of 0 V to 3.3 V, and its header says so beside the edges, slews, swing and delta it was trained on. The edges at 0.01 ns lie outside that range. They are played back and reported beside the gated windows, and while they miss they stand in `signoff/pending` as `model:gpiov2_pad_fastest_slew`.
 
 ### Results
 
-The CI model trains on both edges at the kit's slowest slew (1.5 ns) with delta 0.01, which places 23 tuples (13 on the rise, 10 on the fall). The state error barely sees the pad's junction capacitance, which moves charge and hardly any node voltage, so the tuples gather where the receiver switches and its internal nodes settle. The example session's set (0.01 ns and 1.5 ns, delta 0.02) places 26 tuples, most of them where the pin stands at a rail after the fast edges, none between 0 V and 2.2 V on the rising edges, and its model missed the bound on the rising 1.1 ns edge by a factor of 2.07 (design review row T16).
+The CI model trains on both edges at the kit's slowest slew (1.5 ns) with delta 0.01, which places 23 tuples (13 on the rise, 10 on the fall). The state error barely sees the pad's junction capacitance, which moves charge and hardly any node voltage, so the tuples gather where the receiver switches and its internal nodes settle.
 
-| Waveform | Worst charge error over its bound | C_eff, netlist (fF) | C_eff, model (fF) |
-|---|---|---|---|
-| rise 0.3 ns | 0.408 | 1683.2 | 1694.4 |
-| fall 0.3 ns | 0.708 | 1684.6 | 1685.1 |
-| rise 1.1 ns | 0.409 | 1803.0 | 1809.2 |
-| fall 1.1 ns | 0.533 | 1791.1 | 1810.4 |
-| 0 V to 2.5 V | 0.363 | 1711.1 | 1720.5 |
-| 2.5 V to 3.3 V | 0.366 | 1765.2 | 1779.4 |
-| 3.3 V to 0.8 V | 0.543 | 1738.0 | 1734.3 |
-| 0.8 V to 0.3 V | 0.501 | 1682.4 | 1715.1 |
-| 0.3 V to 3.0 V with a 100 MHz sine | 0.580 | 1839.2 | 1856.4 |
+| Waveform | Slew (ns) | Gated | Worst charge error over its bound | Worst from 1% to 10% of the swing | C_eff, netlist (fF) | C_eff, model (fF) |
+|---|---|---|---|---|---|---|
+| rise 0.3 ns | 0.3 | yes | 0.515 | 0.372 | 1681.1 | 1694.4 |
+| fall 0.3 ns | 0.3 | yes | 0.581 | 0.235 | 1684.4 | 1684.3 |
+| rise 1.1 ns | 1.1 | yes | 0.444 | 0.268 | 1802.0 | 1809.3 |
+| fall 1.1 ns | 1.1 | yes | 0.527 | 0.239 | 1790.6 | 1809.7 |
+| 0 V to 2.5 V | 0.5 | yes | 0.456 | 0.292 | 1708.6 | 1720.8 |
+| 2.5 V to 3.3 V | 0.5 | yes | 0.407 | 0.407 | 1763.8 | 1778.5 |
+| 3.3 V to 0.8 V | 0.5 | yes | 0.545 | 0.222 | 1736.7 | 1733.4 |
+| 0.8 V to 0.3 V | 0.5 | yes | 0.530 | 0.472 | 1681.2 | 1715.7 |
+| 0.3 V to 3.0 V with a 100 MHz sine | 6 | yes | 0.587 | 0.575 | 1839.3 | 1856.9 |
+| 3.0 V to 3.3 V | 0.5 | yes | 0.461 | 0.461 | 1780.4 | 1797.9 |
+| fall 0.01 ns | 0.01 | no | 15.955 | 15.955 | 1171.5 | 1208.2 |
+| rise 0.01 ns | 0.01 | no | 18.285 | 18.285 | 1168.1 | 1183.8 |
 
-C_eff is the charge over the voltage moved at the end of each ramp. At all 23 tuple states the model's capacitance at 100 MHz equals the reduced local model's within 0.0001%, with the states held within 6e-10 of the tuple state. Every reduced model passes the pole check: 22 are stable, and the one where the receiver regenerates on the rising edge (1.85 ns) keeps a pole at 4.4e9 1/s that its full local model has as well. The figures come from `tests/playback.tcl` on the tree of this landing on 2026-12-21 (two sessions side by side on an 8-core host), and every CI run writes them afresh into `playback.rpt`.
+C_eff is the charge over the voltage moved at the end of each ramp. At the kit's fastest slew the model misses in the first tenth of the swing, where it moves too little charge, although its C_eff at the end of the 17 ps ramp lies within 3.2% of the netlist's. At all 23 tuple states the model's capacitance at 100 MHz equals the reduced local model's within 0.0001%. Every reduced model passes the pole check. The figures come from `tests/playback.tcl` in the clean-clone CI run of commit 567862f (2 cores, 2026-12-21). A second clean clone in another folder, running `tests/playback.tcl release` on the same day, gave the same figures to the last printed digit, now that both prepare the same netlist. Every CI run writes them afresh into `playback.rpt`.
 
-The charge errors in the table were judged from 10% of the swing. We recomputed them from 1% on with the playback data of a CI run of commit 528935b (2026-12-21), whose figures from 10% agree with its own playback report. Six of the nine waveforms then miss the bound, by up to 4.30 times (the move from 2.5 V to 3.3 V), each at one of the netlist's first time points after the waveform's start. There the netlist run takes a first step of 5 ps and the model run one below 1 ps. ngspice takes that first step by backward Euler, and the trapezoid rule of the comparison counts half of its charge, which on the 0.3 ns fall is about 18 fC of the netlist's charge against a bound of 5 fC at that point. Summed by the right-endpoint rule instead, which is exact for a backward Euler step, the same data stay within 0.87 of the bound in every window. This was an analysis of the data only, and the comparison still uses the trapezoid rule, so the playback gate misses until the charge is integrated differently.
+The model of the specification's example command (`orcap::trajectory -ramp rise -slews {fast slow} -delta 0.02`) places 14 tuples, 7 on each trained edge. It passes its tuple check but misses the playback bound in every gated window, by 4.33 times on the sine, 2.82 on the 0 V to 2.5 V edge and 2.72 on the rising 1.1 ns edge. With both ramps the same slews and delta place 26 tuples, and at tuple 0 ngspice reached the held operating point only through its transient-op fallback after gmin and source stepping failed, so its tuple check misses. A playback of that model's draft, run outside the product's flow, misses by 3.40 times on the sine and 2.09 times on the rising 1.1 ns edge, as the landing of the load model measured. Neither model is written, and both stand in `signoff/pending` with their figures. They come from `make model` with `ORCAP_RAMP`, `ORCAP_SLEWS` and `ORCAP_DELTA` set, each in a clone of its own (2026-12-21).
 
-PMTBR, reported beside PRIMA by `make release`, reduces the same 23 local models in 174 s (32 complex factorisations each) to a basis of 60 columns. Its playback stays within 0.744 of the bound in every window (0.3 ns fall the worst) at 417 s of CPU time. At one tuple state (tuple 15, 14.95 ns) ngspice found the held operating point only through its transient fallback after gmin and source stepping failed, which the log check counts as a failed run, so the PMTBR model misses its tuple check and is not written. These figures come from `orcap::tpwl -reduce pmtbr` on the tuples of the same training session (2026-12-21).
+Design review case B5, a tuple on the kit's fastest ramp, fails. `tests/fast_ramp.tcl` trains the rising PAD edge at 0.01 ns with delta 0.02 in a build folder of its own. The controller places 7 tuples, and none lies on the 16.7 ps ramp, because the relative state error stays below delta until 0.2 ns. CI runs the case on every landing, and `tests/all.tcl` counts it as a listed miss as long as its row `model:gpiov2_pad_fast_ramp` stands in `signoff/pending`. A listed case that passes fails until its row is removed.
 
-The model is slower than the netlist it replaces. Its playback took 468.7 s of transient CPU time against 56.7 s for the transistor netlist (a ratio of 0.12, against the goal of 100), because 23 tuples of 60 states make about 166,000 linear controlled sources and 1,400 behavioural products that ngspice loads at every Newton iteration. The file is 8.4 MB. The goal stands in `signoff/pending` with these figures.
+PMTBR, reported beside PRIMA by `make release`, misses its tuple check. At tuple 0 (0.1 ns) ngspice found no held operating point of the PMTBR model: gmin and source stepping failed, and its transient-op fallback had not ended after 45 minutes of CPU time, when the run was stopped (`tests/playback.tcl release` in a clone of this stage, 2026-12-21). The landing of the load model had the same failure at tuple 15, on the netlist of that time. The model is not written, and `model:gpiov2_pad_pmtbr` stands in `signoff/pending`. A deck that Newton cannot settle has no limit on its time, so `make release` waits on it until ngspice gives up.
+
+The model is slower than the netlist it replaces. Its playback took 494.8 s of transient CPU time against 48.9 s for the transistor netlist in the same CI run (a ratio of 0.10, against the goal of 100), because 23 tuples of 60 states make about 166,000 linear controlled sources and 1,400 behavioural products that ngspice loads at every Newton iteration. The file is 8.4 MB. The goal stands in `signoff/pending` with these figures.
 
 | Step of the load model, one core | Time |
 |---|---|
@@ -187,7 +196,9 @@ The model is slower than the netlist it replaces. Its playback took 468.7 s of t
 
 ## Tests and gates
 
-`make test` prints every step with its wall time and ends with `N passed, N failed`, followed by the pending list. It builds the extension while Magic extracts the pad, runs the training session of the load model as a third process beside the two reference sessions of `tests/cap_unseen.tcl` (signoff's fault copy needs its tuples), and runs `tests/linearise.tcl` and then `tests/playback.tcl` one session at a time while signoff runs, because extraction and signoff leave one of the two CI cores idle.
+`make test` prints every step with its wall time and ends with `N passed, N failed`, after the pending list and the listed misses. It builds the extension while Magic extracts the pad. The training session of the load model and the model at its 23 tuple states (`tests/playback.tcl tuples`), then case B5 (`tests/fast_ramp.tcl`), run as a third process beside the two reference sessions of `tests/cap_unseen.tcl`. The tuple decks are therefore done before signoff copies the project for its planted faults, and both the clean fault copy and the playback gate reuse them, because every deck names what it includes by a path relative to its run folder and a deck whose text is unchanged is reused. `tests/linearise.tcl` and then the rest of `tests/playback.tcl` run one session at a time while signoff runs, because signoff leaves one of the two CI cores idle for most of its time.
+
+A case that is known to miss, such as B5, prints `NAME: N passed, M failed, K missed`. It does not fail CI while its key stands in `signoff/pending`, it fails when it misses without a row, and it fails when it passes while its row is still there (`pending::case_verdict`). A case that could not run or failed is never counted as a miss.
 
 | Check | Limit | Where |
 |---|---|---|
@@ -206,9 +217,11 @@ The model is slower than the netlist it replaces. Its playback took 468.7 s of t
 | Candidates, stops on raw times, the training chain, the tuples file, the controller on a diode-RC toy, argument errors of both commands, the 2 GB disk limit of the training session | exact, the disk limit to the byte | `tests/trajectory.test` |
 | Subcircuit text, node values and AC of hand models in ngspice, window comparison, playback plan, the tuple verdict and the rest of the held state | 1e-9, 1e-6 for AC, the 5% and 10 fF limits just past and just inside at 2% of the swing and beyond 10%, the 1% start, and the 1% and 1e-6 of the tuple check and its 1e-9 rest residual just past and just inside | `tests/blend.test` |
 | Weights at hand-calculated points and the subcircuit's weights in ngspice | 1e-9 | `tests/weights.tcl` |
-| PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist | 1% at 100 MHz, and 5% of the charge or 10 fF for each volt moved | `tests/playback.tcl` |
+| PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist from 1% of the swing, the fastest-slew edges reported beside them | 1% at 100 MHz, and 5% or 10 fF in capacitance form below 10% of the swing and in charge form above | `tests/playback.tcl` |
+| Playback charge: the integrator against a 2 pF load in ngspice on both edges, the decks naming the model by a relative path, a copy of the project rendering the same decks, the header's trained and checked range | 1e-16 C, exact | `tests/blend.test` |
+| Design review case B5: a tuple on the rising PAD ramp at 0.01 ns with delta 0.02 | at least one, listed miss while none | `tests/fast_ramp.tcl` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
-| Pending list | no key names an accuracy gate, a part row says what is not built yet, and a model row gives its measured error, the run that measured it and the date | `tests/pending.tcl` |
+| Pending list | no key names an accuracy gate, a part row says what is not built yet, and a model row gives its measured error, the run that measured it and the date; a listed miss is counted as such only with its row | `tests/pending.tcl`, `tests/pending.test` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
 The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. Its DC currents are averages over the 2 ns that end 0.5 ns before the next edge, because a current read at the edge start itself picks up the ramp through ngspice's interpolation. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side.
