@@ -474,3 +474,48 @@ The landing of the trajectory, reduction and load-model stage was read again wit
      - high
      - The prepared netlist numbers its nets by colour refinement seeded with the ports and orders its elements by their text, and its key is the checksum of that content. Magic's raw capacitances still changed in their last printed digit with its memory layout and when two Magic processes locked the same cells, so the extraction runs with address randomisation off, in an environment of its own and with file locking off.
      - ``tests/netlist.test`` (a small netlist written twice with other net names, element order and port order prepares to the same text and key, a symmetric pair in both orders, a changed connection gives other text). ``tests/same_netlist.tcl`` in ``make release`` extracts gpiov2 twice in two folders and compares the prepared netlists byte for byte.
+
+Review of the repair changes
+----------------------------
+
+The changes above (relative model paths and one run of the tuple decks, the playback judged from 1% of the swing with an integrator in ngspice, the fastest-slew windows reported beside the gated ones, the ``model`` rows and listed misses, and the canonical netlist with a repeatable extraction) were reviewed by a fresh reviewer with only the specification and the changed plan, by hand calculation and without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - With reuse, a planted fault in the blend would leave the deck text unchanged, so the patched copy would reuse the clean tuple runs and the fault could never fail.
+     - high
+     - Holds only for a model whose data lie outside the deck's checksums. In this stage the weights fault patches the subcircuit writer, so the patched draft's text and md5 change and every tuple deck of the patched copy runs anew, while the clean copy reuses them. The compiled device of the next stage keeps its data in a file of its own, and its subcircuit must then carry that file's md5 and the deck the device library's, or the case holds. Decks carry the md5 of the files they include directly, not of the kit's model library, which the machine keeps fixed.
+     - Fault ``weights_largest_distance_pad`` in signoff (caught, 5 of 5 faults, in the clean-clone CI runs of this stage).
+   * - P2
+     - signoff might start while the training runs in the background, and a crash of that step could pass unseen.
+     - none
+     - Does not hold. ``tests/all.tcl`` waits for the training and tuple step, judges its summary and exit status, and starts signoff only then.
+     - ``tests/all.tcl`` (step ``tuples`` in every CI run).
+   * - P3
+     - The 0.01 ns windows miss by 16 and 18 times the bound in the first tenth of the swing, yet they are not gated and the model is written. A user who drives the pad at the kit's fastest slew gets no warning, and a range defined by the gated windows could be narrowed whenever a window misses.
+     - high
+     - The model is stated, in its header and the README, for slews of 0.3 ns to 6 ns and 0 V to 3.3 V, the fixed list of gated windows in ``orcap::tpwl::playback_waves``, and the fastest edges are reported beside them. The miss is a listed case, ``model:gpiov2_pad_fastest_slew``, which CI judges on every run: it fails if the windows miss without the row or pass while the row stands. The remedies named for a later stage are a second PRIMA expansion point near 20 GHz, PMTBR up to 100 GHz or training at 0.01 ns. None was tried here. The CI model is not trained at 0.01 ns, so the window is not its own training trajectory.
+     - ``tests/playback.tcl`` (summary ``fastest_slew``) with ``pending::case_verdict`` in ``tests/all.tcl``. ``tests/blend.test`` (a miss at the fastest slew leaves the gated worst alone).
+   * - P4
+     - A ``model`` row keeps its figure when a later run measures another one, a listed model that passes keeps its row, and any ``failed:`` text counts as the failure.
+     - medium
+     - In part. The two rows that CI measures (B5 and the fastest slew) are judged as listed cases on every run, so a case that passes with its row fails. Their figures are not compared with the row's, and rows of runs outside CI (PMTBR, the example models) are kept by hand with their run and date. Dates are checked for a valid month and day.
+     - ``tests/pending.test`` (listed, unlisted, passing and garbled cases, and the date).
+   * - P5
+     - Colour refinement cannot tell twelve equal floating nets in one ring of six from the same nets in two rings of three, so the tie-break on the first member of the class would follow Magic's order and two orders would prepare to different text.
+     - low
+     - Not fixed. On gpiov2 the 102 tie-breaks give the same text when every subcircuit's elements are reversed, and the extraction itself is now repeatable. A complete fix would try every member of a tied class and keep the least text. The ring case is not yet a test.
+     - ``tests/same_netlist.tcl`` (``make release``) on gpiov2.
+   * - P6
+     - The netlist deck's integrator rests at its DC current times 0.5 TOhm, hundreds of volts, which could round the charge away in the written vectors.
+     - low
+     - Does not hold. The vectors are written with 15 digits, and in the CI run the node rests at -150 V (0.30 nA of pin current), where a leak change of 12 pA over a 4 ns window moves the charge by about 0.05 fC against bounds of 2 fC and more.
+     - ``playback.txt`` of the CI run; ``tests/blend.test`` (the integrator against a 2 pF load).

@@ -73,7 +73,9 @@ proc gate {name args} {
 
 proc judge {name result} {
     lassign $result status output seconds
-    if {[regexp {:\s+(\d+) passed, (\d+) failed} $output -> good bad]} {
+    set summaries [regexp -all -inline -line {^[\w.]+:\s+(\d+) passed, (\d+) failed$} $output]
+    if {[llength $summaries] > 0} {
+        lassign [lrange $summaries end-2 end] line good bad
         if {$status != 0 && $bad == 0} {
             incr bad
         }
@@ -84,15 +86,19 @@ proc judge {name result} {
 }
 
 # A known miss stands in signoff/pending under its key and does not fail
-# CI (pending::case_verdict)
+# CI (pending::case_verdict). The case's summary is the last line of the
+# output that starts with its name; status 0 leaves the verdict to it.
 set missed {}
-proc listed {name key result} {
+proc listed {name key result {status ""}} {
     global missed
-    lassign $result status output seconds
+    lassign $result own_status output seconds
+    if {$status eq ""} {
+        set status $own_status
+    }
     set channel [open signoff/pending r]
     set keys [lmap row [pending::rows [read $channel]] {lindex $row 0}]
     close $channel
-    set summary [lindex [split [string trim $output] "\n"] end]
+    set summary [lindex [regexp -all -inline -line "^$name: .*\$" $output] end]
     lassign [pending::case_verdict $keys $key $summary $status] good bad miss message
     if {$message ne ""} {
         puts "$name: $message"
@@ -155,7 +161,9 @@ set last [lindex [split [string trim $output] "\n"] end]
 set signed [expr {$status == 0 && ([string match "SIGNOFF PASS*" $last] || [string match "SIGNOFF OPEN*" $last])}]
 tally signoff $signed [expr {!$signed}] $seconds
 judge linearise [await $linearisation]
-judge playback [await $playback]
+set played [await $playback]
+judge playback $played
+listed fastest_slew model:gpiov2_pad_fastest_slew [lreplace $played 2 2 0] 0
 listed fast_ramp model:gpiov2_pad_fast_ramp [await $fast_ramp]
 
 # pending list: printed whole, and no accuracy gate may stand on it

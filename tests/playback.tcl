@@ -36,6 +36,8 @@ set order 6
 
 set passed 0
 set failed 0
+set fastest_passed 0
+set fastest_missed 0
 proc verdict {pass line} {
     if {$pass} {
         incr ::passed
@@ -104,10 +106,20 @@ proc playback_lines {figures label gate} {
         if {$gate && [dict get $window gated]} {
             verdict [expr {[dict get $window worst] <= 1.0}] $line
         } elseif {$gate} {
-            puts "REPORT $line (outside the model's stated range, not gated)"
+            # outside the stated range: a listed miss while it misses
+            if {[dict get $window worst] <= 1.0} {
+                incr ::fastest_passed
+                puts "PASS $line (outside the model's stated range, not gated)"
+            } else {
+                incr ::fastest_missed
+                puts "MISS model:gpiov2_pad_fastest_slew $line (outside the model's stated range, not gated)"
+            }
         } else {
             puts "REPORT $line"
         }
+    }
+    if {$gate} {
+        puts "fastest_slew: $::fastest_passed passed, 0 failed, $::fastest_missed missed"
     }
     puts [format "REPORT %s CPU: transistor netlist %.2f s, load model %.2f s, ratio %.1f; %d tuples, %d states" \
         $label [dict get $played netlist_cpu] [dict get $played model_cpu] \

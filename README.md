@@ -198,7 +198,7 @@ The model is slower than the netlist it replaces. Its playback took 494.8 s of t
 
 `make test` prints every step with its wall time and ends with `N passed, N failed`, after the pending list and the listed misses. It builds the extension while Magic extracts the pad. The training session of the load model and the model at its 23 tuple states (`tests/playback.tcl tuples`), then case B5 (`tests/fast_ramp.tcl`), run as a third process beside the two reference sessions of `tests/cap_unseen.tcl`. The tuple decks are therefore done before signoff copies the project for its planted faults, and both the clean fault copy and the playback gate reuse them, because every deck names what it includes by a path relative to its run folder and a deck whose text is unchanged is reused. `tests/linearise.tcl` and then the rest of `tests/playback.tcl` run one session at a time while signoff runs, because signoff leaves one of the two CI cores idle for most of its time.
 
-A case that is known to miss, such as B5, prints `NAME: N passed, M failed, K missed`. It does not fail CI while its key stands in `signoff/pending`, it fails when it misses without a row, and it fails when it passes while its row is still there (`pending::case_verdict`). A case that could not run or failed is never counted as a miss.
+A case that is known to miss, such as B5 or the fastest-slew windows of the playback, prints `NAME: N passed, M failed, K missed`. It does not fail CI while its key stands in `signoff/pending`, it fails when it misses without a row, and it fails when it passes while its row is still there (`pending::case_verdict`). A case that could not run or failed is never counted as a miss.
 
 | Check | Limit | Where |
 |---|---|---|
