@@ -19,7 +19,7 @@ make test     # unit tests, the CI sample written afresh, the accuracy gates and
 
 `make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist, runs the capacitance grid and builds the load model of the PAD pin (`make model`). `make release` does the same, checks that two fresh extractions of the pad prepare to the same netlist, and runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
 
-The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum`, `setarch` (util-linux) and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make`, `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about two and a half minutes). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum`, `setarch` (util-linux) and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make`, `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about three and a half minutes on one core, 97 s with `make -j2 orcapla` on two). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Commands
 
