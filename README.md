@@ -243,22 +243,24 @@ Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` stat
 
 ## Budget
 
-Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit afc84ea with an empty `HOME`, on 2 cores (2026-12-20). The extension build and the unit tests ran beside the extraction, and `tests/linearise.tcl` runs beside signoff with one session at a time. The unit tests now wait for the extraction (about 17 s more), because the CI run of dca6daf showed that `tests/pad.test`, which checks that `orcap::context` writes nothing under `build/`, saw the extraction's files appear.
+Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit fb731a9 with an empty `HOME`, on 2 quiet cores of an 8-core host with nothing else running (2026-12-21), beside the same run of commit 528935b, the landing of the load model, on the same host earlier that day. Steps in one row ran side by side. The run ended with 844 passed, 0 failed.
 
-| Step | Wall time (s) |
-|---|---|
-| `orcapla` build beside the extraction, and the unit tests (eight tcltest files) | 76 and 17 |
-| Magic extraction of gpiov2 | 208 |
-| CI sample grid (PAD and OE_N in two sessions) | 241 |
-| `tests/cap_unseen.tcl` reference runs (two sessions of 13 point pairs) | 1121 |
-| `tests/kit_compare.tcl` | 1 |
-| `signoff run` (logic 346, arcs 798, faults 227) | 1026 |
-| `tests/linearise.tcl` beside signoff (PAD, then OE_N) | 285 |
-| whole CI | 2597 |
+| Step | 528935b (s) | fb731a9 (s) |
+|---|---|---|
+| `orcapla` build, beside the Magic extraction | 194 | 205 |
+| Magic extraction of gpiov2 | 215 | 208 |
+| Unit tests (11 tcltest files) | 17 | 22 |
+| CI sample grid (PAD and OE_N in two sessions) | 289 | 240 |
+| `tests/cap_unseen.tcl` (two reference sessions of 13 point pairs) | 1249 | 1386 |
+| beside it: training, and from fb731a9 the model at its 23 tuple states | 483 | 932 |
+| beside it, after the tuples: case B5 (`tests/fast_ramp.tcl`), ended this long after the step began | | 1132 |
+| `tests/kit_compare.tcl` and `tests/weights.tcl` | 0 | 1 |
+| `signoff run` (logic, arcs, faults) | 1191 (343, 764, 425) | 857 (287, 660, 195) |
+| beside it: `tests/linearise.tcl` | 280 | 244 |
+| beside it, after linearise: `tests/playback.tcl`, counted from the start of linearise | 1340 | 893 |
+| whole CI | 3115 | 2751 |
 
-This landing adds three steps: the training session of the load model runs as a third process beside the two reference sessions of `tests/cap_unseen.tcl` (about 250 s of one core), `tests/weights.tcl` takes a second, and `tests/playback.tcl` follows `tests/linearise.tcl` beside signoff (reduction, the 23 tuple decks and both playback runs, about 900 s of one core). signoff's fault copy reduces and checks the model again for the planted weights fault, which fails at the first tuple. The CI wall time of the landing is printed at the end of its run.
-
-The CI run of the commit before it, ee701f0, ran every step one after the other and took 3155 s. There the extension took 65 s, the extraction 242 s, the grid 293 s, `tests/linearise.tcl` 160 s with both sessions side by side, `tests/cap_unseen.tcl` 1159 s and signoff 1200 s. The steps that both runs share took about 12% longer on that host. Commit 601c7e7, before the local models, took 2581 s. signoff runs one ngspice process at a time, so one of the two cores is idle for most of its 17 minutes, and `tests/linearise.tcl` now runs there. A busy machine that stretches every step by 1.6, as one did for the first landing, would take about 69 minutes, so the CI sample cannot grow without a faster reference.
+The tuple decks now run once, in the third process beside the reference sessions, and signoff's clean fault copy and the playback gate reuse them. That took 230 s off signoff's faults and about 450 s off the playback path, and added about 140 s to the reference phase, which now carries the tuple decks and case B5 as well. The playback path still holds the load model's own playback (478 s of CPU time, the fastest-slew windows included), which the compiled load model of the next stage takes out. 2751 s is within the 50 minutes that this stage asks for, but above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before that. A run of commit 567862f on the same host, with other simulations on the other cores, took 2671 s.
 
 `make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
 
