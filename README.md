@@ -255,12 +255,12 @@ Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit fb731a9 w
 | beside it: training, and from fb731a9 the model at its 23 tuple states | 483 | 932 |
 | beside it, after the tuples: case B5 (`tests/fast_ramp.tcl`), ended this long after the step began | | 1132 |
 | `tests/kit_compare.tcl` and `tests/weights.tcl` | 0 | 1 |
-| `signoff run` (logic, arcs, faults) | 1191 (343, 764, 425) | 857 (287, 660, 195) |
+| `signoff run` (logic, arcs, faults) | 1191 (342, 764, 425) | 857 (287, 660, 195) |
 | beside it: `tests/linearise.tcl` | 280 | 244 |
 | beside it, after linearise: `tests/playback.tcl`, counted from the start of linearise | 1340 | 893 |
 | whole CI | 3115 | 2751 |
 
-The tuple decks now run once, in the third process beside the reference sessions, and signoff's clean fault copy and the playback gate reuse them. That took 230 s off signoff's faults and about 450 s off the playback path, and added about 140 s to the reference phase, which now carries the tuple decks and case B5 as well. The playback path still holds the load model's own playback (478 s of CPU time, the fastest-slew windows included), which the compiled load model of the next stage takes out. 2751 s is within the 50 minutes that this stage asks for, but above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before that. A run of commit 567862f on the same host, with other simulations on the other cores, took 2671 s.
+The tuple decks now run once, in the third process beside the reference sessions, and signoff's clean fault copy and the playback gate reuse them. That took 230 s off signoff's faults and about 450 s off the playback path, and added about 140 s to the reference phase, which now carries the tuple decks and case B5 as well. The playback path still holds the load model's own playback (478 s of CPU time, the fastest-slew windows included), which the compiled load model of the next stage takes out. 2751 s is within the 50 minutes that this stage asks for, but above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before that. A run of commit 567862f on the same host, with other simulations on the other cores, took 2671 s, and the run of commit f1c5c93, the landing itself, took 2871 s on quiet cores with 844 passed, 0 failed (signoff 1149 s, its arcs 862 s against 660 s above), which shows the spread between two quiet runs of the same work.
 
 `make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
 
