@@ -56,6 +56,9 @@ namespace eval orcap::tpwl {
     variable start_share 0.01
     variable swing_share 0.1
 
+    # the 100 MHz sine that rides the slow playback ramp
+    variable sine_amplitude 0.3
+
     # the last model written: dict out, report, figures
     variable last {}
 }
@@ -380,7 +383,7 @@ proc orcap::tpwl::checked_range {waves} {
         lappend slews $slew
         lappend levels $from $to
         if {$kind eq "sine"} {
-            lappend levels [expr {$from - 0.3}] [expr {$to + 0.3}]
+            lappend levels [expr {$from - $orcap::tpwl::sine_amplitude}] [expr {$to + $orcap::tpwl::sine_amplitude}]
         }
     }
     if {[llength $slews] == 0} {
@@ -394,7 +397,8 @@ proc orcap::tpwl::checked_range {waves} {
 proc orcap::tpwl::playback_plan {waves lower upper} {
     set start 0.5e-9
     set hold 2e-9
-    set amplitude 0.3
+    variable sine_amplitude
+    set amplitude $sine_amplitude
     set frequency 1e8
     set first [lindex $waves 0 2]
     set points [list 0.0 $first]
