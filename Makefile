@@ -46,7 +46,7 @@ model: $(ORCAPLA)
 	$(STA) -no_init -no_splash -exit scripts/tpwl.tcl
 
 ci-lib:
-	ORCAP_PINS="$(CI_PINS)" $(STA) -no_init -no_splash -exit scripts/liberty.tcl
+	ORCAP_PINS="$(CI_PINS)" ORCAP_CV_POINTS=9 $(STA) -no_init -no_splash -exit scripts/liberty.tcl
 
 extract:
 	echo 'source orcap.tcl; orcap::extract $(ORCAP_CELL) sky130A' | $(TCLSH)

@@ -16,6 +16,8 @@ namespace eval orcap::capgrid {
     # below a tenth of the specification's bound (5% or 10 fF).
     variable settle_fraction 0.005
     variable settle_capacitance 1e-15
+    # C(V) points are AC solutions at this frequency (Hz)
+    variable cv_frequency 1e6
 }
 
 # Full 0-100% ramp time of a slew measured between the slew thresholds
@@ -315,10 +317,30 @@ proc orcap::capgrid::safe_name {pin} {
     return [string tolower [string map {[ _ ] _} $pin]]
 }
 
+# Bias points of a C(V) curve: count points evenly over low to high
+proc orcap::capgrid::cv_biases {low high count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        error "orcap: a C(V) curve needs at least 2 bias points, got '$count'"
+    }
+    set biases {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend biases [expr {$low + ($high - $low) * $index / double($count - 1)}]
+    }
+    return $biases
+}
+
 # Drive sources, integrators and the control block of one session: one
 # transient for each slew, the sources altered between them. specs is a dict
-# pin -> dict rest swings; slews are in ns.
-proc orcap::capgrid::session_parts {specs slews lower upper} {
+# pin -> dict rest swings; slews are in ns. options may hold
+#   receiver: dict pin node level reference; the receiver's first internal
+#     node (a node name inside xpad), its level while the pin rests low and
+#     the index of the reference slew. Two held transients at that slew over
+#     the full swing follow the grid, one for each edge, with the node held
+#     at its level just before that edge in the free run.
+#   cv_points: small-signal C(V) of every pin at that many bias points over
+#     its full swing, by AC at cv_frequency after the transients.
+proc orcap::capgrid::session_parts {specs slews lower upper {options {}}} {
+    variable cv_frequency
     set schedules {}
     foreach slew $slews {
         set ramp [ramp_time [expr {$slew * 1e-9}] $lower $upper]
@@ -335,6 +357,44 @@ proc orcap::capgrid::session_parts {specs slews lower upper} {
         lappend drives "r$safe q$safe 0 1e12"
     }
 
+    # The hold sources reach the node through 1 TOhm in the free runs, as
+    # rshunt does on every node, and through 1 mOhm when they hold it.
+    set held {}
+    set receiver {}
+    if {[dict exists $options receiver]} {
+        set receiver [dict get $options receiver]
+        set pin [dict get $receiver pin]
+        if {![dict exists $specs $pin]} {
+            error "orcap: receiver pin $pin is not driven in this session"
+        }
+        set node [dict get $receiver node]
+        if {![regexp {^[A-Za-z0-9_.#]+$} $node]} {
+            error "orcap: receiver node '$node' is not a plain node name"
+        }
+        set reference [dict get $receiver reference]
+        if {$reference < 0 || $reference >= [llength $slews]} {
+            error "orcap: reference slew index $reference is outside the grid"
+        }
+        lappend drives "rholdrise $node holdrise 1e12" "vholdrise holdrise 0 0"
+        lappend drives "rholdfall $node holdfall 1e12" "vholdfall holdfall 0 0"
+        lappend drives [format ".nodeset v(%s)=%.6g" $node [dict get $receiver level]]
+
+        lassign [lindex $schedules $reference] slew ramp
+        set spec [dict get $specs $pin]
+        set full [dict create $pin [dict create rest [dict get $spec rest] \
+            swings [list [lindex [dict get $spec swings] 0]]]]
+        set schedule [schedule $full $slew $ramp]
+        foreach edge [dict get $schedule edges] {
+            dict set held [dict get $edge edge] [dict create slew $slew ramp $ramp \
+                schedule $schedule edge $edge output held_[dict get $edge edge].txt]
+        }
+        foreach edge {rise fall} {
+            if {![dict exists $held $edge]} {
+                error "orcap: the full swing of $pin has no $edge edge"
+            }
+        }
+    }
+
     # breakpoints at every ramp corner resolve the edges, so the step limit
     # only has to follow the slew through the holds
     set analyses {}
@@ -344,25 +404,92 @@ proc orcap::capgrid::session_parts {specs slews lower upper} {
         lassign $item slew ramp schedule
         if {$number > 0} {
             foreach pin [dict keys $specs] {
-                set values [join [lmap value [dict get $schedule points $pin] {format %.15g $value}] " "]
-                lappend analyses "alter @v[safe_name $pin]\[pwl\] = \[ $values \]"
+                lappend analyses [alter_pwl $pin [dict get $schedule points $pin]]
             }
         }
-        set step [expr {$ramp / 10.0}]
-        set limit [expr {max($ramp, 1e-9)}]
-        lappend analyses [format "tran %.4g %.6g 0 %.4g" $step [dict get $schedule stop] $limit]
+        lappend analyses [tran_line $ramp [dict get $schedule stop]]
         set vectors {}
         foreach pin [dict keys $specs] {
             lappend vectors "v([safe_name $pin])" "v(q[safe_name $pin])"
         }
         set output slew$number.txt
         lappend analyses "wrdata $output [join $vectors { }]"
+
+        # the receiver node just before each edge of the full swing
+        if {$receiver ne "" && $number == $reference} {
+            foreach edge {rise fall} {
+                set start [dict get $held $edge edge start]
+                lappend analyses [format "meas tran before%s find v(%s) at=%.15g" $edge $node $start]
+                lappend analyses "alter @vhold$edge\[dc\] = \$&before$edge"
+            }
+            lappend analyses "echo \"\$&beforerise \$&beforefall\" > held_levels.txt"
+        }
         lappend analyses "destroy all"
         lappend outputs $output
         incr number
     }
+
+    foreach edge [dict keys $held] {
+        set run [dict get $held $edge]
+        set schedule [dict get $run schedule]
+        set safe [safe_name [dict get $receiver pin]]
+        foreach pin [dict keys $specs] {
+            if {$pin eq [dict get $receiver pin]} {
+                lappend analyses [alter_pwl $pin [dict get $schedule points $pin]]
+            } else {
+                lappend analyses [alter_pwl $pin [list 0.0 [dict get $specs $pin rest]]]
+            }
+        }
+        lappend analyses "alter @rhold$edge\[resistance\] = 1e-3"
+        lappend analyses [tran_line [dict get $run ramp] [dict get $schedule stop]]
+        lappend analyses "wrdata [dict get $run output] v($safe) v(q$safe) v($node)"
+        lappend analyses "destroy all"
+        lappend analyses "alter @rhold$edge\[resistance\] = 1e12"
+    }
+    if {$receiver ne ""} {
+        lappend outputs held_levels.txt {*}[lmap edge [dict keys $held] {dict get $held $edge output}]
+    }
+
+    # KLU finds no AC operating point of the extracted pad, while the
+    # default solver does, so the C(V) points switch to it after the
+    # transients.
+    set cv {}
+    if {[dict exists $options cv_points]} {
+        lappend analyses "option sparse"
+        foreach pin [dict keys $specs] {
+            set safe [safe_name $pin]
+            lassign [lindex [dict get $specs $pin swings] 0] low high
+            set biases [cv_biases $low $high [dict get $options cv_points]]
+            set output cv_$safe.txt
+            lappend analyses "alter @v$safe\[acmag\] = 1"
+            set operator ">"
+            foreach bias $biases {
+                lappend analyses [format "alter @v%s\[dc\] = %.6g" $safe $bias]
+                lappend analyses [format "ac lin 1 %g %g" $cv_frequency $cv_frequency]
+                lappend analyses [format "let capacitance = -imag(i(v%s))/(2*pi*%g)" $safe $cv_frequency]
+                lappend analyses [format "echo \"%.6g \$&capacitance\" %s %s" $bias $operator $output]
+                lappend analyses "destroy all"
+                set operator ">>"
+            }
+            lappend analyses "alter @v$safe\[acmag\] = 0"
+            lappend analyses [format "alter @v%s\[dc\] = %.6g" $safe [dict get $specs $pin rest]]
+            dict set cv $pin [dict create output $output biases $biases]
+            lappend outputs $output
+        }
+    }
     return [dict create drives [join $drives "\n"] analyses [join $analyses "\n"] \
-        outputs $outputs schedules $schedules]
+        outputs $outputs schedules $schedules held $held cv $cv receiver $receiver]
+}
+
+proc orcap::capgrid::alter_pwl {pin points} {
+    set values [join [lmap value $points {format %.15g $value}] " "]
+    return "alter @v[safe_name $pin]\[pwl\] = \[ $values \]"
+}
+
+proc orcap::capgrid::tran_line {ramp stop} {
+    set step [expr {$ramp / 10.0}]
+    set limit [expr {max($ramp, 1e-9)}]
+    return [format "tran %.4g %.6g 0 %.4g" $step $stop $limit]
 }
 
 # A vector of a wrdata file, by name; ngspice may write names in lower case
@@ -378,7 +505,9 @@ proc orcap::capgrid::column {data name output} {
 # Measure every edge of a finished session; returns pin -> {{edge result} ...}
 proc orcap::capgrid::measure_session {folder parts} {
     set results [dict create]
-    foreach item [dict get $parts schedules] output [dict get $parts outputs] {
+    set schedules [dict get $parts schedules]
+    set outputs [lrange [dict get $parts outputs] 0 [expr {[llength $schedules] - 1}]]
+    foreach item $schedules output $outputs {
         lassign $item slew ramp schedule
         set data [orcap::deck::read_wrdata [file join $folder $output]]
         set times [lindex [dict values $data] 0]
@@ -390,4 +519,96 @@ proc orcap::capgrid::measure_session {folder parts} {
         }
     }
     return $results
+}
+
+# Held runs of a finished session: edge -> measure_edge result of the
+# receiver pin with its first internal node held
+proc orcap::capgrid::measure_held {folder parts} {
+    set results [dict create]
+    if {[dict get $parts receiver] eq ""} {
+        return $results
+    }
+    set pin [dict get $parts receiver pin]
+    dict for {edge run} [dict get $parts held] {
+        set output [dict get $run output]
+        set data [orcap::deck::read_wrdata [file join $folder $output]]
+        set times [lindex [dict values $data] 0]
+        set voltage [column $data "v([safe_name $pin])" $output]
+        set charge [lmap value [column $data "v(q[safe_name $pin])" $output] {expr {$value * 1e-12}}]
+        dict set results $edge [measure_edge $times $charge $voltage [dict get $run edge]]
+    }
+    return $results
+}
+
+# Miller part of each edge: the charge with the receiver free less the
+# charge with its first internal node held, both from the edge start until
+# the pin current and the receiver have settled, over the voltage moved.
+# free is the pin's list of measured grid edges, held the result of
+# measure_held.
+proc orcap::capgrid::miller {free held reference_slew full_swing} {
+    set parts [dict create]
+    foreach edge {rise fall} {
+        if {![dict exists $held $edge]} {
+            error "orcap: no held $edge edge was measured"
+        }
+        set found ""
+        foreach entry $free {
+            lassign $entry info result
+            if {[dict get $info edge] eq $edge && [dict get $info slew] == $reference_slew
+                    && [dict get $info swing] == $full_swing} {
+                set found $result
+            }
+        }
+        if {$found eq ""} {
+            error "orcap: no free $edge edge at the reference slew and full swing"
+        }
+        set fixed [dict get $held $edge]
+        foreach {label result} [list free $found held $fixed] {
+            if {![dict get $result settled]} {
+                error "orcap: the $label $edge edge of the Miller run did not settle: drift [format %.3g [dict get $result drift]] C"
+            }
+        }
+        set moved [dict get $found moved_full]
+        if {abs([dict get $fixed moved_full] - $moved) > 1e-3 * abs($moved)} {
+            error "orcap: the held $edge edge moved the pin by [format %.6g [dict get $fixed moved_full]] V, the free one by [format %.6g $moved] V"
+        }
+        dict set parts $edge [expr {([dict get $found charge_full] - [dict get $fixed charge_full]) / $moved}]
+    }
+    return $parts
+}
+
+# C(V) points of a finished session: pin -> list of {bias capacitance}
+proc orcap::capgrid::read_cv {folder parts} {
+    set curves [dict create]
+    dict for {pin info} [dict get $parts cv] {
+        set path [file join $folder [dict get $info output]]
+        if {![file readable $path]} {
+            error "orcap: C(V) output $path is missing"
+        }
+        set channel [open $path r]
+        set lines [split [string trim [read $channel]] "\n"]
+        close $channel
+        set biases [dict get $info biases]
+        if {[llength $lines] != [llength $biases]} {
+            error "orcap: $path holds [llength $lines] C(V) points, expected [llength $biases]"
+        }
+        set points {}
+        foreach line $lines bias $biases {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
+                    || ![string is double -strict [lindex $words 1]]} {
+                error "orcap: $path: '$line' is not a bias and a capacitance"
+            }
+            lassign $words volts capacitance
+            if {$capacitance != $capacitance} {
+                error "orcap: $path gives no capacitance at $bias V"
+            }
+            if {abs($volts - $bias) > 1e-6} {
+                error "orcap: $path gives bias $volts V where $bias V was set"
+            }
+            lappend points [list $bias [expr {double($capacitance)}]]
+        }
+        dict set curves $pin $points
+    }
+    return $curves
 }

@@ -3,12 +3,14 @@
 namespace eval orcap::liberty {
     # reference slew (ns), which must be a point of the kit's input transition index
     variable reference_slew 0.76
+    # bias points of each pin's C(V) curve
+    variable cv_points 34
 }
 
-orcap::declare "orcap::liberty" {-out file [-pins pins] [-jobs count]}
+orcap::declare "orcap::liberty" {-out file [-pins pins] [-jobs count] [-cv_points count]}
 
 proc orcap::liberty {args} {
-    sta::parse_key_args "orcap::liberty" args keys {-out -pins -jobs} flags {}
+    sta::parse_key_args "orcap::liberty" args keys {-out -pins -jobs -cv_points} flags {}
     if {[llength $args] != 0} {
         error "orcap::liberty: unexpected arguments '[join $args { }]'"
     }
@@ -40,12 +42,21 @@ proc orcap::liberty {args} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "orcap::liberty: -jobs must be a positive count, got '$jobs'"
     }
+    set cv_points $orcap::liberty::cv_points
+    if {[info exists keys(-cv_points)]} {
+        set cv_points $keys(-cv_points)
+    }
+    if {![string is integer -strict $cv_points] || $cv_points < 2} {
+        error "orcap::liberty: -cv_points must be a count of at least 2, got '$cv_points'"
+    }
 
     set grid [orcap::liberty::grid $context $pins]
+    dict set grid cv_points $cv_points
     set results [orcap::liberty::run_grid $context $grid $jobs]
     set out $keys(-out)
     orcap::liberty::write $context $results $out
     orcap::liberty::write_grid_csv $context $results [file join [dict get $context build] grid.csv]
+    orcap::liberty::write_cv_csv $context $results [file join [dict get $context build] cv.csv]
     orcap::liberty::write_datasheet $context $results [file join [dict get $context build] datasheet.md]
     puts "orcap: wrote $out"
     return $out
@@ -139,8 +150,16 @@ proc orcap::liberty::session_deck {context grid pins name} {
     foreach pin $pins {
         dict set specs $pin [dict get $grid pins $pin]
     }
+    set options [dict create cv_points [dict get $grid cv_points]]
+    foreach pin $pins {
+        set receiver [orcap::receiver $context $pin]
+        if {$receiver ne ""} {
+            dict set receiver reference [reference_index $grid]
+            dict set options receiver $receiver
+        }
+    }
     set parts [orcap::capgrid::session_parts $specs [dict get $grid slews] \
-        [dict get $grid lower] [dict get $grid upper]]
+        [dict get $grid lower] [dict get $grid upper] $options]
 
     set text [orcap::deck::render capgrid.sp [dict merge [orcap::deck::pad_fields $context $pins] [dict create \
         TITLE "capacitance grid $name of [dict get $context cell] at [dict get $context corner]" \
@@ -165,24 +184,47 @@ proc orcap::liberty::run_grid {context grid jobs} {
     orcap::deck::run_all $runs $jobs
 
     set results [dict create]
+    set held [dict create]
+    set curves [dict create]
     foreach run $runs {
-        set measured [orcap::capgrid::measure_session [dict get $run folder] [dict get $run parts]]
+        set folder [dict get $run folder]
+        set parts [dict get $run parts]
+        set measured [orcap::capgrid::measure_session $folder $parts]
         dict for {pin entries} $measured {
             dict set results $pin $entries
         }
+        if {[dict get $parts receiver] ne ""} {
+            dict set held [dict get $parts receiver pin] [orcap::capgrid::measure_held $folder $parts]
+        }
+        set curves [dict merge $curves [orcap::capgrid::read_cv $folder $parts]]
     }
 
     set slews [dict get $grid slews]
-    set reference [lsearch -real $slews $::orcap::liberty::reference_slew]
+    set reference_slew [lindex $slews [reference_index $grid]]
     set values [dict create]
     foreach pin [dict keys [dict get $grid pins]] {
         if {![dict exists $results $pin]} {
             error "orcap: no edge of pin $pin was measured"
         }
-        dict set values $pin [orcap::capgrid::pin_values [dict get $results $pin] \
-            [lindex $slews $reference] 0]
+        dict set values $pin [orcap::capgrid::pin_values [dict get $results $pin] $reference_slew 0]
+        if {[dict exists $held $pin]} {
+            set parts [orcap::capgrid::miller [dict get $results $pin] [dict get $held $pin] $reference_slew 0]
+            dict set values $pin miller_rise [dict get $parts rise]
+            dict set values $pin miller_fall [dict get $parts fall]
+        }
+        if {![dict exists $curves $pin]} {
+            error "orcap: no C(V) curve of pin $pin was measured"
+        }
     }
-    return [dict create grid $grid edges $results values $values]
+    return [dict create grid $grid edges $results values $values cv $curves]
+}
+
+proc orcap::liberty::reference_index {grid} {
+    set index [lsearch -real [dict get $grid slews] $::orcap::liberty::reference_slew]
+    if {$index < 0} {
+        error "orcap: reference slew $::orcap::liberty::reference_slew ns is not in the grid"
+    }
+    return $index
 }
 
 proc orcap::liberty::number {value} {
@@ -218,6 +260,16 @@ proc orcap::liberty::write {context results out} {
         }
     }
     lappend lines "  capacitive_load_unit ([lindex $unit 0], [lindex $unit 1]);"
+    set miller 0
+    dict for {pin pin_values} [dict get $results values] {
+        if {[dict exists $pin_values miller_rise]} {
+            set miller 1
+        }
+    }
+    if {$miller} {
+        lappend lines "  define (orcap_miller_rise, pin, float);"
+        lappend lines "  define (orcap_miller_fall, pin, float);"
+    }
     dict for {key value} [dict get $header thresholds] {
         lappend lines "  $key : $value;"
     }
@@ -310,6 +362,11 @@ proc orcap::liberty::pin_lines {pin info values scale indent} {
             lassign [dict get $pin_values $key] least greatest
             lappend lines "$indent  $key ([number [expr {$least / $scale}]], [number [expr {$greatest / $scale}]]);"
         }
+        foreach edge {rise fall} {
+            if {[dict exists $pin_values miller_$edge]} {
+                lappend lines "$indent  orcap_miller_$edge : [number [expr {[dict get $pin_values miller_$edge] / $scale}]];"
+            }
+        }
     }
     lappend lines "$indent\}"
     return $lines
@@ -368,6 +425,21 @@ proc orcap::liberty::write_grid_csv {context results out} {
     file rename -force $out.tmp $out
 }
 
+proc orcap::liberty::write_cv_csv {context results out} {
+    set lines [list "corner,temperature_c,extrapolated,pin,bias_v,capacitance_f"]
+    set head [list [dict get $context corner] [dict get $context temperature] [dict get $context extrapolated]]
+    dict for {pin points} [dict get $results cv] {
+        foreach point $points {
+            lassign $point bias capacitance
+            lappend lines [join [list {*}$head $pin [format %.6g $bias] [format %.6e $capacitance]] ,]
+        }
+    }
+    set channel [open $out.tmp w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    file rename -force $out.tmp $out
+}
+
 proc orcap::liberty::write_datasheet {context results out} {
     set cell [dict get $context cell]
     set lines {}
@@ -379,10 +451,10 @@ proc orcap::liberty::write_datasheet {context results out} {
         set note " This corner is extrapolated: the kit's Liberty spans [join [dict get $context span] { to }] C."
     }
     lappend lines "Pin capacitance from ngspice runs on the [dict get $context netlist_kind] netlist in state [dict get $context state_name], at $temperature C.$note"
-    lappend lines "Rise and fall values are the charge from the start of the edge to its 50% point over the voltage moved by then, at the reference slew and full swing. The full-swing value is the charge after settling over the swing. Ranges are taken over the grid below."
+    lappend lines "Rise and fall values are the charge from the start of the edge to its 50% point over the voltage moved by then, at the reference slew and full swing. The full-swing value is the charge after settling over the swing. Ranges are taken over the grid below. The Miller part of an edge is the charge with the receiver free less the charge with the receiver's first internal node held at its level just before the edge, from the edge start until both have settled, over the swing, at the reference slew and full swing."
     lappend lines ""
-    lappend lines "| Pin | Capacitance (fF) | Rise (fF) | Fall (fF) | Rise range (fF) | Fall range (fF) | Kit (fF) | Difference (%) |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
+    lappend lines "| Pin | Capacitance (fF) | Rise (fF) | Fall (fF) | Rise range (fF) | Fall range (fF) | Miller rise (fF) | Miller fall (fF) | Kit (fF) | Difference (%) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     set kit_cell [dict get $context kit_cell]
     set scale [unit_scale [dict get $context header units capacitive_load_unit]]
     dict for {pin values} [dict get $results values] {
@@ -395,12 +467,20 @@ proc orcap::liberty::write_datasheet {context results out} {
         }
         lassign [dict get $values rise_capacitance_range] rise_low rise_high
         lassign [dict get $values fall_capacitance_range] fall_low fall_high
-        lappend lines [format "| %s | %.2f | %.2f | %.2f | %.2f to %.2f | %.2f to %.2f | %s | %s |" $pin \
+        set miller {}
+        foreach edge {rise fall} {
+            if {[dict exists $values miller_$edge]} {
+                lappend miller [format %.2f [expr {[dict get $values miller_$edge] * 1e15}]]
+            } else {
+                lappend miller "no receiver"
+            }
+        }
+        lappend lines [format "| %s | %.2f | %.2f | %.2f | %.2f to %.2f | %.2f to %.2f | %s | %s | %s | %s |" $pin \
             [expr {[dict get $values capacitance] * 1e15}] \
             [expr {[dict get $values rise_capacitance] * 1e15}] \
             [expr {[dict get $values fall_capacitance] * 1e15}] \
             [expr {$rise_low * 1e15}] [expr {$rise_high * 1e15}] \
-            [expr {$fall_low * 1e15}] [expr {$fall_high * 1e15}] $kit $difference]
+            [expr {$fall_low * 1e15}] [expr {$fall_high * 1e15}] {*}$miller $kit $difference]
     }
     lappend lines ""
     set pad [dict get [orcap::kit::pad $cell] pad]
@@ -414,6 +494,30 @@ proc orcap::liberty::write_datasheet {context results out} {
             [expr {[dict get $values rise_capacitance] * 1e15}] [expr {[dict get $values fall_capacitance] * 1e15}]]
         lappend lines ""
     }
+    lappend lines "## C(V)"
+    lappend lines ""
+    set frequency [format %g [expr {$::orcap::capgrid::cv_frequency / 1e6}]]
+    lappend lines "Small-signal capacitance from AC at $frequency MHz at [dict get $results grid cv_points] bias points over each pin's full swing (cv.csv holds every point, and scripts/plot_cv.py draws it). A pin with an input receiver is solved on the branch of the receiver's hysteresis that a rising pin follows: below the rising trip point the receiver keeps the state of a low pin."
+    lappend lines ""
+    lappend lines "| Pin | At 0 V (fF) | At full swing (fF) | Least (fF) | Greatest (fF) |"
+    lappend lines "|---|---|---|---|---|"
+    dict for {pin points} [dict get $results cv] {
+        set least [lindex $points 0]
+        set greatest [lindex $points 0]
+        foreach point $points {
+            if {[lindex $point 1] < [lindex $least 1]} {
+                set least $point
+            }
+            if {[lindex $point 1] > [lindex $greatest 1]} {
+                set greatest $point
+            }
+        }
+        lappend lines [format "| %s | %.2f | %.2f | %.2f at %.3g V | %.2f at %.3g V |" $pin \
+            [expr {[lindex $points 0 1] * 1e15}] [expr {[lindex $points end 1] * 1e15}] \
+            [expr {[lindex $least 1] * 1e15}] [lindex $least 0] \
+            [expr {[lindex $greatest 1] * 1e15}] [lindex $greatest 0]]
+    }
+    lappend lines ""
     lappend lines "## Grid"
     lappend lines ""
     set grid [dict get $results grid]
@@ -431,6 +535,9 @@ proc orcap::liberty::write_datasheet {context results out} {
     lappend lines ""
     lappend lines "## Caveats"
     lappend lines ""
+    if {[dict get $context extrapolated]} {
+        lappend lines "- Extrapolated: the device models are used at [dict get $context temperature] C, outside the [join [dict get $context span] { to }] C that the kit's Liberty of this pad spans."
+    }
     set counts_file [file rootname [dict get $context netlist]].counts
     if {[file exists $counts_file]} {
         set channel [open $counts_file r]

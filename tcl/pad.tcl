@@ -231,3 +231,36 @@ proc orcap::extract {cell kit {folder ""}} {
     }
     return $spice
 }
+
+# The receiver's first internal node of a pin, as named in the prepared
+# netlist, and its level while the pin rests low; empty for a pin without a
+# receiver
+proc orcap::receiver {context pin} {
+    set entry [orcap::kit::pad [dict get $context cell]]
+    if {![dict exists $entry receiver $pin]} {
+        return {}
+    }
+    set receiver [dict get $entry receiver $pin]
+    set name [dict get $receiver net]
+    if {[dict get $context netlist_kind] ne "extracted"} {
+        error "orcap: the receiver node of $pin is known only in the extracted netlist"
+    }
+    set map [file rootname [dict get $context netlist]].map
+    if {![file readable $map]} {
+        error "orcap: netlist map $map is missing"
+    }
+    set channel [open $map r]
+    set node ""
+    while {[gets $channel line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "node" && [lindex $words 2] eq $name} {
+            set node [lindex $words 1]
+            break
+        }
+    }
+    close $channel
+    if {$node eq ""} {
+        error "orcap: receiver node '$name' of [dict get $context cell] $pin is not a net of the prepared netlist (map $map)"
+    }
+    return [dict create pin $pin node xpad.$node level [rail_voltage $context [dict get $receiver level]]]
+}

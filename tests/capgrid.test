@@ -639,6 +639,147 @@ test log-aborted {aborted simulation is flagged} -body {
     orcap::deck::check_log "Circuit: pad\ntran simulation(s) aborted\nngspice-45 done"
 } -result {tran simulation(s) aborted}
 
+# Miller part and C(V) on a hand case: an inverter whose input is PIN.
+# Overlap capacitance is cgso*W and cgdo*W: the gate sees Cgs = 10 fF +
+# 20 fF and Cgd = 10 fF + 20 fF. With the output held, the gate moves
+# against a fixed drain and stores (Cgs + Cgd) = 60 fF over the swing.
+# Free, the output swings the other way by 1.8 V, so Cgd sees twice the
+# swing and the pin stores 90 fF: the Miller part is Cgd, 30 fF, on both
+# edges. At 0 V and 1.8 V one device is off and the other carries no
+# current, so the stage has no gain and C(V) there is 60 fF.
+
+set inverter_specs {PIN {rest 0 swings {{0 1.8} {0 0.9} {0.9 1.8}}}}
+set inverter_options {receiver {pin PIN node xpad.out level 1.8 reference 1} cv_points 3}
+
+test miller-inverter-run {free, held and C(V) runs of the inverter in one session} -body {
+    set parts [orcap::capgrid::session_parts $inverter_specs $grid_slews 20 80 $inverter_options]
+    set folder [run_deck inverter [fill_deck inverter.sp [dict create \
+        DRIVES [dict get $parts drives] ANALYSES [dict get $parts analyses]]]]
+    set free [dict get [orcap::capgrid::measure_session $folder $parts] PIN]
+    set held [orcap::capgrid::measure_held $folder $parts]
+    set curves [orcap::capgrid::read_cv $folder $parts]
+    list [llength $free] [lsort [dict keys $held]] [dict keys $curves]
+} -result {18 {fall rise} PIN}
+
+test miller-inverter-held {held output: the pin stores Cgs + Cgd, 60 fF, on both edges} -body {
+    lmap edge {rise fall} {
+        set value [dict get $held $edge full]
+        expr {abs($value - 60e-15) < 0.3e-15 ? "ok" : "$edge [expr {$value * 1e15}] fF"}
+    }
+} -result {ok ok}
+
+test miller-inverter-free {free output: the pin stores Cgs + 2 Cgd, 90 fF, on both edges} -body {
+    set values {}
+    foreach entry $free {
+        lassign $entry edge result
+        if {[dict get $edge slew] == 0.76 && [dict get $edge swing] == 0} {
+            set value [dict get $result full]
+            lappend values [expr {abs($value - 90e-15) < 0.45e-15 ? "ok" : "[dict get $edge edge] [expr {$value * 1e15}] fF"}]
+        }
+    }
+    set values
+} -result {ok ok}
+
+test miller-inverter-part {the Miller part is Cgd, 30 fF, on both edges} -body {
+    set parts [orcap::capgrid::miller $free $held 0.76 0]
+    lmap edge {rise fall} {
+        set value [dict get $parts $edge]
+        expr {abs($value - 30e-15) < 0.3e-15 ? "ok" : "$edge [expr {$value * 1e15}] fF"}
+    }
+} -result {ok ok}
+
+test miller-inverter-levels {the held levels are the output's rails before each edge} -body {
+    set channel [open [file join $run_root inverter held_levels.txt] r]
+    set words [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    lmap word $words expected {1.8 0} {expr {abs($word - $expected) < 1e-3 ? "ok" : $word}}
+} -result {ok ok}
+
+test cv-inverter {C(V) at 0 V and 1.8 V is Cgs + Cgd, 60 fF, and larger at 0.9 V, where the stage has gain} -body {
+    set points [dict get $curves PIN]
+    list [lmap point $points {lindex $point 0}] \
+        [expr {abs([lindex $points 0 1] - 60e-15) < 0.3e-15}] \
+        [expr {abs([lindex $points 2 1] - 60e-15) < 0.3e-15}] \
+        [expr {[lindex $points 1 1] > 90e-15}]
+} -result {{0.0 0.9 1.8} 1 1 1}
+
+test miller-swapped-edges {held edges swapped against the free ones fail} -body {
+    set broken [dict create rise [dict get $held fall] fall [dict get $held rise]]
+    orcap::capgrid::miller $free $broken 0.76 0
+} -returnCodes error -match glob -result {orcap: the held rise edge moved the pin by -1.8* V, the free one by 1.8* V}
+
+test miller-no-held {a missing held edge fails} -body {
+    orcap::capgrid::miller $free [dict remove $held fall] 0.76 0
+} -returnCodes error -result {orcap: no held fall edge was measured}
+
+test miller-no-free {a missing free edge at the reference point fails} -body {
+    orcap::capgrid::miller $free $held 0.5 0
+} -returnCodes error -result {orcap: no free rise edge at the reference slew and full swing}
+
+test miller-unsettled {a held edge that did not settle fails} -body {
+    set unsettled $held
+    dict set unsettled rise settled 0
+    orcap::capgrid::miller $free $unsettled 0.76 0
+} -returnCodes error -match glob -result {orcap: the held rise edge of the Miller run did not settle: drift *}
+
+test miller-other-swing {a held edge that moved the pin by another voltage fails} -body {
+    set other [dict get $held rise]
+    dict set other moved_full 1.7
+    orcap::capgrid::miller $free [dict replace $held rise $other] 0.76 0
+} -returnCodes error -match glob -result {orcap: the held rise edge moved the pin by 1.7 V, the free one by 1.8* V}
+
+test receiver-not-driven {a receiver pin that the session does not drive fails} -body {
+    orcap::capgrid::session_parts $inverter_specs $grid_slews 20 80 \
+        {receiver {pin OTHER node xpad.out level 1.8 reference 1}}
+} -returnCodes error -result {orcap: receiver pin OTHER is not driven in this session}
+
+test receiver-bad-node {a receiver node that is not a plain node name fails} -body {
+    orcap::capgrid::session_parts $inverter_specs $grid_slews 20 80 \
+        {receiver {pin PIN {node} {xpad.out 0} level 1.8 reference 1}}
+} -returnCodes error -result {orcap: receiver node 'xpad.out 0' is not a plain node name}
+
+test cv-biases {bias points include both ends} -body {
+    lmap bias [orcap::capgrid::cv_biases 0 3.3 4] {format %.12g $bias}
+} -result {0 1.1 2.2 3.3}
+
+test cv-biases-one {a curve of one point fails} -body {
+    orcap::capgrid::cv_biases 0 3.3 1
+} -returnCodes error -result {orcap: a C(V) curve needs at least 2 bias points, got '1'}
+
+proc cv_case {name text} {
+    global run_root
+    set folder [file join $run_root cv_$name]
+    file mkdir $folder
+    set channel [open [file join $folder cv_pin.txt] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [orcap::capgrid::read_cv $folder {cv {PIN {output cv_pin.txt biases {0.0 1.8}}}}]
+}
+
+test cv-read {two points are read} -body {
+    cv_case good "0 6E-14\n1.8 6.1E-14\n"
+} -result {PIN {{0.0 6e-14} {1.8 6.1e-14}}}
+
+test cv-short {a missing point fails} -body {
+    cv_case short "0 6E-14\n"
+} -returnCodes error -match glob -result {orcap: */cv_pin.txt holds 1 C(V) points, expected 2}
+
+test cv-garbled {a garbled line fails} -body {
+    cv_case garbled "0 6E-14\n1.8 x\n"
+} -returnCodes error -match glob -result {orcap: */cv_pin.txt: '1.8 x' is not a bias and a capacitance}
+
+test cv-nan {a capacitance that is not a number fails} -body {
+    cv_case nan "0 6E-14\n1.8 nan\n"
+} -returnCodes error -match glob -result {orcap: */cv_pin.txt gives no capacitance at 1.8 V}
+
+test cv-other-bias {a point at another bias fails} -body {
+    cv_case bias "0 6E-14\n1.7 6E-14\n"
+} -returnCodes error -match glob -result {orcap: */cv_pin.txt gives bias 1.7 V where 1.8 V was set}
+
+test cv-missing {a missing C(V) file fails} -body {
+    orcap::capgrid::read_cv [file join $run_root nowhere] {cv {PIN {output cv_pin.txt biases {0.0 1.8}}}}
+} -returnCodes error -match glob -result {orcap: C(V) output */cv_pin.txt is missing}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 file delete -force $run_root

@@ -161,6 +161,46 @@ test context-edge {100 C is the kit's warmest corner} -body {
     list [dict get $context corner] [dict get $context temperature] [dict get $context extrapolated]
 } -result {tt_100C_1v80_3v30 100 0}
 
+test pad-temp-text {a temperature given as text} -body {
+    fails_clean "orcap: -temp must be a number of degrees C, got 'hot'" \
+        [list orcap::pad $gpio -pin PAD -temp hot]
+} -result {1 1 {}}
+
+test pad-no-kit-header {a corner at voltages where the kit has no Liberty} -body {
+    fails_clean "orcap: missing Liberty corner for cell $gpio: no kit file at process tt with voltages {1.8 5.5} *" \
+        [list orcap::pad $gpio -pin PAD -corner tt_025C_1v80_5v50]
+} -result {1 1 {}}
+
+# Receiver node of the Miller runs, from the netlist map
+
+proc receiver_at {netlist {kind extracted} {pin PAD}} {
+    global gpio
+    orcap::receiver [dict create cell $gpio netlist $netlist netlist_kind $kind \
+        conditions {process tt temperature 25 vccd 1.8 vddio 3.3}] $pin
+}
+
+set pad_cases [file join $root tests cases pad]
+
+test receiver-node {the receiver node of PAD is found by its Magic name} -body {
+    receiver_at [file join $pad_cases netlist.spice]
+} -result {pin PAD node xpad.n395 level 3.3}
+
+test receiver-none {a pin without a receiver has none} -body {
+    receiver_at [file join $pad_cases netlist.spice] extracted OE_N
+} -result {}
+
+test receiver-unknown-node {a receiver node missing from the prepared netlist fails} -body {
+    receiver_at [file join $pad_cases other.spice]
+} -returnCodes error -match glob -result "orcap: receiver node 'sky130_fd_io__gpiov2_ipath_0/*/a_36_n802#' of $gpio PAD is not a net of the prepared netlist (map */other.map)"
+
+test receiver-no-map {a missing netlist map fails} -body {
+    receiver_at [file join $pad_cases nothing.spice]
+} -returnCodes error -match glob -result {orcap: netlist map */nothing.map is missing}
+
+test receiver-plain {the plain netlist has no receiver node} -body {
+    receiver_at [file join $pad_cases netlist.spice] plain
+} -returnCodes error -result {orcap: the receiver node of PAD is known only in the extracted netlist}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -1,0 +1,89 @@
+#!/usr/bin/python3
+"""C(V) plots: one per pin, every corner of the given cv.csv files on it."""
+
+import argparse
+import csv
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+COLUMNS = ["corner", "temperature_c", "extrapolated", "pin", "bias_v", "capacitance_f"]
+
+
+def read_curves(paths):
+    """pin -> corner -> (temperature, extrapolated, [(bias, capacitance)])"""
+    curves = {}
+    for path in paths:
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            header = next(reader, None)
+            if header != COLUMNS:
+                raise SystemExit(f"plot_cv: {path} has columns {header}, expected {COLUMNS}")
+            for number, row in enumerate(reader, start=2):
+                if len(row) != len(COLUMNS):
+                    raise SystemExit(f"plot_cv: {path} line {number} has {len(row)} fields")
+                corner, temperature, extrapolated, pin, bias, capacitance = row
+                try:
+                    values = float(temperature), float(bias), float(capacitance)
+                except ValueError:
+                    raise SystemExit(f"plot_cv: {path} line {number} is not numeric: {row}")
+                if not all(math.isfinite(value) for value in values):
+                    raise SystemExit(f"plot_cv: {path} line {number} is not finite: {row}")
+                if extrapolated not in ("0", "1"):
+                    raise SystemExit(f"plot_cv: {path} line {number}: extrapolated is '{extrapolated}'")
+                entry = curves.setdefault(pin, {}).setdefault(corner, [values[0], extrapolated == "1", []])
+                entry[2].append((values[1], values[2]))
+    if not curves:
+        raise SystemExit("plot_cv: no C(V) point in " + ", ".join(paths))
+    return curves
+
+
+def file_name(pin):
+    return pin.lower().replace("[", "_").replace("]", "_") + "_cv.png"
+
+
+def plot(curves, cell, folder):
+    os.makedirs(folder, exist_ok=True)
+    written = []
+    for pin, corners in sorted(curves.items()):
+        figure, axes = plt.subplots(figsize=(6.4, 4.2))
+        # coldest first, so that the legend reads in temperature order
+        for corner, (temperature, extrapolated, points) in sorted(corners.items(), key=lambda item: item[1][0]):
+            points.sort()
+            label = f"{corner}" + (" (extrapolated)" if extrapolated else "")
+            axes.plot([bias for bias, _ in points], [value * 1e15 for _, value in points],
+                      marker="o", markersize=3, linestyle="--" if extrapolated else "-", label=label)
+        axes.set_xlabel(f"{pin} bias (V)")
+        axes.set_ylabel("small-signal capacitance (fF)")
+        axes.set_title(f"{cell} {pin}")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize="small")
+        figure.tight_layout()
+        path = os.path.join(folder, file_name(pin))
+        figure.savefig(path, dpi=120)
+        plt.close(figure)
+        written.append(path)
+    return written
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw C(V) of every pin from cv.csv files.")
+    parser.add_argument("csv", nargs="+", help="cv.csv of each corner")
+    parser.add_argument("--cell", default="", help="cell name for the titles")
+    parser.add_argument("--out", required=True, help="folder for the plots")
+    arguments = parser.parse_args()
+    for path in arguments.csv:
+        if not os.path.isfile(path):
+            raise SystemExit(f"plot_cv: {path} is missing")
+    for path in plot(read_curves(arguments.csv), arguments.cell, arguments.out):
+        print(f"plot_cv: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+* inverter driving 20 fF, its input on PIN; overlap capacitance only
+.option method=gear
+* the prepared pad netlist sets this; the integrators have no DC path of their own
+.option rshunt=1e12
+
+* level 1 devices without oxide thickness have no intrinsic capacitance,
+* so the gate sees exactly cgso*W and cgdo*W
+.model nm nmos level=1 vto=0.5 kp=100u cgso=1n cgdo=1n
+.model pm pmos level=1 vto=-0.5 kp=50u cgso=1n cgdo=1n
+.subckt inverter in vdd
+mn out in 0 0 nm w=10u l=1u
+mp out in vdd vdd pm w=20u l=1u
+cload out 0 20f
+.ends
+
+vdd vdd 0 1.8
+
+* pin drive and charge integrator (1 V per pC)
+{{DRIVES}}
+
+* device
+xpad PIN vdd inverter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+{{ANALYSES}}
+quit
+.endc
+.end
