@@ -13,6 +13,9 @@ GRID = build/$(ORCAP_CORNER)/$(ORCAP_CELL)/grid.csv
 # CI characterises this sample of pins; make and make release do every pin
 CI_PINS ?= PAD OE_N
 
+# corners of the first release: typical process, VCCD 1.80 V, VDDIO 3.30 V
+CORNERS = tt_n40C_1v80_3v30 tt_025C_1v80_3v30 tt_125C_1v80_3v30
+
 # C++ extension: Tcl stubs and Eigen, no host-specific code generation
 CXX ?= g++
 CXXFLAGS ?= -O2
@@ -55,15 +58,26 @@ extract:
 test:
 	$(TCLSH) tests/all.tcl
 
-# every pin, its accuracy gates, two extractions prepared alike, then the
-# release bars of signoff
-release: lib $(ORCAPLA)
+# every pin at every corner, their accuracy gates, two extractions prepared
+# alike, then the release bars of signoff
+release: $(ORCAPLA)
+	for corner in $(CORNERS); do \
+		ORCAP_CORNER=$$corner $(STA) -no_init -no_splash -exit scripts/liberty.tcl || exit 1; \
+	done
 	$(TCLSH) tests/same_netlist.tcl $(ORCAP_CELL)
 	$(TCLSH) tests/linearise.tcl
 	$(TCLSH) tests/weights.tcl
 	$(TCLSH) tests/playback.tcl release
-	$(TCLSH) tests/cap_unseen.tcl $(LIB) $(GRID)
-	$(TCLSH) tests/kit_compare.tcl $(LIB) -grid $(GRID)
+	for corner in $(CORNERS); do \
+		lib=build/lib/$$corner/$(ORCAP_CELL).lib; \
+		grid=build/$$corner/$(ORCAP_CELL)/grid.csv; \
+		$(TCLSH) tests/cap_unseen.tcl $$lib $$grid -corner $$corner || exit 1; \
+		$(TCLSH) tests/miller.tcl $$lib build/$$corner/$(ORCAP_CELL)/cv.csv -corner $$corner || exit 1; \
+		$(TCLSH) tests/kit_compare.tcl $$lib -grid $$grid || exit 1; \
+	done
+	$(STA) -no_init -no_splash -exit tests/corners.tcl
+	/usr/bin/python3 scripts/plot_cv.py $(foreach corner,$(CORNERS),build/$(corner)/$(ORCAP_CELL)/cv.csv) \
+		--cell $(ORCAP_CELL) --out build/plots
 	signoff run signoff/orcap.toml --release
 
 clean:

@@ -250,6 +250,7 @@ proc orcap::liberty::write {context results out} {
     if {$extrapolated} {
         lappend lines " * extrapolated: [dict get $context temperature] C lies outside the kit's span [join [dict get $context span] { to }] C."
     }
+    lappend lines " * Library-level values from the kit's [file tail [dict get $context kit_liberty]]."
     lappend lines " */"
     lappend lines "library (orcap_${cell}_$corner) {"
     lappend lines "  technology (cmos);"
@@ -450,6 +451,12 @@ proc orcap::liberty::write_datasheet {context results out} {
     if {[dict get $context extrapolated]} {
         set note " This corner is extrapolated: the kit's Liberty spans [join [dict get $context span] { to }] C."
     }
+    if {![dict get $context kit_exact]} {
+        set conditions [dict get $context conditions]
+        append note [format " The kit ships no Liberty of this pad at %s, %.2f V and %.2f V and %s C, so no kit value is compared here, and the library-level values come from its %s." \
+            [dict get $conditions process] [dict get $conditions vccd] [dict get $conditions vddio] $temperature \
+            [file tail [dict get $context kit_liberty]]]
+    }
     lappend lines "Pin capacitance from ngspice runs on the [dict get $context netlist_kind] netlist in state [dict get $context state_name], at $temperature C.$note"
     lappend lines "Rise and fall values are the charge from the start of the edge to its 50% point over the voltage moved by then, at the reference slew and full swing. The full-swing value is the charge after settling over the swing. Ranges are taken over the grid below. The Miller part of an edge is the charge with the receiver free less the charge with the receiver's first internal node held at its level just before the edge, from the edge start until both have settled, over the swing, at the reference slew and full swing."
     lappend lines ""
@@ -460,7 +467,9 @@ proc orcap::liberty::write_datasheet {context results out} {
     dict for {pin values} [dict get $results values] {
         set kit ""
         set difference ""
-        if {[dict exists $kit_cell pins $pin capacitance]} {
+        if {![dict get $context kit_exact]} {
+            set kit "none"
+        } elseif {[dict exists $kit_cell pins $pin capacitance]} {
             set kit_farads [expr {[dict get $kit_cell pins $pin capacitance] * $scale}]
             set kit [format %.2f [expr {$kit_farads * 1e15}]]
             set difference [format %+.1f [expr {100.0 * ([dict get $values capacitance] - $kit_farads) / $kit_farads}]]

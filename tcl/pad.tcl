@@ -99,6 +99,12 @@ proc orcap::context {cell pin state temperature corner netlist_kind kit} {
     set kit_liberty [orcap::libread::find_kit_liberty $libdir $cell \
         [dict get $conditions process] [dict get $conditions temperature] \
         [list [dict get $conditions vccd] [dict get $conditions vddio]]]
+    set kit_exact 0
+    foreach kit_corner [orcap::libread::kit_corners $libdir $cell] {
+        if {[dict get $kit_corner file] eq $kit_liberty} {
+            set kit_exact [expr {[dict get $kit_corner temperature] == [dict get $conditions temperature]}]
+        }
+    }
     set header [orcap::libread::header $kit_liberty]
     set kit_cell [orcap::libread::cell $kit_liberty $cell]
     set span [orcap::libread::temperature_span $libdir $cell]
@@ -122,7 +128,7 @@ proc orcap::context {cell pin state temperature corner netlist_kind kit} {
         extrapolated $extrapolated span $span \
         netlist_kind $netlist_kind build $build \
         netlist [file join $build netlist.spice] \
-        kit_liberty $kit_liberty header $header kit_cell $kit_cell]
+        kit_liberty $kit_liberty kit_exact $kit_exact header $header kit_cell $kit_cell]
 }
 
 # Voltage of a supply or signal pin at the corner

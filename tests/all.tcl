@@ -132,8 +132,11 @@ foreach file [lsort [glob -nocomplain tests/*.test]] {
 # CI sample, written afresh
 set lib build/lib/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib
 set grid build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/grid.csv
-file delete -force $lib $grid
+set cv build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/cv.csv
+file delete -force $lib $grid $cv
 step ci-lib make ci-lib
+gate corners sta -no_init -no_splash -exit tests/corners.tcl
+step plot_cv /usr/bin/python3 scripts/plot_cv.py $cv --cell sky130_fd_io__top_gpiov2 --out build/plots
 
 # The training session of the load model and the model at its tuple
 # states run as a third process beside the two reference sessions of

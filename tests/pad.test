@@ -156,6 +156,10 @@ test context-hot {125 C lies outside the kit span} -body {
     list [dict get $context corner] [dict get $context temperature] [dict get $context extrapolated]
 } -result {tt_125C_1v80_3v30 125 1}
 
+test context-kit-exact {the kit ships a Liberty at 25 C and none at -40 C or 125 C for tt and these voltages} -body {
+    lmap temperature {25 -40 125} {dict get [context_at $temperature] kit_exact}
+} -result {1 0 0}
+
 test context-edge {100 C is the kit's warmest corner} -body {
     set context [context_at 100]
     list [dict get $context corner] [dict get $context temperature] [dict get $context extrapolated]

@@ -1,0 +1,6 @@
+/* Pin capacitance of sky130_fd_io__top_gpiov2 at tt_125C_1v80_3v30, written by orcap::liberty
+ * from ngspice runs on the extracted netlist, state oe off.
+ */
+library (x) {
+  nom_temperature : 125;
+}

@@ -1,0 +1,4 @@
+/* Pin capacitance */
+library (x) {
+  nom_voltage : 1.8;
+}

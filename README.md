@@ -26,7 +26,7 @@ The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `mag
 | Command | What it does | What it writes |
 |---|---|---|
 | `orcap::pad CELL -pin P [-state S] [-temp T] [-corner C] [-netlist extracted\|plain] [-kit K]` | Selects pad, pin, state and corner, finds the kit Liberty whose process and voltages match and reads its header, and prepares the netlist. | `build/<corner>/<cell>/netlist.spice` and its `.map` |
-| `orcap::liberty -out F [-pins L] [-jobs N]` | Runs the capacitance grid of every pin (or of `L`) and writes Liberty. | `F`, `build/<corner>/<cell>/grid.csv`, `datasheet.md` |
+| `orcap::liberty -out F [-pins L] [-jobs N] [-cv_points N]` | Runs the capacitance grid, the Miller runs and the C(V) points of every pin (or of `L`) and writes Liberty. | `F`, `build/<corner>/<cell>/grid.csv`, `cv.csv`, `datasheet.md` |
 | `orcap::trajectory [-ramp rise\|fall\|both] [-slews L] [-delta D]` | Runs the training transient of the pin and places the linearisation tuples. | `build/<corner>/<cell>/<pin>/tuples.tcl` and `tuples/` |
 | `orcap::tpwl [-beta B] [-reduce prima\|pmtbr] [-order Q] -out F [-jobs N]` | Reduces and blends the local models, writes the load subcircuit, checks it at every tuple and plays it back against the transistor netlist. | `F` when it passes, `playback.rpt` beside the tuples |
 
@@ -48,6 +48,17 @@ Each pin is driven by an ideal ramp at three slews of the kit's input transition
 | `fall_capacitance` | the same on the falling edge |
 | `capacitance` | charge after settling over the swing at 0.76 ns and full swing, mean of both edges |
 | `rise_capacitance_range`, `fall_capacitance_range` | least and greatest 50% value over the nine grid points of that edge |
+| `orcap_miller_rise`, `orcap_miller_fall` | Miller part of the edge at 0.76 ns and full swing, on a pin with an input receiver (declared with `define`) |
+
+The Miller part of an edge is the charge with the receiver free to switch less the charge with the receiver's first internal node held by a stiff source at its level just before the edge, both from the edge start until the pin current and the receiver have settled (the ramp and the 30 ns hold), over the voltage moved. On gpiov2 that node is `in_b` of the input buffer, the output of the Schmitt stage whose gates are the receiver input `IN_H` (Magic net `a_36_n802#` of `sky130_fd_io__gpiov2_in_buf_0`, which the pad table names and the netlist map resolves). The PAD session runs the held edges after its grid transients, at the reference slew over the full swing with the schedule of the free run, one transient for each edge. The free reference transient measures the node just before each edge, and a 1 mOhm resistor then ties the node to a source at that level, while in the free runs it reaches the source through 1 TOhm, as `rshunt` does on every node. The PAD Miller part is 38.4 fF rising and 33.6 fF falling at 25 C, about 2% of the rise and fall capacitance.
+
+The small-signal C(V) curve of every pin is an AC solution at 1 MHz at 34 bias points evenly over its full swing (9 in CI, `-cv_points`), run in the same session after the transients. ngspice finds no AC operating point of the extracted pad with KLU, so the session switches to its default solver there (`option sparse`). The PAD receiver has hysteresis, so a bias inside its window has two operating points. A `.nodeset` of the receiver node at its level with the pad low picks the branch that a rising pad follows, and the curve is stated for that branch. `cv.csv` holds every point with its corner and whether it is extrapolated, and `scripts/plot_cv.py` draws one plot for each pin with every corner given to it:
+
+```
+/usr/bin/python3 scripts/plot_cv.py build/*/sky130_fd_io__top_gpiov2/cv.csv --cell sky130_fd_io__top_gpiov2 --out build/plots
+```
+
+Corners use the typical process with VCCD 1.80 V and VDDIO 3.30 V at -40 C, 25 C and 125 C (`ORCAP_CORNER`, or `-temp` and `-corner` of `orcap::pad`). The kit ships gpiov2 Liberty from -40 C to 100 C, and at the typical process and these voltages only at 25 C. A corner outside the kit's span, such as 125 C, is characterised and marked `extrapolated` in the Liberty header comment, the datasheet and `cv.csv`. At a corner where the kit ships no Liberty at the same process, voltages and temperature, the datasheet compares no kit value and says so, and the library-level values come from the kit's file at the nearest temperature, which the Liberty header comment names.
 
 Note that OpenSTA loads a pin with the ends of these ranges, the least in min and the greatest in max analysis, and not with `rise_capacitance` and `fall_capacitance`, because its Liberty reader sets both min and max from a range given after them. The timing that users see therefore comes from the range ends. On the committed sample, `report_net` in `sta` gives a net with the PAD pin as its only load 1.0636 to 1.7887 pF, against `rise_capacitance` 1.667 pF and `fall_capacitance` 1.721 pF. The datasheet states the same for its pad pin.
 
