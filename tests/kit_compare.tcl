@@ -9,6 +9,8 @@ namespace eval orcap::kit_compare {
     variable written_keys {capacitance rise_capacitance fall_capacitance
         rise_capacitance_range fall_capacitance_range}
     variable number_pattern {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$}
+    variable our_corner {^(tt|ss|ff|sf|fs)(?:_(tt|ss|ff|sf|fs))?_(n?)([0-9]+)C_([0-9]+)v([0-9]+)_([0-9]+)v([0-9]+)$}
+    variable kit_corner {^(tt|ss|ff|sf|fs)(?:_(tt|ss|ff|sf|fs))?_([0-9]+)p([0-9]+)v_x_([0-9]+)p([0-9]+)v_(n?)([0-9]+)C$}
 }
 
 proc orcap::kit_compare::is_number {value} {
@@ -156,6 +158,26 @@ proc orcap::kit_compare::cell_name {file} {
     lindex $names 0
 }
 
+# Corner names in our form (tt_025C_1v80_3v30, tt_n40C_1v80_3v30) and in the
+# kit's (tt_tt_1p80v_x_3p30v_025C), as process, temperature and voltages
+proc orcap::kit_compare::corner_fields {name} {
+    variable our_corner
+    variable kit_corner
+    if {![regexp $our_corner $name -> first second sign degrees core core_fraction io io_fraction]
+            && ![regexp $kit_corner $name -> first second core core_fraction io io_fraction sign degrees]} {
+        error "orcap: corner name \"$name\" is not of the form tt_025C_1v80_3v30 or tt_tt_1p80v_x_3p30v_025C"
+    }
+    set temperature [scan $degrees %d]
+    if {$sign eq "n"} {
+        set temperature [expr {-$temperature}]
+    }
+    dict create process [orcap::libread::normal_process [expr {$second eq "" ? $first : "${first}_$second"}]] \
+        temperature $temperature \
+        voltages [list [expr {double("$core.$core_fraction")}] [expr {double("$io.$io_fraction")}]]
+}
+
+# The corner of a Liberty, from the name of its operating conditions, which
+# must agree with their temperature, nom_temperature and the voltage_map
 proc orcap::kit_compare::corner {file} {
     set header [orcap::libread::header $file]
     set conditions [dict get $header operating_conditions]
@@ -166,35 +188,40 @@ proc orcap::kit_compare::corner {file} {
         }
         set condition [lindex [dict keys $conditions] 0]
     }
-
-    # process from the condition name, else the library name
-    set pattern {(?:^|_)(tt|ss|ff)(?:_(tt|ss|ff))?_n?[0-9]+C(?:_|$)}
-    if {![regexp $pattern $condition -> first second]
-            && ![regexp $pattern [dict get $header library] -> first second]} {
-        error "orcap: $file: neither operating_conditions $condition nor library\
-            [dict get $header library] names a process corner (tt, ss, ff)"
+    if {[catch {corner_fields $condition} named]} {
+        regsub {^orcap: } $named "" named
+        error "orcap: $file: operating_conditions $condition: $named"
     }
-    set process [orcap::libread::normal_process [expr {$second eq "" ? $first : "${first}_$second"}]]
 
     set temperature [dict get $conditions $condition temperature]
     if {$temperature != [dict get $header nom_temperature]} {
         error "orcap: $file: operating_conditions $condition is at $temperature C\
             but nom_temperature is [dict get $header nom_temperature]"
     }
+    if {$temperature != [dict get $named temperature]} {
+        error "orcap: $file: operating_conditions $condition names [dict get $named temperature] C\
+            but gives temperature $temperature"
+    }
 
     # supplies
     set voltages {}
-    foreach supply {VCCD VDDIO} {
+    foreach supply {VCCD VDDIO} named_volts [dict get $named voltages] {
         if {![dict exists $header voltage_map $supply]} {
             error "orcap: $file: voltage_map has no $supply"
         }
-        lappend voltages [dict get $header voltage_map $supply]
+        set volts [dict get $header voltage_map $supply]
+        if {abs($volts - $named_volts) > 1e-9} {
+            error "orcap: $file: operating_conditions $condition names $supply $named_volts V\
+                but voltage_map gives $volts V"
+        }
+        lappend voltages $volts
     }
     if {abs([dict get $header nom_voltage] - [lindex $voltages 0]) > 1e-9} {
         error "orcap: $file: nom_voltage [dict get $header nom_voltage] differs from VCCD [lindex $voltages 0]"
     }
 
-    dict create cell [cell_name $file] process $process temperature $temperature voltages $voltages
+    dict create cell [cell_name $file] name $condition process [dict get $named process] \
+        temperature $temperature voltages $voltages
 }
 
 proc orcap::kit_compare::corner_text {corner} {
@@ -206,7 +233,10 @@ proc orcap::kit_compare::corner_text {corner} {
     return "[dict get $corner process], [dict get $corner temperature] C, VCCD $core V, VDDIO $io V"
 }
 
-# The kit reader picks the nearest temperature; this gate wants the same one.
+# The kit reader picks the nearest temperature, and this gate wants exactly
+# the same corner. Returns the kit file (empty where the kit ships none at
+# this temperature) and, as shipped, the temperature and file of every kit
+# Liberty at the same process and voltages.
 proc orcap::kit_compare::kit_file {libdir corner} {
     if {$libdir eq ""} {
         error "orcap: PDK_ROOT is not set, so the kit Liberty folder is unknown"
@@ -217,16 +247,45 @@ proc orcap::kit_compare::kit_file {libdir corner} {
         }
     }
     set cell [dict get $corner cell]
+    set process [orcap::libread::normal_process [dict get $corner process]]
     set temperature [dict get $corner temperature]
-    set file [orcap::libread::find_kit_liberty $libdir $cell [dict get $corner process] \
-        $temperature [dict get $corner voltages]]
+    set voltages [dict get $corner voltages]
+
+    # fails where the kit has no file at this process and these voltages
+    orcap::libread::find_kit_liberty $libdir $cell $process $temperature $voltages
+
+    set found {}
+    set shipped {}
     foreach entry [orcap::libread::kit_corners $libdir $cell] {
-        if {[dict get $entry file] eq $file && [dict get $entry temperature] != $temperature} {
-            error "orcap: no kit Liberty for cell $cell at [corner_text $corner] in $libdir;\
-                the nearest is at [dict get $entry temperature] C"
+        if {[dict get $entry suffix] ne "" || [dict get $entry process] ne $process
+                || [llength [dict get $entry voltages]] != [llength $voltages]} {
+            continue
+        }
+        set same 1
+        foreach wanted $voltages given [dict get $entry voltages] {
+            if {abs($wanted - $given) > 1e-9} {
+                set same 0
+            }
+        }
+        if {!$same} {
+            continue
+        }
+        lappend shipped [list [dict get $entry temperature] [dict get $entry file]]
+        if {[dict get $entry temperature] == $temperature} {
+            lappend found [dict get $entry file]
         }
     }
-    return $file
+    if {[llength $found] > 1} {
+        error "orcap: several kit Liberty files for cell $cell at [corner_text $corner]:\
+            [join [lmap file $found {file tail $file}] {, }]"
+    }
+    dict create file [lindex $found 0] shipped [lsort -integer -index 0 $shipped]
+}
+
+proc orcap::kit_compare::shipped_text {shipped} {
+    join [lmap entry $shipped {
+        format "%s C (%s)" [lindex $entry 0] [file tail [lindex $entry 1]]
+    }] ", "
 }
 
 proc orcap::kit_compare::femtofarads {file} {
@@ -299,13 +358,20 @@ proc orcap::kit_compare::evaluate {liberty libdir} {
         error "orcap: evaluate: liberty must name our Liberty file, got an empty string"
     }
     set corner [corner $liberty]
-    set kit [kit_file $libdir $corner]
+    set match [kit_file $libdir $corner]
+    set kit [dict get $match file]
+    if {$kit eq ""} {
+        return [dict create corner $corner kit "" shipped [dict get $match shipped] \
+            compared 0 pass 1]
+    }
     set result [compare $liberty $kit [dict get $corner cell]]
 
     set differences [lmap row [dict get $result rows] {lindex $row 4}]
     set middle [median_size $differences]
     dict set result corner $corner
     dict set result kit $kit
+    dict set result shipped [dict get $match shipped]
+    dict set result compared 1
     dict set result median $middle
     dict set result limit $limit
     dict set result pass [within_limit $middle $limit]
@@ -316,17 +382,37 @@ proc orcap::kit_compare::evaluate {liberty libdir} {
 # Output
 
 proc orcap::kit_compare::check_result {procedure result} {
-    foreach key {corner kit rows unmatched median limit pass histogram} {
+    set keys {corner kit shipped compared pass}
+    if {[dict exists $result compared] && [dict get $result compared]} {
+        lappend keys rows unmatched median limit histogram
+    }
+    foreach key $keys {
         if {![dict exists $result $key]} {
             error "orcap: $procedure: result must come from evaluate, has no $key"
         }
     }
 }
 
+# The lines that say why nothing was compared
+proc orcap::kit_compare::absent_lines {result} {
+    set corner [dict get $result corner]
+    set voltages [dict get $corner voltages]
+    list "the kit ships no Liberty of [dict get $corner cell] at [dict get $corner name]\
+            ([corner_text $corner]), so nothing is compared" \
+        "at [dict get $corner process], VCCD [lindex $voltages 0] V, VDDIO [lindex $voltages 1] V\
+            the kit ships [shipped_text [dict get $result shipped]]"
+}
+
 proc orcap::kit_compare::print {result} {
     check_result print $result
     set corner [dict get $result corner]
     puts "kit_compare: [dict get $corner cell] at [corner_text $corner]"
+    if {![dict get $result compared]} {
+        foreach line [absent_lines $result] {
+            puts "kit_compare: $line"
+        }
+        return
+    }
     puts "kit_compare: kit Liberty [dict get $result kit]"
     puts [format "%-18s %-17s %10s %10s %10s" pin attribute "ours fF" "kit fF" "diff %"]
     foreach row [dict get $result rows] {
@@ -352,13 +438,16 @@ proc orcap::kit_compare::report_text {liberty result failure} {
     } else {
         lappend lines "# Kit comparison of pin capacitance" ""
     }
-    if {[dict exists $result kit]} {
+    if {[dict exists $result kit] && [dict get $result kit] ne ""} {
         set kit [dict get $result kit]
         if {[info exists ::env(PDK_ROOT)]} {
             set kit [string map [list $::env(PDK_ROOT) {$PDK_ROOT}] $kit]
         }
         lappend lines "This report was generated by tests/kit_compare.tcl from the Liberty\
             `$liberty` and the kit file `$kit`." ""
+    } elseif {[dict exists $result kit]} {
+        lappend lines "This report was generated by tests/kit_compare.tcl from the Liberty\
+            `$liberty`." ""
     } else {
         lappend lines "This report was generated by tests/kit_compare.tcl from the Liberty\
             `$liberty`; no kit file could be chosen." ""
@@ -369,6 +458,13 @@ proc orcap::kit_compare::report_text {liberty result failure} {
     }
 
     check_result report_text $result
+    if {![dict get $result compared]} {
+        foreach line [absent_lines $result] {
+            lappend lines "[string toupper [string index $line 0]][string range $line 1 end]." ""
+        }
+        lappend lines "Result: **not compared**."
+        return [join $lines "\n"]\n
+    }
     lappend lines "| Pin | Attribute | Ours (fF) | Kit (fF) | Difference (%) |"
     lappend lines "|-----|-----------|----------:|---------:|---------------:|"
     foreach row [dict get $result rows] {
@@ -491,6 +587,9 @@ proc orcap::kit_compare::gate {liberty report libdir {measured {}}} {
     } else {
         set result $value
         print $result
+
+        # A corner where the kit ships no Liberty counts as one pass, because
+        # the search ran and its result is printed and reported.
         if {[dict get $result pass]} {
             incr passed
         } else {

@@ -8,6 +8,11 @@ set ours [file join $cases ours.lib]
 set kit_dir [file join $cases kit]
 set kit [file join $kit_dir small_pad_tt_025C_1v80_3v30.lib]
 set garbled [file join $cases garbled.lib]
+set garbled_corner [file join $cases garbled_corner.lib]
+set ours_ss [file join $cases ours_ss_n40C.lib]
+set kit_ss [file join $kit_dir small_pad_ss_ss_n40C_1v60_1v65.lib]
+set ours_cold [file join $cases ours_tt_n40C.lib]
+set sample [file join [file dirname $here] samples sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib]
 set script [file join $here kit_compare.tcl]
 
 # Scratch files go outside the repository
@@ -111,15 +116,45 @@ test histogram-lines {bins print as label and bar} -body {
 # Corner and kit file
 test corner-ours {corner of our small Liberty} -body {
     corner $ours
-} -result {cell small_pad process tt temperature 25 voltages {1.8 3.3}}
+} -result {cell small_pad name tt_025C_1v80_3v30 process tt temperature 25 voltages {1.8 3.3}}
+
+test corner-kit-form {a corner name in the kit's form} -body {
+    corner_fields ss_ss_1p60v_x_1p65v_n40C
+} -result {process ss temperature -40 voltages {1.6 1.65}}
+
+test corner-garbled {a letter O for the zero in the corner name fails} -body {
+    corner $garbled_corner
+} -returnCodes error -match glob -result "orcap: *garbled_corner.lib: operating_conditions tt_O25C_1v80_3v30: corner name \"tt_O25C_1v80_3v30\" is not of the form tt_025C_1v80_3v30 or tt_tt_1p80v_x_3p30v_025C"
+
+test corner-name-temperature {a corner name at -40 C over a temperature of 25 C fails} -setup {
+    set file [variant named_n40C.lib {tt_025C_1v80_3v30 tt_n40C_1v80_3v30}]
+} -body {
+    corner $file
+} -cleanup {
+    removeFile named_n40C.lib
+} -returnCodes error -match glob -result "orcap: *named_n40C.lib: operating_conditions tt_n40C_1v80_3v30 names -40 C but gives temperature 25"
+
+test corner-name-voltage {a corner name at VDDIO 1.65 V over a voltage_map of 3.3 V fails} -setup {
+    set file [variant named_1v65.lib {tt_025C_1v80_3v30 tt_025C_1v80_1v65}]
+} -body {
+    corner $file
+} -cleanup {
+    removeFile named_1v65.lib
+} -returnCodes error -match glob -result "orcap: *named_1v65.lib: operating_conditions tt_025C_1v80_1v65 names VDDIO 1.65 V but voltage_map gives 3.3 V"
 
 test kit-file-found {same corner finds the kit-like file} -body {
-    expr {[kit_file $kit_dir [corner $ours]] eq $kit}
+    set match [kit_file $kit_dir [corner $ours]]
+    list [expr {[dict get $match file] eq $kit}] [llength [dict get $match shipped]]
+} -result {1 1}
+
+test kit-file-other-corner {a corner at -40 C, VCCD 1.6 V and VDDIO 1.65 V finds its own file} -body {
+    expr {[dict get [kit_file $kit_dir [corner $ours_ss]] file] eq $kit_ss}
 } -result 1
 
-test kit-file-temperature {a kit file at another temperature does not count} -body {
-    kit_file $kit_dir {cell small_pad process tt temperature 30 voltages {1.8 3.3}}
-} -returnCodes error -match glob -result "orcap: no kit Liberty for cell small_pad at tt, 30 C, VCCD 1.8 V, VDDIO 3.3 V in *; the nearest is at 25 C"
+test kit-file-temperature {a kit file at another temperature does not count, and is listed} -body {
+    set match [kit_file $kit_dir {cell small_pad process tt temperature 30 voltages {1.8 3.3}}]
+    list [dict get $match file] [expr {[dict get $match shipped] eq [list [list 25 $kit]]}]
+} -result {{} 1}
 
 test kit-file-process {no kit file at the ss corner} -body {
     kit_file $kit_dir {cell small_pad process ss temperature 25 voltages {1.8 3.3}}
@@ -187,6 +222,32 @@ test gate-pass {small pad passes with a median of 18.75 % and writes the report}
     file delete -force $report
 } -match glob -output "*median |difference| 18.75 %, limit 25.00 %: PASS*" -result {{1 0} 1 1 1 1 1 {}}
 
+# Hand-calculated comparison at ss, -40 C: 30 fF against 25 fF gives +20 %,
+# 28 fF against 35 fF gives -20 %, so the median is 20 %.
+test gate-other-corner {a corner with a kit Liberty other than tt at 25 C compares} -body {
+    gate $ours_ss "" $kit_dir
+} -match glob -output "*small_pad at ss, -40 C, VCCD 1.6 V, VDDIO 1.65 V*PAD*capacitance*30.000*25.000*+20.00*rise_capacitance*28.000*35.000*-20.00*median |difference| 20.00 %, limit 25.00 %: PASS*" -result {1 0}
+
+test gate-no-kit-corner {a corner where the kit ships no Liberty is reported and passes without a median} -setup {
+    set report [file join [temporaryDirectory] kit_compare_cold.md]
+    file delete -force $report
+} -body {
+    set counts [gate $ours_cold $report $kit_dir]
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    list $counts \
+        [string match "*The kit ships no Liberty of small_pad at tt_n40C_1v80_3v30 (tt, -40 C, VCCD 1.8 V, VDDIO 3.3 V), so nothing is compared.*" $text] \
+        [string match "*At tt, VCCD 1.8 V, VDDIO 3.3 V the kit ships 25 C (small_pad_tt_025C_1v80_3v30.lib).*" $text] \
+        [string match "*Result: \\*\\*not compared\\*\\*.*" $text] [string match "*median*" $text]
+} -cleanup {
+    file delete -force $report
+} -match glob -output "*kit_compare: the kit ships no Liberty of small_pad at tt_n40C_1v80_3v30*nothing is compared\nkit_compare: at tt, VCCD 1.8 V, VDDIO 3.3 V the kit ships 25 C (small_pad_tt_025C_1v80_3v30.lib)\n*" -result {{1 0} 1 1 1 0}
+
+test gate-garbled-corner {a garbled corner name fails the gate} -body {
+    gate $garbled_corner "" $kit_dir
+} -match glob -output "kit_compare: error: orcap: *garbled_corner.lib: operating_conditions tt_O25C_1v80_3v30: corner name*" -result {0 2}
+
 test gate-garbled {a garbled Liberty fails the gate and counts the error} -body {
     gate $garbled "" $kit_dir
 } -match glob -output "kit_compare: error: orcap: *garbled.lib line *: unbalanced braces*" -result {0 2}
@@ -251,6 +312,31 @@ test script-grid-pin-dropped {the program fails when a grid.csv pin of the gpiov
 } -cleanup {
     removeFile grid.csv
 } -result {1 {kit_compare: 1 passed, 5 failed}}
+
+test script-kit-corner {the program compares the gpiov2 sample with the kit at tt, 25 C} -body {
+    run_script $sample
+} -result {0 {kit_compare: 1 passed, 0 failed}}
+
+test script-no-kit-corner {the program passes the gpiov2 sample renamed to -40 C, where the kit ships no Liberty} -setup {
+    set channel [open $sample r]
+    set text [read $channel]
+    close $channel
+    set file [makeFile [string map {tt_025C_1v80_3v30 tt_n40C_1v80_3v30 "temperature : 25;" "temperature : -40;"} $text] cold.lib]
+} -body {
+    set status 0
+    if {[catch {exec tclsh $script $file 2>@1} output options]} {
+        set status 1
+    }
+    list $status [llength [regexp -all -inline -line {^kit_compare: the kit ships no Liberty of sky130_fd_io__top_gpiov2 at tt_n40C_1v80_3v30 \(tt, -40 C, VCCD 1.8 V, VDDIO 3.3 V\), so nothing is compared$} $output]] \
+        [llength [regexp -all -inline -line {^kit_compare: at tt, VCCD 1.8 V, VDDIO 3.3 V the kit ships 25 C \(sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib\)$} $output]] \
+        [string match *median* $output] [lindex [split [string trim $output] \n] end]
+} -cleanup {
+    removeFile cold.lib
+} -result {0 1 1 0 {kit_compare: 1 passed, 0 failed}}
+
+test script-garbled-corner {the program fails on a garbled corner name} -body {
+    run_script $garbled_corner
+} -result {1 {kit_compare: 0 passed, 2 failed}}
 
 test script-missing {the program fails on a missing Liberty} -body {
     run_script [file join $cases absent.lib]

@@ -220,7 +220,7 @@ A case that is known to miss, such as B5 or the fastest-slew windows of the play
 | PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist from 1% of the swing, the fastest-slew edges reported beside them | 1% at 100 MHz, and 5% or 10 fF in capacitance form below 10% of the swing and in charge form above | `tests/playback.tcl` |
 | Playback charge: the integrator against a 2 pF load in ngspice on both edges, the decks naming the model by a relative path, a copy of the project rendering the same decks, the header's trained and checked range | 1e-16 C, exact | `tests/blend.test` |
 | Design review case B5: a tuple on the rising PAD ramp at 0.01 ns with delta 0.02 | at least one, listed miss while none | `tests/fast_ramp.tcl` |
-| Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
+| Kit pad Liberty comparison at exactly the process, voltages and temperature of our Liberty, whose corner name must agree with its header | median of the absolute differences at most 25%. A corner where the kit ships no Liberty is reported with the kit's corners at that process and voltages and passes without a median | `tests/kit_compare.tcl`, `tests/kit_compare.test` |
 | Pending list | no key names an accuracy gate, a part row says what is not built yet, and a model row gives its measured error, the run that measured it and the date; a listed miss is counted as such only with its row | `tests/pending.tcl`, `tests/pending.test` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
