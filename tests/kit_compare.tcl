@@ -256,7 +256,9 @@ proc orcap::kit_compare::kit_file {libdir corner} {
 
     set found {}
     set shipped {}
+    set temperatures {}
     foreach entry [orcap::libread::kit_corners $libdir $cell] {
+        lappend temperatures [dict get $entry temperature]
         if {[dict get $entry suffix] ne "" || [dict get $entry process] ne $process
                 || [llength [dict get $entry voltages]] != [llength $voltages]} {
             continue
@@ -279,7 +281,9 @@ proc orcap::kit_compare::kit_file {libdir corner} {
         error "orcap: several kit Liberty files for cell $cell at [corner_text $corner]:\
             [join [lmap file $found {file tail $file}] {, }]"
     }
-    dict create file [lindex $found 0] shipped [lsort -integer -index 0 $shipped]
+    set temperatures [lsort -integer $temperatures]
+    dict create file [lindex $found 0] shipped [lsort -integer -index 0 $shipped] \
+        span [list [lindex $temperatures 0] [lindex $temperatures end]]
 }
 
 proc orcap::kit_compare::shipped_text {shipped} {
@@ -362,7 +366,7 @@ proc orcap::kit_compare::evaluate {liberty libdir} {
     set kit [dict get $match file]
     if {$kit eq ""} {
         return [dict create corner $corner kit "" shipped [dict get $match shipped] \
-            compared 0 pass 1]
+            span [dict get $match span] compared 0 pass 1]
     }
     set result [compare $liberty $kit [dict get $corner cell]]
 
@@ -397,10 +401,19 @@ proc orcap::kit_compare::check_result {procedure result} {
 proc orcap::kit_compare::absent_lines {result} {
     set corner [dict get $result corner]
     set voltages [dict get $corner voltages]
-    list "the kit ships no Liberty of [dict get $corner cell] at [dict get $corner name]\
+    set lines [list "the kit ships no Liberty of [dict get $corner cell] at [dict get $corner name]\
             ([corner_text $corner]), so nothing is compared" \
         "at [dict get $corner process], VCCD [lindex $voltages 0] V, VDDIO [lindex $voltages 1] V\
-            the kit ships [shipped_text [dict get $result shipped]]"
+            the kit ships [shipped_text [dict get $result shipped]]"]
+    if {[dict exists $result span]} {
+        lassign [dict get $result span] low high
+        set temperature [dict get $corner temperature]
+        if {$temperature < $low || $temperature > $high} {
+            lappend lines "$temperature C lies outside the $low C to $high C of every kit Liberty of\
+                [dict get $corner cell], so the corner is extrapolated"
+        }
+    }
+    return $lines
 }
 
 proc orcap::kit_compare::print {result} {

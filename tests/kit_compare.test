@@ -350,6 +350,19 @@ test script-usage {an unknown option fails} -body {
     run_script $ours -limit 0.5
 } -result {1 {kit_compare: 0 passed, 2 failed}}
 
+test absent-extrapolated {a corner outside the kit's span says it is extrapolated, one inside does not} -body {
+    set lines {}
+    foreach temperature {125 -40} {
+        set result [dict create corner [dict create cell small_pad name tt_x process tt \
+            temperature $temperature voltages {1.8 3.3}] kit "" shipped {} span {-40 100} \
+            compared 0 pass 1]
+        lappend lines [llength [orcap::kit_compare::absent_lines $result]] \
+            [string match "*125 C lies outside the -40 C to 100 C*extrapolated" \
+                [lindex [orcap::kit_compare::absent_lines $result] end]]
+    }
+    set lines
+} -result {3 1 2 0}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch

@@ -218,7 +218,10 @@ A case that is known to miss, such as B5 or the fastest-slew windows of the play
 | Canonical netlist: one small pad written twice with other net names, element order and port order, a symmetric pair in both orders, a moved connection, a garbled input | same text and key, or a different text, or an error | `tests/netlist.test` |
 | Two extractions of the pad in two folders, and the first with the elements of every subckt reversed, prepare alike | byte for byte, and the same key | `tests/same_netlist.tcl` (`make release`) |
 | Kit Liberty reader | fails on a missing file, a garbled header and a missing attribute | `tests/libread.test` |
-| `orcap::pad` argument and kit errors | writes nothing | `tests/pad.test` |
+| `orcap::pad` argument and kit errors (a temperature given as text, a corner where the kit ships no Liberty at those voltages), the kit value only where the kit ships the corner, the receiver node found in the netlist map and an unknown one | writes nothing | `tests/pad.test` |
+| Miller part and C(V) on a hand case, an inverter driving 20 fF with overlap capacitance only: held output gives Cgs + Cgd (60 fF), free output Cgs + 2 Cgd (90 fF), so the Miller part is Cgd (30 fF) on both edges, and C(V) at both rails is 60 fF; swapped, unsettled or missing held edges, a garbled or short C(V) file | 0.5% (held, free and Miller), 0.5% (C(V)), each error case | `tests/capgrid.test` |
+| Extrapolation marks: `-temp 150` and `-temp 125` marked, `-temp 100` not, and the Liberty header comment, datasheet and `cv.csv` of every written corner marked exactly when it lies outside the kit's span | exact | `tests/corners.tcl`, `tests/corners.test` |
+| C(V) plot: one plot a pin with every corner, a garbled, missing or otherwise laid out `cv.csv` | fails on each error | `tests/plot_cv.test` |
 | Liberty values and every grid.csv value at the nine grid points against independent direct runs, range ends against the direct extremes, and the sign of rise minus fall | 5% or 10 fF, same sign where the direct asymmetry exceeds 2% | `tests/cap_unseen.tcl`, first part |
 | Direct 50% values at unseen slews (0.38 ns, 1.13 ns) and swings (0 V to 2.5 V, 0.8 V to 3.3 V and the same shares of other rails) inside the written range, and direct full values at the unseen slews against `capacitance` | range widened by 5% or 10 fF, and 5% or 10 fF | `tests/cap_unseen.tcl`, second part |
 | Every measured pin carries `capacitance`, `rise_capacitance`, `fall_capacitance` and both ranges | none missing | `tests/cap_unseen.tcl`, `tests/kit_compare.tcl` |
