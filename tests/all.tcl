@@ -132,7 +132,8 @@ foreach file [lsort [glob -nocomplain tests/*.test]] {
 # CI sample, written afresh
 set lib build/lib/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib
 set grid build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/grid.csv
-file delete -force $lib $grid
+set cv build/tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2/cv.csv
+file delete -force $lib $grid $cv
 step ci-lib make ci-lib
 
 # The training session of the load model and the model at its tuple
@@ -143,11 +144,17 @@ step ci-lib make ci-lib
 set training [start tuples "ORCAP_JOBS=1 tclsh tests/playback.tcl tuples"]
 set fast_ramp [start fast_ramp "while \[ ! -s build/ci/tuples.status \]; do sleep 1; done; ORCAP_JOBS=1 tclsh tests/fast_ramp.tcl"]
 
+# The Miller gate's reference session follows case B5 in the third
+# process. It must be done before signoff copies the project, so that the
+# fault copy reuses it.
+set miller [start miller "while \[ ! -s build/ci/fast_ramp.status \]; do sleep 1; done; tclsh tests/miller.tcl $lib $cv -corner tt_025C_1v80_3v30"]
+
 # accuracy gates
 gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
 gate kit_compare tclsh tests/kit_compare.tcl $lib -grid $grid
 judge tuples [await $training]
 gate weights tclsh tests/weights.tcl
+judge miller [await $miller]
 
 # local model assembly against ngspice AC, then the load model at its
 # tuples and its playback, one session at a time on the core that signoff

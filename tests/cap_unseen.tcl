@@ -23,6 +23,8 @@ namespace eval cap_unseen {
     variable absolute_limit 0.010
     variable asymmetry_limit 0.02
 
+    variable default_corner tt_025C_1v80_3v30
+
     variable passed 0
     variable failed 0
 }
@@ -129,6 +131,15 @@ proc cap_unseen::read_grid {path} {
             threshold [expr {$value(threshold_f) * 1e12}] full [expr {$value(full_f) * 1e12}]]
     }
     return $grid
+}
+
+# The Liberty must be written at the corner's temperature
+proc cap_unseen::corner_temperature {path temperature} {
+    set given [dict get [orcap::libread::header $path] nom_temperature]
+    if {$given != $temperature} {
+        error "cap_unseen: $path has nom_temperature $given C, the corner asks for $temperature C"
+    }
+    return $given
 }
 
 # Every pin of the cell with the capacitance attributes it carries, in pF
@@ -537,12 +548,14 @@ proc cap_unseen::check_attributes {liberty pins} {
 # Command line
 
 proc cap_unseen::usage {} {
-    return "usage: tclsh tests/cap_unseen.tcl LIBERTY GRIDCSV ?-pins {PIN ...}?"
+    return "usage: tclsh tests/cap_unseen.tcl LIBERTY GRIDCSV ?-pins {PIN ...}? ?-corner CORNER?"
 }
 
 proc cap_unseen::parse_arguments {arguments} {
+    variable default_corner
     set files {}
     set pins ""
+    set corner $default_corner
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set argument [lindex $arguments $index]
         if {$argument eq "-pins"} {
@@ -563,8 +576,14 @@ proc cap_unseen::parse_arguments {arguments} {
             if {[llength $pins] == 0} {
                 error "cap_unseen: -pins needs a list of pin names such as {PAD OE_N}; [usage]"
             }
+        } elseif {$argument eq "-corner"} {
+            incr index
+            if {$index >= [llength $arguments]} {
+                error "cap_unseen: -corner needs a corner name such as tt_025C_1v80_3v30; [usage]"
+            }
+            set corner [lindex $arguments $index]
         } elseif {[string match -* $argument]} {
-            error "cap_unseen: option \"$argument\" must be -pins; [usage]"
+            error "cap_unseen: option \"$argument\" must be -pins or -corner; [usage]"
         } else {
             lappend files $argument
         }
@@ -572,7 +591,7 @@ proc cap_unseen::parse_arguments {arguments} {
     if {[llength $files] != 2} {
         error "cap_unseen: expected a Liberty file and a grid.csv, got [llength $files] file arguments; [usage]"
     }
-    return [list {*}$files $pins]
+    return [list {*}$files $pins $corner]
 }
 
 proc cap_unseen::summary {} {
@@ -595,20 +614,29 @@ proc cap_unseen::union {args} {
 proc cap_unseen::main {arguments} {
     variable passed 0
     variable failed 0
+    variable default_corner
 
     if {[catch {parse_arguments $arguments} parsed]} {
         report 0 arguments $parsed
         return [summary]
     }
-    lassign $parsed liberty_path grid_path wanted
+    lassign $parsed liberty_path grid_path wanted corner
     if {[catch {reference::jobs} jobs]} {
         report 0 ORCAP_JOBS $jobs
+        return [summary]
+    }
+    if {[catch {reference::set_corner $corner} conditions]} {
+        report 0 corner $conditions
         return [summary]
     }
 
     # inputs
     if {[catch {read_liberty $liberty_path} liberty]} {
         report 0 Liberty $liberty
+        return [summary]
+    }
+    if {[catch {corner_temperature $liberty_path [dict get $conditions temperature]} message]} {
+        report 0 Liberty $message
         return [summary]
     }
     set valued {}
@@ -670,8 +698,14 @@ proc cap_unseen::main {arguments} {
         return [summary]
     }
 
-    # Both parts go into one call, so that each session loads the models once.
-    if {[catch {reference::measure $points -workers $jobs} direct]} {
+    # Both parts go into one call, so that each session loads the models
+    # once. Sessions of another corner than the default get folders of
+    # their own.
+    set options [list -workers $jobs]
+    if {$corner ne $default_corner} {
+        lappend options -name session_$corner
+    }
+    if {[catch {reference::measure $points {*}$options} direct]} {
         report 0 "direct runs" $direct
         return [summary]
     }

@@ -18,6 +18,7 @@ set measure_calls {}
 proc reference::measure {points args} {
     variable timing
     lappend ::measure_calls [llength $points]
+    set ::measure_options $args
     set timing [list [dict create session table0 points {} reused 0 wall 0.0 load 0.0 spans {}]]
     set result [dict create]
     foreach point $points {
@@ -579,6 +580,38 @@ test main-unknown-pin {-pins names without values fail on every attribute} -body
     # IN is in the case Liberty without values, SLOW is not in it at all
     run_main [list $good_liberty $two_pin_grid -pins {IN SLOW}] {}
 } -output "*FAIL IN capacitance: missing from the Liberty*FAIL IN fall_capacitance_range: missing from the Liberty*FAIL SLOW capacitance: the Liberty has no pin SLOW*FAIL IN plan: cap_unseen: pin IN is not in grid.csv*FAIL SLOW plan: *FAIL direct runs: no pin left to run*" -match glob -result {1 13}
+
+# Corners
+
+test main-corner-folder {the default corner keeps the session folders, another corner gets its own} -body {
+    set grid [cap_unseen::read_grid $two_pin_grid]
+    set table [table_from_grid $grid {OE_N OUT}]
+    set hot [makeFile [string map {"nom_temperature : 25;" "nom_temperature : 100;"} \
+        [read [set channel [open $good_liberty r]]][close $channel]] hot.lib]
+    set default [lindex [with_output {run_main [list $good_liberty $two_pin_grid] $table}] 0]
+    set default_options $measure_options
+    set other [lindex [with_output {run_main [list $hot $two_pin_grid -corner tt_100C_1v80_3v30] $table}] 0]
+    set other_options $measure_options
+    set temperature $reference::temperature
+    reference::set_corner tt_025C_1v80_3v30
+    set jobs [reference::jobs]
+    list $default [expr {$default_options eq "-workers $jobs"}] $other \
+        [expr {$other_options eq "-workers $jobs -name session_tt_100C_1v80_3v30"}] $temperature $reference::temperature
+} -result {{0 0} 1 {0 0} 1 100 25}
+
+test main-corner-temperature {a Liberty at another temperature than the corner fails} -body {
+    set result [run_main [list $good_liberty $two_pin_grid -corner tt_n40C_1v80_3v30] {}]
+    reference::set_corner tt_025C_1v80_3v30
+    set result
+} -output "FAIL Liberty: cap_unseen: * has nom_temperature 25 C, the corner asks for -40 C\ncap_unseen: 0 passed, 1 failed\n" -match glob -result {1 1}
+
+test main-corner-text {a corner whose temperature is text fails} -body {
+    run_main [list $good_liberty $two_pin_grid -corner tt_warmC_1v80_3v30] {}
+} -output "FAIL corner: reference: corner \"tt_warmC_1v80_3v30\" must read like *\ncap_unseen: 0 passed, 1 failed\n" -match glob -result {1 1}
+
+test main-corner-no-name {-corner without a name fails} -body {
+    cap_unseen::main [list $good_liberty $two_pin_grid -corner]
+} -output "FAIL arguments: cap_unseen: -corner needs a corner name such as tt_025C_1v80_3v30; *" -match glob -result 1
 
 test main-no-files {a run without files fails} -body {
     cap_unseen::main {}

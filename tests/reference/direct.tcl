@@ -22,11 +22,16 @@ namespace eval reference {
     # sessions side by side where ORCAP_JOBS is not set
     variable workers 2
 
-    # rails
+    # corner: process section of the model library, temperature and rails
+    variable corner tt_025C_1v80_3v30
+    variable process tt
+    variable temperature 25
     variable supplies {
         VCCD 1.8 VCCHIB 1.8 VDDIO 3.3 VDDIO_Q 3.3 VDDA 3.3 VSWITCH 3.3
         VSSD 0 VSSIO 0 VSSIO_Q 0 VSSA 0
     }
+    variable core_supplies {VCCD VCCHIB}
+    variable io_supplies {VDDIO VDDIO_Q VDDA VSWITCH}
 
     # Pad state: driver off, input path on. The kit Liberty gives PAD
     # three_state "OE_N", so OE_N high turns the driver off. The kit Verilog
@@ -57,6 +62,50 @@ namespace eval reference {
 
 source [file join $reference::root tcl libread.tcl]
 
+# Corner
+
+# Kit corner names: tt_025C_1v80_3v30 is process tt, 25 C, VCCD 1.80 V and
+# VDDIO 3.30 V, and n40C is -40 C.
+proc reference::parse_corner {name} {
+    if {![regexp {^(tt|ff|ss|sf|fs)_(n?)([0-9]{2,3})C_([0-9])v([0-9]{2})_([0-9])v([0-9]{2})$} $name \
+            -> process minus degrees core_whole core_part io_whole io_part]} {
+        error "reference: corner \"$name\" must read like tt_025C_1v80_3v30 (process, temperature in C with n for minus, VCCD and VDDIO)"
+    }
+    scan $degrees %d temperature
+    if {$minus eq "n"} {
+        set temperature [expr {-$temperature}]
+    }
+    dict create name $name process $process temperature $temperature \
+        vccd [format %g $core_whole.$core_part] vddio [format %g $io_whole.$io_part]
+}
+
+# Set the corner of every later deck; the pin rails are read again when
+# the supplies change
+proc reference::set_corner {name} {
+    variable corner
+    variable process
+    variable temperature
+    variable supplies
+    variable core_supplies
+    variable io_supplies
+    variable rails
+    set parsed [parse_corner $name]
+    set corner $name
+    set process [dict get $parsed process]
+    set temperature [dict get $parsed temperature]
+    set before $supplies
+    foreach supply $core_supplies {
+        dict set supplies $supply [dict get $parsed vccd]
+    }
+    foreach supply $io_supplies {
+        dict set supplies $supply [dict get $parsed vddio]
+    }
+    if {$supplies ne $before} {
+        set rails {}
+    }
+    return $parsed
+}
+
 # Inputs
 
 proc reference::raw_netlist {} {
@@ -74,6 +123,8 @@ proc reference::raw_netlist {} {
     return $path
 }
 
+# The pin rails (related_power_pin) are the same in every kit Liberty of the
+# pad, so the typical one serves every corner.
 proc reference::kit_liberty {} {
     global env
     variable cell
@@ -126,6 +177,7 @@ proc reference::rail_voltages {} {
 # Swings
 
 proc reference::swing {pin index} {
+    variable supplies
     if {[llength $index] == 2} {
         lassign $index low high
         if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
@@ -142,7 +194,7 @@ proc reference::swing {pin index} {
     }
     set rail [dict get $rails $pin]
     if {$pin eq "PAD"} {
-        set swings [list [list 0.0 $rail] {0.0 1.8} [list [expr {$rail / 2.0}] $rail]]
+        set swings [list [list 0.0 $rail] [list 0.0 [dict get $supplies VCCD]] [list [expr {$rail / 2.0}] $rail]]
     } else {
         set half [expr {$rail / 2.0}]
         set swings [list [list 0.0 $rail] [list 0.0 $half] [list $half $rail]]
@@ -409,9 +461,6 @@ proc reference::run_block {index pair driven} {
 }
 
 proc reference::deck {title ports points netlist checksum} {
-    variable supplies
-    variable open_pins
-    variable cell
     variable marker
 
     set driven {}
@@ -421,6 +470,26 @@ proc reference::deck {title ports points netlist checksum} {
             lappend driven $pin
         }
     }
+
+    set text [circuit $title $ports $driven $netlist $checksum]
+    lappend text ".control" "set num_threads=1" "shell date +%s.%N | tee -a clock.txt"
+    set index 0
+    foreach point $points {
+        lappend text [run_block $index $point $driven]
+        incr index
+    }
+    lappend text "echo \"$marker done\"" ".endc" ".end"
+    return [join $text \n]\n
+}
+
+# Deck lines up to the control block: models, options, rails, the state,
+# driven pins as PWL sources at their state level, and the pad
+proc reference::circuit {title ports driven netlist checksum} {
+    variable supplies
+    variable open_pins
+    variable cell
+    variable process
+    variable temperature
 
     set supply_lines {}
     set control_lines {}
@@ -451,21 +520,14 @@ proc reference::deck {title ports points netlist checksum} {
     }
 
     set text [list "* $title"]
-    lappend text ".lib \"[model_library]\" tt" ".include \"$netlist\"" "* netlist md5 $checksum" ""
+    lappend text ".lib \"[model_library]\" $process" ".include \"$netlist\"" "* netlist md5 $checksum" ""
     lappend text ".option scale=1e-6 rshunt=1e12 klu" \
         "* Gear integration: trapezoidal rings between the ideal source and the pad capacitance." \
-        ".option method=gear" ".temp 25" ""
+        ".option method=gear" ".temp $temperature" ""
     lappend text "* supplies" {*}$supply_lines "" "* control pins" {*}$control_lines ""
     lappend text "* analog buses" {*}$bus_lines "" "* pad drive" {*}$pad_lines ""
     lappend text "Xpad [join $nodes] $cell" ""
-    lappend text ".control" "set num_threads=1" "shell date +%s.%N | tee -a clock.txt"
-    set index 0
-    foreach point $points {
-        lappend text [run_block $index $point $driven]
-        incr index
-    }
-    lappend text "echo \"$marker done\"" ".endc" ".end"
-    return [join $text \n]\n
+    return $text
 }
 
 # Sessions

@@ -1,0 +1,404 @@
+# Miller part and C(V) near the trip point against direct ngspice runs
+
+source [file join [file dirname [file normalize [info script]]] reference miller.tcl]
+
+namespace eval miller {
+    variable cell sky130_fd_io__top_gpiov2
+    variable pin PAD
+    variable default_corner tt_025C_1v80_3v30
+    variable cv_columns {corner temperature_c pin bias_v capacitance_f}
+
+    # limits, in F
+    variable relative_limit 0.05
+    variable absolute_limit 10e-15
+
+    # The direct run must show that it has settled and held: the Miller
+    # part moves by at most this share of its limit over the last 10 ns of
+    # the hold, in_b moves by at most this share of the rail over them and
+    # by at least half the rail over the edge, the hold keeps in_b within
+    # this many volts, and each C(V) operating point has in_b within this
+    # share of the rail of the rising sweep at its bias.
+    variable settle_share 0.1
+    variable receiver_settle 0.01
+    variable receiver_switch 0.5
+    variable hold_tolerance 1e-3
+    variable branch_tolerance 0.05
+
+    variable passed 0
+    variable failed 0
+}
+
+# Reporting
+
+proc miller::report {pass name figures} {
+    variable passed
+    variable failed
+    if {$pass ni {0 1}} {
+        error "miller: pass \"$pass\" of check $name must be 0 or 1"
+    }
+    if {$pass} {
+        incr passed
+        puts "PASS $name: $figures"
+    } else {
+        incr failed
+        puts "FAIL $name: $figures"
+    }
+}
+
+proc miller::femto {farads} {
+    format %.2f [expr {$farads * 1e15}]
+}
+
+proc miller::signed_femto {farads} {
+    format %+.2f [expr {$farads * 1e15}]
+}
+
+proc miller::summary {} {
+    variable passed
+    variable failed
+    puts "miller: $passed passed, $failed failed"
+    expr {$failed == 0 && $passed > 0 ? 0 : 1}
+}
+
+# Decisions
+
+proc miller::limit {direct} {
+    variable relative_limit
+    variable absolute_limit
+    expr {max($relative_limit * abs($direct), $absolute_limit)}
+}
+
+proc miller::compare {ours direct} {
+    foreach {name value} [list ours $ours direct $direct] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "miller: $name value \"$value\" must be a number of F"
+        }
+    }
+    set limit [limit $direct]
+    set error [expr {$ours - $direct}]
+    dict create ours $ours direct $direct error $error limit $limit pass [expr {abs($error) <= $limit}]
+}
+
+# The bias points just below and just above the trip, from a list of
+# {bias capacitance} in any order
+proc miller::bracket {points trip} {
+    if {![string is double -strict $trip]} {
+        error "miller: trip point \"$trip\" is not a number of volts"
+    }
+    set below ""
+    set above ""
+    foreach point $points {
+        set bias [lindex $point 0]
+        if {$bias < $trip && ($below eq "" || $bias > [lindex $below 0])} {
+            set below $point
+        }
+        if {$bias > $trip && ($above eq "" || $bias < [lindex $above 0])} {
+            set above $point
+        }
+    }
+    if {$below eq ""} {
+        error "miller: cv.csv has no $::miller::pin bias below the trip point at [format %.4g $trip] V"
+    }
+    if {$above eq ""} {
+        error "miller: cv.csv has no $::miller::pin bias above the trip point at [format %.4g $trip] V"
+    }
+    list $below $above
+}
+
+# Problems of a direct Miller measurement of one edge: free and held are
+# the edge values of both runs, part the Miller part at both ends of the
+# hold, level the held level and high the rail. An empty list is a valid
+# measurement.
+proc miller::edge_problems {free held part level high} {
+    variable settle_share
+    variable receiver_settle
+    variable receiver_switch
+    variable hold_tolerance
+
+    set problems {}
+    set moved [expr {[dict get $free inblate] - [dict get $free inbstart]}]
+    if {abs($moved) < $receiver_switch * $high} {
+        lappend problems [format "in_b moved %.3g V in the free run, less than half the %.3g V rail" $moved $high]
+    }
+    set drift [expr {[dict get $free inblate] - [dict get $free inbearly]}]
+    if {abs($drift) > $receiver_settle * $high} {
+        lappend problems [format "in_b still moved %.3g V over the last part of the hold" $drift]
+    }
+    set wander [expr {max([dict get $held inbhigh] - $level, $level - [dict get $held inblow])}]
+    if {$wander > $hold_tolerance} {
+        lappend problems [format "the hold let in_b move %.3g V from %.6g V" $wander $level]
+    }
+    set change [expr {[dict get $part late] - [dict get $part early]}]
+    set allowed [expr {$settle_share * [limit [dict get $part late]]}]
+    if {abs($change) > $allowed} {
+        lappend problems "the Miller part moved [signed_femto $change] fF over the last part of the hold, more than [femto $allowed] fF"
+    }
+    return $problems
+}
+
+# Inputs
+
+# Corner conditions by the reference's own reading of the name
+proc miller::corner {name} {
+    reference::set_corner $name
+}
+
+# nom_temperature and the Miller parts of the pin, in F
+proc miller::read_liberty {path} {
+    variable cell
+    variable pin
+    if {![file isfile $path] || ![file readable $path]} {
+        error "miller: Liberty $path is missing or unreadable"
+    }
+    set header [orcap::libread::header $path]
+    lassign [dict get $header units capacitive_load_unit] amount unit
+    switch -- $unit {
+        pf {set scale [expr {$amount * 1e-12}]}
+        ff {set scale [expr {$amount * 1e-15}]}
+        default {error "miller: $path capacitive_load_unit unit \"$unit\" must be pf or ff"}
+    }
+
+    set library [orcap::libread::parse $path $cell]
+    set cells [orcap::libread::groups [lindex $library 3] cell]
+    if {[llength $cells] == 0} {
+        error "miller: $path has no cell $cell"
+    }
+    set found ""
+    foreach node [orcap::libread::groups [lindex $cells 0 3] pin] {
+        if {$pin in [lindex $node 2]} {
+            set found $node
+        }
+    }
+    if {$found eq ""} {
+        error "miller: $path has no pin $pin in cell $cell"
+    }
+    set attributes [orcap::libread::attributes [lindex $found 3]]
+    set result [dict create nom_temperature [dict get $header nom_temperature]]
+    foreach edge {rise fall} {
+        set key orcap_miller_$edge
+        if {![dict exists $attributes $key]} {
+            continue
+        }
+        set value [dict get $attributes $key]
+        if {![string is double -strict $value]} {
+            error "miller: $path pin $pin $key \"$value\" is not a number"
+        }
+        dict set result $edge [expr {$value * $scale}]
+    }
+    return $result
+}
+
+# The pin's C(V) points of cv.csv, {bias capacitance} in file order. Every
+# row must name the corner and its temperature.
+proc miller::read_cv {path corner temperature} {
+    variable cv_columns
+    variable pin
+    if {![file isfile $path] || ![file readable $path]} {
+        error "miller: cv.csv $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set header [split [string trimright [lindex $lines 0] \r] ,]
+    foreach column $cv_columns {
+        set position($column) [lsearch -exact $header $column]
+        if {$position($column) < 0} {
+            error "miller: $path header has no column $column"
+        }
+    }
+    set points {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trimright $line \r] ,]
+        if {[llength $fields] != [llength $header]} {
+            error "miller: $path line $number has [llength $fields] fields, expected [llength $header]"
+        }
+        foreach column $cv_columns {
+            set value($column) [string trim [lindex $fields $position($column)]]
+        }
+        if {$value(corner) ne $corner} {
+            error "miller: $path line $number is at corner $value(corner), not $corner"
+        }
+        if {![string is double -strict $value(temperature_c)] || $value(temperature_c) != $temperature} {
+            error "miller: $path line $number gives temperature_c \"$value(temperature_c)\", the corner asks for $temperature C"
+        }
+        if {$value(pin) ne $pin} {
+            continue
+        }
+        foreach column {bias_v capacitance_f} {
+            if {![string is double -strict $value($column)] || $value($column) != $value($column)} {
+                error "miller: $path line $number: $column \"$value($column)\" is not a number"
+            }
+        }
+        foreach point $points {
+            if {[lindex $point 0] == $value(bias_v)} {
+                error "miller: $path line $number repeats $pin at $value(bias_v) V"
+            }
+        }
+        lappend points [list $value(bias_v) [expr {double($value(capacitance_f))}]]
+    }
+    if {[llength $points] < 2} {
+        error "miller: $path has [llength $points] $pin points, at least 2 are needed"
+    }
+    return $points
+}
+
+# Checks
+
+proc miller::check_edge {edge ours session} {
+    variable pin
+    set name "$pin Miller $edge"
+    set results [dict get $session results]
+    set times [dict get $session times]
+    set high [dict get $session high]
+    set free [dict get $results free $edge]
+    set held [dict get $results held_$edge $edge]
+    set moved [expr {$edge eq "rise" ? $high : -$high}]
+    set ramp [dict get $times ramp]
+    set hold $reference::miller::hold
+    set span $reference::miller::settle_span
+
+    set free_charge [reference::miller::edge_charges $free $ramp $hold $span]
+    set held_charge [reference::miller::edge_charges $held $ramp $hold $span]
+    set part [reference::miller::part $free_charge $held_charge $moved]
+    set direct [dict get $part late]
+    set figures [format "free %.2f fF, held %.2f fF, in_b %.3f V to %.3f V free and held at %.4f V" \
+        [expr {[dict get $free_charge late] / $moved * 1e15}] [expr {[dict get $held_charge late] / $moved * 1e15}] \
+        [dict get $free inbstart] [dict get $free inblate] [dict get $held inbstart]]
+
+    set problems [edge_problems $free $held $part [dict get $free inbstart] $high]
+    if {[llength $problems] > 0} {
+        report 0 $name "direct [femto $direct] fF not decided: [join $problems {; }] ($figures)"
+        return
+    }
+    if {$ours eq ""} {
+        report 0 $name "not compared, the Liberty gives no orcap_miller_$edge for $pin (direct [femto $direct] fF)"
+        return
+    }
+    set comparison [compare $ours $direct]
+    report [dict get $comparison pass] $name [format "Liberty %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
+        [femto $ours] [femto $direct] $figures [signed_femto [dict get $comparison error]] \
+        [femto [dict get $comparison limit]]]
+}
+
+proc miller::check_cv {points session} {
+    variable pin
+    variable branch_tolerance
+    set results [dict get $session results]
+    set trip [dict get $results sweep trip]
+    set high [dict get $session high]
+    set biases [lmap point $points {lindex $point 0}]
+    lassign [bracket $points $trip] below above
+    foreach point [list $below $above] side {below above} {
+        lassign $point bias ours
+        set name "$pin C(V) $side trip"
+        set ran [dict get $results bracket $side]
+        if {abs($ran - $bias) > 1e-6} {
+            report 0 $name [format "the session solved its point %s the trip at %.6g V, cv.csv's nearest bias there is %.6g V" $side $ran $bias]
+            continue
+        }
+        set swept [lindex [dict get $results sweep levels] [lsearch -exact $biases $bias]]
+        set level [dict get $results op $side]
+        set direct [dict get $results ac $side]
+        set where [format "%.4g V, %s the rising trip at %.4g V; in_b %.3f V at the operating point, %.3f V on the rising sweep" \
+            $bias $side $trip $level $swept]
+        if {abs($level - $swept) > $branch_tolerance * $high} {
+            report 0 $name "direct [femto $direct] fF not decided: the operating point is off the rising branch ($where)"
+            continue
+        }
+        set comparison [compare $ours $direct]
+        report [dict get $comparison pass] $name [format "cv.csv %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
+            [femto $ours] [femto $direct] $where [signed_femto [dict get $comparison error]] \
+            [femto [dict get $comparison limit]]]
+    }
+}
+
+# Command line
+
+proc miller::usage {} {
+    return "usage: tclsh tests/miller.tcl LIBERTY CV_CSV ?-corner CORNER?"
+}
+
+proc miller::parse_arguments {arguments} {
+    variable default_corner
+    set files {}
+    set corner $default_corner
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set argument [lindex $arguments $index]
+        if {$argument eq "-corner"} {
+            incr index
+            if {$index >= [llength $arguments]} {
+                error "miller: -corner needs a corner name such as tt_025C_1v80_3v30; [usage]"
+            }
+            set corner [lindex $arguments $index]
+        } elseif {[string match -* $argument]} {
+            error "miller: option \"$argument\" must be -corner; [usage]"
+        } else {
+            lappend files $argument
+        }
+    }
+    if {[llength $files] != 2} {
+        error "miller: expected a Liberty file and a cv.csv, got [llength $files] file arguments; [usage]"
+    }
+    return [list {*}$files $corner]
+}
+
+proc miller::main {arguments} {
+    variable passed 0
+    variable failed 0
+    variable pin
+
+    if {[catch {parse_arguments $arguments} parsed]} {
+        report 0 arguments $parsed
+        return [summary]
+    }
+    lassign $parsed liberty_path cv_path corner_name
+    if {[catch {corner $corner_name} conditions]} {
+        report 0 corner $conditions
+        return [summary]
+    }
+    set temperature [dict get $conditions temperature]
+
+    # inputs
+    if {[catch {read_liberty $liberty_path} liberty]} {
+        report 0 Liberty $liberty
+        return [summary]
+    }
+    if {[dict get $liberty nom_temperature] != $temperature} {
+        report 0 "Liberty nom_temperature" "$liberty_path is at [dict get $liberty nom_temperature] C, corner $corner_name at $temperature C"
+        return [summary]
+    }
+    if {[catch {read_cv $cv_path $corner_name $temperature} points]} {
+        report 0 cv.csv $points
+        return [summary]
+    }
+
+    # direct runs
+    if {[catch {reference::miller::run [lmap point $points {lindex $point 0}]} session]} {
+        report 0 "direct runs" $session
+        return [summary]
+    }
+    if {[dict get $session reused]} {
+        puts "  reference session at $corner_name reused from [dict get $session folder]"
+    } else {
+        puts [format "  reference session at %s: wall %.0f s, load %.0f s, free %.0f s, held rise %.0f s, held fall %.0f s, sweep %.0f s, two C(V) points %.0f s" \
+            $corner_name [dict get $session wall] {*}[dict get $session spans]]
+    }
+    puts "  in_b is [dict get $session node]"
+
+    foreach edge {rise fall} {
+        set ours [expr {[dict exists $liberty $edge] ? [dict get $liberty $edge] : ""}]
+        if {[catch {check_edge $edge $ours $session} message]} {
+            report 0 "$pin Miller $edge" $message
+        }
+    }
+    if {[catch {check_cv $points $session} message]} {
+        report 0 "$pin C(V)" $message
+    }
+    return [summary]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [miller::main $::argv]
+}
