@@ -220,11 +220,26 @@ A case that is known to miss, such as B5 or the fastest-slew windows of the play
 | PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist from 1% of the swing, the fastest-slew edges reported beside them | 1% at 100 MHz, and 5% or 10 fF in capacitance form below 10% of the swing and in charge form above | `tests/playback.tcl` |
 | Playback charge: the integrator against a 2 pF load in ngspice on both edges, the decks naming the model by a relative path, a copy of the project rendering the same decks, the header's trained and checked range | 1e-16 C, exact | `tests/blend.test` |
 | Design review case B5: a tuple on the rising PAD ramp at 0.01 ns with delta 0.02 | at least one, listed miss while none | `tests/fast_ramp.tcl` |
+| `orcap_miller_rise` and `orcap_miller_fall` of PAD, and cv.csv at the PAD biases just below and just above the rising trip, against a direct session on the raw extraction | 5% of the direct value or 10 fF | `tests/miller.tcl` |
+| Miller gate: both limits just inside and just past, the bias bracket from lists in both orders, its settle, switch, hold and branch limits, rise and fall swapped, log, Liberty, cv.csv and corner errors, finding in_b in a small hierarchy, and the reference on a level-1 inverter (held Cgs + Cgd = 60 fF, free Cgs + 2 Cgd = 90 fF, Miller part 30 fF on both edges, trip 0.9 V) | the limits exactly, and 1% of the hand values | `tests/miller.test` |
 | Kit pad Liberty comparison | median of the absolute differences at most 25% | `tests/kit_compare.tcl` |
 | Pending list | no key names an accuracy gate, a part row says what is not built yet, and a model row gives its measured error, the run that measured it and the date; a listed miss is counted as such only with its row | `tests/pending.tcl`, `tests/pending.test` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
-The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. Its DC currents are averages over the 2 ns that end 0.5 ns before the next edge, because a current read at the edge start itself picks up the ramp through ngspice's interpolation. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side.
+The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. Its DC currents are averages over the 2 ns that end 0.5 ns before the next edge, because a current read at the edge start itself picks up the ramp through ngspice's interpolation. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side. The process, temperature and rails of the decks come from the corner name, which `tests/cap_unseen.tcl` takes as `-corner` (tt_025C_1v80_3v30 when it is not given). A Liberty whose `nom_temperature` differs from the corner's fails, and the decks at the default corner are the same text as before, so their sessions are still reused.
+
+`tests/miller.tcl LIB CV_CSV -corner CORNER` holds the Miller part and the C(V) curve near the trip point to one reference session of its own for each corner (`tests/reference/miller.tcl`), built like the other direct decks. It finds the receiver's first internal node (in_b) as the one net of `sky130_fd_io__gpiov2_in_buf` that joins the channels of the nfets and the pfets gated by IN_H, and names it through the instances above it. The session runs PAD from 0 V once through the full swing and then through a rising and a falling edge at 0.76 ns, each followed by 30 ns. It runs that waveform twice more with in_b tied through 1 mOhm to its level before the rising and before the falling edge, then a rising DC sweep in 10 mV steps for the trip (in_b through VDDIO/2), and then the operating point and AC at 1 MHz at the nearest cv.csv bias on each side of the trip, with in_b set to VDDIO by `.nodeset`. The Miller part of an edge is the free less the held charge from the edge start to the end of the hold, each less its own DC currents, over the swing. A direct value is used only when in the free run in_b has moved at least half the rail over the edge and less than 1% of it over the last 10 ns, when the hold has kept in_b within 1 mV, when the Miller part has moved less than a tenth of its limit over the last 10 ns, and when in_b at each C(V) operating point lies within 5% of the rail of the rising sweep at that bias. Otherwise the row fails as not decided. The gate also fails when the Liberty's `nom_temperature` or a row of cv.csv names another temperature or corner than `-corner`.
+
+| Row | Ours (fF) | Direct (fF) | Limit (fF) |
+|---|---|---|---|
+| PAD Miller rise | 38.36 | 39.04 | 10.00 |
+| PAD Miller fall | 33.58 | 34.14 | 10.00 |
+| PAD C(V) at 1.65 V, below the rising trip at 1.855 V | 1805.73 | 1805.36 | 90.27 |
+| PAD C(V) at 2.0625 V, above the trip | 1829.58 | 1829.21 | 91.46 |
+
+These figures come from `taskset -c 4 tclsh tests/miller.tcl` of commit f8c8f37 on the CI sample that commit a51eb1f built at tt_025C_1v80_3v30 (2026-12-21), whose reference session took 658 s on one core: 117 s to load, 132 s for the free run, 95 s and 189 s for the held runs, 87 s for the sweep and 37 s for the two C(V) points.
+
+With the fault `receiver_length_doubled` planted in a copy of commit f8c8f37 and `make ci-lib CI_PINS=PAD` run there (311 s, 2026-12-21), the grid wrote 50.68 fF for the rising and 35.41 fF for the falling Miller part. Against the unchanged direct values the rise row fails by 11.64 fF on its 10 fF limit and the fall row passes with 1.27 fF. The C(V) points differed from the direct ones by 17.57 fF and 63.11 fF and `capacitance` rose by 2.8% (1902.79 fF against 1850.13 fF), all inside their 5% bounds, as design review finding O5 expected.
 
 The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries in `signoff/orcap.toml`.
 
@@ -234,6 +249,7 @@ The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entr
 | `ff_as_pf` | unit conversion of the Liberty writer | `tests/cap_unseen.tcl`, capacitance of every pin |
 | `rise_fall_swapped` | Liberty writer | `tests/cap_unseen.tcl`, sign of rise minus fall on PAD |
 | `weights_largest_distance` | weight function and subcircuit writer of `tcl/tpwl.tcl` | `tests/weights.tcl` (hand-calculated weights) and `tests/playback.tcl tuples` (the PAD load model at its tuple states), two entries |
+| `receiver_length_doubled` | netlist preparation in `tcl/netlist.tcl`: L of the receiver input device XI587 (its five extracted fingers) doubled | `tests/miller.tcl`, the PAD Miller rise row |
 
 CI characterises a sample of pins, PAD and OE_N of gpiov2 at tt_025C_1v80_3v30, writes them afresh on every run and holds them to both accuracy gates. PAD stays because it has the widest range and the largest values, and OE_N because it is the three-state control that the faults name and the input pin that signoff re-measures. The other 20 signal pins, OUT among them, are characterised by `make` and gated by `make release`, because 13 reference pairs for each pin with the fault runs do not fit a CI that must stay well within 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
 
@@ -263,6 +279,8 @@ Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit fb731a9 w
 The tuple decks now run once, in the third process beside the reference sessions, and signoff's clean fault copy and the playback gate reuse them. That took 230 s off signoff's faults and about 450 s off the playback path, and added about 140 s to the reference phase, which now carries the tuple decks and case B5 as well. The playback path still holds the load model's own playback (478 s of CPU time, the fastest-slew windows included), which the compiled load model of the next stage takes out. 2751 s is within the 50 minutes that this stage asks for, but above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before that. A run of commit 567862f on the same host, with other simulations on the other cores, took 2671 s, and the run of commit f1c5c93, the landing itself, took 2871 s on quiet cores with 844 passed, 0 failed (signoff 1149 s, its arcs 862 s against 660 s above), which shows the spread between two quiet runs of the same work.
 
 `make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
+
+The Miller gate was added after these runs. Its reference session (658 s on one core) follows case B5 in the third process and must end before signoff copies the project, and signoff's fault `receiver_length_doubled` runs the PAD grid session again in its copy. Neither is in the figures above.
 
 ## Open items
 
