@@ -9,6 +9,7 @@ ORCAP_CORNER ?= tt_025C_1v80_3v30
 export ORCAP_CELL ORCAP_CORNER
 LIB = build/lib/$(ORCAP_CORNER)/$(ORCAP_CELL).lib
 GRID = build/$(ORCAP_CORNER)/$(ORCAP_CELL)/grid.csv
+CV = build/$(ORCAP_CORNER)/$(ORCAP_CELL)/cv.csv
 
 # CI characterises this sample of pins; make and make release do every pin
 CI_PINS ?= PAD OE_N
@@ -62,7 +63,8 @@ release: lib $(ORCAPLA)
 	$(TCLSH) tests/linearise.tcl
 	$(TCLSH) tests/weights.tcl
 	$(TCLSH) tests/playback.tcl release
-	$(TCLSH) tests/cap_unseen.tcl $(LIB) $(GRID)
+	$(TCLSH) tests/cap_unseen.tcl $(LIB) $(GRID) -corner $(ORCAP_CORNER)
+	$(TCLSH) tests/miller.tcl $(LIB) $(CV) -corner $(ORCAP_CORNER)
 	$(TCLSH) tests/kit_compare.tcl $(LIB) -grid $(GRID)
 	signoff run signoff/orcap.toml --release
 

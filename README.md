@@ -17,7 +17,7 @@ make          # every pin of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30, and 
 make test     # unit tests, the CI sample written afresh, the accuracy gates and signoff
 ```
 
-`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist, runs the capacitance grid and builds the load model of the PAD pin (`make model`). `make release` does the same, checks that two fresh extractions of the pad prepare to the same netlist, and runs both accuracy gates on every pin before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
+`make` extracts the pad layout with Magic (C only, written under `build/extract/`), prepares the characterisation netlist, runs the capacitance grid and builds the load model of the PAD pin (`make model`). `make release` does the same, checks that two fresh extractions of the pad prepare to the same netlist, and runs both accuracy gates on every pin and the Miller gate on PAD before signoff's release bars. `ORCAP_CELL`, `ORCAP_CORNER` and `ORCAP_PINS` select another pad, corner or set of pins, and `ORCAP_JOBS` the number of ngspice sessions run side by side (default 2). `.ci/run` is what CI runs: it installs what is missing and calls `make test` with an empty `HOME`.
 
 The project needs these tools on the PATH: `sta` (OpenSTA), `ngspice` (45), `magic`, `yosys`, `tclsh` (8.6), `g++`, `md5sum`, `setarch` (util-linux) and `signoff`, the Tcl 8.6 headers and stub library (tcl-dev) and Eigen 3 (libeigen3-dev), and the sky130A kit under `$PDK_ROOT`. `make`, `make test` and `make release` build the C++ extension `orcapla` into `build/orcapla/` first (`make orcapla`, about three and a half minutes on one core, 97 s with `make -j2 orcapla` on two). The capacitance grid does not use it. `signoff` is the project's sign-off command. It is installed and tested on the machine, `signoff run signoff/orcap.toml` runs it on what was just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -251,7 +251,7 @@ The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entr
 | `weights_largest_distance` | weight function and subcircuit writer of `tcl/tpwl.tcl` | `tests/weights.tcl` (hand-calculated weights) and `tests/playback.tcl tuples` (the PAD load model at its tuple states), two entries |
 | `receiver_length_doubled` | netlist preparation in `tcl/netlist.tcl`: L of the receiver input device XI587 (its five extracted fingers) doubled | `tests/miller.tcl`, the PAD Miller rise row |
 
-CI characterises a sample of pins, PAD and OE_N of gpiov2 at tt_025C_1v80_3v30, writes them afresh on every run and holds them to both accuracy gates. PAD stays because it has the widest range and the largest values, and OE_N because it is the three-state control that the faults name and the input pin that signoff re-measures. The other 20 signal pins, OUT among them, are characterised by `make` and gated by `make release`, because 13 reference pairs for each pin with the fault runs do not fit a CI that must stay well within 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
+CI characterises a sample of pins, PAD and OE_N of gpiov2 at tt_025C_1v80_3v30, writes them afresh on every run, holds them to both accuracy gates and holds PAD to the Miller gate. PAD stays because it has the widest range and the largest values, and OE_N because it is the three-state control that the faults name and the input pin that signoff re-measures. The other 20 signal pins, OUT among them, are characterised by `make` and gated by `make release`, because 13 reference pairs for each pin with the fault runs do not fit a CI that must stay well within 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
 
 signoff re-measures the capacitance of the input pins in the sample (OE_N) as charge over swing within a factor of 1.35, which it calls a rough comparison. It does not simulate the inout PAD pin, so the 5% bound on every pin, PAD included, is held by `tests/cap_unseen.tcl`. When OUT was in the CI sample, signoff gave it 45.09 to 45.33 fF against our 43.01 fF and our direct 42.96 fF, while OE_N agreed to 0.01 fF. The difference comes from the state and not from the measurement. signoff measures OUT on edges after the vector OE_N = 0, so the driver is enabled and PAD follows OUT, while our grid holds OE_N = 1. The output-driver gate nets PU_H_N[3], PU_H_N[2] and PD_H[4] then fall by 2.2 V to 3.3 V while OUT rises, and their 1.65 fF of extracted coupling to OUT draws about 4.3 fC more from the OUT source. signoff's own deck rerun in ngspice with OE_N held at 1 gives 42.95 fF rising and 42.98 fF falling, and a 50 ns longer window, our DC subtraction or our 0.76 ns slew move its figure by less than 0.35 fF. Moving OUT once before OE_N = 0 in the vectors did not change the edges that signoff measures (45.09 to 45.33 fF again). These figures come from `signoff run --only arcs` on commit 026de0e (deck arcs1-0.sp), its reruns in ngspice, and a second arcs run with the reordered vectors, all on 2026-12-20.
 
