@@ -703,7 +703,7 @@ proc cap_unseen::main {arguments} {
     # their own.
     set options [list -workers $jobs]
     if {$corner ne $default_corner} {
-        lappend options -name session_$corner
+        lappend options -name session_${corner}_
     }
     if {[catch {reference::measure $points {*}$options} direct]} {
         report 0 "direct runs" $direct

@@ -596,7 +596,7 @@ test main-corner-folder {the default corner keeps the session folders, another c
     reference::set_corner tt_025C_1v80_3v30
     set jobs [reference::jobs]
     list $default [expr {$default_options eq "-workers $jobs"}] $other \
-        [expr {$other_options eq "-workers $jobs -name session_tt_100C_1v80_3v30"}] $temperature $reference::temperature
+        [expr {$other_options eq "-workers $jobs -name session_tt_100C_1v80_3v30_"}] $temperature $reference::temperature
 } -result {{0 0} 1 {0 0} 1 100 25}
 
 test main-corner-temperature {a Liberty at another temperature than the corner fails} -body {
