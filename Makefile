@@ -9,6 +9,7 @@ ORCAP_CORNER ?= tt_025C_1v80_3v30
 export ORCAP_CELL ORCAP_CORNER
 LIB = build/lib/$(ORCAP_CORNER)/$(ORCAP_CELL).lib
 GRID = build/$(ORCAP_CORNER)/$(ORCAP_CELL)/grid.csv
+CV = build/$(ORCAP_CORNER)/$(ORCAP_CELL)/cv.csv
 
 # CI characterises this sample of pins; make and make release do every pin
 CI_PINS ?= PAD OE_N
