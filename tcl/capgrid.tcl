@@ -393,6 +393,17 @@ proc orcap::capgrid::session_parts {specs slews lower upper {options {}}} {
                 error "orcap: the full swing of $pin has no $edge edge"
             }
         }
+
+        # The hold levels are read in the free reference transient at the
+        # held edges' start times, so its full-swing edges must start there.
+        foreach free [dict get [lindex $schedules $reference 2] edges] {
+            if {[dict get $free pin] eq $pin && [dict get $free swing] == 0} {
+                set start [dict get $held [dict get $free edge] edge start]
+                if {abs([dict get $free start] - $start) > 1e-15} {
+                    error "orcap: the held [dict get $free edge] edge of $pin starts at $start s, the free one at [dict get $free start] s"
+                }
+            }
+        }
     }
 
     # breakpoints at every ramp corner resolve the edges, so the step limit

@@ -267,10 +267,12 @@ proc orcap::liberty::write {context results out} {
             set miller 1
         }
     }
+    lappend lines "  define (orcap_extrapolated, library, boolean);"
     if {$miller} {
         lappend lines "  define (orcap_miller_rise, pin, float);"
         lappend lines "  define (orcap_miller_fall, pin, float);"
     }
+    lappend lines "  orcap_extrapolated : [expr {$extrapolated ? "true" : "false"}];"
     dict for {key value} [dict get $header thresholds] {
         lappend lines "  $key : $value;"
     }

@@ -738,6 +738,12 @@ test receiver-bad-node {a receiver node that is not a plain node name fails} -bo
         {receiver {pin PIN {node} {xpad.out 0} level 1.8 reference 1}}
 } -returnCodes error -result {orcap: receiver node 'xpad.out 0' is not a plain node name}
 
+test receiver-after-other-pin {a receiver pin whose edges come after another pin's fails, because the hold levels would be read at the wrong times} -body {
+    orcap::capgrid::session_parts [dict create OTHER {rest 0 swings {{0 1.8}}} \
+        PIN {rest 0 swings {{0 1.8} {0 0.9} {0.9 1.8}}}] $grid_slews 20 80 \
+        {receiver {pin PIN node xpad.out level 1.8 reference 1}}
+} -returnCodes error -match glob -result {orcap: the held rise edge of PIN starts at * s, the free one at * s}
+
 test cv-biases {bias points include both ends} -body {
     lmap bias [orcap::capgrid::cv_biases 0 3.3 4] {format %.12g $bias}
 } -result {0 1.1 2.2 3.3}

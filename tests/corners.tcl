@@ -71,7 +71,10 @@ proc corners::liberty_marks {path} {
     if {$comment eq ""} {
         error "$path has no header comment"
     }
-    return [list $temperature [regexp {\mextrapolated\M} $comment]]
+    if {![regexp {\morcap_extrapolated\s*:\s*(true|false)\s*;} $text -> attribute]} {
+        error "$path has no orcap_extrapolated attribute"
+    }
+    return [list $temperature [regexp {\mextrapolated:} $comment] [expr {$attribute eq "true"}]]
 }
 
 proc corners::datasheet_marked {path} {
@@ -105,11 +108,11 @@ proc corners::cv_marked {path} {
 # Liberty, datasheet and C(V) of one written corner against the span
 proc corners::check_written {liberty build span} {
     set name [file tail [file dirname $liberty]]
-    lassign [liberty_marks $liberty] temperature marked
+    lassign [liberty_marks $liberty] temperature marked attribute
     set expected [outside $temperature $span]
     set word [expr {$expected ? "extrapolated" : "inside the span"}]
-    report [expr {$marked == $expected}] "$name Liberty" \
-        "$temperature C is $word, and the header comment [expr {$marked ? "says" : "does not say"}] extrapolated"
+    report [expr {$marked == $expected && $attribute == $expected}] "$name Liberty" \
+        "$temperature C is $word, the header comment [expr {$marked ? "says" : "does not say"}] extrapolated and orcap_extrapolated is [expr {$attribute ? "true" : "false"}]"
     set marked [datasheet_marked [file join $build datasheet.md]]
     report [expr {$marked == $expected}] "$name datasheet" \
         "$temperature C is $word, and the datasheet [expr {$marked ? "says" : "does not say"}] extrapolated"

@@ -2,5 +2,7 @@
  * from ngspice runs on the extracted netlist, state oe off.
  */
 library (x) {
+  define (orcap_extrapolated, library, boolean);
+  orcap_extrapolated : false;
   nom_temperature : 125;
 }

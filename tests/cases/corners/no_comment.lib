@@ -1,3 +1,4 @@
 library (x) {
+  orcap_extrapolated : false;
   nom_temperature : 25;
 }

@@ -1,4 +1,5 @@
 /* Pin capacitance */
 library (x) {
+  orcap_extrapolated : false;
   nom_voltage : 1.8;
 }

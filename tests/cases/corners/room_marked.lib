@@ -3,5 +3,7 @@
  * extrapolated: 25 C lies outside the kit's span -40 to 100 C.
  */
 library (x) {
+  define (orcap_extrapolated, library, boolean);
+  orcap_extrapolated : true;
   nom_temperature : 25;
 }

@@ -1,0 +1,4 @@
+/* Pin capacitance */
+library (x) {
+  nom_temperature : 125;
+}
