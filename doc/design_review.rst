@@ -519,3 +519,68 @@ The changes above (relative model paths and one run of the tuple decks, the play
      - low
      - Does not hold. The vectors are written with 15 digits, and in the CI run the node rests at -150 V (0.30 nA of pin current), where a leak change of 12 pA over a 4 ns window moves the charge by about 0.05 fC against bounds of 2 fC and more.
      - ``playback.txt`` of the CI run; ``tests/blend.test`` (the integrator against a 2 pF load).
+
+Review of the Miller, C(V) and corners stage
+--------------------------------------------
+
+The Miller part, the small-signal C(V) curve and the three temperatures changed the plan in six places: the held node and how it is held, the AC solve with a nodeset on the receiver branch, the library-level values of a corner that the kit does not ship, the CI sample, the Miller gate's reference and the receiver-length fault. A fresh reviewer with only the specification, the plan and these changes worked cases through them, with small decks of the kit's schematic input buffer in ngspice (R1 to R10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The input devices drive a second node, the Schmitt feedback node ``fbk``. With ``in_b`` held, ``fbk`` still moves from 2.18 V to 0.76 V on a rising edge. Holding both gives a Miller part of 60.6 fF on the reviewer's deck against 35.8 fF with ``in_b`` alone.
+     - high
+     - No change. The specification and the plan define the Miller part by the receiver's first internal node, and ``fbk`` moves with the edge also when nothing switches, because the input pair itself pulls it, so holding it would take out charge that is not the Miller coupling of the switching stage. The datasheet and README name the held node, and both sides of the gate find it on their own.
+     - ``tests/miller.tcl`` (the reference finds ``in_b`` in the raw extraction where the IN_H-gated nfets and pfets meet, and checks that the hold keeps it within 1 mV).
+   * - R2
+     - The two Miller parts differ by 4.8 fF, under the 10 fF bound, so a Liberty writer that swaps ``orcap_miller_rise`` and ``orcap_miller_fall`` passes both rows.
+     - high
+     - A sign row in the Miller gate: where the direct rise and fall parts differ by more than 2% of the larger, ours must differ in the same sense.
+     - ``tests/miller.tcl`` and ``tests/miller.test`` (swapped pair fails, both orders).
+   * - R3
+     - The receiver-length fault moved the Miller rise part by 11.6 fF against a 10 fF bound, a margin that an ordinary error of the gate could eat.
+     - medium
+     - The C(V) rows take the plan's bound (R4), which the fault passes by far more, and the gate prints each row's error over its limit.
+     - Fault ``receiver_length_doubled`` in ``signoff/orcap.toml``.
+   * - R4
+     - The C(V) rows were held to 5% of the capacitance, about 90 fF, more than the whole curve spans, so a flat curve, a reversed bias axis or the wrong branch would pass.
+     - high
+     - The plan's bound: 5% of the Miller charge or 10 fF, that is 10 fF on gpiov2.
+     - ``tests/miller.tcl`` (C(V) rows), ``tests/miller.test`` (just inside and just past).
+   * - R5
+     - Inside the hysteresis window ``cv.csv`` holds one branch, and a reference without a nodeset lands on the other (30 fF to 47 fF apart at 1.5 V to 1.65 V on the reviewer's deck).
+     - medium
+     - The product solves the rising branch (``.nodeset`` of ``in_b`` at VDDIO) and the datasheet and README say so. The reference sets the same branch by its own nodeset and checks ``in_b`` at each AC point against its own rising DC sweep. The falling branch is not characterised.
+     - ``tests/miller.tcl`` (branch check of both C(V) points).
+   * - R6
+     - Next to the fold of the receiver the rising-branch C(V) changes by about 2.6 fF/mV, so a grid point a few mV below the fold gives a spike that moves between corners.
+     - low
+     - No change in the curve. The gate compares the two grid points that bracket its own trip, so a point in the steep part is compared on the same bias on both sides.
+     - ``tests/miller.tcl``.
+   * - R7
+     - The Miller part is taken over the full window (edge start until settled), while ``rise_capacitance`` and ``fall_capacitance`` end at 50%. A user who adds the Miller part to ``rise_capacitance`` counts about 30 fF that lies after the threshold.
+     - medium
+     - No change, by the second review of the plan (case 2): the full window holds the whole switching of the receiver. The datasheet and README state both windows.
+     - Datasheet text; ``tests/capgrid.test`` (inverter hand case over the full window).
+   * - R8
+     - CI already takes about 2850 s on 2 cores against the 2700 s that the plan holds, and the two extra corners would add 700 s to 2000 s.
+     - medium
+     - The corners -40 C and 125 C stay out of CI and out of ``signoff/orcap.toml``, each with its row and figures in ``signoff/pending``. The README budget names the host and gives every step.
+     - README budget from the clean-clone CI run of this stage.
+   * - R9
+     - No CI run writes a corner other than 25 C, so a writer that drops the extrapolated mark or writes ``nom_temperature`` 25 at every corner would pass CI, and ``tests/corners.tcl`` would only see a corner inside the span.
+     - medium
+     - The Liberty, datasheet and ``cv.csv`` writers run in a unit test at 125 C and 25 C with made-up values, and ``tests/corners.tcl`` checks their marks. ``tests/corners.tcl`` also checks ``-temp 150``, ``-temp 125`` and ``-temp 100`` through ``orcap::context``. The corners are not yet read by signoff (R8).
+     - ``tests/corners.test`` (writers at 125 C and 25 C), ``tests/corners.tcl`` in CI.
+   * - R10
+     - The extrapolated mark was a comment, which tools drop.
+     - low
+     - A library attribute ``orcap_extrapolated`` (declared with ``define``), true exactly outside the kit's span.
+     - ``tests/corners.tcl`` and ``tests/corners.test`` (comment and attribute must agree).

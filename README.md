@@ -267,6 +267,8 @@ The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entr
 
 CI characterises a sample of pins, PAD and OE_N of gpiov2 at tt_025C_1v80_3v30, writes them afresh on every run, holds them to both accuracy gates and holds PAD to the Miller gate. PAD stays because it has the widest range and the largest values, and OE_N because it is the three-state control that the faults name and the input pin that signoff re-measures. The other 20 signal pins, OUT among them, are characterised by `make` and gated by `make release`, because 13 reference pairs for each pin with the fault runs do not fit a CI that must stay well within 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
 
+The corners -40 C and 125 C are written, every pin, and gated by `make release` only, and they are not yet `[[corner]]` entries of `signoff/orcap.toml`. signoff needs a written Liberty at every `[[corner]]` in every run and then runs its logic check there (332 s at -40 C and 295 s at 125 C on one core), and the PAD session of a corner took 264 s to 384 s with 9 C(V) points, a reference session of 13 point pairs about 1100 s and the Miller reference several minutes more, on a CI that already takes most of its 60 minutes (these figures come from `signoff run --only logic` and `make ci-lib` at each corner, run beside other work on the 8-core host on 2026-12-21). Both corners stand in `signoff/pending` until CI can carry the PAD pin there, which the plan asks for.
+
 signoff re-measures the capacitance of the input pins in the sample (OE_N) as charge over swing within a factor of 1.35, which it calls a rough comparison. It does not simulate the inout PAD pin, so the 5% bound on every pin, PAD included, is held by `tests/cap_unseen.tcl`. When OUT was in the CI sample, signoff gave it 45.09 to 45.33 fF against our 43.01 fF and our direct 42.96 fF, while OE_N agreed to 0.01 fF. The difference comes from the state and not from the measurement. signoff measures OUT on edges after the vector OE_N = 0, so the driver is enabled and PAD follows OUT, while our grid holds OE_N = 1. The output-driver gate nets PU_H_N[3], PU_H_N[2] and PD_H[4] then fall by 2.2 V to 3.3 V while OUT rises, and their 1.65 fF of extracted coupling to OUT draws about 4.3 fC more from the OUT source. signoff's own deck rerun in ngspice with OE_N held at 1 gives 42.95 fF rising and 42.98 fF falling, and a 50 ns longer window, our DC subtraction or our 0.76 ns slew move its figure by less than 0.35 fF. Moving OUT once before OE_N = 0 in the vectors did not change the edges that signoff measures (45.09 to 45.33 fF again). These figures come from `signoff run --only arcs` on commit 026de0e (deck arcs1-0.sp), its reruns in ngspice, and a second arcs run with the reordered vectors, all on 2026-12-20.
 
 Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` state, then through the driver and the receiver) and leaves three items open with a `tool:` reason in `signoff/pending`. Two of them are the constant outputs TIE_HI_ESD and TIE_LO_ESD. The third is PAD after OE_N = 1, which signoff expects to float. It pulls PAD to each rail in turn and asks for at least 2.97 V after one pull and at most 0.33 V after the other. At the configured `step_ns = 20` the pull is 17.6 uS (56.8 kOhm) at full strength for 14.1 ns, and with the pad's 1.78 pF near 0 V that is a time constant of about 101 ns, so PAD moves from -0.14 V to 0.29 V and back to 0.28 V. signoff scales the pull with 1/step_ns, so a longer step does not help. At `step_ns = 100` the pull is 3.52 uS for 70.5 ns and PAD again reads 0.29 V and 0.28 V, while the logic run takes 335 s instead of 298 s. PAD would need about 17 times more pull, so the item stays open with the PAD grid as its stand-in. These figures come from `signoff run --only logic` on commit 026de0e (its deck at `step_ns` 20 and 100, 2026-12-20).
