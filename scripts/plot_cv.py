@@ -12,11 +12,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-COLUMNS = ["corner", "temperature_c", "extrapolated", "pin", "bias_v", "capacitance_f"]
+COLUMNS = ["corner", "temperature_c", "extrapolated", "pin", "branch", "bias_v", "capacitance_f"]
+BRANCHES = ("rising", "falling")
 
 
 def read_curves(paths):
-    """pin -> corner -> (temperature, extrapolated, [(bias, capacitance)])"""
+    """pin -> corner -> [temperature, extrapolated, {branch: [(bias, capacitance)]}]"""
     curves = {}
     for path in paths:
         with open(path, newline="") as handle:
@@ -27,7 +28,7 @@ def read_curves(paths):
             for number, row in enumerate(reader, start=2):
                 if len(row) != len(COLUMNS):
                     raise SystemExit(f"plot_cv: {path} line {number} has {len(row)} fields")
-                corner, temperature, extrapolated, pin, bias, capacitance = row
+                corner, temperature, extrapolated, pin, branch, bias, capacitance = row
                 try:
                     values = float(temperature), float(bias), float(capacitance)
                 except ValueError:
@@ -36,8 +37,10 @@ def read_curves(paths):
                     raise SystemExit(f"plot_cv: {path} line {number} is not finite: {row}")
                 if extrapolated not in ("0", "1"):
                     raise SystemExit(f"plot_cv: {path} line {number}: extrapolated is '{extrapolated}'")
-                entry = curves.setdefault(pin, {}).setdefault(corner, [values[0], extrapolated == "1", []])
-                entry[2].append((values[1], values[2]))
+                if branch not in BRANCHES:
+                    raise SystemExit(f"plot_cv: {path} line {number}: branch is '{branch}'")
+                entry = curves.setdefault(pin, {}).setdefault(corner, [values[0], extrapolated == "1", {}])
+                entry[2].setdefault(branch, []).append((values[1], values[2]))
     if not curves:
         raise SystemExit("plot_cv: no C(V) point in " + ", ".join(paths))
     return curves
@@ -52,12 +55,19 @@ def plot(curves, cell, folder):
     written = []
     for pin, corners in sorted(curves.items()):
         figure, axes = plt.subplots(figsize=(6.4, 4.2))
-        # coldest first, so that the legend reads in temperature order
-        for corner, (temperature, extrapolated, points) in sorted(corners.items(), key=lambda item: item[1][0]):
-            points.sort()
-            label = f"{corner}" + (" (extrapolated)" if extrapolated else "")
-            axes.plot([bias for bias, _ in points], [value * 1e15 for _, value in points],
-                      marker="o", markersize=3, linestyle="--" if extrapolated else "-", label=label)
+        # coldest first, so that the legend reads in temperature order; one
+        # colour a corner, the falling branch dashed
+        for corner, (temperature, extrapolated, branches) in sorted(corners.items(), key=lambda item: item[1][0]):
+            colour = None
+            for branch in BRANCHES:
+                points = sorted(branches.get(branch, []))
+                if not points:
+                    continue
+                label = f"{corner} {branch}" + (" (extrapolated)" if extrapolated else "")
+                line, = axes.plot([bias for bias, _ in points], [value * 1e15 for _, value in points],
+                                  marker="o", markersize=3, linestyle="-" if branch == "rising" else "--",
+                                  color=colour, label=label)
+                colour = line.get_color()
         axes.set_xlabel(f"{pin} bias (V)")
         axes.set_ylabel("small-signal capacitance (fF)")
         axes.set_title(f"{cell} {pin}")

@@ -16,8 +16,11 @@ namespace eval orcap::capgrid {
     # below a tenth of the specification's bound (5% or 10 fF).
     variable settle_fraction 0.005
     variable settle_capacitance 1e-15
-    # C(V) points are AC solutions at this frequency (Hz)
-    variable cv_frequency 1e6
+    # C(V) comes from slow ramps: the charge over a window of twice
+    # cv_window around each bias, at cv_slope (V/s), after cv_settle
+    variable cv_slope 1e7
+    variable cv_window 10e-3
+    variable cv_settle 10e-9
 }
 
 # Full 0-100% ramp time of a slew measured between the slew thresholds
@@ -332,15 +335,14 @@ proc orcap::capgrid::cv_biases {low high count} {
 # Drive sources, integrators and the control block of one session: one
 # transient for each slew, the sources altered between them. specs is a dict
 # pin -> dict rest swings; slews are in ns. options may hold
-#   receiver: dict pin node level reference; the receiver's first internal
-#     node (a node name inside xpad), its level while the pin rests low and
-#     the index of the reference slew. Two held transients at that slew over
+#   receiver: dict pin node reference; the receiver's first internal node
+#     (a node name inside xpad) and the index of the reference slew. Two held transients at that slew over
 #     the full swing follow the grid, one for each edge, with the node held
 #     at its level just before that edge in the free run.
-#   cv_points: small-signal C(V) of every pin at that many bias points over
-#     its full swing, by AC at cv_frequency after the transients.
+#   cv_points: C(V) of every pin at that many bias points over its full
+#     swing, from one more transient in which each pin in turn ramps slowly
+#     up and down its full swing.
 proc orcap::capgrid::session_parts {specs slews lower upper {options {}}} {
-    variable cv_frequency
     set schedules {}
     foreach slew $slews {
         set ramp [ramp_time [expr {$slew * 1e-9}] $lower $upper]
@@ -377,7 +379,6 @@ proc orcap::capgrid::session_parts {specs slews lower upper {options {}}} {
         }
         lappend drives "rholdrise $node holdrise 1e12" "vholdrise holdrise 0 0"
         lappend drives "rholdfall $node holdfall 1e12" "vholdfall holdfall 0 0"
-        lappend drives [format ".nodeset v(%s)=%.6g" $node [dict get $receiver level]]
 
         lassign [lindex $schedules $reference] slew ramp
         set spec [dict get $specs $pin]
@@ -461,35 +462,86 @@ proc orcap::capgrid::session_parts {specs slews lower upper {options {}}} {
         lappend outputs held_levels.txt {*}[lmap edge [dict keys $held] {dict get $held $edge output}]
     }
 
-    # KLU finds no AC operating point of the extracted pad, while the
-    # default solver does, so the C(V) points switch to it after the
-    # transients.
+    # One transient ramps every pin in turn up and down its full swing at
+    # cv_slope, so that each branch of a receiver's hysteresis is followed
+    # as it is in use, which an operating point inside the window cannot
+    # promise: ngspice falls back on gmin stepping there and drops the
+    # nodeset.
     set cv {}
     if {[dict exists $options cv_points]} {
-        lappend analyses "option sparse"
+        set ramps [cv_schedule $specs [dict get $options cv_points]]
         foreach pin [dict keys $specs] {
-            set safe [safe_name $pin]
-            lassign [lindex [dict get $specs $pin swings] 0] low high
-            set biases [cv_biases $low $high [dict get $options cv_points]]
-            set output cv_$safe.txt
-            lappend analyses "alter @v$safe\[acmag\] = 1"
-            set operator ">"
-            foreach bias $biases {
-                lappend analyses [format "alter @v%s\[dc\] = %.6g" $safe $bias]
-                lappend analyses [format "ac lin 1 %g %g" $cv_frequency $cv_frequency]
-                lappend analyses [format "let capacitance = -imag(i(v%s))/(2*pi*%g)" $safe $cv_frequency]
-                lappend analyses [format "echo \"%.6g \$&capacitance\" %s %s" $bias $operator $output]
-                lappend analyses "destroy all"
-                set operator ">>"
-            }
-            lappend analyses "alter @v$safe\[acmag\] = 0"
-            lappend analyses [format "alter @v%s\[dc\] = %.6g" $safe [dict get $specs $pin rest]]
-            dict set cv $pin [dict create output $output biases $biases]
-            lappend outputs $output
+            lappend analyses [alter_pwl $pin [dict get $ramps points $pin]]
         }
+        set step [cv_step]
+        lappend analyses [format "tran %.4g %.6g 0 %.4g" [expr {$step / 10.0}] [dict get $ramps stop] $step]
+        set vectors {}
+        foreach pin [dict keys $specs] {
+            lappend vectors "v([safe_name $pin])" "v(q[safe_name $pin])"
+        }
+        lappend analyses "wrdata cv.txt [join $vectors { }]"
+        lappend analyses "destroy all"
+        lappend outputs cv.txt
+        set cv [dict get $ramps pins]
     }
     return [dict create drives [join $drives "\n"] analyses [join $analyses "\n"] \
         outputs $outputs schedules $schedules held $held cv $cv receiver $receiver]
+}
+
+# Time step of the C(V) ramps: a quarter of the window each bias is read over
+proc orcap::capgrid::cv_step {} {
+    variable cv_slope
+    variable cv_window
+    return [expr {2.0 * $cv_window / $cv_slope / 4.0}]
+}
+
+# PWL points of the C(V) transient: each pin in turn leaves its rest level,
+# settles just below the low end of its full swing, ramps up to just above
+# the high end, settles, ramps down and settles, while the others rest. The
+# ramps run two windows past each end, because the integration restarts at
+# a ramp corner and reads low there. Returns points, stop and, for each
+# pin, its biases and the start time and level of each ramp.
+proc orcap::capgrid::cv_schedule {specs count} {
+    variable cv_slope
+    variable cv_settle
+    variable cv_window
+    variable move
+
+    set time 0.0
+    set traces [dict create]
+    foreach pin [dict keys $specs] {
+        dict set traces $pin [list 0.0 [dict get $specs $pin rest]]
+    }
+    set pins [dict create]
+    foreach pin [dict keys $specs] {
+        set rest [dict get $specs $pin rest]
+        lassign [lindex [dict get $specs $pin swings] 0] bottom top
+        set low [expr {$bottom - 2.0 * $cv_window}]
+        set high [expr {$top + 2.0 * $cv_window}]
+        set trace [dict get $traces $pin]
+        set length [expr {($high - $low) / $cv_slope}]
+
+        add_point trace $time $rest
+        add_point trace [expr {$time + $move}] $low
+        set rise [expr {$time + $move + $cv_settle}]
+        add_point trace $rise $low
+        add_point trace [expr {$rise + $length}] $high
+        set fall [expr {$rise + $length + $cv_settle}]
+        add_point trace $fall $high
+        add_point trace [expr {$fall + $length}] $low
+        set time [expr {$fall + $length + $cv_settle}]
+        add_point trace $time $low
+        add_point trace [expr {$time + $move}] $rest
+        set time [expr {$time + $move + $cv_settle}]
+        dict set traces $pin $trace
+        dict set pins $pin [dict create biases [cv_biases $bottom $top $count] \
+            low $low high $high rise $rise fall $fall]
+    }
+    dict for {pin trace} $traces {
+        add_point trace $time [lindex $trace end]
+        dict set traces $pin $trace
+    }
+    return [dict create points $traces stop $time pins $pins]
 }
 
 proc orcap::capgrid::alter_pwl {pin points} {
@@ -588,38 +640,61 @@ proc orcap::capgrid::miller {free held reference_slew full_swing} {
     return $parts
 }
 
-# C(V) points of a finished session: pin -> list of {bias capacitance}
+# C(V) of one ramp. times, charge and voltage are the simulated vectors,
+# start the ramp's start time, from and to its levels. Each bias is read
+# over the window of twice cv_window around it, less the DC current over
+# the last quarter of the settling before the ramp. Returns a list of
+# {bias capacitance}.
+proc orcap::capgrid::ramp_capacitance {times charge voltage start from to biases} {
+    variable cv_slope
+    variable cv_window
+    variable cv_settle
+
+    set low [expr {min($from, $to)}]
+    set high [expr {max($from, $to)}]
+    set before [expr {$start - $cv_settle / 4.0}]
+    set dc [expr {([interpolate $times $charge $start] - [interpolate $times $charge $before]) / ($start - $before)}]
+    set direction [expr {$to > $from ? 1.0 : -1.0}]
+    set points {}
+    foreach bias $biases {
+        set ends {}
+        foreach level [list [expr {$bias - $cv_window}] [expr {$bias + $cv_window}]] {
+            if {$level < $low - 1e-12 || $level > $high + 1e-12} {
+                error "orcap: C(V) bias $bias V is not inside the ramp from $from V to $to V"
+            }
+            set time [expr {$start + abs($level - $from) / $cv_slope}]
+            set simulated [interpolate $times $voltage $time]
+            if {abs($simulated - $level) > 1e-6} {
+                error "orcap: the C(V) ramp is at [format %.6g $simulated] V at [format %.6g $time] s where [format %.6g $level] V was set"
+            }
+            lappend ends [list $time $level [interpolate $times $charge $time]]
+        }
+        lassign $ends first second
+        set moved [expr {[lindex $second 1] - [lindex $first 1]}]
+        set charge_moved [expr {[lindex $second 2] - [lindex $first 2] - $dc * ([lindex $second 0] - [lindex $first 0])}]
+        lappend points [list $bias [expr {$charge_moved / $moved}]]
+    }
+    return $points
+}
+
+# C(V) of a finished session: pin -> dict rising {{bias capacitance} ...}
+# falling {...}
 proc orcap::capgrid::read_cv {folder parts} {
     set curves [dict create]
+    if {[dict size [dict get $parts cv]] == 0} {
+        return $curves
+    }
+    set data [orcap::deck::read_wrdata [file join $folder cv.txt]]
+    set times [lindex [dict values $data] 0]
     dict for {pin info} [dict get $parts cv] {
-        set path [file join $folder [dict get $info output]]
-        if {![file readable $path]} {
-            error "orcap: C(V) output $path is missing"
-        }
-        set channel [open $path r]
-        set lines [split [string trim [read $channel]] "\n"]
-        close $channel
+        set voltage [column $data "v([safe_name $pin])" cv.txt]
+        set charge [lmap value [column $data "v(q[safe_name $pin])" cv.txt] {expr {$value * 1e-12}}]
+        set low [dict get $info low]
+        set high [dict get $info high]
         set biases [dict get $info biases]
-        if {[llength $lines] != [llength $biases]} {
-            error "orcap: $path holds [llength $lines] C(V) points, expected [llength $biases]"
-        }
-        set points {}
-        foreach line $lines bias $biases {
-            set words [regexp -all -inline {\S+} $line]
-            if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
-                    || ![string is double -strict [lindex $words 1]]} {
-                error "orcap: $path: '$line' is not a bias and a capacitance"
-            }
-            lassign $words volts capacitance
-            if {$capacitance != $capacitance} {
-                error "orcap: $path gives no capacitance at $bias V"
-            }
-            if {abs($volts - $bias) > 1e-6} {
-                error "orcap: $path gives bias $volts V where $bias V was set"
-            }
-            lappend points [list $bias [expr {double($capacitance)}]]
-        }
-        dict set curves $pin $points
+        dict set curves $pin [dict create \
+            rising [ramp_capacitance $times $charge $voltage [dict get $info rise] $low $high $biases] \
+            falling [ramp_capacitance $times $charge $voltage [dict get $info fall] $high $low $biases]]
     }
     return $curves
 }

@@ -20,8 +20,8 @@ namespace eval orcap::kit {
     # The first state is the default. trip names the receiver output whose
     # half-rail crossing marks a pin's trip point. receiver gives, for a pin
     # with an input receiver, Magic's name of the receiver's first internal
-    # node (in_b, the output of the input buffer's first stage, which the
-    # Miller runs hold) and the rail it sits at while the pin rests low.
+    # node (in_b, the output of the input buffer's first stage), which the
+    # Miller runs hold.
     set pads [dict create \
         sky130_fd_io__top_gpiov2 [dict create \
             kit sky130A \
@@ -31,7 +31,7 @@ namespace eval orcap::kit {
             substrate VSSD \
             pad PAD \
             three_state {PAD OE_N} \
-            receiver {PAD {net sky130_fd_io__gpiov2_ipath_0/sky130_fd_io__gpiov2_ibuf_se_0/sky130_fd_io__gpiov2_in_buf_0/a_36_n802# level vddio}} \
+            receiver {PAD {net sky130_fd_io__gpiov2_ipath_0/sky130_fd_io__gpiov2_ibuf_se_0/sky130_fd_io__gpiov2_in_buf_0/a_36_n802#}} \
             trip {PAD IN} \
             levels {ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 1
                     ENABLE_VSWITCH_H 1 ENABLE_VDDIO 1 IB_MODE_SEL 0 ANALOG_EN 0

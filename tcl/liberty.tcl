@@ -429,12 +429,14 @@ proc orcap::liberty::write_grid_csv {context results out} {
 }
 
 proc orcap::liberty::write_cv_csv {context results out} {
-    set lines [list "corner,temperature_c,extrapolated,pin,bias_v,capacitance_f"]
+    set lines [list "corner,temperature_c,extrapolated,pin,branch,bias_v,capacitance_f"]
     set head [list [dict get $context corner] [dict get $context temperature] [dict get $context extrapolated]]
-    dict for {pin points} [dict get $results cv] {
-        foreach point $points {
-            lassign $point bias capacitance
-            lappend lines [join [list {*}$head $pin [format %.6g $bias] [format %.6e $capacitance]] ,]
+    dict for {pin curves} [dict get $results cv] {
+        foreach branch {rising falling} {
+            foreach point [dict get $curves $branch] {
+                lassign $point bias capacitance
+                lappend lines [join [list {*}$head $pin $branch [format %.6g $bias] [format %.6e $capacitance]] ,]
+            }
         }
     }
     set channel [open $out.tmp w]
@@ -507,12 +509,14 @@ proc orcap::liberty::write_datasheet {context results out} {
     }
     lappend lines "## C(V)"
     lappend lines ""
-    set frequency [format %g [expr {$::orcap::capgrid::cv_frequency / 1e6}]]
-    lappend lines "Small-signal capacitance from AC at $frequency MHz at [dict get $results grid cv_points] bias points over each pin's full swing (cv.csv holds every point, and scripts/plot_cv.py draws it). A pin with an input receiver is solved on the branch of the receiver's hysteresis that a rising pin follows: below the rising trip point the receiver keeps the state of a low pin."
+    lappend lines [format "Capacitance dQ/dV of every pin at %d bias points over its full swing (cv.csv holds every point, and scripts/plot_cv.py draws it). Each pin ramps slowly up and then down its swing at %g mV/ns, and each point is the charge over the %g mV around its bias, less the DC current, so that it is the low-frequency small-signal capacitance wherever nothing switches. The rising ramp follows the branch of a receiver's hysteresis that a rising pin follows, and the falling ramp the other. A point whose window holds the receiver's switching carries its switching charge as well." \
+        [dict get $results grid cv_points] [expr {$::orcap::capgrid::cv_slope * 1e-6}] \
+        [expr {2.0 * $::orcap::capgrid::cv_window * 1e3}]]
     lappend lines ""
-    lappend lines "| Pin | At 0 V (fF) | At full swing (fF) | Least (fF) | Greatest (fF) |"
-    lappend lines "|---|---|---|---|---|"
-    dict for {pin points} [dict get $results cv] {
+    lappend lines "| Pin | At 0 V (fF) | At full swing (fF) | Least rising (fF) | Greatest rising (fF) | Largest rising less falling (fF) |"
+    lappend lines "|---|---|---|---|---|---|"
+    dict for {pin curves} [dict get $results cv] {
+        set points [dict get $curves rising]
         set least [lindex $points 0]
         set greatest [lindex $points 0]
         foreach point $points {
@@ -523,10 +527,18 @@ proc orcap::liberty::write_datasheet {context results out} {
                 set greatest $point
             }
         }
-        lappend lines [format "| %s | %.2f | %.2f | %.2f at %.3g V | %.2f at %.3g V |" $pin \
+        set widest [list 0.0 0.0]
+        foreach rising $points falling [dict get $curves falling] {
+            set difference [expr {[lindex $rising 1] - [lindex $falling 1]}]
+            if {abs($difference) > abs([lindex $widest 1])} {
+                set widest [list [lindex $rising 0] $difference]
+            }
+        }
+        lappend lines [format "| %s | %.2f | %.2f | %.2f at %.3g V | %.2f at %.3g V | %+.2f at %.3g V |" $pin \
             [expr {[lindex $points 0 1] * 1e15}] [expr {[lindex $points end 1] * 1e15}] \
             [expr {[lindex $least 1] * 1e15}] [lindex $least 0] \
-            [expr {[lindex $greatest 1] * 1e15}] [lindex $greatest 0]]
+            [expr {[lindex $greatest 1] * 1e15}] [lindex $greatest 0] \
+            [expr {[lindex $widest 1] * 1e15}] [lindex $widest 0]]
     }
     lappend lines ""
     lappend lines "## Grid"

@@ -239,8 +239,7 @@ proc orcap::extract {cell kit {folder ""}} {
 }
 
 # The receiver's first internal node of a pin, as named in the prepared
-# netlist, and its level while the pin rests low; empty for a pin without a
-# receiver
+# netlist; empty for a pin without a receiver
 proc orcap::receiver {context pin} {
     set entry [orcap::kit::pad [dict get $context cell]]
     if {![dict exists $entry receiver $pin]} {
@@ -268,5 +267,5 @@ proc orcap::receiver {context pin} {
     if {$node eq ""} {
         error "orcap: receiver node '$name' of [dict get $context cell] $pin is not a net of the prepared netlist (map $map)"
     }
-    return [dict create pin $pin node xpad.$node level [rail_voltage $context [dict get $receiver level]]]
+    return [dict create pin $pin node xpad.$node]
 }

@@ -649,7 +649,7 @@ test log-aborted {aborted simulation is flagged} -body {
 # current, so the stage has no gain and C(V) there is 60 fF.
 
 set inverter_specs {PIN {rest 0 swings {{0 1.8} {0 0.9} {0.9 1.8}}}}
-set inverter_options {receiver {pin PIN node xpad.out level 1.8 reference 1} cv_points 3}
+set inverter_options {receiver {pin PIN node xpad.out reference 1} cv_points 3}
 
 test miller-inverter-run {free, held and C(V) runs of the inverter in one session} -body {
     set parts [orcap::capgrid::session_parts $inverter_specs $grid_slews 20 80 $inverter_options]
@@ -695,13 +695,15 @@ test miller-inverter-levels {the held levels are the output's rails before each 
     lmap word $words expected {1.8 0} {expr {abs($word - $expected) < 1e-3 ? "ok" : $word}}
 } -result {ok ok}
 
-test cv-inverter {C(V) at 0 V and 1.8 V is Cgs + Cgd, 60 fF, and larger at 0.9 V, where the stage has gain} -body {
-    set points [dict get $curves PIN]
-    list [lmap point $points {lindex $point 0}] \
-        [expr {abs([lindex $points 0 1] - 60e-15) < 0.3e-15}] \
-        [expr {abs([lindex $points 2 1] - 60e-15) < 0.3e-15}] \
-        [expr {[lindex $points 1 1] > 90e-15}]
-} -result {{0.0 0.9 1.8} 1 1 1}
+test cv-inverter {C(V) at 0 V and 1.8 V is Cgs + Cgd, 60 fF, and larger at 0.9 V, where the stage has gain, on both ramps} -body {
+    lmap branch {rising falling} {
+        set points [dict get $curves PIN $branch]
+        list [lmap point $points {lindex $point 0}] \
+            [expr {abs([lindex $points 0 1] - 60e-15) < 0.3e-15}] \
+            [expr {abs([lindex $points 2 1] - 60e-15) < 0.3e-15}] \
+            [expr {[lindex $points 1 1] > 90e-15}]
+    }
+} -result {{{0.0 0.9 1.8} 1 1 1} {{0.0 0.9 1.8} 1 1 1}}
 
 test miller-swapped-edges {held edges swapped against the free ones fail} -body {
     set broken [dict create rise [dict get $held fall] fall [dict get $held rise]]
@@ -730,18 +732,18 @@ test miller-other-swing {a held edge that moved the pin by another voltage fails
 
 test receiver-not-driven {a receiver pin that the session does not drive fails} -body {
     orcap::capgrid::session_parts $inverter_specs $grid_slews 20 80 \
-        {receiver {pin OTHER node xpad.out level 1.8 reference 1}}
+        {receiver {pin OTHER node xpad.out reference 1}}
 } -returnCodes error -result {orcap: receiver pin OTHER is not driven in this session}
 
 test receiver-bad-node {a receiver node that is not a plain node name fails} -body {
     orcap::capgrid::session_parts $inverter_specs $grid_slews 20 80 \
-        {receiver {pin PIN {node} {xpad.out 0} level 1.8 reference 1}}
+        {receiver {pin PIN {node} {xpad.out 0} reference 1}}
 } -returnCodes error -result {orcap: receiver node 'xpad.out 0' is not a plain node name}
 
 test receiver-after-other-pin {a receiver pin whose edges come after another pin's fails, because the hold levels would be read at the wrong times} -body {
     orcap::capgrid::session_parts [dict create OTHER {rest 0 swings {{0 1.8}}} \
         PIN {rest 0 swings {{0 1.8} {0 0.9} {0.9 1.8}}}] $grid_slews 20 80 \
-        {receiver {pin PIN node xpad.out level 1.8 reference 1}}
+        {receiver {pin PIN node xpad.out reference 1}}
 } -returnCodes error -match glob -result {orcap: the held rise edge of PIN starts at * s, the free one at * s}
 
 test cv-biases {bias points include both ends} -body {
@@ -752,39 +754,63 @@ test cv-biases-one {a curve of one point fails} -body {
     orcap::capgrid::cv_biases 0 3.3 1
 } -returnCodes error -result {orcap: a C(V) curve needs at least 2 bias points, got '1'}
 
-proc cv_case {name text} {
-    global run_root
-    set folder [file join $run_root cv_$name]
-    file mkdir $folder
-    set channel [open [file join $folder cv_pin.txt] w]
-    puts -nonewline $channel $text
-    close $channel
-    return [orcap::capgrid::read_cv $folder {cv {PIN {output cv_pin.txt biases {0.0 1.8}}}}]
+# ramp_capacitance on made-up vectors: a 1 pF pin with 1 nA of DC current,
+# its ramp from 0 V to 1 V at 10 mV/ns starting at 10 ns
+proc ramp_vectors {{shift 0}} {
+    set times {}
+    set charge {}
+    set voltage {}
+    for {set k 0} {$k <= 2400} {incr k} {
+        set time [expr {$k * 0.05e-9}]
+        set volts [expr {$time < 10e-9 ? 0.0 : min(1.0, ($time - 10e-9) * 1e7)}]
+        lappend times $time
+        lappend voltage [expr {$volts + $shift}]
+        lappend charge [expr {1e-12 * $volts + 1e-9 * $time}]
+    }
+    list $times $charge $voltage
 }
 
-test cv-read {two points are read} -body {
-    cv_case good "0 6E-14\n1.8 6.1E-14\n"
-} -result {PIN {{0.0 6e-14} {1.8 6.1e-14}}}
+test cv-ramp-linear {a 1 pF pin with DC current reads 1 pF next to the ends and inside} -body {
+    lassign [ramp_vectors] times charge voltage
+    lmap point [orcap::capgrid::ramp_capacitance $times $charge $voltage 10e-9 0.0 1.0 {0.01 0.5 0.99}] {
+        format "%.3g %.6f" [lindex $point 0] [expr {[lindex $point 1] * 1e12}]
+    }
+} -result {{0.01 1.000000} {0.5 1.000000} {0.99 1.000000}}
 
-test cv-short {a missing point fails} -body {
-    cv_case short "0 6E-14\n"
-} -returnCodes error -match glob -result {orcap: */cv_pin.txt holds 1 C(V) points, expected 2}
+test cv-ramp-past-end {a bias whose window reaches past the ramp fails} -body {
+    lassign [ramp_vectors] times charge voltage
+    orcap::capgrid::ramp_capacitance $times $charge $voltage 10e-9 0.0 1.0 {0.0}
+} -returnCodes error -result {orcap: C(V) bias 0.0 V is not inside the ramp from 0.0 V to 1.0 V}
 
-test cv-garbled {a garbled line fails} -body {
-    cv_case garbled "0 6E-14\n1.8 x\n"
-} -returnCodes error -match glob -result {orcap: */cv_pin.txt: '1.8 x' is not a bias and a capacitance}
+test cv-ramp-falling {the same pin read on a falling ramp} -body {
+    set times {}
+    set charge {}
+    set voltage {}
+    for {set k 0} {$k <= 2400} {incr k} {
+        set time [expr {$k * 0.05e-9}]
+        set volts [expr {$time < 10e-9 ? 1.0 : max(0.0, 1.0 - ($time - 10e-9) * 1e7)}]
+        lappend times $time
+        lappend voltage $volts
+        lappend charge [expr {1e-12 * $volts + 1e-9 * $time}]
+    }
+    lmap point [orcap::capgrid::ramp_capacitance $times $charge $voltage 10e-9 1.0 0.0 {0.01 0.5 0.99}] {
+        format "%.6f" [expr {[lindex $point 1] * 1e12}]
+    }
+} -result {1.000000 1.000000 1.000000}
 
-test cv-nan {a capacitance that is not a number fails} -body {
-    cv_case nan "0 6E-14\n1.8 nan\n"
-} -returnCodes error -match glob -result {orcap: */cv_pin.txt gives no capacitance at 1.8 V}
+test cv-ramp-wrong-level {a ramp that is not where the schedule puts it fails} -body {
+    lassign [ramp_vectors 0.01] times charge voltage
+    orcap::capgrid::ramp_capacitance $times $charge $voltage 10e-9 0.0 1.0 {0.5}
+} -returnCodes error -match glob -result {orcap: the C(V) ramp is at 0.5* V at * s where 0.49 V was set}
 
-test cv-other-bias {a point at another bias fails} -body {
-    cv_case bias "0 6E-14\n1.7 6E-14\n"
-} -returnCodes error -match glob -result {orcap: */cv_pin.txt gives bias 1.7 V where 1.8 V was set}
+test cv-ramp-outside {a ramp read past the simulated time fails} -body {
+    lassign [ramp_vectors] times charge voltage
+    orcap::capgrid::ramp_capacitance $times $charge $voltage 200e-9 0.0 1.0 {0.5}
+} -returnCodes error -match glob -result {orcap: time * outside the simulated range *}
 
 test cv-missing {a missing C(V) file fails} -body {
-    orcap::capgrid::read_cv [file join $run_root nowhere] {cv {PIN {output cv_pin.txt biases {0.0 1.8}}}}
-} -returnCodes error -match glob -result {orcap: C(V) output */cv_pin.txt is missing}
+    orcap::capgrid::read_cv [file join $run_root nowhere] {cv {PIN {biases {0.0 1.8} low -0.02 high 1.82 rise 1e-8 fall 2e-8}}}
+} -returnCodes error -match glob -result {orcap: simulation output */cv.txt is missing}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

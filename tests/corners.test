@@ -119,7 +119,8 @@ proc writer_case {temperature} {
         fall_capacitance_range {1.06e-12 1.79e-12} miller_rise 38e-15 miller_fall 34e-15]]
     set grid [dict create slews {0.01 0.76 1.5} lower 20 upper 80 cv_points 2 \
         pins [dict create PAD [dict create rest 0 swings {{0 3.3} {0 1.8} {1.65 3.3}}]]]
-    set results [dict create grid $grid edges {} values $values cv {PAD {{0.0 1.8e-12} {3.3 1.9e-12}}}]
+    set results [dict create grid $grid edges {} values $values \
+        cv {PAD {rising {{0.0 1.8e-12} {3.3 1.9e-12}} falling {{0.0 1.8e-12} {3.3 1.9e-12}}}}]
     set corner [dict get $context corner]
     set folder [file join $::root build tests corners writer $corner]
     file delete -force $folder

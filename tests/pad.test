@@ -187,7 +187,7 @@ set pad_cases [file join $root tests cases pad]
 
 test receiver-node {the receiver node of PAD is found by its Magic name} -body {
     receiver_at [file join $pad_cases netlist.spice]
-} -result {pin PAD node xpad.n395 level 3.3}
+} -result {pin PAD node xpad.n395}
 
 test receiver-none {a pin without a receiver has none} -body {
     receiver_at [file join $pad_cases netlist.spice] extracted OE_N

@@ -28,6 +28,10 @@ test plot-garbled {a value that is not a number fails} -body {
     plot [file join $cases garbled.csv]
 } -returnCodes error -match glob -result {*line 2 is not numeric*}
 
+test plot-branch {a branch other than rising or falling fails} -body {
+    plot [file join $cases branch.csv]
+} -returnCodes error -match glob -result {*line 2: branch is 'sideways'*}
+
 test plot-columns {a file with other columns fails} -body {
     plot [file join $cases columns.csv]
 } -returnCodes error -match glob -result {*has columns*expected*}
