@@ -8,9 +8,12 @@ namespace eval miller {
     variable default_corner tt_025C_1v80_3v30
     variable cv_columns {corner temperature_c pin bias_v capacitance_f}
 
-    # limits, in F
+    # limits, in F. The C(V) rows take the limit of the direct rising
+    # Miller part, and the sign row counts an asymmetry of more than
+    # asymmetry_share of the larger direct Miller part.
     variable relative_limit 0.05
     variable absolute_limit 10e-15
+    variable asymmetry_share 0.02
 
     # The direct run must show that it has settled and held: the Miller
     # part moves by at most this share of its limit over the last 10 ns of
@@ -68,16 +71,110 @@ proc miller::limit {direct} {
     expr {max($relative_limit * abs($direct), $absolute_limit)}
 }
 
-proc miller::compare {ours direct} {
+# Ours against direct, within limit (F) or by default the limit of the
+# direct value; share is the error over the limit
+proc miller::compare {ours direct {limit ""}} {
     foreach {name value} [list ours $ours direct $direct] {
         if {![string is double -strict $value] || $value != $value} {
             error "miller: $name value \"$value\" must be a number of F"
         }
     }
-    set limit [limit $direct]
+    if {$limit eq ""} {
+        set limit [limit $direct]
+    } elseif {![string is double -strict $limit] || !($limit > 0)} {
+        error "miller: limit \"$limit\" must be a positive number of F"
+    }
     set error [expr {$ours - $direct}]
-    dict create ours $ours direct $direct error $error limit $limit pass [expr {abs($error) <= $limit}]
+    dict create ours $ours direct $direct error $error limit $limit share [expr {abs($error) / $limit}] \
+        pass [expr {abs($error) <= $limit}]
 }
+
+proc miller::sign {value} {
+    expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}
+}
+
+# Sign of rise less fall of ours against the direct parts. A pair whose
+# direct parts differ by asymmetry_share of the larger or less has no
+# sign to check and fails as such, as the sign row of the accuracy gate
+# does.
+proc miller::sign_check {direct_rise direct_fall ours_rise ours_fall} {
+    variable asymmetry_share
+    foreach {name value} [list "direct rise" $direct_rise "direct fall" $direct_fall \
+        "ours rise" $ours_rise "ours fall" $ours_fall] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "miller: $name value \"$value\" must be a number of F"
+        }
+    }
+    set direct [expr {$direct_rise - $direct_fall}]
+    set ours [expr {$ours_rise - $ours_fall}]
+    set least [expr {$asymmetry_share * max(abs($direct_rise), abs($direct_fall))}]
+    set checkable [expr {abs($direct) > $least}]
+    dict create direct $direct ours $ours least $least checkable $checkable \
+        pass [expr {$checkable && [sign $ours] == [sign $direct]}]
+}
+
+# Rising sweep
+
+# Trip of the rising sweep: between the first level at or below half and
+# the one before it, which must exist
+proc miller::sweep_trip {step levels half} {
+    set index 0
+    foreach level $levels {
+        if {![string is double -strict $level] || $level != $level} {
+            error "miller: sweep level \"$level\" is not a number of volts"
+        }
+        if {$level <= $half} {
+            if {$index == 0} {
+                error "miller: in_b is at or below [format %.4g $half] V at the start of the sweep"
+            }
+            set before [lindex $levels [expr {$index - 1}]]
+            return [expr {$step * ($index - 1 + ($before - $half) / ($before - $level))}]
+        }
+        incr index
+    }
+    error "miller: in_b stays above [format %.4g $half] V over the whole sweep"
+}
+
+# Level at bias on a sweep from 0 V, linear between the points on either
+# side
+proc miller::level_at {step levels bias} {
+    set position [expr {$bias / $step}]
+    set last [expr {[llength $levels] - 1}]
+    if {$last < 1 || $position < -1e-9 || $position > $last + 1e-9} {
+        error "miller: bias [format %.6g $bias] V lies outside the sweep"
+    }
+    set index [expr {min(max(int(floor($position)), 0), $last - 1)}]
+    set from [lindex $levels $index]
+    expr {$from + ($position - $index) * ([lindex $levels [expr {$index + 1}]] - $from)}
+}
+
+# The trip and the in_b level at each bias from the sweep's levels. We
+# take a sweep in 10 mV steps to cross in the same 50 mV step as this one,
+# so only a bias within one step of the trip can lie on the other side of
+# the finer trip, and such a bias leaves the trip undecided. A fine sweep
+# over that step alone is no way out: it starts from a fresh operating
+# point, and on the pad it left the rising branch at its first step.
+proc miller::rising_sweep {levels biases high} {
+    set step $reference::miller::sweep_step
+    set expected [expr {int(round(($high + $step) / $step)) + 1}]
+    if {[llength $levels] != $expected} {
+        error "miller: the sweep has [llength $levels] points, expected $expected"
+    }
+    set trip [sweep_trip $step $levels [expr {$high / 2.0}]]
+    set near {}
+    foreach bias $biases {
+        if {abs($bias - $trip) <= $step} {
+            lappend near [format %.6g $bias]
+        }
+    }
+    if {[llength $near] > 0} {
+        error [format "undecided: bias %s V lies within one %.0f mV step of the rising trip at %.4g V" \
+            [join $near {, }] [expr {$step * 1e3}] $trip]
+    }
+    dict create trip $trip levels [lmap bias $biases {level_at $step $levels $bias}]
+}
+
+# Bias points around the trip
 
 # The bias points just below and just above the trip, from a list of
 # {bias capacitance} in any order
@@ -246,28 +343,46 @@ proc miller::read_cv {path corner temperature} {
 
 # Checks
 
-proc miller::check_edge {edge ours session} {
-    variable pin
-    set name "$pin Miller $edge"
+# Direct Miller part of one edge: direct (F), problems (empty when the
+# measurement is valid) and the figures behind it
+proc miller::direct_edge {edge session} {
     set results [dict get $session results]
-    set times [dict get $session times]
     set high [dict get $session high]
     set free [dict get $results free $edge]
     set held [dict get $results held_$edge $edge]
     set moved [expr {$edge eq "rise" ? $high : -$high}]
-    set ramp [dict get $times ramp]
+    set ramp [dict get $session times ramp]
     set hold $reference::miller::hold
     set span $reference::miller::settle_span
 
     set free_charge [reference::miller::edge_charges $free $ramp $hold $span]
     set held_charge [reference::miller::edge_charges $held $ramp $hold $span]
     set part [reference::miller::part $free_charge $held_charge $moved]
-    set direct [dict get $part late]
     set figures [format "free %.2f fF, held %.2f fF, in_b %.3f V to %.3f V free and held at %.4f V" \
         [expr {[dict get $free_charge late] / $moved * 1e15}] [expr {[dict get $held_charge late] / $moved * 1e15}] \
         [dict get $free inbstart] [dict get $free inblate] [dict get $held inbstart]]
+    dict create direct [dict get $part late] figures $figures \
+        problems [edge_problems $free $held $part [dict get $free inbstart] $high]
+}
 
-    set problems [edge_problems $free $held $part [dict get $free inbstart] $high]
+# The direct part of an edge whose measurement is valid, or empty
+proc miller::decided {measured edge} {
+    if {![dict exists $measured $edge direct] || [llength [dict get $measured $edge problems]] > 0} {
+        return ""
+    }
+    dict get $measured $edge direct
+}
+
+proc miller::check_edge {edge ours measured} {
+    variable pin
+    set name "$pin Miller $edge"
+    if {![dict exists $measured $edge direct]} {
+        report 0 $name "no direct value: [dict get $measured $edge message]"
+        return
+    }
+    set direct [dict get $measured $edge direct]
+    set figures [dict get $measured $edge figures]
+    set problems [dict get $measured $edge problems]
     if {[llength $problems] > 0} {
         report 0 $name "direct [femto $direct] fF not decided: [join $problems {; }] ($figures)"
         return
@@ -277,28 +392,76 @@ proc miller::check_edge {edge ours session} {
         return
     }
     set comparison [compare $ours $direct]
-    report [dict get $comparison pass] $name [format "Liberty %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
+    report [dict get $comparison pass] $name [format "Liberty %s fF, direct %s fF (%s), error %s fF, limit %s fF, error over limit %.2f" \
         [femto $ours] [femto $direct] $figures [signed_femto [dict get $comparison error]] \
-        [femto [dict get $comparison limit]]]
+        [femto [dict get $comparison limit]] [dict get $comparison share]]
 }
 
-proc miller::check_cv {points session} {
+proc miller::check_sign {liberty measured} {
+    variable pin
+    variable asymmetry_share
+    set name "$pin Miller sign"
+    foreach edge {rise fall} {
+        if {![dict exists $liberty $edge]} {
+            report 0 $name "not checked, the Liberty gives no orcap_miller_$edge for $pin"
+            return
+        }
+        set direct($edge) [decided $measured $edge]
+        if {$direct($edge) eq ""} {
+            report 0 $name "not checked, the direct $edge part is not decided"
+            return
+        }
+    }
+    set outcome [sign_check $direct(rise) $direct(fall) [dict get $liberty rise] [dict get $liberty fall]]
+    set figures [format "rise less fall: Liberty %s fF, direct %s fF" \
+        [signed_femto [dict get $outcome ours]] [signed_femto [dict get $outcome direct]]]
+    if {![dict get $outcome checkable]} {
+        report 0 $name [format "not checkable, the direct parts differ by %s fF, no more than %g%% of the larger (%s fF); %s" \
+            [femto [expr {abs([dict get $outcome direct])}]] [expr {100 * $asymmetry_share}] \
+            [femto [dict get $outcome least]] $figures]
+        return
+    }
+    if {[dict get $outcome pass]} {
+        report 1 $name "same sign ($figures)"
+    } else {
+        report 0 $name "opposite sign ($figures)"
+    }
+}
+
+# C(V) at the biases on each side of the trip, within the limit of the
+# direct rising Miller part
+proc miller::check_cv {points session measured} {
     variable pin
     variable branch_tolerance
     set results [dict get $session results]
-    set trip [dict get $results sweep trip]
     set high [dict get $session high]
     set biases [lmap point $points {lindex $point 0}]
+    set rise [decided $measured rise]
+    if {$rise eq ""} {
+        report 0 "$pin C(V)" "not compared, the limit needs the direct rising Miller part, which is not decided"
+        return
+    }
+    set limit [limit $rise]
+    if {[catch {rising_sweep [dict get $results sweep] $biases $high} sweep]} {
+        report 0 "$pin C(V)" "the rising trip is not decided: $sweep"
+        return
+    }
+    set trip [dict get $sweep trip]
+    set chosen [dict get $results bracket]
     lassign [bracket $points $trip] below above
     foreach point [list $below $above] side {below above} {
         lassign $point bias ours
         set name "$pin C(V) $side trip"
-        set ran [dict get $results bracket $side]
+        set ran [dict get $chosen $side]
         if {abs($ran - $bias) > 1e-6} {
             report 0 $name [format "the session solved its point %s the trip at %.6g V, cv.csv's nearest bias there is %.6g V" $side $ran $bias]
             continue
         }
-        set swept [lindex [dict get $results sweep levels] [lsearch -exact $biases $bias]]
+        if {![dict exists $results op $side] || ![dict exists $results ac $side]} {
+            report 0 $name [format "the session solved no point %s the trip at %.6g V" $side $bias]
+            continue
+        }
+        set swept [lindex [dict get $sweep levels] [lsearch -exact $biases $bias]]
         set level [dict get $results op $side]
         set direct [dict get $results ac $side]
         set where [format "%.4g V, %s the rising trip at %.4g V; in_b %.3f V at the operating point, %.3f V on the rising sweep" \
@@ -307,10 +470,10 @@ proc miller::check_cv {points session} {
             report 0 $name "direct [femto $direct] fF not decided: the operating point is off the rising branch ($where)"
             continue
         }
-        set comparison [compare $ours $direct]
-        report [dict get $comparison pass] $name [format "cv.csv %s fF, direct %s fF (%s), error %s fF, limit %s fF" \
+        set comparison [compare $ours $direct $limit]
+        report [dict get $comparison pass] $name [format "cv.csv %s fF, direct %s fF (%s), error %s fF, limit %s fF of the direct rising Miller part, error over limit %.2f" \
             [femto $ours] [femto $direct] $where [signed_femto [dict get $comparison error]] \
-            [femto [dict get $comparison limit]]]
+            [femto [dict get $comparison limit]] [dict get $comparison share]]
     }
 }
 
@@ -387,13 +550,24 @@ proc miller::main {arguments} {
     }
     puts "  in_b is [dict get $session node]"
 
+    set measured [dict create]
+    foreach edge {rise fall} {
+        if {[catch {direct_edge $edge $session} values]} {
+            dict set measured $edge message $values
+        } else {
+            dict set measured $edge $values
+        }
+    }
     foreach edge {rise fall} {
         set ours [expr {[dict exists $liberty $edge] ? [dict get $liberty $edge] : ""}]
-        if {[catch {check_edge $edge $ours $session} message]} {
+        if {[catch {check_edge $edge $ours $measured} message]} {
             report 0 "$pin Miller $edge" $message
         }
     }
-    if {[catch {check_cv $points $session} message]} {
+    if {[catch {check_sign $liberty $measured} message]} {
+        report 0 "$pin Miller sign" $message
+    }
+    if {[catch {check_cv $points $session $measured} message]} {
         report 0 "$pin C(V)" $message
     }
     return [summary]

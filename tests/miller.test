@@ -43,6 +43,20 @@ test limit-negative-direct {a negative direct value takes its size} -body {
     list [format %.4g [dict get $comparison limit]] [dict get $comparison pass]
 } -result {1.5e-14 1}
 
+test limit-share {the error over the limit is reported: 11.64 fF on 10 fF} -body {
+    format %.3f [dict get [miller::compare [femto 50.68] [femto 39.04]] share]
+} -result 1.164
+
+test limit-given {a limit given for the row replaces the row's own, just inside and just past 10 fF} -body {
+    lmap ours {1819.9 1820.1 1800.1 1799.9} {
+        dict get [miller::compare [femto $ours] [femto 1810] [femto 10]] pass
+    }
+} -result {1 0 1 0}
+
+test limit-given-garbled {a limit that is not a positive number fails} -body {
+    miller::compare 1e-15 1e-15 0
+} -returnCodes error -result {miller: limit "0" must be a positive number of F}
+
 test compare-garbled {a value that is not a number fails} -body {
     miller::compare 1e-15 abc
 } -returnCodes error -result {miller: direct value "abc" must be a number of F}
@@ -50,6 +64,38 @@ test compare-garbled {a value that is not a number fails} -body {
 test compare-nan {NaN fails} -body {
     miller::compare NaN 1e-15
 } -returnCodes error -result {miller: ours value "NaN" must be a number of F}
+
+# Sign of rise less fall: the direct parts must differ by more than 2% of
+# the larger one for a sign to be checked
+
+test sign-same {rise above fall in both, and fall above rise in both} -body {
+    list [dict get [miller::sign_check [femto 39] [femto 34] [femto 38] [femto 34]] pass] \
+        [dict get [miller::sign_check [femto 34] [femto 39] [femto 34] [femto 38]] pass]
+} -result {1 1}
+
+test sign-swapped {a swapped pair fails, in both orders} -body {
+    list [dict get [miller::sign_check [femto 39] [femto 34] [femto 34] [femto 39]] pass] \
+        [dict get [miller::sign_check [femto 34] [femto 39] [femto 39] [femto 34]] pass]
+} -result {0 0}
+
+test sign-flat-ours {equal Liberty parts where the direct ones differ fail} -body {
+    dict get [miller::sign_check [femto 39] [femto 34] [femto 36] [femto 36]] pass
+} -result 0
+
+test sign-limit {a direct difference of 2.02% of the larger part is checked, 1.98% is not and fails} -body {
+    set above [miller::sign_check [femto 100] [femto 97.98] [femto 101] [femto 100]]
+    set below [miller::sign_check [femto 100] [femto 98.02] [femto 101] [femto 100]]
+    list [dict get $above checkable] [dict get $above pass] [dict get $below checkable] [dict get $below pass]
+} -result {1 1 0 0}
+
+test sign-limit-larger {the 2% is of the larger part whichever edge it is} -body {
+    list [dict get [miller::sign_check [femto 97.98] [femto 100] [femto 99] [femto 100]] checkable] \
+        [dict get [miller::sign_check [femto 98.02] [femto 100] [femto 99] [femto 100]] checkable]
+} -result {1 0}
+
+test sign-garbled {a value that is not a number fails} -body {
+    miller::sign_check 1e-15 1e-15 x 1e-15
+} -returnCodes error -result {miller: ours rise value "x" must be a number of F}
 
 # Bias points around the trip
 
@@ -150,14 +196,76 @@ test problems-miller-settle-relative {above 200 fF the tenth is of 5%: 1.49 fF p
     list [llength [problems part early 298.51e-15 part late 300e-15]] [llength [problems part early 298.49e-15 part late 300e-15]]
 } -result {0 1}
 
+# Rising sweep. A receiver that stays at 3.3 V up to 1.857 V and drops to
+# 30 mV above it: the 10 mV sweep trips at 1.85 + 0.01 * 1.65 / 3.27 =
+# 1.85505 V, the 50 mV one at 1.85 + 0.05 * 1.65 / 3.27 = 1.87523 V.
+
+proc step_levels {step} {
+    set levels {}
+    for {set index 0} {$index * $step <= 3.35 + 1e-9} {incr index} {
+        lappend levels [expr {$index * $step < 1.857 ? 3.3 : 0.03}]
+    }
+    return $levels
+}
+
+proc side {trip bias} {
+    expr {$bias < $trip ? "below" : "above"}
+}
+
+test sweep-trip-hand {the trip between the two points around half the rail, at both steps} -body {
+    list [format %.5f [miller::sweep_trip 0.01 [step_levels 0.01] 1.65]] \
+        [format %.5f [miller::sweep_trip 0.05 [step_levels 0.05] 1.65]]
+} -result {1.85505 1.87523}
+
+test sweep-rule {a bias more than one step from the 50 mV trip is on the side that the 10 mV trip puts it} -body {
+    set fine [miller::sweep_trip 0.01 [step_levels 0.01] 1.65]
+    set sweep [miller::rising_sweep [step_levels 0.05] {0 1.65 1.82 1.93 3.3} 3.3]
+    list [lmap bias {0 1.65 1.82 1.93 3.3} {expr {[side [dict get $sweep trip] $bias] eq [side $fine $bias]}}] \
+        [dict get $sweep levels]
+} -result {{1 1 1 1 1} {3.3 3.3 3.3 0.03 0.03}}
+
+test sweep-rule-near {a bias that the two sweeps put on other sides is within one step, and undecided} -body {
+    list [side [miller::sweep_trip 0.05 [step_levels 0.05] 1.65] 1.86] [side [miller::sweep_trip 0.01 [step_levels 0.01] 1.65] 1.86] \
+        [catch {miller::rising_sweep [step_levels 0.05] {0 1.86 3.3} 3.3} message] $message
+} -result {below above 1 {undecided: bias 1.86 V lies within one 50 mV step of the rising trip at 1.875 V}}
+
+test sweep-rule-step {49.9 mV from the trip is undecided, 50.1 mV is not, on both sides} -body {
+    set trip [miller::sweep_trip 0.05 [step_levels 0.05] 1.65]
+    lmap offset {-0.0499 -0.0501 0.0499 0.0501} {
+        catch {miller::rising_sweep [step_levels 0.05] [list 0 [expr {$trip + $offset}]] 3.3}
+    }
+} -result {1 0 1 0}
+
+test sweep-level {a level between two points is interpolated: 3.3 + 0.75 * (1.3 - 3.3) at 87.5 mV} -body {
+    format %.4f [miller::level_at 0.05 {3.3 3.3 1.3 0.0} 0.0875]
+} -result 1.8000
+
+test sweep-count {a sweep that is one point short fails} -body {
+    miller::rising_sweep [lrange [step_levels 0.05] 0 end-1] {0 3.3} 3.3
+} -returnCodes error -result {miller: the sweep has 67 points, expected 68}
+
+test sweep-no-trip {a sweep that stays high fails} -body {
+    miller::sweep_trip 0.05 {3.3 3.3 3.2} 1.65
+} -returnCodes error -result {miller: in_b stays above 1.65 V over the whole sweep}
+
+test sweep-starts-low {a sweep that starts below half the rail fails} -body {
+    miller::sweep_trip 0.05 {0.1 0.0 0.0} 1.65
+} -returnCodes error -result {miller: in_b is at or below 1.65 V at the start of the sweep}
+
+test sweep-garbled {a level that is not a number fails} -body {
+    miller::sweep_trip 0.05 {3.3 nan 0.0} 1.65
+} -returnCodes error -result {miller: sweep level "nan" is not a number of volts}
+
 # Session log
 
+set sweep_levels [lrepeat 39 3.3]
+lappend sweep_levels 0.55 {*}[lrepeat 28 0.0]
 set clean_log "Circuit: Miller
 MILLER free 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 8.3e-08
-MILLER held_rise 1 2 3 4 5 6 7 8 9 5.2e-08
-MILLER held_fall 11 12 13 14 15 16 17 18 19 8.3e-08
-MILLER sweep 1.93 3.3 0.0
-MILLER bracket 1.65 2.0625
+MILLER held_rise 1 2 3 4 5 6 7 8 9 4.2e-08
+MILLER held_fall 11 12 13 14 15 16 17 18 19 4.2e-08
+MILLER sweep $sweep_levels
+MILLER bracket 1.93 1.65 2.0625
 MILLER op below 3.29
 MILLER ac below 1.8e-12
 MILLER op above 0.01
@@ -166,60 +274,80 @@ MILLER done
 "
 
 test log-clean {every result of a clean log} -body {
-    set results [reference::miller::parse_log $clean_log 2]
+    set results [reference::miller::parse_log $clean_log]
     list [dict get $results free rise idc] [dict get $results free fall inblow] [dict get $results held_rise rise inblow] \
         [dict get $results held_fall fall idc] [dict get $results held_fall tend] \
-        [dict get $results sweep] [dict get $results bracket] [dict get $results op] [dict get $results ac]
-} -result {1 18 9 11 8.3e-08 {trip 1.93 levels {3.3 0.0}} {below 1.65 above 2.0625} {below 3.29 above 0.01} {below 1.8e-12 above 1.83e-12}}
+        [llength [dict get $results sweep]] [lindex [dict get $results sweep] 39] \
+        [dict get $results bracket] [dict get $results op] [dict get $results ac]
+} -result {1 18 9 11 4.2e-08 68 0.55 {trip 1.93 below 1.65 above 2.0625} {below 3.29 above 0.01} {below 1.8e-12 above 1.83e-12}}
 
 test log-no-end {a log without its end marker fails} -body {
-    reference::miller::parse_log [string map {"MILLER done" ""} $clean_log] 2
+    reference::miller::parse_log [string map {"MILLER done" ""} $clean_log]
 } -returnCodes error -result {reference: ngspice log has no end marker}
 
 test log-error {an ngspice error line fails} -body {
-    reference::miller::parse_log "doAnalyses: TRAN:  Timestep too small\n$clean_log" 2
+    reference::miller::parse_log "doAnalyses: TRAN:  Timestep too small\n$clean_log"
 } -returnCodes error -result {reference: ngspice reported: doAnalyses: TRAN:  Timestep too small}
 
 test log-failed-meas {a failed measurement fails} -body {
-    reference::miller::parse_log "meas dc trip when v(minb)=1.65 fall=1 failed!\n$clean_log" 2
-} -returnCodes error -match glob -result {reference: ngspice reported: meas dc trip*}
+    reference::miller::parse_log "meas tran qlater integ i(vpad) failed!\n$clean_log"
+} -returnCodes error -match glob -result {reference: ngspice reported: meas tran qlater*}
 
 test log-unexpanded {a result that ngspice left as text fails} -body {
-    reference::miller::parse_log [string map {"sweep 1.93" "sweep \$&trip"} $clean_log] 2
-} -returnCodes error -result {reference: ngspice reported: unparsed result line: MILLER sweep $&trip 3.3 0.0}
+    reference::miller::parse_log [string map {"bracket 1.93" "bracket \$&trip"} $clean_log]
+} -returnCodes error -result {reference: ngspice reported: unparsed result line: MILLER bracket $&trip 1.65 2.0625}
 
 test log-nan {a NaN result fails} -body {
-    reference::miller::parse_log [string map {"ac above 1.83e-12" "ac above nan"} $clean_log] 2
+    reference::miller::parse_log [string map {"ac above 1.83e-12" "ac above nan"} $clean_log]
 } -returnCodes error -result {reference: ngspice reported: unparsed result line: MILLER ac above nan}
 
 test log-short {a transient line one number short fails} -body {
-    reference::miller::parse_log [string map {"held_rise 1 2 3" "held_rise 2 3"} $clean_log] 2
+    reference::miller::parse_log [string map {"held_rise 1 2 3" "held_rise 2 3"} $clean_log]
 } -returnCodes error -match glob -result {reference: ngspice reported: unparsed result line: MILLER held_rise 2 3 *}
 
+test log-short-sweep {a sweep of one point fails} -body {
+    reference::miller::parse_log [string map [list "sweep $sweep_levels" "sweep 3.3"] $clean_log]
+} -returnCodes error -result {reference: ngspice reported: unparsed result line: MILLER sweep 3.3}
+
 test log-twice {a result given twice fails} -body {
-    reference::miller::parse_log "MILLER op below 3.3\n$clean_log" 2
+    reference::miller::parse_log "MILLER op below 3.3\n$clean_log"
 } -returnCodes error -result {reference: ngspice reported: result op below given twice}
 
-test log-missing-point {a missing C(V) point fails} -body {
-    reference::miller::parse_log [string map {"MILLER ac above 1.83e-12\n" ""} $clean_log] 2
-} -returnCodes error -result {reference: ngspice log has no ac result above the trip}
+test log-missing-point {a missing C(V) point is left out, for its row to fail} -body {
+    dict keys [dict get [reference::miller::parse_log [string map {"MILLER ac above 1.83e-12\n" ""} $clean_log]] ac]
+} -result below
 
 test log-other-side {a C(V) point of an unknown side fails} -body {
-    reference::miller::parse_log [string map {"op above" "op aside"} $clean_log] 2
+    reference::miller::parse_log [string map {"op above" "op aside"} $clean_log]
 } -returnCodes error -result {reference: ngspice reported: unparsed result line: MILLER op aside 0.01}
 
 test log-no-bracket {a log without the bracket fails} -body {
-    reference::miller::parse_log [string map {"MILLER bracket 1.65 2.0625\n" ""} $clean_log] 2
+    reference::miller::parse_log [string map {"MILLER bracket 1.93 1.65 2.0625\n" ""} $clean_log]
 } -returnCodes error -result {reference: ngspice log has no bracket result}
 
 test log-missing-run {a missing held run fails} -body {
     set lines [lsearch -all -inline -not -glob [split $clean_log \n] "MILLER held_fall*"]
-    reference::miller::parse_log [join $lines \n] 2
+    reference::miller::parse_log [join $lines \n]
 } -returnCodes error -result {reference: ngspice log has no held_fall result}
 
-test log-other-count {a sweep for another number of biases fails} -body {
-    reference::miller::parse_log $clean_log 3
-} -returnCodes error -result {reference: ngspice reported: unparsed result line: MILLER sweep 1.93 3.3 0.0}
+# Held runs
+
+test held-deck {each held run holds in_b and measures its edge over the free run's windows} -body {
+    set text [reference::miller::control_lines VPAD {0 1.65 3.3} 3.3]
+    join [lsearch -all -inline -regexp $text {^alter @vmhold|^tran|^meas tran (idc|qlate)[rf] }] \n
+} -result {tran 1p 8.343333333e-08 0 5.000000000e-11
+meas tran idcr avg i(vpad) from=1.790000000e-08 to=1.990000000e-08
+meas tran qlater integ i(vpad) from=2.040000000e-08 to=5.166666667e-08
+meas tran idcf avg i(vpad) from=4.916666667e-08 to=5.116666667e-08
+meas tran qlatef integ i(vpad) from=5.166666667e-08 to=8.293333333e-08
+alter @vmhold[dc] = $risehold
+tran 1p 5.216666667e-08 0 5.000000000e-11
+meas tran idcr avg i(vpad) from=1.790000000e-08 to=1.990000000e-08
+meas tran qlater integ i(vpad) from=2.040000000e-08 to=5.166666667e-08
+alter @vmhold[dc] = $fallhold
+tran 1p 8.343333333e-08 0 5.000000000e-11
+meas tran idcf avg i(vpad) from=4.916666667e-08 to=5.116666667e-08
+meas tran qlatef integ i(vpad) from=5.166666667e-08 to=8.293333333e-08}
 
 # Corner names, read by the reference
 
@@ -347,10 +475,10 @@ proc edge_values {charge inbstart inblate} {
 proc session {args} {
     set results [dict create \
         free [dict create rise [edge_values 140e-15 3.3 0.0] fall [edge_values -132e-15 0.0 3.3] tend 8.3e-8] \
-        held_rise [dict create rise [edge_values 8e-15 3.3 3.3] tend 5.2e-8] \
-        held_fall [dict create fall [edge_values -33e-15 0.0 0.0] tend 8.3e-8] \
-        sweep {trip 1.93 levels {3.3 3.3 0.0 0.0}} \
-        bracket {below 1.65 above 2.0625} \
+        held_rise [dict create rise [edge_values 8e-15 3.3 3.3] tend 4.2e-8] \
+        held_fall [dict create fall [edge_values -33e-15 0.0 0.0] tend 4.2e-8] \
+        sweep $::sweep_levels \
+        bracket {trip 1.93 below 1.65 above 2.0625} \
         op {below 3.29 above 0.01} \
         ac {below 1.81e-12 above 1.83e-12}]
     foreach {path value} $args {
@@ -378,23 +506,34 @@ proc run_main {arguments args} {
 
 set good_arguments [list [file join $cases good.lib] [file join $cases good_cv.csv] -corner tt_025C_1v80_3v30]
 
-test main-clean {a session that agrees passes both Miller rows and both C(V) points} -body {
+test main-clean {a session that agrees passes both Miller rows, their sign and both C(V) points} -body {
     list [run_main $good_arguments] $stub_biases
-} -output "*PASS PAD Miller rise: Liberty 40.00 fF, direct 40.00 fF *PASS PAD Miller fall: Liberty 30.00 fF, direct 30.00 fF *PASS PAD C(V) below trip: cv.csv 1810.00 fF, direct 1810.00 fF (1.65 V, below the rising trip at 1.93 V*PASS PAD C(V) above trip: cv.csv 1830.00 fF, direct 1830.00 fF (2.06* V, above *\nmiller: 4 passed, 0 failed\n" -match glob -result {0 {0 1.65 2.0625 3.3}}
+} -output "*PASS PAD Miller rise: Liberty 40.00 fF, direct 40.00 fF *error ?0.00 fF, limit 10.00 fF, error over limit 0.00\nPASS PAD Miller fall: Liberty 30.00 fF, direct 30.00 fF *PASS PAD Miller sign: same sign (rise less fall: Liberty +10.00 fF, direct +10.00 fF)\nPASS PAD C(V) below trip: cv.csv 1810.00 fF, direct 1810.00 fF (1.65 V, below the rising trip at 1.93 V; in_b 3.290 V at the operating point, 3.300 V on the rising sweep), error +0.00 fF, limit 10.00 fF of the direct rising Miller part*PASS PAD C(V) above trip: cv.csv 1830.00 fF, direct 1830.00 fF (2.06* V, above *\nmiller: 5 passed, 0 failed\n" -match glob -result {0 {0 1.65 2.0625 3.3}}
 
-test main-rise-past {a rise part 10.1 fF above the Liberty fails that row only} -body {
+test main-rise-past {a rise part 10.1 fF above the Liberty fails that row only, 1.01 times its limit} -body {
     run_main $good_arguments {free rise qlate} -173.33e-15 {free rise qearly} -173.33e-15
-} -output "*FAIL PAD Miller rise: Liberty 40.00 fF, direct 50.10 fF *error -10.10 fF, limit 10.00 fF*PASS PAD Miller fall: *miller: 3 passed, 1 failed\n" -match glob -result 1
+} -output "*FAIL PAD Miller rise: Liberty 40.00 fF, direct 50.10 fF *error -10.10 fF, limit 10.00 fF, error over limit 1.01\nPASS PAD Miller fall: *miller: 4 passed, 1 failed\n" -match glob -result 1
 
-test main-fall-inside {a fall part 9.9 fF off passes} -body {
-    run_main $good_arguments {held_fall fall qlate} 0.33e-15 {held_fall fall qearly} 0.33e-15
-} -output "*PASS PAD Miller fall: Liberty 30.00 fF, direct 39.90 fF *error -9.90 fF, limit 10.00 fF*" -match glob -result 0
+test main-fall-inside {a fall part 9.9 fF off passes, below and above; above, 0.1 fF from the rise, it leaves no sign to check} -body {
+    list [run_main $good_arguments {held_fall fall qlate} 65.67e-15 {held_fall fall qearly} 65.67e-15] \
+        [run_main $good_arguments {held_fall fall qlate} 0.33e-15 {held_fall fall qearly} 0.33e-15]
+} -output "*PASS PAD Miller fall: Liberty 30.00 fF, direct 20.10 fF *error +9.90 fF, limit 10.00 fF, error over limit 0.99\n*PASS PAD Miller fall: Liberty 30.00 fF, direct 39.90 fF *error -9.90 fF, limit 10.00 fF, error over limit 0.99\n*" -match glob -result {0 1}
 
 test main-swapped {the Liberty's rise and fall swapped fail both rows} -body {
     set path [variant swapped.lib good.lib {"orcap_miller_rise : 0.040;" "orcap_miller_rise : 0.030;" "orcap_miller_fall : 0.030;" "orcap_miller_fall : 0.040;"}]
     set arguments [lreplace $good_arguments 0 0 $path]
     run_main $arguments
-} -output "*FAIL PAD Miller rise: Liberty 30.00 fF, direct 40.00 fF *FAIL PAD Miller fall: Liberty 40.00 fF, direct 30.00 fF *miller: 2 passed, 2 failed\n" -match glob -result 1
+} -output "*FAIL PAD Miller rise: Liberty 30.00 fF, direct 40.00 fF *FAIL PAD Miller fall: Liberty 40.00 fF, direct 30.00 fF *FAIL PAD Miller sign: opposite sign (rise less fall: Liberty -10.00 fF, direct +10.00 fF)*miller: 2 passed, 3 failed\n" -match glob -result 1
+
+test main-swapped-inside {rise and fall 5 fF apart and swapped pass their rows and fail the sign} -body {
+    set path [variant near.lib good.lib {"orcap_miller_rise : 0.040;" "orcap_miller_rise : 0.035;" "orcap_miller_fall : 0.030;" "orcap_miller_fall : 0.040;"}]
+    run_main [lreplace $good_arguments 0 0 $path] {held_fall fall} [edge_values -16.5e-15 0.0 0.0]
+} -output "*PASS PAD Miller rise: Liberty 35.00 fF, direct 40.00 fF *PASS PAD Miller fall: Liberty 40.00 fF, direct 35.00 fF *FAIL PAD Miller sign: opposite sign (rise less fall: Liberty -5.00 fF, direct +5.00 fF)*miller: 4 passed, 1 failed\n" -match glob -result 1
+
+test main-sign-flat {direct parts 0.5 fF apart leave no sign to check, and the row fails} -body {
+    set path [variant flat.lib good.lib {"orcap_miller_fall : 0.030;" "orcap_miller_fall : 0.0395;"}]
+    run_main [lreplace $good_arguments 0 0 $path] {held_fall fall} [edge_values -0.15e-15 0.0 0.0]
+} -output "*FAIL PAD Miller sign: not checkable, the direct parts differ by 0.05 fF, no more than 2% of the larger (0.80 fF); rise less fall: Liberty +0.50 fF, direct +0.05 fF\n*miller: 4 passed, 1 failed\n" -match glob -result 1
 
 test main-held-swapped {held levels swapped in the session fail the Miller rows} -body {
     run_main $good_arguments {held_rise rise} [edge_values 8e-15 0.0 0.0] {held_fall fall} [edge_values -33e-15 3.3 3.3]
@@ -404,9 +543,33 @@ test main-bracket-disagrees {a C(V) point that the session solved at another bia
     run_main $good_arguments {bracket above} 2.475
 } -output "*PASS PAD C(V) below trip: *FAIL PAD C(V) above trip: the session solved its point above the trip at 2.475 V, cv.csv's nearest bias there is 2.0625 V\n*" -match glob -result 1
 
-test main-cv-below-past {a C(V) point 5.1% off fails} -body {
-    run_main $good_arguments {ac below} 1.72e-12
-} -output "*FAIL PAD C(V) below trip: cv.csv 1810.00 fF, direct 1720.00 fF *limit 86.00 fF*PASS PAD C(V) above trip:*" -match glob -result 1
+test main-cv-below-past {a C(V) point 10.1 fF off fails on the 10 fF limit of a 40 fF rising part, 9.9 fF passes} -body {
+    list [run_main $good_arguments {ac below} 1.7999e-12] [run_main $good_arguments {ac below} 1.8001e-12]
+} -output "*FAIL PAD C(V) below trip: cv.csv 1810.00 fF, direct 1799.90 fF *error +10.10 fF, limit 10.00 fF of the direct rising Miller part, error over limit 1.01\n*PASS PAD C(V) below trip: cv.csv 1810.00 fF, direct 1800.10 fF *error +9.90 fF, limit 10.00 fF*" -match glob -result {1 0}
+
+test main-cv-relative {a rising part of 300 fF gives C(V) a 15 fF limit: 14.9 fF passes, 15.1 fF fails} -body {
+    set path [variant big.lib good.lib {"orcap_miller_rise : 0.040;" "orcap_miller_rise : 0.300;"}]
+    set arguments [lreplace $good_arguments 0 0 $path]
+    set rise {{free rise qlate} -998e-15 {free rise qearly} -998e-15}
+    list [run_main $arguments {*}$rise {ac above} 1.8449e-12] [run_main $arguments {*}$rise {ac above} 1.8149e-12]
+} -output "*PASS PAD C(V) above trip: cv.csv 1830.00 fF, direct 1844.90 fF *limit 15.00 fF*FAIL PAD C(V) above trip: cv.csv 1830.00 fF, direct 1814.90 fF *limit 15.00 fF*" -match glob -result {0 1}
+
+test main-cv-above-past {a C(V) point above the trip 10.1 fF off fails too} -body {
+    run_main $good_arguments {ac above} 1.8401e-12
+} -output "*FAIL PAD C(V) above trip: cv.csv 1830.00 fF, direct 1840.10 fF *error -10.10 fF, limit 10.00 fF*" -match glob -result 1
+
+test main-cv-rise-undecided {without a decided rising part the C(V) rows have no limit and fail} -body {
+    run_main $good_arguments {free rise qearly} -145e-15
+} -output "*FAIL PAD C(V): not compared, the limit needs the direct rising Miller part, which is not decided\n*" -match glob -result 1
+
+test main-cv-near-trip {a bias within one sweep step of the trip leaves the C(V) rows undecided} -body {
+    run_main $good_arguments {bracket trip} 2.025 sweep [concat [lrepeat 41 3.3] [lrepeat 27 0.0]]
+} -output "*FAIL PAD C(V): the rising trip is not decided: undecided: bias 2.0625 V lies within one 50 mV step of the rising trip at 2.025 V\n*" -match glob -result 1
+
+test main-cv-no-point {a side where the session solved no point fails} -body {
+    set results [reference::miller::parse_log [string map {"MILLER op above 0.01\n" "" "MILLER ac above 1.83e-12\n" ""} $clean_log]]
+    run_main $good_arguments ac [dict get $results ac] op [dict get $results op]
+} -output "*FAIL PAD C(V) above trip: the session solved no point above the trip at 2.0625 V\n*" -match glob -result 1
 
 test main-cv-branch {a C(V) operating point off the rising branch fails} -body {
     run_main $good_arguments {op below} 0.2
@@ -416,9 +579,9 @@ test main-cv-branch-inside {an operating point 0.16 V from the sweep, inside 5% 
     run_main $good_arguments {op below} 3.14
 } -output "*PASS PAD C(V) below trip: *" -match glob -result 0
 
-test main-trip-off {a trip above every bias fails the C(V) rows} -body {
-    run_main $good_arguments {sweep trip} 3.5
-} -output "*FAIL PAD C(V): miller: cv.csv has no PAD bias above the trip point at 3.5 V*miller: 2 passed, 1 failed\n" -match glob -result 1
+test main-trip-off {a sweep that never trips fails the C(V) rows} -body {
+    run_main $good_arguments sweep [lrepeat 68 3.3]
+} -output "*FAIL PAD C(V): the rising trip is not decided: miller: in_b stays above 1.65 V over the whole sweep\nmiller: 3 passed, 1 failed\n" -match glob -result 1
 
 test main-unsettled {a Miller part that still moves fails its row} -body {
     run_main $good_arguments {free rise qearly} -145e-15
@@ -427,7 +590,7 @@ test main-unsettled {a Miller part that still moves fails its row} -body {
 test main-no-attribute {a Liberty without orcap_miller_fall fails that row} -body {
     set path [variant no_fall.lib good.lib {"orcap_miller_fall : 0.030;" ""}]
     run_main [lreplace $good_arguments 0 0 $path]
-} -output "*FAIL PAD Miller fall: not compared, the Liberty gives no orcap_miller_fall for PAD (direct 30.00 fF)*miller: 3 passed, 1 failed\n" -match glob -result 1
+} -output "*FAIL PAD Miller fall: not compared, the Liberty gives no orcap_miller_fall for PAD (direct 30.00 fF)\nFAIL PAD Miller sign: not checked, the Liberty gives no orcap_miller_fall for PAD\n*miller: 3 passed, 2 failed\n" -match glob -result 1
 
 test main-nom-temperature {a Liberty at another temperature than the corner fails} -body {
     run_main [lreplace $good_arguments end end tt_n40C_1v80_3v30]
@@ -527,7 +690,7 @@ proc inverter_session {} {
     if {$status} {
         error "inverter run failed: $log"
     }
-    reference::miller::parse_log $log [llength $::inverter_biases]
+    reference::miller::parse_log $log
 }
 
 set inverter [inverter_session]
@@ -569,15 +732,18 @@ test inverter-levels {each held run holds the output at its level before that ed
     }
 } -result {ok ok}
 
-test inverter-trip {the rising sweep trips at 0.9 V, within one 10 mV step} -body {
-    within [dict get $inverter sweep trip] 0.9 0.012
-} -result ok
+test inverter-trip {the rising sweep trips at 0.9 V, within one 50 mV step, and the session chose by the gate's own trip} -body {
+    set sweep [miller::rising_sweep [dict get $inverter sweep] $inverter_biases 1.8]
+    list [expr {abs([dict get $sweep trip] - 0.9) <= 0.05}] \
+        [expr {abs([dict get $sweep trip] - [dict get $inverter bracket trip]) < 1e-5}]
+} -result {1 1}
 
 test inverter-cv {C(V) is Cgs + Cgd, 60 fF, at 0.45 V and 1.35 V, where the stage has no gain} -body {
-    list [dict get $inverter bracket] [within [dict get $inverter ac below] 60e-15 0.01] \
+    set levels [dict get [miller::rising_sweep [dict get $inverter sweep] $inverter_biases 1.8] levels]
+    list [dict remove [dict get $inverter bracket] trip] [within [dict get $inverter ac below] 60e-15 0.01] \
         [within [dict get $inverter ac above] 60e-15 0.01] \
         [lmap side {below above} index {1 2} {
-            expr {abs([dict get $inverter op $side] - [lindex [dict get $inverter sweep levels] $index]) < 1e-3}
+            expr {abs([dict get $inverter op $side] - [lindex $levels $index]) < 1e-3}
         }]
 } -result {{below 0.45 above 1.35} ok ok {1 1}}
 

@@ -28,8 +28,9 @@ namespace eval reference::miller {
 
     variable hold_resistance 1e-3
     variable open_resistance 1e12
-    variable sweep_step 0.01
     variable frequency 1e6
+
+    variable sweep_step 0.05
 
     variable marker MILLER
     variable edge_fields {idc qearly qlate idcafter inbstart inbearly inblate inbhigh inblow}
@@ -212,19 +213,18 @@ proc reference::miller::wave {high} {
     return $pairs
 }
 
-# Measurements of the edges of one transient and its result line
-proc reference::miller::measure_lines {run source edges} {
+# Measurements of the edges of one transient and its result line; starts
+# gives each edge and its start time
+proc reference::miller::measure_lines {run source starts} {
     variable hold
     variable settle_span
     variable marker
     variable edge_fields
-    set times [times]
-    set ramp [dict get $times ramp]
+    set ramp [dict get [times] ramp]
     set current "i([string tolower $source])"
     set lines {}
     set names {}
-    foreach edge $edges {
-        set start [dict get $times $edge]
+    foreach {edge start} $starts {
         set late [expr {$start + $ramp + $hold}]
         set early [expr {$late - $settle_span}]
         set tag [string index $edge 0]
@@ -264,11 +264,21 @@ proc reference::miller::receiver_lines {node high} {
         ".nodeset v($node)=[reference::volts $high]"
 }
 
+# Control lines that set trip from the sweep levels in vector name, whose
+# first point is at start: between the first level at or below half and
+# the one before it, or -1 when there is none
+proc reference::miller::crossing_lines {name start step half} {
+    list "let trip = -1" "let index = 1" \
+        "while index < length($name)" \
+        "if trip < 0" "if $name\[index\] <= $half" \
+        "let trip = $start + $step * (index - 1 + ($name\[index-1\] - $half) / ($name\[index-1\] - $name\[index\]))" \
+        "end" "end" \
+        "let index = index + 1" "end"
+}
+
 # Control block: free run, held runs, rising DC sweep and the C(V) points
-# on each side of the trip. The held rise run stops after its own hold.
+# on each side of the trip
 proc reference::miller::control_lines {source biases high} {
-    variable hold
-    variable tail
     variable hold_resistance
     variable open_resistance
     variable sweep_step
@@ -278,19 +288,25 @@ proc reference::miller::control_lines {source biases high} {
     set source [string tolower $source]
     set times [times]
     set limit [reference::seconds $reference::max_step]
+    set half [reference::volts [expr {$high / 2.0}]]
     set stamp "shell date +%s.%N | tee -a clock.txt"
     set text [list ".control" "set num_threads=1" $stamp]
 
     # free run
-    lappend text "tran 1p [reference::seconds [dict get $times stop]] 0 $limit" {*}[measure_lines free $source {rise fall}]
+    lappend text "tran 1p [reference::seconds [dict get $times stop]] 0 $limit" \
+        {*}[measure_lines free $source [list rise [dict get $times rise] fall [dict get $times fall]]]
     lappend text "set risehold = \"\$&inbstartr\"" "set fallhold = \"\$&inbstartf\"" "destroy all" $stamp
 
-    # held runs, in_b at its level before each edge in the free run
+    # Held runs, in_b at its level before each edge in the free run. Each
+    # runs the free run's waveform, because the pin's history moves the held
+    # charge even with in_b held: started at the DC operating point, the
+    # held edges stored 31 fC (rise) and 17 fC (fall) more. The held rise
+    # run stops after its own hold.
     lappend text "alter @rmhold\[resistance\] = [format %g $hold_resistance]"
     foreach edge {rise fall} {
-        set stop [expr {[dict get $times $edge] + [dict get $times ramp] + $hold + $tail}]
+        set stop [expr {[dict get $times $edge] + [dict get $times ramp] + $reference::miller::hold + $reference::miller::tail}]
         lappend text "alter @vmhold\[dc\] = \$${edge}hold" "tran 1p [reference::seconds $stop] 0 $limit" \
-            {*}[measure_lines held_$edge $source [list $edge]] "destroy all" $stamp
+            {*}[measure_lines held_$edge $source [list $edge [dict get $times $edge]]] "destroy all" $stamp
     }
     lappend text "alter @rmhold\[resistance\] = [format %g $open_resistance]"
 
@@ -298,16 +314,9 @@ proc reference::miller::control_lines {source biases high} {
     # it. KLU finds no operating point of the extracted pad for the DC and
     # AC analyses, the default solver does.
     lappend text "option sparse"
-    lappend text "dc $source 0 [reference::volts [expr {$high + $sweep_step}]] [format %g $sweep_step]"
-    lappend text "meas dc trip when v(minb)=[reference::volts [expr {$high / 2.0}]] fall=1"
-    set names {}
-    set number 0
-    foreach bias $biases {
-        lappend text "meas dc sweep$number find v(minb) at=[reference::volts $bias]"
-        lappend names "\$&sweep$number"
-        incr number
-    }
-    lappend text "echo \"$marker sweep \$&trip [join $names { }]\""
+    lappend text "dc $source 0 [reference::volts [expr {$high + $sweep_step}]] [format %g $sweep_step]" \
+        "let levels = v(minb)" "echo $marker sweep \$&levels" \
+        {*}[crossing_lines levels 0 [format %g $sweep_step] $half]
 
     # the nearest bias on each side of the trip, for the C(V) points
     lappend text "compose biases values [join [lmap bias $biases {reference::volts $bias}] { }]" \
@@ -317,15 +326,16 @@ proc reference::miller::control_lines {source biases high} {
         "if bias < trip" "if bias > below" "let below = bias" "end" "end" \
         "if bias > trip" "if bias < above" "let above = bias" "end" "end" \
         "let index = index + 1" "end" \
-        "echo \"$marker bracket \$&below \$&above\"" \
+        "echo \"$marker bracket \$&trip \$&below \$&above\"" \
         "set belowbias = \"\$&below\"" "set abovebias = \"\$&above\"" "destroy all" $stamp
 
-    foreach side {below above} {
-        lappend text "alter @$source\[dc\] = \$${side}bias" \
+    # A side without a bias runs no point, and the gate fails its row.
+    foreach side {below above} found {"\$belowbias > -1e29" "\$abovebias < 1e29"} {
+        lappend text "if $found" "alter @$source\[dc\] = \$${side}bias" \
             "op" "let branch = v(minb)" "echo \"$marker op $side \$&branch\"" "destroy all" \
             "ac lin 1 [format %g $frequency] [format %g $frequency]" \
             "let capacitance = -imag(i($source))/(2*pi*[format %g $frequency])" \
-            "echo \"$marker ac $side \$&capacitance\"" "destroy all"
+            "echo \"$marker ac $side \$&capacitance\"" "destroy all" "end"
     }
     lappend text "alter @$source\[dc\] = 0" $stamp
     lappend text "echo \"$marker done\"" ".endc"
@@ -351,9 +361,10 @@ proc reference::miller::deck {title ports node biases netlist checksum} {
 
 # Result lines of a session: dict with free (rise and fall), held_rise
 # (rise) and held_fall (fall), each edge a dict of its fields, and tend;
-# sweep (trip and the in_b level at each of count biases); bracket (below
-# and above); op and ac (a value below and above)
-proc reference::miller::parse_log {log count} {
+# sweep (the in_b levels of the rising sweep from 0 V); bracket (the trip
+# that the session chose by, below and above); op and ac (a value below
+# and above, each where the session ran it)
+proc reference::miller::parse_log {log} {
     variable marker
     variable edge_fields
     set results [dict create]
@@ -382,8 +393,13 @@ proc reference::miller::parse_log {log count} {
             set numbers [lrange $numbers 1 end]
         }
         set expected [dict create free [expr {2 * $size + 1}] held_rise [expr {$size + 1}] \
-            held_fall [expr {$size + 1}] sweep [expr {$count + 1}] bracket 2 op 1 ac 1]
-        set bad [expr {![dict exists $expected $kind] || [llength $numbers] != [dict get $expected $kind]}]
+            held_fall [expr {$size + 1}] bracket 3 op 1 ac 1]
+        set least [dict create sweep 2]
+        if {[dict exists $least $kind]} {
+            set bad [expr {[llength $numbers] < [dict get $least $kind]}]
+        } else {
+            set bad [expr {![dict exists $expected $kind] || [llength $numbers] != [dict get $expected $kind]}]
+        }
         if {$kind in {op ac} && [lindex $key 1] ni {below above}} {
             set bad 1
         }
@@ -402,10 +418,11 @@ proc reference::miller::parse_log {log count} {
         }
         switch -- $kind {
             sweep {
-                dict set results sweep [dict create trip [lindex $numbers 0] levels [lrange $numbers 1 end]]
+                dict set results sweep $numbers
             }
             bracket {
-                dict set results bracket [dict create below [lindex $numbers 0] above [lindex $numbers 1]]
+                dict set results bracket [dict create trip [lindex $numbers 0] below [lindex $numbers 1] \
+                    above [lindex $numbers 2]]
             }
             op - ac {
                 dict set results {*}$key [lindex $numbers 0]
@@ -433,13 +450,6 @@ proc reference::miller::parse_log {log count} {
     foreach kind {free held_rise held_fall sweep bracket} {
         if {![dict exists $results $kind]} {
             error "reference: ngspice log has no $kind result"
-        }
-    }
-    foreach kind {op ac} {
-        foreach side {below above} {
-            if {![dict exists $results $kind $side]} {
-                error "reference: ngspice log has no $kind result $side the trip"
-            }
         }
     }
     return $results
@@ -550,7 +560,7 @@ proc reference::miller::run {biases} {
     set channel [open [file join $folder miller.log] r]
     set log [read $channel]
     close $channel
-    set results [parse_log $log [llength $biases]]
+    set results [parse_log $log]
     if {$reused} {
         set spans {}
     } else {
