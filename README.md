@@ -234,26 +234,43 @@ A case that is known to miss, such as B5 or the fastest-slew windows of the play
 | PAD load model: pole check of every reduced model, the model at every tuple state against the tuple's reduced model, pin charge along unseen waveforms against the transistor netlist from 1% of the swing, the fastest-slew edges reported beside them | 1% at 100 MHz, and 5% or 10 fF in capacitance form below 10% of the swing and in charge form above | `tests/playback.tcl` |
 | Playback charge: the integrator against a 2 pF load in ngspice on both edges, the decks naming the model by a relative path, a copy of the project rendering the same decks, the header's trained and checked range | 1e-16 C, exact | `tests/blend.test` |
 | Design review case B5: a tuple on the rising PAD ramp at 0.01 ns with delta 0.02 | at least one, listed miss while none | `tests/fast_ramp.tcl` |
-| `orcap_miller_rise` and `orcap_miller_fall` of PAD, and cv.csv at the PAD biases just below and just above the rising trip, against a direct session on the raw extraction | 5% of the direct value or 10 fF | `tests/miller.tcl` |
-| Miller gate: both limits just inside and just past, the bias bracket from lists in both orders, its settle, switch, hold and branch limits, rise and fall swapped, log, Liberty, cv.csv and corner errors, finding in_b in a small hierarchy, and the reference on a level-1 inverter (held Cgs + Cgd = 60 fF, free Cgs + 2 Cgd = 90 fF, Miller part 30 fF on both edges, trip 0.9 V) | the limits exactly, and 1% of the hand values | `tests/miller.test` |
+| `orcap_miller_rise` and `orcap_miller_fall` of PAD, the sign of rise less fall, and cv.csv at the PAD biases just below and just above the rising trip, against a direct session on the raw extraction | 5% of the direct value or 10 fF for each Miller part, 5% of the direct rising Miller part or 10 fF for C(V), same sign where the direct parts differ by more than 2% of the larger | `tests/miller.tcl` |
+| Miller gate: every limit just inside and just past (the C(V) limit at a 40 fF and a 300 fF rising part), the bias bracket from lists in both orders, the sign with unequal parts in both orders, a swapped pair inside the 10 fF limit and a pair with no sign to check, the 50 mV sweep against a 10 mV sweep of a hand curve, the held runs' waves and windows, its settle, switch, hold and branch limits, log, Liberty, cv.csv and corner errors, finding in_b in a small hierarchy, and the reference on a level-1 inverter (held Cgs + Cgd = 60 fF, free Cgs + 2 Cgd = 90 fF, Miller part 30 fF on both edges, trip 0.9 V within one sweep step) | the limits exactly, and 1% of the hand values | `tests/miller.test` |
 | Kit pad Liberty comparison at exactly the process, voltages and temperature of our Liberty, whose corner name must agree with its header | median of the absolute differences at most 25%. A corner where the kit ships no Liberty is reported with the kit's corners at that process and voltages and passes without a median | `tests/kit_compare.tcl`, `tests/kit_compare.test` |
 | Pending list | no key names an accuracy gate, a part row says what is not built yet, and a model row gives its measured error, the run that measured it and the date; a listed miss is counted as such only with its row | `tests/pending.tcl`, `tests/pending.test` |
 | signoff | last line PASS or OPEN with every open item listed | `signoff/orcap.toml` |
 
 The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. Its DC currents are averages over the 2 ns that end 0.5 ns before the next edge, because a current read at the edge start itself picks up the ramp through ngspice's interpolation. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side. The process, temperature and rails of the decks come from the corner name, which `tests/cap_unseen.tcl` takes as `-corner` (tt_025C_1v80_3v30 when it is not given). A Liberty whose `nom_temperature` differs from the corner's fails, and the decks at the default corner are the same text as before, so their sessions are still reused.
 
-`tests/miller.tcl LIB CV_CSV -corner CORNER` holds the Miller part and the C(V) curve near the trip point to one reference session of its own for each corner (`tests/reference/miller.tcl`), built like the other direct decks. It finds the receiver's first internal node (in_b) as the one net of `sky130_fd_io__gpiov2_in_buf` that joins the channels of the nfets and the pfets gated by IN_H, and names it through the instances above it. The session runs PAD from 0 V once through the full swing and then through a rising and a falling edge at 0.76 ns, each followed by 30 ns. It runs that waveform twice more with in_b tied through 1 mOhm to its level before the rising and before the falling edge, then a rising DC sweep in 10 mV steps for the trip (in_b through VDDIO/2), and then the operating point and AC at 1 MHz at the nearest cv.csv bias on each side of the trip, with in_b set to VDDIO by `.nodeset`. The Miller part of an edge is the free less the held charge from the edge start to the end of the hold, each less its own DC currents, over the swing. A direct value is used only when in the free run in_b has moved at least half the rail over the edge and less than 1% of it over the last 10 ns, when the hold has kept in_b within 1 mV, when the Miller part has moved less than a tenth of its limit over the last 10 ns, and when in_b at each C(V) operating point lies within 5% of the rail of the rising sweep at that bias. Otherwise the row fails as not decided. The gate also fails when the Liberty's `nom_temperature` or a row of cv.csv names another temperature or corner than `-corner`.
+`tests/miller.tcl LIB CV_CSV -corner CORNER` holds the Miller part, the sign of rise less fall and the C(V) curve near the trip point to one reference session of its own for each corner (`tests/reference/miller.tcl`), built like the other direct decks. It finds the receiver's first internal node (in_b) as the one net of `sky130_fd_io__gpiov2_in_buf` that joins the channels of the nfets and the pfets gated by IN_H, and names it through the instances above it. The session runs PAD from 0 V once through the full swing and then through a rising and a falling edge at 0.76 ns, each followed by 30 ns. It runs that waveform twice more with in_b tied through 1 mOhm to its level before the rising and before the falling edge, then a rising DC sweep in 50 mV steps for the trip (in_b through VDDIO/2), and then the operating point and AC at 1 MHz at the nearest cv.csv bias on each side of the trip, with in_b set to VDDIO by `.nodeset`. The Miller part of an edge is the free less the held charge from the edge start to the end of the hold, each less its own DC currents, over the swing.
 
-| Row | Ours (fF) | Direct (fF) | Limit (fF) |
+The Miller rows are held to 5% of the direct part or 10 fF. The C(V) rows take the same limit of the direct rising Miller part and not 5% of the capacitance, which at about 90 fF would exceed half the span of the whole PAD curve (1759 fF to 1900 fF). Because the two Miller parts of PAD lie only about 5 fF apart, a Liberty with the two swapped would pass both rows, so a sign row asks for the same sign of rise less fall as the direct parts wherever those differ by more than 2% of the larger. Where they do not, the row fails as having no sign to check, as the sign row of `tests/cap_unseen.tcl` does. Every compared row prints its error over its limit, so a failing row shows how far past the limit it lands.
+
+A direct value is used only when in the free run in_b has moved at least half the rail over the edge and less than 1% of it over the last 10 ns, when the hold has kept in_b within 1 mV, when the Miller part has moved less than a tenth of its limit over the last 10 ns, and when in_b at each C(V) operating point lies within 5% of the rail of the rising sweep at that bias. The 50 mV sweep replaced one in 10 mV steps, and the two are taken to cross VDDIO/2 in the same 50 mV step, as they do at tt_025C_1v80_3v30 (between 1.85 V and 1.90 V, at 1.855 V in 10 mV steps in the run of commit f8c8f37 and at 1.875 V in 50 mV steps). The nearest bias on each side is then the same for both unless a bias lies within one step of the trip, and such a bias leaves the C(V) rows undecided. Otherwise the row fails as not decided. The gate also fails when the Liberty's `nom_temperature` or a row of cv.csv names another temperature or corner than `-corner`.
+
+| Row | Ours (fF) | Direct (fF) | Error over limit |
 |---|---|---|---|
-| PAD Miller rise | 38.36 | 39.04 | 10.00 |
-| PAD Miller fall | 33.58 | 34.14 | 10.00 |
-| PAD C(V) at 1.65 V, below the rising trip at 1.855 V | 1805.73 | 1805.36 | 90.27 |
-| PAD C(V) at 2.0625 V, above the trip | 1829.58 | 1829.21 | 91.46 |
+| PAD Miller rise | 38.36 | 39.04 | 0.07 of 10 fF |
+| PAD Miller fall | 33.58 | 34.14 | 0.06 of 10 fF |
+| PAD Miller sign, rise less fall | +4.78 | +4.90 | same sign |
+| PAD C(V) at 1.65 V, below the rising trip at 1.875 V | 1805.73 | 1805.36 | 0.04 of 10 fF |
+| PAD C(V) at 2.0625 V, above the trip | 1829.58 | 1829.21 | 0.04 of 10 fF |
 
-These figures come from `taskset -c 4 tclsh tests/miller.tcl` of commit f8c8f37 on the CI sample that commit a51eb1f built at tt_025C_1v80_3v30 (2026-12-21), whose reference session took 658 s on one core: 117 s to load, 132 s for the free run, 95 s and 189 s for the held runs, 87 s for the sweep and 37 s for the two C(V) points.
+These figures come from `taskset -c 4 tclsh tests/miller.tcl` of commit 2e87e50 on the CI sample that commit a51eb1f built at tt_025C_1v80_3v30 (2026-12-21), whose reference session took 536 s on one core: 97 s to load, 135 s for the free run, 92 s and 151 s for the held runs, 28 s for the sweep and 32 s for the two C(V) points. The session of commit f8c8f37 took 658 s, of which 87 s for its 10 mV sweep, and the held runs, unchanged since, took 95 s and 189 s there.
 
-With the fault `receiver_length_doubled` planted in a copy of commit f8c8f37 and `make ci-lib CI_PINS=PAD` run there (311 s, 2026-12-21), the grid wrote 50.68 fF for the rising and 35.41 fF for the falling Miller part. Against the unchanged direct values the rise row fails by 11.64 fF on its 10 fF limit and the fall row passes with 1.27 fF. The C(V) points differed from the direct ones by 17.57 fF and 63.11 fF and `capacitance` rose by 2.8% (1902.79 fF against 1850.13 fF), all inside their 5% bounds, as design review finding O5 expected.
+Two ways to shorten the session further were tried on the same sample, in the session deck and in a deck built from its circuit, and dropped. Held runs that start from the DC operating point at the level before their edge, with in_b held from the start, gave held charges 9.45 fF (rise) and 5.12 fF (fall) above those of the full waveform, although in_b was held in both, so the pin's history and not only the hold sets the receiver's state, and the held runs keep the free run's waveform. A 10 mV sweep over the crossing step alone starts from a fresh operating point, and from 1.80 V it fell to the low branch at 1.81 V, where the sweeps from 0 V stay high up to 1.85 V, so it cannot settle the side of a bias near the trip.
+
+With the fault `receiver_length_doubled` planted in a copy of commit 2e87e50 and `make ci-lib CI_PINS=PAD` run there (308 s, 2026-12-21), the grid wrote 50.68 fF for the rising and 35.41 fF for the falling Miller part, and cv.csv 1822.93 fF at 1.65 V and 1892.32 fF at 2.0625 V. Against the unchanged direct values the gate gives:
+
+| Row | Ours (fF) | Direct (fF) | Error (fF) | Error over limit |
+|---|---|---|---|---|
+| PAD Miller rise | 50.68 | 39.04 | +11.64 | 1.16 of 10 fF, fails |
+| PAD Miller fall | 35.41 | 34.14 | +1.27 | 0.13 of 10 fF |
+| PAD Miller sign, rise less fall | +15.27 | +4.90 | | same sign |
+| PAD C(V) at 1.65 V | 1822.93 | 1805.36 | +17.57 | 1.76 of 10 fF, fails |
+| PAD C(V) at 2.0625 V | 1892.32 | 1829.21 | +63.11 | 6.31 of 10 fF, fails |
+
+`capacitance` rose by 2.8% (1902.79 fF against 1850.13 fF in the run of commit f8c8f37), inside the 5% bound of `tests/cap_unseen.tcl`.
 
 The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries in `signoff/orcap.toml`.
 
@@ -263,7 +280,7 @@ The planted faults are patches under `tests/faults/`, listed as `[[fault]]` entr
 | `ff_as_pf` | unit conversion of the Liberty writer | `tests/cap_unseen.tcl`, capacitance of every pin |
 | `rise_fall_swapped` | Liberty writer | `tests/cap_unseen.tcl`, sign of rise minus fall on PAD |
 | `weights_largest_distance` | weight function and subcircuit writer of `tcl/tpwl.tcl` | `tests/weights.tcl` (hand-calculated weights) and `tests/playback.tcl tuples` (the PAD load model at its tuple states), two entries |
-| `receiver_length_doubled` | netlist preparation in `tcl/netlist.tcl`: L of the receiver input device XI587 (its five extracted fingers) doubled | `tests/miller.tcl`, the PAD Miller rise row |
+| `receiver_length_doubled` | netlist preparation in `tcl/netlist.tcl`: L of the receiver input device XI587 (its five extracted fingers) doubled | `tests/miller.tcl`, the PAD Miller rise row and both PAD C(V) rows |
 
 CI characterises a sample of pins, PAD and OE_N of gpiov2 at tt_025C_1v80_3v30, writes them afresh on every run, holds them to both accuracy gates and holds PAD to the Miller gate. PAD stays because it has the widest range and the largest values, and OE_N because it is the three-state control that the faults name and the input pin that signoff re-measures. The other 20 signal pins, OUT among them, are characterised by `make` and gated by `make release`, because 13 reference pairs for each pin with the fault runs do not fit a CI that must stay well within 60 minutes on 2 cores (see the budget below and `signoff/pending`). The sample Liberty of every pin is committed in `samples/`.
 
@@ -294,7 +311,7 @@ The tuple decks now run once, in the third process beside the reference sessions
 
 `make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
 
-The Miller gate was added after these runs. Its reference session (658 s on one core) follows case B5 in the third process and must end before signoff copies the project, and signoff's fault `receiver_length_doubled` runs the PAD grid session again in its copy. Neither is in the figures above.
+The Miller gate was added after these runs. Its reference session (658 s on one core when these runs were made, 536 s since the 50 mV sweep) follows case B5 in the third process and must end before signoff copies the project, and signoff's fault `receiver_length_doubled` runs the PAD grid session again in its copy. Neither is in the figures above.
 
 ## Open items
 
