@@ -6,7 +6,7 @@ namespace eval miller {
     variable cell sky130_fd_io__top_gpiov2
     variable pin PAD
     variable default_corner tt_025C_1v80_3v30
-    variable cv_columns {corner temperature_c pin bias_v capacitance_f}
+    variable cv_columns {corner temperature_c pin branch bias_v capacitance_f}
 
     # limits, in F. The C(V) rows take the limit of the direct rising
     # Miller part, and the sign row counts an asymmetry of more than
@@ -285,8 +285,9 @@ proc miller::read_liberty {path} {
     return $result
 }
 
-# The pin's C(V) points of cv.csv, {bias capacitance} in file order. Every
-# row must name the corner and its temperature.
+# The pin's C(V) points of cv.csv on each branch: dict rising {{bias
+# capacitance} ...} falling {...}, in file order. Every row must name the
+# corner and its temperature, and both branches the same biases.
 proc miller::read_cv {path corner temperature} {
     variable cv_columns
     variable pin
@@ -303,7 +304,7 @@ proc miller::read_cv {path corner temperature} {
             error "miller: $path header has no column $column"
         }
     }
-    set points {}
+    set curves [dict create rising {} falling {}]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -323,22 +324,34 @@ proc miller::read_cv {path corner temperature} {
         if {$value(pin) ne $pin} {
             continue
         }
+        set branch $value(branch)
+        if {$branch ni {rising falling}} {
+            error "miller: $path line $number: branch \"$branch\" is neither rising nor falling"
+        }
         foreach column {bias_v capacitance_f} {
             if {![string is double -strict $value($column)] || $value($column) != $value($column)} {
                 error "miller: $path line $number: $column \"$value($column)\" is not a number"
             }
         }
-        foreach point $points {
+        foreach point [dict get $curves $branch] {
             if {[lindex $point 0] == $value(bias_v)} {
-                error "miller: $path line $number repeats $pin at $value(bias_v) V"
+                error "miller: $path line $number repeats $pin $branch at $value(bias_v) V"
             }
         }
-        lappend points [list $value(bias_v) [expr {double($value(capacitance_f))}]]
+        dict lappend curves $branch [list $value(bias_v) [expr {double($value(capacitance_f))}]]
     }
-    if {[llength $points] < 2} {
-        error "miller: $path has [llength $points] $pin points, at least 2 are needed"
+    foreach branch {rising falling} {
+        set count [llength [dict get $curves $branch]]
+        if {$count < 2} {
+            error "miller: $path has $count $pin points on the $branch branch, at least 2 are needed"
+        }
     }
-    return $points
+    set rising [lmap point [dict get $curves rising] {lindex $point 0}]
+    set falling [lmap point [dict get $curves falling] {lindex $point 0}]
+    if {[lsort -real $rising] ne [lsort -real $falling]} {
+        error "miller: $path gives $pin other biases on the falling branch ([join $falling {, }]) than on the rising one ([join $rising {, }])"
+    }
+    return $curves
 }
 
 # Checks
@@ -429,10 +442,14 @@ proc miller::check_sign {liberty measured} {
 }
 
 # C(V) at the biases on each side of the trip, within the limit of the
-# direct rising Miller part
-proc miller::check_cv {points session measured} {
+# direct rising Miller part. Inside the receiver's hysteresis window the
+# direct operating point may lie on either branch (ngspice's gmin stepping
+# drops a nodeset), so each point is compared with cv.csv's branch that
+# in_b shows: the rising sweep's level, or the other rail.
+proc miller::check_cv {curves session measured} {
     variable pin
     variable branch_tolerance
+    set points [dict get $curves rising]
     set results [dict get $session results]
     set high [dict get $session high]
     set biases [lmap point $points {lindex $point 0}]
@@ -466,13 +483,19 @@ proc miller::check_cv {points session measured} {
         set direct [dict get $results ac $side]
         set where [format "%.4g V, %s the rising trip at %.4g V; in_b %.3f V at the operating point, %.3f V on the rising sweep" \
             $bias $side $trip $level $swept]
-        if {abs($level - $swept) > $branch_tolerance * $high} {
-            report 0 $name "direct [femto $direct] fF not decided: the operating point is off the rising branch ($where)"
+        set other [expr {$swept > $high / 2.0 ? 0.0 : $high}]
+        if {abs($level - $swept) <= $branch_tolerance * $high} {
+            set branch rising
+        } elseif {abs($level - $other) <= $branch_tolerance * $high} {
+            set branch falling
+            set ours [lindex [lsearch -inline -real -index 0 [dict get $curves falling] $bias] 1]
+        } else {
+            report 0 $name "direct [femto $direct] fF not decided: the operating point is on neither branch ($where)"
             continue
         }
         set comparison [compare $ours $direct $limit]
-        report [dict get $comparison pass] $name [format "cv.csv %s fF, direct %s fF (%s), error %s fF, limit %s fF of the direct rising Miller part, error over limit %.2f" \
-            [femto $ours] [femto $direct] $where [signed_femto [dict get $comparison error]] \
+        report [dict get $comparison pass] $name [format "cv.csv %s fF on the %s branch, direct %s fF (%s), error %s fF, limit %s fF of the direct rising Miller part, error over limit %.2f" \
+            [femto $ours] $branch [femto $direct] $where [signed_femto [dict get $comparison error]] \
             [femto [dict get $comparison limit]] [dict get $comparison share]]
     }
 }
@@ -532,10 +555,11 @@ proc miller::main {arguments} {
         report 0 "Liberty nom_temperature" "$liberty_path is at [dict get $liberty nom_temperature] C, corner $corner_name at $temperature C"
         return [summary]
     }
-    if {[catch {read_cv $cv_path $corner_name $temperature} points]} {
-        report 0 cv.csv $points
+    if {[catch {read_cv $cv_path $corner_name $temperature} curves]} {
+        report 0 cv.csv $curves
         return [summary]
     }
+    set points [dict get $curves rising]
 
     # direct runs
     if {[catch {reference::miller::run [lmap point $points {lindex $point 0}]} session]} {
@@ -567,7 +591,7 @@ proc miller::main {arguments} {
     if {[catch {check_sign $liberty $measured} message]} {
         report 0 "$pin Miller sign" $message
     }
-    if {[catch {check_cv $points $session $measured} message]} {
+    if {[catch {check_cv $curves $session $measured} message]} {
         report 0 "$pin C(V)" $message
     }
     return [summary]

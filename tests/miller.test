@@ -386,19 +386,19 @@ test corner-deck {the deck at another corner takes its process, temperature and 
 
 test cv-good {the PAD points in file order} -body {
     miller::read_cv [file join $cases good_cv.csv] tt_025C_1v80_3v30 25
-} -result {{0 1.8e-12} {1.65 1.81e-12} {2.0625 1.83e-12} {3.3 1.9e-12}}
+} -result {rising {{0 1.8e-12} {1.65 1.81e-12} {2.0625 1.83e-12} {3.3 1.9e-12}} falling {{0 1.8e-12} {1.65 1.84e-12} {2.0625 1.831e-12} {3.3 1.9e-12}}}
 
 test cv-other-corner {rows of another corner fail} -body {
     miller::read_cv [file join $cases good_cv.csv] tt_n40C_1v80_3v30 -40
 } -returnCodes error -match glob -result {miller: * line 2 is at corner tt_025C_1v80_3v30, not tt_n40C_1v80_3v30}
 
 test cv-other-temperature {a temperature that disagrees with the corner fails} -body {
-    set path [variant temperature.csv good_cv.csv {tt_025C_1v80_3v30,25,0,PAD,1.65 tt_025C_1v80_3v30,27,0,PAD,1.65}]
+    set path [variant temperature.csv good_cv.csv {tt_025C_1v80_3v30,25,0,PAD,rising,1.65 tt_025C_1v80_3v30,27,0,PAD,rising,1.65}]
     miller::read_cv $path tt_025C_1v80_3v30 25
 } -returnCodes error -match glob -result {miller: * line 3 gives temperature_c "27", the corner asks for 25 C}
 
 test cv-text-temperature {a temperature that is text fails} -body {
-    set path [variant text.csv good_cv.csv {tt_025C_1v80_3v30,25,0,PAD,0, tt_025C_1v80_3v30,warm,0,PAD,0,}]
+    set path [variant text.csv good_cv.csv {tt_025C_1v80_3v30,25,0,PAD,rising,0, tt_025C_1v80_3v30,warm,0,PAD,rising,0,}]
     miller::read_cv $path tt_025C_1v80_3v30 25
 } -returnCodes error -match glob -result {miller: * line 2 gives temperature_c "warm", the corner asks for 25 C}
 
@@ -413,19 +413,29 @@ test cv-no-column {a missing column fails} -body {
 } -returnCodes error -match glob -result {miller: * header has no column bias_v}
 
 test cv-short-line {a line short of a field fails} -body {
-    set path [variant short.csv good_cv.csv {,PAD,3.3,1.900000e-12 ,PAD,3.3}]
+    set path [variant short.csv good_cv.csv {,PAD,rising,3.3,1.900000e-12 ,PAD,rising,3.3}]
     miller::read_cv $path tt_025C_1v80_3v30 25
-} -returnCodes error -match glob -result {miller: * line 5 has 5 fields, expected 6}
+} -returnCodes error -match glob -result {miller: * line 5 has 6 fields, expected 7}
 
 test cv-repeat {a bias given twice fails} -body {
-    set path [variant repeat.csv good_cv.csv {PAD,2.0625 PAD,1.65}]
+    set path [variant repeat.csv good_cv.csv {PAD,rising,2.0625 PAD,rising,1.65}]
     miller::read_cv $path tt_025C_1v80_3v30 25
-} -returnCodes error -match glob -result {miller: * line 4 repeats PAD at 1.65 V}
+} -returnCodes error -match glob -result {miller: * line 4 repeats PAD rising at 1.65 V}
+
+test cv-branch-word {a branch other than rising or falling fails} -body {
+    set path [variant branch.csv good_cv.csv {PAD,falling,1.65 PAD,sideways,1.65}]
+    miller::read_cv $path tt_025C_1v80_3v30 25
+} -returnCodes error -match glob -result {miller: * line 9: branch "sideways" is neither rising nor falling}
+
+test cv-branch-biases {a falling branch at other biases fails} -body {
+    set path [variant biases.csv good_cv.csv {PAD,falling,1.65 PAD,falling,1.7}]
+    miller::read_cv $path tt_025C_1v80_3v30 25
+} -returnCodes error -match glob -result {miller: * gives PAD other biases on the falling branch *}
 
 test cv-one-point {a curve of one PAD point fails} -body {
-    set path [makeFile "corner,temperature_c,extrapolated,pin,bias_v,capacitance_f\ntt_025C_1v80_3v30,25,0,PAD,0,1e-12" one.csv]
+    set path [makeFile "corner,temperature_c,extrapolated,pin,branch,bias_v,capacitance_f\ntt_025C_1v80_3v30,25,0,PAD,rising,0,1e-12\ntt_025C_1v80_3v30,25,0,PAD,falling,0,1e-12" one.csv]
     miller::read_cv $path tt_025C_1v80_3v30 25
-} -returnCodes error -match glob -result {miller: * has 1 PAD points, at least 2 are needed}
+} -returnCodes error -match glob -result {miller: * has 1 PAD points on the rising branch, at least 2 are needed}
 
 test cv-missing {a missing cv.csv fails} -body {
     miller::read_cv [file join [temporaryDirectory] none.csv] tt_025C_1v80_3v30 25
@@ -508,7 +518,7 @@ set good_arguments [list [file join $cases good.lib] [file join $cases good_cv.c
 
 test main-clean {a session that agrees passes both Miller rows, their sign and both C(V) points} -body {
     list [run_main $good_arguments] $stub_biases
-} -output "*PASS PAD Miller rise: Liberty 40.00 fF, direct 40.00 fF *error ?0.00 fF, limit 10.00 fF, error over limit 0.00\nPASS PAD Miller fall: Liberty 30.00 fF, direct 30.00 fF *PASS PAD Miller sign: same sign (rise less fall: Liberty +10.00 fF, direct +10.00 fF)\nPASS PAD C(V) below trip: cv.csv 1810.00 fF, direct 1810.00 fF (1.65 V, below the rising trip at 1.93 V; in_b 3.290 V at the operating point, 3.300 V on the rising sweep), error +0.00 fF, limit 10.00 fF of the direct rising Miller part*PASS PAD C(V) above trip: cv.csv 1830.00 fF, direct 1830.00 fF (2.06* V, above *\nmiller: 5 passed, 0 failed\n" -match glob -result {0 {0 1.65 2.0625 3.3}}
+} -output "*PASS PAD Miller rise: Liberty 40.00 fF, direct 40.00 fF *error ?0.00 fF, limit 10.00 fF, error over limit 0.00\nPASS PAD Miller fall: Liberty 30.00 fF, direct 30.00 fF *PASS PAD Miller sign: same sign (rise less fall: Liberty +10.00 fF, direct +10.00 fF)\nPASS PAD C(V) below trip: cv.csv 1810.00 fF on the rising branch, direct 1810.00 fF (1.65 V, below the rising trip at 1.93 V; in_b 3.290 V at the operating point, 3.300 V on the rising sweep), error +0.00 fF, limit 10.00 fF of the direct rising Miller part*PASS PAD C(V) above trip: cv.csv 1830.00 fF on the rising branch, direct 1830.00 fF (2.06* V, above *\nmiller: 5 passed, 0 failed\n" -match glob -result {0 {0 1.65 2.0625 3.3}}
 
 test main-rise-past {a rise part 10.1 fF above the Liberty fails that row only, 1.01 times its limit} -body {
     run_main $good_arguments {free rise qlate} -173.33e-15 {free rise qearly} -173.33e-15
@@ -545,18 +555,18 @@ test main-bracket-disagrees {a C(V) point that the session solved at another bia
 
 test main-cv-below-past {a C(V) point 10.1 fF off fails on the 10 fF limit of a 40 fF rising part, 9.9 fF passes} -body {
     list [run_main $good_arguments {ac below} 1.7999e-12] [run_main $good_arguments {ac below} 1.8001e-12]
-} -output "*FAIL PAD C(V) below trip: cv.csv 1810.00 fF, direct 1799.90 fF *error +10.10 fF, limit 10.00 fF of the direct rising Miller part, error over limit 1.01\n*PASS PAD C(V) below trip: cv.csv 1810.00 fF, direct 1800.10 fF *error +9.90 fF, limit 10.00 fF*" -match glob -result {1 0}
+} -output "*FAIL PAD C(V) below trip: cv.csv 1810.00 fF on the rising branch, direct 1799.90 fF *error +10.10 fF, limit 10.00 fF of the direct rising Miller part, error over limit 1.01\n*PASS PAD C(V) below trip: cv.csv 1810.00 fF on the rising branch, direct 1800.10 fF *error +9.90 fF, limit 10.00 fF*" -match glob -result {1 0}
 
 test main-cv-relative {a rising part of 300 fF gives C(V) a 15 fF limit: 14.9 fF passes, 15.1 fF fails} -body {
     set path [variant big.lib good.lib {"orcap_miller_rise : 0.040;" "orcap_miller_rise : 0.300;"}]
     set arguments [lreplace $good_arguments 0 0 $path]
     set rise {{free rise qlate} -998e-15 {free rise qearly} -998e-15}
     list [run_main $arguments {*}$rise {ac above} 1.8449e-12] [run_main $arguments {*}$rise {ac above} 1.8149e-12]
-} -output "*PASS PAD C(V) above trip: cv.csv 1830.00 fF, direct 1844.90 fF *limit 15.00 fF*FAIL PAD C(V) above trip: cv.csv 1830.00 fF, direct 1814.90 fF *limit 15.00 fF*" -match glob -result {0 1}
+} -output "*PASS PAD C(V) above trip: cv.csv 1830.00 fF on the rising branch, direct 1844.90 fF *limit 15.00 fF*FAIL PAD C(V) above trip: cv.csv 1830.00 fF on the rising branch, direct 1814.90 fF *limit 15.00 fF*" -match glob -result {0 1}
 
 test main-cv-above-past {a C(V) point above the trip 10.1 fF off fails too} -body {
     run_main $good_arguments {ac above} 1.8401e-12
-} -output "*FAIL PAD C(V) above trip: cv.csv 1830.00 fF, direct 1840.10 fF *error -10.10 fF, limit 10.00 fF*" -match glob -result 1
+} -output "*FAIL PAD C(V) above trip: cv.csv 1830.00 fF on the rising branch, direct 1840.10 fF *error -10.10 fF, limit 10.00 fF*" -match glob -result 1
 
 test main-cv-rise-undecided {without a decided rising part the C(V) rows have no limit and fail} -body {
     run_main $good_arguments {free rise qearly} -145e-15
@@ -571,9 +581,17 @@ test main-cv-no-point {a side where the session solved no point fails} -body {
     run_main $good_arguments ac [dict get $results ac] op [dict get $results op]
 } -output "*FAIL PAD C(V) above trip: the session solved no point above the trip at 2.0625 V\n*" -match glob -result 1
 
-test main-cv-branch {a C(V) operating point off the rising branch fails} -body {
+test main-cv-branch {a C(V) operating point on neither branch fails} -body {
     run_main $good_arguments {op below} 0.2
-} -output "*FAIL PAD C(V) below trip: direct 1810.00 fF not decided: the operating point is off the rising branch (1.65 V, below the rising trip at 1.93 V; in_b 0.200 V at the operating point, 3.300 V on the rising sweep)*" -match glob -result 1
+} -output "*FAIL PAD C(V) below trip: direct 1810.00 fF not decided: the operating point is on neither branch (1.65 V, below the rising trip at 1.93 V; in_b 0.200 V at the operating point, 3.300 V on the rising sweep)*" -match glob -result 1
+
+test main-cv-falling-branch {an operating point at the other rail is compared with the falling branch of cv.csv} -body {
+    run_main $good_arguments {op below} 0.05 {ac below} 1.84e-12
+} -output "*PASS PAD C(V) below trip: cv.csv 1840.00 fF on the falling branch, direct 1840.00 fF *" -match glob -result 0
+
+test main-cv-falling-off {on the falling branch the rising value is not taken} -body {
+    run_main $good_arguments {op below} 0.05
+} -output "*FAIL PAD C(V) below trip: cv.csv 1840.00 fF on the falling branch, direct 1810.00 fF *error +30.00 fF*" -match glob -result 1
 
 test main-cv-branch-inside {an operating point 0.16 V from the sweep, inside 5% of 3.3 V, passes} -body {
     run_main $good_arguments {op below} 3.14
