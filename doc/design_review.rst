@@ -41,12 +41,12 @@ First review of the plan
      - Doubling the length of one receiver input device adds at most about 71 fF on IN_H, below the 87 fF PAD bound (5% of 1.75 pF). signoff simulates the same patched netlist, so the fault could not fail.
      - high
      - A new check compares the Miller part and the C(V) curve near the trip point with direct runs, with the bound set at 5% of the Miller charge or 10 fF.
-     - ``tests/miller.tcl`` and fault ``receiver_length_doubled``. Later stage (Miller and C(V)), not built yet, listed in ``signoff/pending``.
+     - ``tests/miller.tcl`` and fault ``receiver_length_doubled``, which doubles L of the five extracted fingers of XI587. On a patched copy the PAD Miller rise row fails by 11.64 fF against its 10 fF limit, and the C(V) rows by 17.57 fF and 63.11 fF against 10 fF, while ``capacitance`` moves by 2.8%, inside its 5% bound, as this row predicted (``make ci-lib CI_PINS=PAD`` and ``tests/miller.tcl`` on the copy, 2026-12-21).
    * - L1
      - The reference runs of cap_unseen took their state from ``tcl/kit.tcl`` and their netlist from ``tcl/netlist.tcl``, the files that the faults patch. Both sides of every comparison moved together.
      - high
      - The direct reference decks are built from the raw Magic netlist with their own ESD mapping and their own state table, taken from the Liberty ``three_state`` attribute and the kit's Verilog.
-     - ``tests/reference/`` decks, which share no code with ``tcl/netlist.tcl`` or ``tcl/kit.tcl``. Each netlist or state fault fails against the unchanged reference. Stage 1.
+     - ``tests/reference/`` decks, which share no code with ``tcl/netlist.tcl`` or ``tcl/kit.tcl``. The netlist fault ``receiver_length_doubled`` (netlist preparation) fails ``tests/miller.tcl`` against the unchanged reference, whose decks come from the raw extraction and find ``in_b`` on their own. The state fault ``oe_left_on`` (``tcl/kit.tcl``) fails in the PAD grid itself before a reference is compared.
    * - L2
      - With beta = 25 and distances (1, 2, 4) the correct weights are (1, 1e-11, 0) and those normalised by the largest distance are (0.998, 0.002, 0). Playback between neighbouring tuples can stay inside its bound with the fault in place.
      - high
@@ -557,8 +557,8 @@ The Miller part, the small-signal C(V) curve and the three temperatures changed 
    * - R5
      - Inside the hysteresis window ``cv.csv`` holds one branch, and a reference without a nodeset lands on the other (30 fF to 47 fF apart at 1.5 V to 1.65 V on the reviewer's deck).
      - medium
-     - The product solves the rising branch (``.nodeset`` of ``in_b`` at VDDIO) and the datasheet and README say so. The reference sets the same branch by its own nodeset and checks ``in_b`` at each AC point against its own rising DC sweep. The falling branch is not characterised.
-     - ``tests/miller.tcl`` (branch check of both C(V) points).
+     - Holds, and worse than stated: at -40 C ngspice's AC operating points from 1.3 V to 1.8 V fell on the falling branch although the nodeset asked for the rising one, because gmin stepping drops it. C(V) now comes from slow ramps (10 mV/ns) up and down each pin's swing, read over 20 mV around each bias, so each branch is the one a rising or falling pin follows, and ``cv.csv`` holds both with a ``branch`` column. The reference still solves AC, finds which branch its operating point lies on from ``in_b`` against its own rising DC sweep, and compares with that branch of ``cv.csv``. Where nothing switches the ramp value lies within 0.4% of AC at 1 MHz (eight of nine CI points of PAD at 25 C).
+     - ``tests/miller.tcl`` (a point on either branch, and on neither), ``tests/capgrid.test`` (inverter on both ramps, a 1 pF pin with DC current on made-up ramps, a ramp off its schedule).
    * - R6
      - Next to the fold of the receiver the rising-branch C(V) changes by about 2.6 fF/mV, so a grid point a few mV below the fold gives a spike that moves between corners.
      - low

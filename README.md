@@ -52,7 +52,7 @@ Each pin is driven by an ideal ramp at three slews of the kit's input transition
 
 The Miller part of an edge is the charge with the receiver free to switch less the charge with the receiver's first internal node held by a stiff source at its level just before the edge, both from the edge start until the pin current and the receiver have settled (the ramp and the 30 ns hold), over the voltage moved. On gpiov2 that node is `in_b` of the input buffer, the output of the Schmitt stage whose gates are the receiver input `IN_H` (Magic net `a_36_n802#` of `sky130_fd_io__gpiov2_in_buf_0`, which the pad table names and the netlist map resolves). The PAD session runs the held edges after its grid transients, at the reference slew over the full swing with the schedule of the free run, one transient for each edge. The free reference transient measures the node just before each edge, and a 1 mOhm resistor then ties the node to a source at that level, while in the free runs it reaches the source through 1 TOhm, as `rshunt` does on every node. The PAD Miller part is 38.4 fF rising and 33.6 fF falling at 25 C, about 2% of the rise and fall capacitance.
 
-The small-signal C(V) curve of every pin is an AC solution at 1 MHz at 34 bias points evenly over its full swing (9 in CI, `-cv_points`), run in the same session after the transients. ngspice finds no AC operating point of the extracted pad with KLU, so the session switches to its default solver there (`option sparse`). The PAD receiver has hysteresis, so a bias inside its window has two operating points. A `.nodeset` of the receiver node at its level with the pad low picks the branch that a rising pad follows, and the curve is stated for that branch. `cv.csv` holds every point with its corner and whether it is extrapolated, and `scripts/plot_cv.py` draws one plot for each pin with every corner given to it:
+The C(V) curve of every pin is its capacitance dQ/dV at 34 bias points evenly over its full swing (9 in CI, `-cv_points`), run in the same session after the transients. One more transient ramps each pin in turn from just below its low level to just above its high level at 10 mV/ns, holds it for 10 ns and ramps it back down, and each point is the charge over the 20 mV around its bias, less the DC current before the ramp, over those 20 mV. Where nothing switches this is the low-frequency small-signal capacitance: on PAD at 25 C it lies within 0.4% of an AC solution at 1 MHz at eight of the nine CI points (the CI sample of commit 9ac20c9 against that of commit a51eb1f, which solved each point by AC, both on 2026-12-21). The rising ramp follows the branch of the receiver's hysteresis that a rising pad follows and the falling ramp the other, so `cv.csv` holds both branches. A point whose window holds a switching event carries its charge as well, so the falling PAD curve peaks at 5.8 pF at 1.24 V, where the receiver falls back, and the rising curve reads 1859 fF at 0.825 V against 1796 fF by AC. We first solved each point by AC, which needs the default solver instead of KLU, and gave up on it because a bias inside the hysteresis window has two operating points: ngspice's gmin stepping drops a `.nodeset`, and at -40 C the points from 1.3 V to 1.8 V landed on the falling branch while those below lay on the rising one. `cv.csv` holds every point with its corner, whether it is extrapolated and its branch, and `scripts/plot_cv.py` draws one plot for each pin with every corner given to it, the falling branch dashed:
 
 ```
 /usr/bin/python3 scripts/plot_cv.py build/*/sky130_fd_io__top_gpiov2/cv.csv --cell sky130_fd_io__top_gpiov2 --out build/plots
@@ -242,21 +242,21 @@ A case that is known to miss, such as B5 or the fastest-slew windows of the play
 
 The direct reference decks in `tests/reference/` are built from the raw Magic netlist with their own ESD mapping, substrate tie and state table, and share no code with `tcl/netlist.tcl` or `tcl/kit.tcl`, so a fault planted there cannot move both sides of a comparison. They measure by a different route: each point starts from the DC operating point at the swing's low level, goes once through the swing, and integrates the source current with ngspice's `meas` on a 50 ps step limit. Its DC currents are averages over the 2 ns that end 0.5 ns before the next edge, because a current read at the edge start itself picks up the ramp through ngspice's interpolation. They run at all nine grid points of each checked pin, so that the range ends come from the direct values and not from where grid.csv put them, and at two slews and two swings that no grid point used, 13 point pairs for each pin, both edges each. `ORCAP_JOBS` sets the number of reference sessions run side by side. The process, temperature and rails of the decks come from the corner name, which `tests/cap_unseen.tcl` takes as `-corner` (tt_025C_1v80_3v30 when it is not given). A Liberty whose `nom_temperature` differs from the corner's fails, and the decks at the default corner are the same text as before, so their sessions are still reused.
 
-`tests/miller.tcl LIB CV_CSV -corner CORNER` holds the Miller part, the sign of rise less fall and the C(V) curve near the trip point to one reference session of its own for each corner (`tests/reference/miller.tcl`), built like the other direct decks. It finds the receiver's first internal node (in_b) as the one net of `sky130_fd_io__gpiov2_in_buf` that joins the channels of the nfets and the pfets gated by IN_H, and names it through the instances above it. The session runs PAD from 0 V once through the full swing and then through a rising and a falling edge at 0.76 ns, each followed by 30 ns. It runs that waveform twice more with in_b tied through 1 mOhm to its level before the rising and before the falling edge, then a rising DC sweep in 50 mV steps for the trip (in_b through VDDIO/2), and then the operating point and AC at 1 MHz at the nearest cv.csv bias on each side of the trip, with in_b set to VDDIO by `.nodeset`. The Miller part of an edge is the free less the held charge from the edge start to the end of the hold, each less its own DC currents, over the swing.
+`tests/miller.tcl LIB CV_CSV -corner CORNER` holds the Miller part, the sign of rise less fall and the C(V) curve near the trip point to one reference session of its own for each corner (`tests/reference/miller.tcl`), built like the other direct decks. It finds the receiver's first internal node (in_b) as the one net of `sky130_fd_io__gpiov2_in_buf` that joins the channels of the nfets and the pfets gated by IN_H, and names it through the instances above it. The session runs PAD from 0 V once through the full swing and then through a rising and a falling edge at 0.76 ns, each followed by 30 ns. It runs that waveform twice more with in_b tied through 1 mOhm to its level before the rising and before the falling edge, then a rising DC sweep in 50 mV steps for the trip (in_b through VDDIO/2), and then the operating point and AC at 1 MHz at the nearest cv.csv bias on each side of the trip, with a `.nodeset` of in_b at VDDIO. The Miller part of an edge is the free less the held charge from the edge start to the end of the hold, each less its own DC currents, over the swing.
 
 The Miller rows are held to 5% of the direct part or 10 fF. The C(V) rows take the same limit of the direct rising Miller part and not 5% of the capacitance, which at about 90 fF would exceed half the span of the whole PAD curve (1759 fF to 1900 fF). Because the two Miller parts of PAD lie only about 5 fF apart, a Liberty with the two swapped would pass both rows, so a sign row asks for the same sign of rise less fall as the direct parts wherever those differ by more than 2% of the larger. Where they do not, the row fails as having no sign to check, as the sign row of `tests/cap_unseen.tcl` does. Every compared row prints its error over its limit, so a failing row shows how far past the limit it lands.
 
-A direct value is used only when in the free run in_b has moved at least half the rail over the edge and less than 1% of it over the last 10 ns, when the hold has kept in_b within 1 mV, when the Miller part has moved less than a tenth of its limit over the last 10 ns, and when in_b at each C(V) operating point lies within 5% of the rail of the rising sweep at that bias. The 50 mV sweep replaced one in 10 mV steps, and the two are taken to cross VDDIO/2 in the same 50 mV step, as they do at tt_025C_1v80_3v30 (between 1.85 V and 1.90 V, at 1.855 V in 10 mV steps in the run of commit f8c8f37 and at 1.875 V in 50 mV steps). The nearest bias on each side is then the same for both unless a bias lies within one step of the trip, and such a bias leaves the C(V) rows undecided. Otherwise the row fails as not decided. The gate also fails when the Liberty's `nom_temperature` or a row of cv.csv names another temperature or corner than `-corner`.
+A direct value is used only when in the free run in_b has moved at least half the rail over the edge and less than 1% of it over the last 10 ns, when the hold has kept in_b within 1 mV, when the Miller part has moved less than a tenth of its limit over the last 10 ns, and when in_b at each C(V) operating point lies within 5% of the rail of the rising sweep at that bias or of the other rail. The 50 mV sweep replaced one in 10 mV steps, and the two are taken to cross VDDIO/2 in the same 50 mV step, as they do at tt_025C_1v80_3v30 (between 1.85 V and 1.90 V, at 1.855 V in 10 mV steps in the run of commit f8c8f37 and at 1.875 V in 50 mV steps). The nearest bias on each side is then the same for both unless a bias lies within one step of the trip, and such a bias leaves the C(V) rows undecided. Otherwise the row fails as not decided. The gate also fails when the Liberty's `nom_temperature` or a row of cv.csv names another temperature or corner than `-corner`.
 
 | Row | Ours (fF) | Direct (fF) | Error over limit |
 |---|---|---|---|
 | PAD Miller rise | 38.36 | 39.04 | 0.07 of 10 fF |
 | PAD Miller fall | 33.58 | 34.14 | 0.06 of 10 fF |
 | PAD Miller sign, rise less fall | +4.78 | +4.90 | same sign |
-| PAD C(V) at 1.65 V, below the rising trip at 1.875 V | 1805.73 | 1805.36 | 0.04 of 10 fF |
-| PAD C(V) at 2.0625 V, above the trip | 1829.58 | 1829.21 | 0.04 of 10 fF |
+| PAD C(V) at 1.65 V, below the rising trip at 1.875 V, rising branch | 1806.23 | 1805.36 | 0.09 of 10 fF |
+| PAD C(V) at 2.0625 V, above the trip | 1829.76 | 1829.21 | 0.05 of 10 fF |
 
-These figures come from `taskset -c 4 tclsh tests/miller.tcl` of commit 2e87e50 on the CI sample that commit a51eb1f built at tt_025C_1v80_3v30 (2026-12-21), whose reference session took 536 s on one core: 97 s to load, 135 s for the free run, 92 s and 151 s for the held runs, 28 s for the sweep and 32 s for the two C(V) points. The session of commit f8c8f37 took 658 s, of which 87 s for its 10 mV sweep, and the held runs, unchanged since, took 95 s and 189 s there.
+These figures come from `taskset -c 2 tclsh tests/miller.tcl` of commit 4cc56fe on the CI sample that commit 9ac20c9 built at tt_025C_1v80_3v30, with C(V) from the slow ramps (2026-12-21), whose reference session took 525 s on one core beside other runs: 111 s to load, 117 s for the free run, 86 s and 157 s for the held runs, 24 s for the sweep and 29 s for the two C(V) points. The direct C(V) points are AC solutions, and each is compared with the branch of cv.csv on which its operating point lies, which `in_b` shows against the rising sweep (within 5% of the rail of the sweep for the rising branch, within 5% of the other rail for the falling one). At -40 C the operating points of the default solver fall on the falling branch inside the hysteresis window although the `.nodeset` asks for the rising one. The session of commit f8c8f37 took 658 s, of which 87 s for its 10 mV sweep, and the held runs, unchanged since, took 95 s and 189 s there.
 
 Two ways to shorten the session further were tried on the same sample, in the session deck and in a deck built from its circuit, and dropped. Held runs that start from the DC operating point at the level before their edge, with in_b held from the start, gave held charges 9.45 fF (rise) and 5.12 fF (fall) above those of the full waveform, although in_b was held in both, so the pin's history and not only the hold sets the receiver's state, and the held runs keep the free run's waveform. A 10 mV sweep over the crossing step alone starts from a fresh operating point, and from 1.80 V it fell to the low branch at 1.81 V, where the sweeps from 0 V stay high up to 1.85 V, so it cannot settle the side of a bias near the trip.
 
