@@ -244,7 +244,7 @@ The direct reference decks in `tests/reference/` are built from the raw Magic ne
 
 `tests/miller.tcl LIB CV_CSV -corner CORNER` holds the Miller part, the sign of rise less fall and the C(V) curve near the trip point to one reference session of its own for each corner (`tests/reference/miller.tcl`), built like the other direct decks. It finds the receiver's first internal node (in_b) as the one net of `sky130_fd_io__gpiov2_in_buf` that joins the channels of the nfets and the pfets gated by IN_H, and names it through the instances above it. The session runs PAD from 0 V once through the full swing and then through a rising and a falling edge at 0.76 ns, each followed by 30 ns. It runs that waveform twice more with in_b tied through 1 mOhm to its level before the rising and before the falling edge, then a rising DC sweep in 50 mV steps for the trip (in_b through VDDIO/2), and then the operating point and AC at 1 MHz at the nearest cv.csv bias on each side of the trip, with a `.nodeset` of in_b at VDDIO. The Miller part of an edge is the free less the held charge from the edge start to the end of the hold, each less its own DC currents, over the swing.
 
-The Miller rows are held to 5% of the direct part or 10 fF. The C(V) rows take the same limit of the direct rising Miller part and not 5% of the capacitance, which at about 90 fF would exceed half the span of the whole PAD curve (1759 fF to 1900 fF). Because the two Miller parts of PAD lie only about 5 fF apart, a Liberty with the two swapped would pass both rows, so a sign row asks for the same sign of rise less fall as the direct parts wherever those differ by more than 2% of the larger. Where they do not, the row fails as having no sign to check, as the sign row of `tests/cap_unseen.tcl` does. Every compared row prints its error over its limit, so a failing row shows how far past the limit it lands.
+The Miller rows are held to 5% of the direct part or 10 fF. The C(V) rows take the same limit of the direct rising Miller part and not 5% of the capacitance, which at about 90 fF would exceed half the span of the whole PAD curve (about 1750 fF to 1900 fF at 25 C). Because the two Miller parts of PAD lie only about 5 fF apart, a Liberty with the two swapped would pass both rows, so a sign row asks for the same sign of rise less fall as the direct parts wherever those differ by more than 2% of the larger. Where they do not, the row fails as having no sign to check, as the sign row of `tests/cap_unseen.tcl` does. Every compared row prints its error over its limit, so a failing row shows how far past the limit it lands.
 
 A direct value is used only when in the free run in_b has moved at least half the rail over the edge and less than 1% of it over the last 10 ns, when the hold has kept in_b within 1 mV, when the Miller part has moved less than a tenth of its limit over the last 10 ns, and when in_b at each C(V) operating point lies within 5% of the rail of the rising sweep at that bias or of the other rail. The 50 mV sweep replaced one in 10 mV steps, and the two are taken to cross VDDIO/2 in the same 50 mV step, as they do at tt_025C_1v80_3v30 (between 1.85 V and 1.90 V, at 1.855 V in 10 mV steps in the run of commit f8c8f37 and at 1.875 V in 50 mV steps). The nearest bias on each side is then the same for both unless a bias lies within one step of the trip, and such a bias leaves the C(V) rows undecided. Otherwise the row fails as not decided. The gate also fails when the Liberty's `nom_temperature` or a row of cv.csv names another temperature or corner than `-corner`.
 
