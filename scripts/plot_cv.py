@@ -68,8 +68,23 @@ def plot(curves, cell, folder):
                                   marker="o", markersize=3, linestyle="-" if branch == "rising" else "--",
                                   color=colour, label=label)
                 colour = line.get_color()
+        # A window that holds a switching event reads many times the curve
+        # around it, so the axis ends a little above most points and those
+        # beyond it are drawn at its edge as open triangles.
+        values = sorted(value * 1e15 for _, _, branches in corners.values()
+                        for points in branches.values() for _, value in points)
+        typical = values[int(0.9 * (len(values) - 1))]
+        top = typical + 0.25 * (typical - values[0]) + 1e-3
+        if values[-1] > top:
+            axes.set_ylim(values[0] - 0.05 * (top - values[0]), top)
+            for corner, (temperature, extrapolated, branches) in corners.items():
+                for points in branches.values():
+                    clipped = [bias for bias, value in points if value * 1e15 > top]
+                    if clipped:
+                        axes.plot(clipped, [top] * len(clipped), marker="^", markersize=7,
+                                  markerfacecolor="none", linestyle="none", color="black", clip_on=False)
         axes.set_xlabel(f"{pin} bias (V)")
-        axes.set_ylabel("small-signal capacitance (fF)")
+        axes.set_ylabel("dQ/dV (fF)")
         axes.set_title(f"{cell} {pin}")
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize="small")
