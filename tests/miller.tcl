@@ -161,24 +161,15 @@ proc miller::rising_sweep {levels biases high} {
         error "miller: the sweep has [llength $levels] points, expected $expected"
     }
     set trip [sweep_trip $step $levels [expr {$high / 2.0}]]
-    set near {}
-    foreach bias $biases {
-        if {abs($bias - $trip) <= $step} {
-            lappend near [format %.6g $bias]
-        }
-    }
-    if {[llength $near] > 0} {
-        error [format "undecided: bias %s V lies within one %.0f mV step of the rising trip at %.4g V" \
-            [join $near {, }] [expr {$step * 1e3}] $trip]
-    }
     dict create trip $trip levels [lmap bias $biases {level_at $step $levels $bias}]
 }
 
 # Bias points around the trip
 
 # The bias points just below and just above the trip, from a list of
-# {bias capacitance} in any order
-proc miller::bracket {points trip} {
+# {bias capacitance} in any order. A bias within margin of the trip is
+# passed over, because a sweep in steps of margin cannot tell its side.
+proc miller::bracket {points trip {margin 0.0}} {
     if {![string is double -strict $trip]} {
         error "miller: trip point \"$trip\" is not a number of volts"
     }
@@ -186,10 +177,10 @@ proc miller::bracket {points trip} {
     set above ""
     foreach point $points {
         set bias [lindex $point 0]
-        if {$bias < $trip && ($below eq "" || $bias > [lindex $below 0])} {
+        if {$bias < $trip - $margin && ($below eq "" || $bias > [lindex $below 0])} {
             set below $point
         }
-        if {$bias > $trip && ($above eq "" || $bias < [lindex $above 0])} {
+        if {$bias > $trip + $margin && ($above eq "" || $bias < [lindex $above 0])} {
             set above $point
         }
     }
@@ -465,7 +456,7 @@ proc miller::check_cv {curves session measured} {
     }
     set trip [dict get $sweep trip]
     set chosen [dict get $results bracket]
-    lassign [bracket $points $trip] below above
+    lassign [bracket $points $trip $reference::miller::sweep_step] below above
     foreach point [list $below $above] side {below above} {
         lassign $point bias ours
         set name "$pin C(V) $side trip"

@@ -121,6 +121,15 @@ test bracket-none-below {a trip below every bias fails} -body {
     miller::bracket $points -0.1
 } -returnCodes error -result {miller: cv.csv has no PAD bias below the trip point at -0.1 V}
 
+test bracket-margin {a bias within the margin of the trip is passed over on either side} -body {
+    list [lmap point [miller::bracket $points 2.03 0.05] {lindex $point 0}] \
+        [lmap point [miller::bracket $points 1.69 0.05] {lindex $point 0}]
+} -result {{1.65 2.475} {1.2375 2.0625}}
+
+test bracket-margin-edge {49.9 mV from the trip is passed over, 50.1 mV is taken, on both sides} -body {
+    lmap trip {1.6999 1.7001 2.0126 2.0124} {lmap point [miller::bracket $points $trip 0.05] {lindex $point 0}}
+} -result {{1.2375 2.0625} {1.65 2.0625} {1.65 2.475} {1.65 2.0625}}
+
 test bracket-garbled {a trip that is not a number fails} -body {
     miller::bracket $points {$&trip}
 } -returnCodes error -result {miller: trip point "$&trip" is not a number of volts}
@@ -224,17 +233,11 @@ test sweep-rule {a bias more than one step from the 50 mV trip is on the side th
         [dict get $sweep levels]
 } -result {{1 1 1 1 1} {3.3 3.3 3.3 0.03 0.03}}
 
-test sweep-rule-near {a bias that the two sweeps put on other sides is within one step, and undecided} -body {
-    list [side [miller::sweep_trip 0.05 [step_levels 0.05] 1.65] 1.86] [side [miller::sweep_trip 0.01 [step_levels 0.01] 1.65] 1.86] \
-        [catch {miller::rising_sweep [step_levels 0.05] {0 1.86 3.3} 3.3} message] $message
-} -result {below above 1 {undecided: bias 1.86 V lies within one 50 mV step of the rising trip at 1.875 V}}
-
-test sweep-rule-step {49.9 mV from the trip is undecided, 50.1 mV is not, on both sides} -body {
+test sweep-rule-near {a bias that the two sweeps put on other sides lies within one step, and the bracket passes it over} -body {
     set trip [miller::sweep_trip 0.05 [step_levels 0.05] 1.65]
-    lmap offset {-0.0499 -0.0501 0.0499 0.0501} {
-        catch {miller::rising_sweep [step_levels 0.05] [list 0 [expr {$trip + $offset}]] 3.3}
-    }
-} -result {1 0 1 0}
+    list [side $trip 1.86] [side [miller::sweep_trip 0.01 [step_levels 0.01] 1.65] 1.86] \
+        [lmap point [miller::bracket {{0 1e-12} {1.86 1e-12} {3.3 1e-12}} $trip 0.05] {lindex $point 0}]
+} -result {below above {0 3.3}}
 
 test sweep-level {a level between two points is interpolated: 3.3 + 0.75 * (1.3 - 3.3) at 87.5 mV} -body {
     format %.4f [miller::level_at 0.05 {3.3 3.3 1.3 0.0} 0.0875]
@@ -572,9 +575,9 @@ test main-cv-rise-undecided {without a decided rising part the C(V) rows have no
     run_main $good_arguments {free rise qearly} -145e-15
 } -output "*FAIL PAD C(V): not compared, the limit needs the direct rising Miller part, which is not decided\n*" -match glob -result 1
 
-test main-cv-near-trip {a bias within one sweep step of the trip leaves the C(V) rows undecided} -body {
+test main-cv-near-trip {a bias within one sweep step of the trip is passed over, and the session must have passed it over too} -body {
     run_main $good_arguments {bracket trip} 2.025 sweep [concat [lrepeat 41 3.3] [lrepeat 27 0.0]]
-} -output "*FAIL PAD C(V): the rising trip is not decided: undecided: bias 2.0625 V lies within one 50 mV step of the rising trip at 2.025 V\n*" -match glob -result 1
+} -output "*FAIL PAD C(V) above trip: the session solved its point above the trip at 2.0625 V, cv.csv's nearest bias there is 3.3 V\n*" -match glob -result 1
 
 test main-cv-no-point {a side where the session solved no point fails} -body {
     set results [reference::miller::parse_log [string map {"MILLER op above 0.01\n" "" "MILLER ac above 1.83e-12\n" ""} $clean_log]]

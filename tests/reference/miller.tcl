@@ -318,13 +318,14 @@ proc reference::miller::control_lines {source biases high} {
         "let levels = v(minb)" "echo $marker sweep \$&levels" \
         {*}[crossing_lines levels 0 [format %g $sweep_step] $half]
 
-    # the nearest bias on each side of the trip, for the C(V) points
+    # the nearest bias on each side of the trip more than one sweep step
+    # from it, for the C(V) points
     lappend text "compose biases values [join [lmap bias $biases {reference::volts $bias}] { }]" \
         "let below = -1e30" "let above = 1e30" "let index = 0" \
         "while index < length(biases)" \
         "let bias = biases\[index\]" \
-        "if bias < trip" "if bias > below" "let below = bias" "end" "end" \
-        "if bias > trip" "if bias < above" "let above = bias" "end" "end" \
+        "if bias < trip - [format %g $sweep_step]" "if bias > below" "let below = bias" "end" "end" \
+        "if bias > trip + [format %g $sweep_step]" "if bias < above" "let above = bias" "end" "end" \
         "let index = index + 1" "end" \
         "echo \"$marker bracket \$&trip \$&below \$&above\"" \
         "set belowbias = \"\$&below\"" "set abovebias = \"\$&above\"" "destroy all" $stamp
