@@ -146,10 +146,11 @@ step plot_cv /usr/bin/python3 scripts/plot_cv.py $cv --cell sky130_fd_io__top_gp
 set training [start tuples "ORCAP_JOBS=1 tclsh tests/playback.tcl tuples"]
 set fast_ramp [start fast_ramp "while \[ ! -s build/ci/tuples.status \]; do sleep 1; done; ORCAP_JOBS=1 tclsh tests/fast_ramp.tcl"]
 
-# The Miller gate's reference session follows case B5 in the third
-# process. It must be done before signoff copies the project, so that the
-# fault copy reuses it.
-set miller [start miller "while \[ ! -s build/ci/fast_ramp.status \]; do sleep 1; done; tclsh tests/miller.tcl $lib $cv -corner tt_025C_1v80_3v30"]
+# The Miller gate's reference session runs as a fourth process, so that
+# both cores stay busy once the reference sessions of cap_unseen are done.
+# It must end before signoff copies the project, so that the fault copy
+# reuses it.
+set miller [start miller "tclsh tests/miller.tcl $lib $cv -corner tt_025C_1v80_3v30"]
 
 # accuracy gates
 gate cap_unseen tclsh tests/cap_unseen.tcl $lib $grid
