@@ -292,28 +292,36 @@ Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` stat
 
 ## Budget
 
-Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone of commit fb731a9 with an empty `HOME`, on 2 quiet cores of an 8-core host with nothing else running (2026-12-21), beside the same run of commit 528935b, the landing of the load model, on the same host earlier that day. Steps in one row ran side by side. The run ended with 844 passed, 0 failed.
+Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone with an empty `HOME`, on 2 cores of an 8-core host: commit fb731a9 with nothing else running (2026-12-21), and commit 06b8f74 of this stage, which added the Miller part, C(V), the Miller gate and its fault, with the corner runs and release gates of this stage running on the other 6 cores (2026-12-21). Steps in one row ran side by side. The runs ended with 844 passed, 0 failed and 1050 passed, 0 failed.
 
-| Step | 528935b (s) | fb731a9 (s) |
+| Step | fb731a9 (s) | 06b8f74 (s) |
 |---|---|---|
-| `orcapla` build, beside the Magic extraction | 194 | 205 |
-| Magic extraction of gpiov2 | 215 | 208 |
-| Unit tests (11 tcltest files) | 17 | 22 |
-| CI sample grid (PAD and OE_N in two sessions) | 289 | 240 |
-| `tests/cap_unseen.tcl` (two reference sessions of 13 point pairs) | 1249 | 1386 |
-| beside it: training, and from fb731a9 the model at its 23 tuple states | 483 | 932 |
-| beside it, after the tuples: case B5 (`tests/fast_ramp.tcl`), ended this long after the step began | | 1132 |
-| `tests/kit_compare.tcl` and `tests/weights.tcl` | 0 | 1 |
-| `signoff run` (logic, arcs, faults) | 1191 (342, 764, 425) | 857 (287, 660, 195) |
-| beside it: `tests/linearise.tcl` | 280 | 244 |
-| beside it, after linearise: `tests/playback.tcl`, counted from the start of linearise | 1340 | 893 |
-| whole CI | 3115 | 2751 |
+| `orcapla` build, beside the Magic extraction | 205 | 145 |
+| Magic extraction of gpiov2 | 208 | 156 |
+| Unit tests (tcltest files) | 22 | 25 |
+| CI sample grid (PAD and OE_N in two sessions), with the held Miller runs and the C(V) ramps from 06b8f74 | 240 | 275 |
+| `tests/cap_unseen.tcl` (two reference sessions of 13 point pairs) | 1386 | 1206 |
+| beside it: training and the model at its 23 tuple states | 932 | 1058 |
+| beside it, after the tuples: case B5 (`tests/fast_ramp.tcl`), ended this long after the step began | 1132 | 1268 |
+| beside it, after case B5: the Miller gate (`tests/miller.tcl`), ended this long after the step began | | 1826 |
+| `signoff run` (logic, arcs, faults) | 857 (287, 660, 195) | 1242 (304, 743, 497) |
+| beside it: `tests/linearise.tcl` | 244 | 249 |
+| beside it, after linearise: `tests/playback.tcl`, counted from the start of linearise | 893 | 1095 |
+| whole CI | 2751 | 3526 |
 
-The tuple decks now run once, in the third process beside the reference sessions, and signoff's clean fault copy and the playback gate reuse them. That took 230 s off signoff's faults and about 450 s off the playback path, and added about 140 s to the reference phase, which now carries the tuple decks and case B5 as well. The playback path still holds the load model's own playback (478 s of CPU time, the fastest-slew windows included), which the compiled load model of the next stage takes out. 2751 s is within the 50 minutes that this stage asks for, but above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before that. A run of commit 567862f on the same host, with other simulations on the other cores, took 2671 s, and the run of commit f1c5c93, the landing itself, took 2871 s on quiet cores with 844 passed, 0 failed (signoff 1149 s, its arcs 862 s against 660 s above), which shows the spread between two quiet runs of the same work.
+In the run of 06b8f74 the Miller gate's reference session followed case B5 in the third process and ran alone for about 600 s after the reference sessions of `tests/cap_unseen.tcl` had ended, with one core idle. It now starts beside them as a fourth process. The fault `receiver_length_doubled` adds about 300 s to signoff's faults, because its copy runs the PAD grid session again. 3526 s is within the 60 minutes that the specification allows, but well above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before the compiled load model of the next stage takes the model's own playback (about 480 s of CPU time) out.
 
-`make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. signoff's release bars were started and stopped at once. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
+The corner sessions, each PAD session alone on its own core beside other runs on the host (2026-12-21), took:
 
-The Miller gate was added after these runs. Its reference session (658 s on one core when these runs were made, 536 s since the 50 mV sweep) follows case B5 in the third process and must end before signoff copies the project, and signoff's fault `receiver_length_doubled` runs the PAD grid session again in its copy. Neither is in the figures above.
+| Corner | PAD session (s) | Every pin (s) | PAD reference, 13 point pairs (s) | Miller reference (s) |
+|---|---|---|---|---|
+| tt_n40C_1v80_3v30 | 309 | 1607 (3 sessions on 3 cores) | 1108 | 653 |
+| tt_025C_1v80_3v30 | 311 | | 1206 (in CI, beside OE_N's) | 525 |
+| tt_125C_1v80_3v30 | 303 | 1680 (3 sessions on 2 cores) | 966 | 433 |
+
+A PAD session holds the three grid transients, the two held Miller runs and the C(V) ramps, whose deck does not depend on the number of C(V) points. The figures come from `scripts/liberty.tcl` with `ORCAP_CORNER` set (every pin, `ORCAP_JOBS=3`), `tests/cap_unseen.tcl -pins PAD -corner` and `tests/miller.tcl -corner` on this stage's code.
+
+`make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions at 25 C, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. `make release` now runs all three corners, so its gates take about three times as long. It was not run whole in this stage. At -40 C and 125 C the grid was run on every pin and the accuracy gates on PAD only. signoff's release bars were started and stopped at once in the run of b150371. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
 
 ## Open items
 
