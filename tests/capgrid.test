@@ -730,6 +730,22 @@ test miller-other-swing {a held edge that moved the pin by another voltage fails
     orcap::capgrid::miller $free [dict replace $held rise $other] 0.76 0
 } -returnCodes error -match glob -result {orcap: the held rise edge moved the pin by 1.7 V, the free one by 1.8* V}
 
+test miller-moved-limit {a held edge that moved the pin 0.09% off the free one is taken, 0.11% off fails} -body {
+    foreach entry $free {
+        lassign $entry edge result
+        if {[dict get $edge edge] eq "rise" && [dict get $edge slew] == 0.76 && [dict get $edge swing] == 0} {
+            set moved [dict get $result moved_full]
+        }
+    }
+    set results {}
+    foreach share {0.0009 0.0011} {
+        set other [dict get $held rise]
+        dict set other moved_full [expr {$moved * (1.0 + $share)}]
+        lappend results [catch {orcap::capgrid::miller $free [dict replace $held rise $other] 0.76 0}]
+    }
+    set results
+} -result {0 1}
+
 test receiver-not-driven {a receiver pin that the session does not drive fails} -body {
     orcap::capgrid::session_parts $inverter_specs $grid_slews 20 80 \
         {receiver {pin OTHER node xpad.out reference 1}}
@@ -802,6 +818,13 @@ test cv-ramp-wrong-level {a ramp that is not where the schedule puts it fails} -
     lassign [ramp_vectors 0.01] times charge voltage
     orcap::capgrid::ramp_capacitance $times $charge $voltage 10e-9 0.0 1.0 {0.5}
 } -returnCodes error -match glob -result {orcap: the C(V) ramp is at 0.5* V at * s where 0.49 V was set}
+
+test cv-ramp-level-limit {a ramp 0.9 uV off its schedule is read, 1.1 uV off fails} -body {
+    lmap shift {0.9e-6 1.1e-6} {
+        lassign [ramp_vectors $shift] times charge voltage
+        catch {orcap::capgrid::ramp_capacitance $times $charge $voltage 10e-9 0.0 1.0 {0.5}}
+    }
+} -result {0 1}
 
 test cv-ramp-outside {a ramp read past the simulated time fails} -body {
     lassign [ramp_vectors] times charge voltage
