@@ -488,11 +488,14 @@ proc orcap::capgrid::session_parts {specs slews lower upper {options {}}} {
         outputs $outputs schedules $schedules held $held cv $cv receiver $receiver]
 }
 
-# Time step of the C(V) ramps: a quarter of the window each bias is read over
+# Time step limit of the C(V) ramps: an eighth of the window each bias is
+# read over (0.25 ns). With a quarter (0.5 ns), the 25 C session of the
+# core-side pins stopped with "timestep too small" where ENABLE_VSWITCH_H
+# ends its rising ramp at 3.32 V; the same deck ran through with an eighth.
 proc orcap::capgrid::cv_step {} {
     variable cv_slope
     variable cv_window
-    return [expr {2.0 * $cv_window / $cv_slope / 4.0}]
+    return [expr {2.0 * $cv_window / $cv_slope / 8.0}]
 }
 
 # PWL points of the C(V) transient: each pin in turn leaves its rest level,
