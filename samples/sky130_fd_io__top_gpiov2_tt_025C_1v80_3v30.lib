@@ -1,5 +1,6 @@
 /* Pin capacitance of sky130_fd_io__top_gpiov2 at tt_025C_1v80_3v30, written by orcap::liberty
  * from ngspice runs on the extracted netlist, state oe off.
+ * Library-level values from the kit's sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib.
  */
 library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
   technology (cmos);
@@ -10,6 +11,10 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
   leakage_power_unit : "1nW";
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1, pf);
+  define (orcap_extrapolated, library, boolean);
+  define (orcap_miller_rise, pin, float);
+  define (orcap_miller_fall, pin, float);
+  orcap_extrapolated : false;
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -122,7 +127,7 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
         capacitance : 0.010396;
         rise_capacitance : 0.009552;
         fall_capacitance : 0.009115;
-        rise_capacitance_range (0.008958, 0.009727);
+        rise_capacitance_range (0.008958, 0.009726);
         fall_capacitance_range (0.008904, 0.010413);
       }
     }
@@ -156,7 +161,7 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
       capacitance : 0.043315;
-      rise_capacitance : 0.043171;
+      rise_capacitance : 0.043177;
       fall_capacitance : 0.041665;
       rise_capacitance_range (0.041407, 0.043401);
       fall_capacitance_range (0.041152, 0.045088);
@@ -169,7 +174,7 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       rise_capacitance : 0.063668;
       fall_capacitance : 0.061683;
       rise_capacitance_range (0.056707, 0.064067);
-      fall_capacitance_range (0.056373, 0.063481);
+      fall_capacitance_range (0.056373, 0.063478);
     }
     pin ("ANALOG_SEL") {
       direction : input;
@@ -185,11 +190,11 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.043006;
-      rise_capacitance : 0.043043;
-      fall_capacitance : 0.040331;
-      rise_capacitance_range (0.039845, 0.043278);
-      fall_capacitance_range (0.039600, 0.046547);
+      capacitance : 0.043010;
+      rise_capacitance : 0.043046;
+      fall_capacitance : 0.040334;
+      rise_capacitance_range (0.039847, 0.043463);
+      fall_capacitance_range (0.039601, 0.046550);
     }
     pin ("ENABLE_INP_H") {
       direction : input;
@@ -248,7 +253,7 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       capacitance : 0.028333;
       rise_capacitance : 0.028235;
       fall_capacitance : 0.026320;
-      rise_capacitance_range (0.025767, 0.028522);
+      rise_capacitance_range (0.025767, 0.028552);
       fall_capacitance_range (0.025690, 0.029522);
     }
     pin ("INP_DIS") {
@@ -268,18 +273,18 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       capacitance : 0.022146;
       rise_capacitance : 0.020713;
       fall_capacitance : 0.016931;
-      rise_capacitance_range (0.016918, 0.021260);
+      rise_capacitance_range (0.016918, 0.021252);
       fall_capacitance_range (0.014951, 0.025977);
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.043636;
-      rise_capacitance : 0.040848;
-      fall_capacitance : 0.040016;
-      rise_capacitance_range (0.038551, 0.045319);
-      fall_capacitance_range (0.038243, 0.049389);
+      capacitance : 0.043635;
+      rise_capacitance : 0.040847;
+      fall_capacitance : 0.040014;
+      rise_capacitance_range (0.038549, 0.045318);
+      fall_capacitance_range (0.038240, 0.049387);
     }
     pin ("HLD_OVR") {
       direction : input;
@@ -325,6 +330,8 @@ library (orcap_sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30) {
       fall_capacitance : 1.721070;
       rise_capacitance_range (1.066094, 1.761030);
       fall_capacitance_range (1.063640, 1.788712);
+      orcap_miller_rise : 0.038356;
+      orcap_miller_fall : 0.033577;
     }
     pin ("TIE_LO_ESD") {
       direction : output;

@@ -316,12 +316,12 @@ The corner sessions, each PAD session alone on its own core beside other runs on
 | Corner | PAD session (s) | Every pin (s) | PAD reference, 13 point pairs (s) | Miller reference (s) |
 |---|---|---|---|---|
 | tt_n40C_1v80_3v30 | 309 | 1607 (3 sessions on 3 cores) | 1108 | 653 |
-| tt_025C_1v80_3v30 | 311 | | 1206 (in CI, beside OE_N's) | 525 |
+| tt_025C_1v80_3v30 | 311 | 2188 (3 sessions on 3 cores) | 1206 (in CI, beside OE_N's) | 525 |
 | tt_125C_1v80_3v30 | 303 | 1680 (3 sessions on 2 cores) | 966 | 433 |
 
-A PAD session holds the three grid transients, the two held Miller runs and the C(V) ramps, whose deck does not depend on the number of C(V) points. The figures come from `scripts/liberty.tcl` with `ORCAP_CORNER` set (every pin, `ORCAP_JOBS=3`), `tests/cap_unseen.tcl -pins PAD -corner` and `tests/miller.tcl -corner` on this stage's code.
+A PAD session holds the three grid transients, the two held Miller runs and the C(V) ramps, whose deck does not depend on the number of C(V) points. The figures come from `scripts/liberty.tcl` with `ORCAP_CORNER` set (every pin, `ORCAP_JOBS=3`), `tests/cap_unseen.tcl -pins PAD -corner` and `tests/miller.tcl -corner` on this stage's code. The 25 C run of every pin is that of commit 1ef35ac, whose C(V) ramps have a step limit of 0.25 ns: with 0.5 ns the core-side session that ramps ENABLE_VSWITCH_H, VTRIP_SEL and eight other pins stopped with "timestep too small" where ENABLE_VSWITCH_H ends its rising ramp at 3.32 V. `tests/cap_unseen.tcl` on every pin at 25 C then took about 6400 s in three reference sessions on three cores (881 passed, 0 failed), beside other runs on the host.
 
-`make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions at 25 C, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. `make release` now runs all three corners, so its gates take about three times as long. It was not run whole in this stage. At -40 C and 125 C the grid was run on every pin and the accuracy gates on PAD only. signoff's release bars were started and stopped at once in the run of b150371. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
+`make release` with `ORCAP_JOBS=8` on a clean clone of commit b150371, on all 8 cores (2026-12-20), took 217 s to extract, 592 s for the grid of all 22 signal pins in eight sessions at 25 C, 2688 s for `tests/cap_unseen.tcl` on every pin (286 point pairs in eight sessions, 881 passed, 0 failed) and 1 s for `tests/kit_compare.tcl`, 3498 s in all before signoff. `make release` now runs all three corners, so its gates take about three times as long. It was not run whole in this stage. At -40 C and 125 C the grid was run on every pin and the accuracy gates on PAD only. At 25 C the grid and `tests/cap_unseen.tcl` ran on every pin, and `tests/miller.tcl` on PAD, on commit 1ef35ac. signoff's release bars were started and stopped at once in the run of b150371. Its arcs check re-measures every input pin in one ngspice process (about 13 minutes for OE_N alone), which would take hours for 20 inputs, and the release bars fail anyway while `signoff/pending` holds rows. The comparison of two fresh extractions in `tests/same_netlist.tcl` adds about 210 s with both extractions side by side on two cores, and about 3 s for each preparation. The whole `build/` folder of the CI run of 601c7e7 holds 31 MB, well under the 2 GB allowed for one pin and corner.
 
 ## Open items
 
