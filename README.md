@@ -292,24 +292,24 @@ Its logic check runs the vectors in `signoff/orcap.toml` (into the `oe off` stat
 
 ## Budget
 
-Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone with an empty `HOME`, on 2 cores of an 8-core host: commit fb731a9 with nothing else running (2026-12-21), commit 06b8f74 of the Miller stage, which added the Miller part, C(V), the Miller gate and its fault, with the corner runs and release gates of that stage running on the other 6 cores, and commit f566466, whose C(V) ramps take a 0.25 ns step limit, with other runs on the host (2026-12-21). Steps in one row ran side by side. The runs ended with 844, 1050 and 1053 passed, 0 failed.
+Wall times of `taskset -c 0,1 bash .ci/run` on a clean clone with an empty `HOME`, on 2 cores of an 8-core host: commit fb731a9 with nothing else running (2026-12-21), commit 06b8f74 of the Miller stage, which added the Miller part, C(V), the Miller gate and its fault, with the corner runs and release gates of that stage running on the other 6 cores, commit f566466, whose C(V) ramps take a 0.25 ns step limit, with other runs on the host, and commit 5d91c04, the same code with the other cores mostly idle (2026-12-21). Steps in one row ran side by side. The runs ended with 844, 1050, 1053 and 1053 passed, 0 failed.
 
-| Step | fb731a9 (s) | 06b8f74 (s) | f566466 (s) |
-|---|---|---|---|
-| `orcapla` build, beside the Magic extraction | 205 | 145 | 164 |
-| Magic extraction of gpiov2 | 208 | 156 | 180 |
-| Unit tests (tcltest files) | 22 | 25 | 24 |
-| CI sample grid (PAD and OE_N in two sessions), with the held Miller runs and the C(V) ramps from 06b8f74 | 240 | 275 | 313 |
-| `tests/cap_unseen.tcl` (two reference sessions of 13 point pairs) | 1386 | 1206 | 1653 |
-| beside it: training and the model at its 23 tuple states | 932 | 1058 | 1200 |
-| beside it, after the tuples: case B5 (`tests/fast_ramp.tcl`), ended this long after the step began | 1132 | 1268 | 1393 |
-| beside it: the Miller gate (`tests/miller.tcl`), ended this long after the step began | | 1826 | 1224 |
-| `signoff run` (logic, arcs, faults) | 857 (287, 660, 195) | 1242 (304, 743, 497) | 1241 (299, 684, 555) |
-| beside it: `tests/linearise.tcl` | 244 | 249 | 231 |
-| beside it, after linearise: `tests/playback.tcl`, counted from the start of linearise | 893 | 1095 | 1050 |
-| whole CI | 2751 | 3526 | 3414 |
+| Step | fb731a9 (s) | 06b8f74 (s) | f566466 (s) | 5d91c04 (s) |
+|---|---|---|---|---|
+| `orcapla` build, beside the Magic extraction | 205 | 145 | 164 | 176 |
+| Magic extraction of gpiov2 | 208 | 156 | 180 | 177 |
+| Unit tests (tcltest files) | 22 | 25 | 24 | 23 |
+| CI sample grid (PAD and OE_N in two sessions), with the held Miller runs and the C(V) ramps from 06b8f74 | 240 | 275 | 313 | 290 |
+| `tests/cap_unseen.tcl` (two reference sessions of 13 point pairs) | 1386 | 1206 | 1653 | 1390 |
+| beside it: training and the model at its 23 tuple states | 932 | 1058 | 1200 | 1006 |
+| beside it, after the tuples: case B5 (`tests/fast_ramp.tcl`), ended this long after the step began | 1132 | 1268 | 1393 | 1224 |
+| beside it: the Miller gate (`tests/miller.tcl`), ended this long after the step began | | 1826 | 1224 | 976 |
+| `signoff run` (logic, arcs, faults) | 857 (287, 660, 195) | 1242 (304, 743, 497) | 1241 (299, 684, 555) | 1083 (267, 657, 424) |
+| beside it: `tests/linearise.tcl` | 244 | 249 | 231 | 198 |
+| beside it, after linearise: `tests/playback.tcl`, counted from the start of linearise | 893 | 1095 | 1050 | 823 |
+| whole CI | 2751 | 3526 | 3414 | 2966 |
 
-In the run of 06b8f74 the Miller gate's reference session followed case B5 in the third process and ran alone for about 600 s after the reference sessions of `tests/cap_unseen.tcl` had ended, with one core idle. It now starts beside them as a fourth process. The fault `receiver_length_doubled` adds about 300 s to signoff's faults, because its copy runs the PAD grid session again. 3526 s and 3414 s are within the 60 minutes that the specification allows, but well above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before the compiled load model takes the model's own playback (about 480 s of CPU time) and the 23 tuple decks out. That model was built and measured on the branch `compiled-load-model` (its playback took 5.48 s of transient CPU time against 169.30 s for the netlist, and its tuple check about 1 s in one session), and it is not on main, because it misses one gated playback window, the 0.5 V move from 0.8 V to 0.3 V, by 1.017 times its bound.
+In the run of 06b8f74 the Miller gate's reference session followed case B5 in the third process and ran alone for about 600 s after the reference sessions of `tests/cap_unseen.tcl` had ended, with one core idle. It now starts beside them as a fourth process. The fault `receiver_length_doubled` adds about 300 s to signoff's faults, because its copy runs the PAD grid session again. 3526 s, 3414 s and 2966 s are within the 60 minutes that the specification allows, but well above the 45 minutes that the plan holds CI to, so the CI sample cannot grow before the compiled load model takes the model's own playback (about 480 s of CPU time) and the 23 tuple decks out. That model was built and measured on the branch `compiled-load-model` (its playback took 5.48 s of transient CPU time against 169.30 s for the netlist, and its tuple check about 1 s in one session), and it is not on main, because it misses one gated playback window, the 0.5 V move from 0.8 V to 0.3 V, by 1.017 times its bound.
 
 The corner sessions, each PAD session alone on its own core beside other runs on the host (2026-12-21), took:
 
